@@ -1,0 +1,64 @@
+# Epitas flow: tables, sizing, netlists, layout scripts, GDS and sign-off
+PYTHON_SYSTEM ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+EPITAS := $(PY) -m epitas.cli
+SPEC ?= spec/cfd.yaml
+CELLS := cfd_comparator
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv gmid size netlist cells layout gds test signoff check characterise clean
+
+all: gds
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+gmid: build/gmid/.built
+build/gmid/.built: $(VENV)/.installed epitas/gmid.py signoff/cfd.limits.toml
+	$(EPITAS) --spec $(SPEC) gmid
+	touch $@
+
+size: build/sizing/cfd.json
+build/sizing/cfd.json: build/gmid/.built $(SPEC) $(wildcard epitas/sizing/*.py) $(wildcard templates/*.spice.j2)
+	$(EPITAS) --spec $(SPEC) size
+
+# build/cells is what signoff compares with the committed cells/
+netlist: build/sizing/cfd.json
+	$(EPITAS) --spec $(SPEC) netlist --out build/cells
+
+# refresh the committed netlists after a sizing change
+cells: netlist
+	cp build/cells/*.spice cells/
+
+layout: build/sizing/cfd.json
+	$(EPITAS) --spec $(SPEC) layout --out build/layout
+
+gds: netlist layout
+	mkdir -p build/gds
+	for cell in $(CELLS); do \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl < /dev/null > $$cell.magic.log 2>&1) \
+	    || { tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
+	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
+	done
+
+test: gds
+	$(PY) -m pytest -q
+
+signoff: gds
+	signoff run signoff/cfd.toml
+
+characterise: gds
+	$(PY) -m epitas.characterise
+
+check: test signoff
+
+clean:
+	rm -rf build

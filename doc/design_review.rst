@@ -1,0 +1,159 @@
+Design review
+=============
+
+The CFD channel times each pulse with a bistable latch that an arming discriminator releases at
+the start of the pulse and resets after it, and that sets at the zero crossing of d(t). The first
+table lists the eight findings of *Design review of the CFD plan* and the second lists three cases
+that a second review of the plan found by reading, with no simulation. Each row names the section
+of *Epitas architecture* that carries the fix and the bench, test or run that covers it or will
+cover it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 8 30 30 15 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Slope and lobe taken before the difference amplifier's pole
+     - blocking
+     - Behind a 60 MHz pole a 100 mV, 25 ns pulse reaches the latch at 0.86 mV/ns instead of
+       1.3 mV/ns, which puts walk at 564 to 675 ps and jitter at 97 to 116 ps at tt. The jitter
+       prediction missed by a factor of 1.7.
+     - The stages from the subtraction to the latch give 250 MHz or more, every budget is taken at
+       the latch input with a noise bandwidth of pi/2 times f3dB, and the noise density is held to
+       7.1 nV/rtHz with a 5 kohm attenuator and more follower and pair gm (*Timing model*,
+       *Budgets*).
+     - walk and jitter benches, jitter prediction test
+     - not built yet
+   * - 2
+     - Pulse shaper timed the wrong edge
+     - blocking
+     - A latch that rests high is pulled low by the lobe for 4.9 ns and set again at the crossing.
+       The shaper then gives a 4.9 ns pulse that starts at the lobe, with 670 ps of walk.
+     - The latch rests low and stays reset until the arming discriminator releases it, so the
+       shaper sees one rising edge per event (*The CFD channel*).
+     - walk bench (pulse_width of each pulse), rearm bench
+     - not built yet
+   * - 3
+     - Re-arming depended on the offset
+     - blocking
+     - The lobe clears the hysteresis by only 0.31 to 0.80 mV against a ZCD sigma near 1.4 mV, so
+       21 to 38 % of channels never fire again at 100 mV. A 100 mV pulse within 390 to 610 ns of a
+       1 V pulse is lost.
+     - An arming discriminator at vref + 5 mV resets and releases the latch. The rows rearm and
+       rearm_mismatch judge it and the datasheet states the dead time (*The CFD channel*,
+       *Specification and corners*).
+     - rearm bench at three corners and 40 samples
+     - not built yet
+   * - 4
+     - Planted faults crashed the walk bench instead of failing a row
+     - serious
+     - A half-width device on the side that lowers the threshold leaves the latch unset, and two
+       delay stages leave the output high. A ``.measure`` then fails and the run is void, which
+       catches nothing.
+     - Every bench prints a finite figure and times a missing edge at the end of the run. The
+       planted half-width device is the one that raises the set threshold (*Benches*,
+       *Sign-off and CI*).
+     - the six ``[[fault]]`` entries
+     - not built yet, and the finite-figure rule applies to each bench to come
+   * - 5
+     - Headroom window 0.1 V short and baseline range never simulated
+     - serious
+     - A 1 V pulse at vref = 0.6 V with \|Vgs\| = 1.1 V reaches 2.7 V, which leaves nothing for the
+       follower source at vdd = 3.0 V. At vref = 0.4 V with a fast PMOS the rest common mode is
+       1.2 V, below the difference amplifier's 1.4 V floor.
+     - vref is a corner parameter, 0.6 V at ss_hot and 0.4 V at ff_cold. The difference
+       amplifier's input range starts at 1.1 V or lower, and the crossing study includes sf at
+       vref = 0.4 V (*Specification and corners*).
+     - every row at the three corners, crossing study
+     - not built yet
+   * - 6
+     - Noise-driven rows changed from run to run
+     - serious
+     - With 30 pulses the jitter figure has 13 % one-sigma error, so a correct design fails a 25 %
+       tolerance 5.7 % of the time, and a 4.4-sigma hysteresis gives 5 to 17 % false-trigger
+       failures. ngspice 45 also ignores the seed for trnoise.
+     - The gating benches use seeded Gaussian trrandom sources with 60 pulses in CI, the jitter
+       prediction test uses 300 crossings, and the arming threshold sits at 35 times the rms noise
+       (*Benches*, *Invariant tests*).
+     - jitter and baseline benches, jitter prediction test
+     - not built yet
+   * - 7
+     - CI time budget did not bound a 2-core run
+     - minor
+     - 100 CPU minutes and a 25 minute serial path come to 62.5 minutes on 2 cores, over the
+       60 minute limit.
+     - CI is held to 80 CPU minutes and 15 minutes of serial path, and each issue reports both
+       (*Sign-off and CI*).
+     - CI timing
+     - reported in each closing note
+   * - 8
+     - Wrong safe-operating claim for the hv devices
+     - minor
+     - The model cards limit VGS and VDS to 3.0 V and VDB and VSB to 1.6 V, with the check switched
+       off. At vdd = 3.6 V every inverter is over the first limit.
+     - The text is corrected. One run with the check switched on lists in the datasheet each
+       device over the card limits (*Budgets*).
+     - safe-operating run in the corner study
+     - not built yet
+
+In the comparator cell ``cfd_comparator``, the part of finding 2 built so far, the reset latch
+rests low while rst is high and sets on the first rising decision, which gives one rising edge per
+release.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 8 30 30 15 10
+
+   * - No.
+     - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Noise on the pulse tail re-arms the latch
+     - serious
+     - The tail of a 1 V, 25 ns pulse passes vref + 5 mV about 370 ns later at about 0.1 mV/ns, so
+       0.14 mV rms noise can cross the arming threshold several times. Each crossing resets and
+       releases the latch, which sets at once because d(t) is about +1.3 mV on the tail, and out
+       pulses again.
+     - The arming cell gets about 1.5 mV of hysteresis, arming at 5 mV and disarming near 3.5 mV.
+       The rearm bench applies the seeded noise so that pulse_errors counts extra tail pulses
+       (*The CFD channel*, *Benches*).
+     - rearm bench with seeded noise
+     - not built yet
+   * - 2
+     - A baseline error of a few mV locks the channel
+     - blocking
+     - If the CR-RC shaper in front of the channel rests 6 mV above vref, the arming discriminator
+       stays armed and d(t) rests at +1.5 mV. The latch sets once and is never reset.
+     - The pin table states a baseline tolerance of ``in`` against vref, for example +-1 mV, and
+       the rearm run is made at both ends of it. The shaper output is referenced to vref and held
+       within that tolerance with its offset (*The CFD channel*, *Second block: CSA and CR-RC
+       shaper*).
+     - rearm bench at both ends of the baseline tolerance
+     - not built yet
+   * - 3
+     - The startup row can pass with a dead reference
+     - serious
+     - Measured against the reference's own final value, settled_us reads about 1 us when the beta
+       multiplier stays off at zero current.
+     - The startup bench measures settling into a stated band around the working bias current,
+       taken from a separately solved operating point that is checked to be non-zero, and prints
+       the end of the run when the band is never reached (*Benches*).
+     - startup bench
+     - not built yet

@@ -1,0 +1,214 @@
+# Shared Magic procedures for Epitas layouts on IHP SG13G2
+#
+# Coordinates are microns in the cell being drawn. The scripts that
+# epitas writes compute every position and only call these procedures.
+
+namespace eval epitas {}
+
+# Cell and output
+
+proc epitas::start {cell} {
+    drc off
+    snap internal
+    units microns
+    load $cell -silent
+    select top cell
+    edit
+}
+
+proc epitas::write_gds {cell path} {
+    load $cell
+    select top cell
+    file mkdir [file dirname $path]
+    gds write $path
+}
+
+# Fail with a message and a non-zero exit code, so that make stops.
+proc epitas::fail {message} {
+    puts stderr "epitas: $message"
+    exit 1
+}
+
+# Rectangles
+
+proc epitas::rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc epitas::box_microns {} {
+    set values {}
+    foreach value [box values] {
+        lappend values [format %.3f $value]
+    }
+    return $values
+}
+
+# Kit device
+#
+# Draws one sg13_hv_nmos or sg13_hv_pmos from the kit's generator with the
+# gate contacted only at the bottom, sources and drains carried up to metal2
+# and no gate via. The instance's bounding box lands with its lower-left
+# corner at (x, y). Orientation N keeps the generator's drawing and FN mirrors
+# it left to right. The size is compared with the one the placement assumed,
+# because every route is computed from that model.
+proc epitas::device {name model x y width height {orient N} {finger_width 1.0} {length 0.5} {fingers 1}} {
+    if {[lsearch {sg13_hv_nmos sg13_hv_pmos} $model] < 0} {
+        epitas::fail "device $name: model $model has no generator here"
+    }
+    set parameters [sg13g2::${model}_defaults]
+    dict set parameters w $finger_width
+    dict set parameters l $length
+    dict set parameters nf $fingers
+    dict set parameters m 1
+    dict set parameters guard 0
+    dict set parameters topc 0
+    dict set parameters botc 1
+    dict set parameters viagate 0
+    dict set parameters viasrc 100
+    dict set parameters viadrn 100
+    dict set parameters conn_gates [expr {$fingers > 1 ? 1 : 0}]
+    dict set parameters doports 0
+
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$model $name {*}$parameters
+    select cell $name
+    if {$orient eq "FN"} {
+        sideways
+    } elseif {$orient ne "N"} {
+        epitas::fail "device $name: orientation $orient is not N or FN"
+    }
+
+    # Move the instance so that its box starts at (x, y)
+    lassign [epitas::box_microns] llx lly urx ury
+    set dx [expr {$x - $llx}]
+    set dy [expr {$y - $lly}]
+    if {$dx != 0 || $dy != 0} {
+        move by ${dx}um ${dy}um
+    }
+    lassign [epitas::box_microns] llx lly urx ury
+    set drawn_width [expr {$urx - $llx}]
+    set drawn_height [expr {$ury - $lly}]
+    if {abs($drawn_width - $width) > 0.0015 || abs($drawn_height - $height) > 0.0015
+            || abs($llx - $x) > 0.0015 || abs($lly - $y) > 0.0015} {
+        epitas::fail "device $name: drawn box $llx $lly $urx $ury, expected $x $y\
+            [expr {$x + $width}] [expr {$y + $height}]"
+    }
+    select clear
+}
+
+# Vias
+#
+# A cut of 0.2 um (the cut plus its 5 nm surround in Magic) centred at
+# (x, y). Metal pads reach 0.05 um past the cut along the given direction
+# (vertical or horizontal), as the one-direction enclosure rules ask.
+
+proc epitas::via_pad {layer x y direction across along} {
+    if {$direction eq "vertical"} {
+        epitas::rect $layer [expr {$x - $across}] [expr {$y - $along}] \
+            [expr {$x + $across}] [expr {$y + $along}]
+    } else {
+        epitas::rect $layer [expr {$x - $along}] [expr {$y - $across}] \
+            [expr {$x + $along}] [expr {$y + $across}]
+    }
+}
+
+proc epitas::via {cut x y {direction vertical}} {
+    switch -- $cut {
+        via1 {set lower m1; set upper m2; set lower_across 0.105}
+        via2 {set lower m2; set upper m3; set lower_across 0.1}
+        default {epitas::fail "no via $cut"}
+    }
+    epitas::via_pad $lower $x $y $direction $lower_across 0.15
+    epitas::via_pad $upper $x $y $direction 0.1 0.15
+    epitas::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via1 and via2 stacked from metal1 to metal3, with a metal2 landing large
+# enough for the minimum area rule (M2.d).
+proc epitas::via_stack {x y} {
+    epitas::rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    epitas::via via1 $x $y vertical
+    epitas::via via2 $x $y vertical
+}
+
+# Gate contact of a kit device: a metal1 landing under the bottom gate
+# contact (centre x, y) and a via1 below its top edge, so that metal2 can
+# leave downwards.
+proc epitas::gate_via {x y} {
+    set top [expr {$y + 0.08}]
+    epitas::rect m1 [expr {$x - 0.13}] [expr {$top - 0.3}] [expr {$x + 0.13}] $top
+    epitas::rect via1 [expr {$x - 0.1}] [expr {$top - 0.25}] [expr {$x + 0.1}] [expr {$top - 0.05}]
+}
+
+# Wires
+#
+# A straight wire of the given width between two points on one axis.
+proc epitas::wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        epitas::rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2)}] \
+            [expr {$x1 + $half}] [expr {max($y1, $y2)}]
+    } elseif {$y1 == $y2} {
+        epitas::rect $layer [expr {min($x1, $x2)}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2)}] [expr {$y1 + $half}]
+    } else {
+        epitas::fail "wire $x1 $y1 $x2 $y2 is not straight"
+    }
+}
+
+# Rings
+#
+# A closed tap ring whose outer edge is the box (x1, y1, x2, y2), with
+# diffusion and metal1 of the given width. Kind p draws p+ substrate taps
+# and kind n draws n+ taps for an n-well. Contacts run along the middle of
+# each side and stop short of the corners, where the contact arrays of two
+# sides would otherwise meet at an uneven pitch.
+proc epitas::ring {kind x1 y1 x2 y2 width} {
+    switch -- $kind {
+        p {set diffusion hvpsd; set contact hvpsc}
+        n {set diffusion hvnsd; set contact hvnsc}
+        default {epitas::fail "ring kind $kind is not p or n"}
+    }
+    set ix1 [expr {$x1 + $width}]
+    set iy1 [expr {$y1 + $width}]
+    set ix2 [expr {$x2 - $width}]
+    set iy2 [expr {$y2 - $width}]
+    foreach side [list \
+            [list $x1 $y1 $x2 $iy1] [list $x1 $iy2 $x2 $y2] \
+            [list $x1 $y1 $ix1 $y2] [list $ix2 $y1 $x2 $y2]] {
+        epitas::rect $diffusion {*}$side
+        epitas::rect m1 {*}$side
+    }
+
+    set half [expr {$width / 2.0}]
+    set corner [expr {$width + 0.4}]
+    set cut 0.08
+    set xa [expr {$x1 + $half}]
+    set xb [expr {$x2 - $half}]
+    set ya [expr {$y1 + $half}]
+    set yb [expr {$y2 - $half}]
+    foreach y [list $ya $yb] {
+        epitas::rect $contact [expr {$x1 + $corner}] [expr {$y - $cut}] \
+            [expr {$x2 - $corner}] [expr {$y + $cut}]
+    }
+    foreach x [list $xa $xb] {
+        epitas::rect $contact [expr {$x - $cut}] [expr {$y1 + $corner}] \
+            [expr {$x + $cut}] [expr {$y2 - $corner}]
+    }
+}
+
+proc epitas::nwell {x1 y1 x2 y2} {
+    epitas::rect nwell $x1 $y1 $x2 $y2
+}
+
+# Port label
+#
+# Labels a metal rectangle in the top cell and makes it port number index.
+proc epitas::port_label {name index layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}

@@ -1,0 +1,62 @@
+# {{ plan.name }}: written by 'epitas layout' from {{ source }}
+# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> this.tcl
+source {{ library }}
+
+if {[catch {
+    epitas::start {{ plan.name }}
+
+    # Devices
+{% for device in plan.devices %}
+{% set box = device.instance_box() %}
+    epitas::device {{ device.name }} {{ device.model }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ device.orient }} {{ um(device.finger) }} {{ um(device.length) }} {{ device.fingers }}
+{% endfor %}
+
+    # Well and tap rings
+{% for well in plan.wells %}
+    epitas::nwell {{ um(well[0]) }} {{ um(well[1]) }} {{ um(well[2]) }} {{ um(well[3]) }}
+{% endfor %}
+{% for ring in plan.rings %}
+    epitas::ring {{ ring[0] }} {{ um(ring[1]) }} {{ um(ring[2]) }} {{ um(ring[3]) }} {{ um(ring[4]) }} 0.6
+{% endfor %}
+
+    # Gate vias
+{% for x, y in plan.gate_vias %}
+    epitas::gate_via {{ um(x) }} {{ um(y) }}
+{% endfor %}
+
+    # Stubs on metal2
+{% for x, y1, y2 in plan.stubs %}
+    epitas::wire m2 {{ um(x) }} {{ um(y1) }} {{ um(x) }} {{ um(y2) }} 0.2
+{% endfor %}
+
+    # Tracks on metal3
+{% for track in plan.tracks %}
+    epitas::wire m3 {{ um(track.left) }} {{ um(track.y) }} {{ um(track.right) }} {{ um(track.y) }} 0.3 ;# {{ track.net }}
+{% endfor %}
+
+    # Trunks on metal2
+{% for net, x, y1, y2 in plan.trunks %}
+    epitas::wire m2 {{ um(x) }} {{ um(y1) }} {{ um(x) }} {{ um(y2) }} 0.3 ;# {{ net }}
+{% endfor %}
+
+    # Track vias
+{% for x, y in plan.track_vias %}
+    epitas::via via2 {{ um(x) }} {{ um(y) }}
+{% endfor %}
+
+    # Ring ties
+{% for x, y in plan.stacks %}
+    epitas::via_stack {{ um(x) }} {{ um(y) }}
+{% endfor %}
+
+    # Ports
+{% for net, index, layer, box in plan.labels %}
+    epitas::port_label {{ net }} {{ index }} {{ layer }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2]) }} {{ um(box[3]) }}
+{% endfor %}
+
+    epitas::write_gds {{ plan.name }} {{ gds }}
+} message]} {
+    puts stderr "epitas: {{ plan.name }}: $message\n$::errorInfo"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,363 @@
+import importlib
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from epitas.spec import CELLS, SpecError, limit, load
+
+ROOT = Path(__file__).resolve().parents[1]
+SHIPPED = ROOT / "spec" / "cfd.yaml"
+LIMITS = ROOT / "signoff" / "cfd.limits.toml"
+
+SMALL_LIMITS = """\
+kind = "analog"
+kit = "{kit}"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {{vref = 0.5}}
+
+[[spec]]
+name = "jitter"
+figure = "jitter.jitter_ps"
+max = 200
+
+[[spec]]
+name = "{second}"
+figure = "walk.supply_ma"
+max = 2
+"""
+
+
+def sizing_built():
+    try:
+        module = importlib.import_module("epitas.sizing")
+    except ImportError:
+        return False
+    return hasattr(module, "main")
+
+
+def shipped():
+    data = yaml.safe_load(SHIPPED.read_text())
+    data["limits"] = str(LIMITS)
+    return data
+
+
+def write(folder, data, name="cfd.yaml"):
+    path = folder / name
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def refused(path, *fragments):
+    with pytest.raises(SpecError) as caught:
+        load(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: "), message
+    for fragment in fragments:
+        assert fragment in message, message
+    return message
+
+
+def small_limits(folder, kit="ihp-sg13g2", second="supply_current"):
+    path = folder / "small.limits.toml"
+    path.write_text(SMALL_LIMITS.format(kit=kit, second=second))
+    return path
+
+
+# Shipped specification
+
+def test_shipped_spec_loads(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spec = load()
+    assert spec.kit == "ihp-sg13g2"
+    assert spec.limits["kit"] == "ihp-sg13g2"
+    assert [corner["name"] for corner in spec.corners] == ["tt", "ss_hot", "ff_cold"]
+    assert spec.channel["fraction"] == 0.75
+    assert spec.devices["min_length_um"] >= 0.5
+    assert spec.budgets["supply_current_ua"] == 2000
+    assert spec.cell("cfd_comparator")["slopes_mv_ns"] == [6.75, 67.5]
+    assert limit(spec, "jitter")["max"] == 200
+
+
+def test_load_writes_nothing(tmp_path, monkeypatch):
+    path = write(tmp_path, shipped())
+    monkeypatch.chdir(tmp_path)
+    before = sorted(tmp_path.rglob("*"))
+    load(path)
+    assert sorted(tmp_path.rglob("*")) == before
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_known_cell_is_taken(tmp_path, name):
+    data = shipped()
+    data["cells"][name] = {"length_um": 0.5, "widths_um": [2, 4.5]}
+    spec = load(write(tmp_path, data))
+    assert spec.cell(name)["widths_um"] == [2, 4.5]
+
+
+# Unreadable files
+
+def test_missing_file(tmp_path):
+    refused(tmp_path / "absent.yaml", "no such specification file")
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("kit: ihp-sg13g2\nchannel: {fraction: [0.75\n", "does not parse"),
+    ("kit: ihp-sg13g2\n  limits: : :\n", "does not parse"),
+    ("channel:\n  fraction: 0.75\n  fraction: 0.8\n", "key fraction given twice at line 3"),
+    ("- kit\n- limits\n", "expected a mapping"),
+    ("", "expected a mapping"),
+])
+def test_garbled_yaml(tmp_path, text, fragment):
+    path = tmp_path / "cfd.yaml"
+    path.write_text(text)
+    refused(path, fragment)
+
+
+def test_binary_file(tmp_path):
+    path = tmp_path / "cfd.yaml"
+    path.write_bytes(b"kit: \xff\xfe\n")
+    refused(path, "not UTF-8")
+
+
+# Keys
+
+@pytest.mark.parametrize("section, key", [
+    (None, "kit"), (None, "limits"), (None, "devices"), (None, "channel"), (None, "budgets"), (None, "cells"),
+    ("devices", "nmos"), ("devices", "pmos"), ("devices", "resistor"), ("devices", "capacitor"),
+    ("devices", "min_length_um"),
+    ("channel", "fraction"), ("channel", "tau_ns"), ("channel", "vref_v"), ("channel", "vref_range_v"),
+    ("channel", "arming_threshold_mv"), ("channel", "rise_ns"), ("channel", "amplitude_v"),
+    ("budgets", "supply_current_ua"), ("budgets", "comparator_ua"), ("budgets", "regeneration_tau_ps"),
+    ("budgets", "zcd_gain"),
+])
+def test_missing_key(tmp_path, section, key):
+    data = shipped()
+    del (data[section] if section else data)[key]
+    name = f"{section}.{key}" if section else key
+    refused(write(tmp_path, data), f": {name}: missing")
+
+
+@pytest.mark.parametrize("section, key", [(None, "colour"), ("channel", "fracton"), ("devices", "bjt")])
+def test_unknown_key(tmp_path, section, key):
+    data = shipped()
+    (data[section] if section else data)[key] = 1
+    name = f"{section}.{key}" if section else key
+    refused(write(tmp_path, data), f": {name}: unknown key")
+
+
+def test_unknown_cell(tmp_path):
+    data = shipped()
+    data["cells"]["cfd_delay_line"] = {"length_um": 0.5}
+    refused(write(tmp_path, data), ": cells.cfd_delay_line: unknown cell")
+
+
+def test_cell_lookup(tmp_path):
+    path = write(tmp_path, shipped())
+    spec = load(path)
+    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_delay_line: unknown cell"):
+        spec.cell("cfd_delay_line")
+    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_filter: missing"):
+        spec.cell("cfd_filter")
+
+
+# Types
+
+@pytest.mark.parametrize("keys, value", [
+    (("kit",), 5),
+    (("limits",), None),
+    (("channel",), [0.75]),
+    (("channel", "fraction"), "0.75"),
+    (("channel", "fraction"), True),
+    (("channel", "fraction"), float("nan")),
+    (("channel", "tau_ns"), "1e-9"),
+    (("channel", "rise_ns"), 25),
+    (("channel", "rise_ns"), [25]),
+    (("channel", "amplitude_v"), [0.1, "1 V"]),
+    (("devices", "nmos"), 1),
+    (("devices", "min_length_um"), "0.5u"),
+    (("budgets", "zcd_gain"), None),
+    (("cells",), None),
+    (("cells", "cfd_comparator"), 150),
+    (("cells", "cfd_comparator", "preamp_tail_ua"), "150u"),
+    (("cells", "cfd_comparator", "slopes_mv_ns"), [6.75, "fast"]),
+    (("cells", "cfd_comparator", "slopes_mv_ns"), []),
+    (("cells", "cfd_comparator", "slopes_mv_ns"), {"low": 6.75}),
+])
+def test_wrong_type(tmp_path, keys, value):
+    data = shipped()
+    table = data
+    for key in keys[:-1]:
+        table = table[key]
+    table[keys[-1]] = value
+    refused(write(tmp_path, data), f": {'.'.join(keys)}", "expected")
+
+
+# Ranges
+
+@pytest.mark.parametrize("fraction, good", [(0.649, False), (0.65, True), (0.9, True), (0.901, False)])
+def test_fraction_limits(tmp_path, fraction, good):
+    data = shipped()
+    data["channel"]["fraction"] = fraction
+    path = write(tmp_path, data)
+    if good:
+        assert load(path).channel["fraction"] == fraction
+    else:
+        refused(path, ": channel.fraction: ")
+
+
+@pytest.mark.parametrize("length, good", [(0.49, False), (0.5, True), (2.0, True)])
+def test_min_length_limit(tmp_path, length, good):
+    data = shipped()
+    data["devices"]["min_length_um"] = length
+    path = write(tmp_path, data)
+    if good:
+        assert load(path).devices["min_length_um"] == length
+    else:
+        refused(path, ": devices.min_length_um: 0.49 is below 0.5")
+
+
+@pytest.mark.parametrize("section, key, value, fragment", [
+    ("channel", "tau_ns", 0, "channel.tau_ns: 0 must be above 0"),
+    ("channel", "tau_ns", -1.0, "channel.tau_ns: -1.0 must be above 0"),
+    ("channel", "vref_range_v", [0.39, 0.6], "channel.vref_range_v[0]: 0.39 is below 0.4"),
+    ("channel", "vref_range_v", [0.4, 0.601], "channel.vref_range_v[1]: 0.601 is above 0.6"),
+    ("channel", "vref_range_v", [0.6, 0.4], "channel.vref_range_v: low end 0.6 is above high end 0.4"),
+    ("channel", "arming_threshold_mv", 0, "channel.arming_threshold_mv: 0 must be above 0"),
+    ("channel", "rise_ns", [35, 25], "channel.rise_ns: low end 35 is above high end 25"),
+    ("channel", "amplitude_v", [0, 1.0], "channel.amplitude_v[0]: 0 must be above 0"),
+    ("budgets", "comparator_ua", -500, "budgets.comparator_ua: -500 must be above 0"),
+    ("budgets", "spare_ua", 0, "budgets.spare_ua: 0 must be above 0"),
+])
+def test_out_of_range(tmp_path, section, key, value, fragment):
+    data = shipped()
+    data[section][key] = value
+    refused(write(tmp_path, data), fragment)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("channel", "tau_ns", 0.001),
+    ("channel", "arming_threshold_mv", 0.1),
+    ("channel", "rise_ns", [30, 30]),
+    ("channel", "vref_range_v", [0.4, 0.6]),
+    ("budgets", "spare_ua", 1),
+])
+def test_in_range(tmp_path, section, key, value):
+    data = shipped()
+    data[section][key] = value
+    assert getattr(load(write(tmp_path, data)), section)[key] == value
+
+
+@pytest.mark.parametrize("vref, good", [(0.399, False), (0.4, True), (0.6, True), (0.601, False)])
+def test_vref_within_range(tmp_path, vref, good):
+    data = shipped()
+    data["channel"]["vref_v"] = vref
+    path = write(tmp_path, data)
+    if good:
+        assert load(path).channel["vref_v"] == vref
+    else:
+        refused(path, f": channel.vref_v: {vref} is outside vref_range_v [0.4, 0.6]")
+
+
+@pytest.mark.parametrize("vref_range, corner", [([0.45, 0.6], "ff_cold"), ([0.4, 0.55], "ss_hot")])
+def test_vref_range_covers_corners(tmp_path, vref_range, corner):
+    data = shipped()
+    data["channel"]["vref_range_v"] = vref_range
+    refused(write(tmp_path, data), ": channel.vref_range_v: ", f"corner {corner}")
+
+
+# Kit and devices
+
+def test_wrong_kit(tmp_path):
+    data = shipped()
+    data["kit"] = "nokit"
+    refused(write(tmp_path, data), ": kit: expected ihp-sg13g2, got nokit")
+
+
+def test_low_voltage_device_refused(tmp_path):
+    data = shipped()
+    data["devices"]["nmos"] = "sg13_lv_nmos"
+    refused(write(tmp_path, data), ": devices.nmos: expected sg13_hv_nmos, got sg13_lv_nmos")
+
+
+# Limits file
+
+def test_missing_limits_file(tmp_path):
+    data = shipped()
+    data["limits"] = str(tmp_path / "absent.limits.toml")
+    refused(write(tmp_path, data), ": limits: ", "absent.limits.toml: no such limits file")
+
+
+def test_garbled_limits_file(tmp_path):
+    limits = tmp_path / "garbled.limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n[[corner]\nname = "tt"\n')
+    data = shipped()
+    data["limits"] = str(limits)
+    refused(write(tmp_path, data), ": limits: ", "garbled.limits.toml")
+
+
+def test_limits_kit(tmp_path):
+    data = shipped()
+    data["limits"] = str(small_limits(tmp_path, kit="nokit"))
+    refused(write(tmp_path, data), "small.limits.toml: kit: expected ihp-sg13g2")
+
+
+def test_limits_without_corners(tmp_path):
+    limits = tmp_path / "bare.limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n')
+    data = shipped()
+    data["limits"] = str(limits)
+    refused(write(tmp_path, data), "bare.limits.toml: corner: no [[corner]] tables")
+
+
+def test_limits_corner_without_vdd(tmp_path):
+    limits = tmp_path / "corner.limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    data = shipped()
+    data["limits"] = str(limits)
+    refused(write(tmp_path, data), "corner.limits.toml: corner[0].vdd: missing")
+
+
+# Rows
+
+def test_limit_rows(tmp_path):
+    data = shipped()
+    data["limits"] = str(small_limits(tmp_path))
+    spec = load(write(tmp_path, data))
+    assert limit(spec, "supply_current")["max"] == 2
+    assert limit(spec, "jitter")["figure"] == "jitter.jitter_ps"
+    with pytest.raises(SpecError, match=r"small.limits.toml: spec.walk: no \[\[spec\]\] row"):
+        limit(spec, "walk")
+
+
+def test_limit_row_given_twice(tmp_path):
+    data = shipped()
+    data["limits"] = str(small_limits(tmp_path, second="jitter"))
+    spec = load(write(tmp_path, data))
+    with pytest.raises(SpecError, match=r"small.limits.toml: spec.jitter: 2 \[\[spec\]\] rows"):
+        limit(spec, "jitter")
+
+
+# Command line
+
+@pytest.mark.skipif(not sizing_built(), reason="sizing is not built yet")
+def test_command_reports_bad_spec(tmp_path):
+    data = shipped()
+    data["channel"]["fraction"] = 0.95
+    path = write(tmp_path, data)
+    result = subprocess.run(
+        [sys.executable, "-m", "epitas.cli", "--spec", str(path), "--build", str(tmp_path / "build"), "size"],
+        cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)},
+    )
+    assert result.returncode == 2, result.stderr
+    assert f"epitas: {path}: channel.fraction: 0.95 is above 0.9" in result.stderr
+    assert "Traceback" not in result.stderr

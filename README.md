@@ -1,0 +1,37 @@
+# Epitas
+
+Epitas sizes, draws and signs off timing front ends on IHP SG13G2 with the 3.3 V devices only
+(sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). A YAML specification goes in, and sized SPICE
+netlists, Magic Tcl layout scripts and GDS come out. The first block is the non-delay-line constant
+fraction discriminator (CFD) of "Design and Characterization of a Monolithic Non-delay Line Constant
+Fraction Discriminator for In-house Nuclear Physics Experiments with CPDA at VECC" (section "Design
+of Monolithic CFD Circuit"). Its first signed-off cell is the comparator, `cfd_comparator`
+(`doc/comparator.md`).
+
+## Use
+
+On a fresh machine two commands do all the set-up:
+
+    make          # virtual environment, gm/ID tables, sizing, netlists, layout and GDS for spec/cfd.yaml
+    make check    # the test command: the build above, pytest, and signoff run signoff/cfd.toml
+
+`make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
+runs the comparator's own bench at the three corners on the extracted cell.
+
+| Step | Command | Output |
+|---|---|---|
+| gm/ID tables | `epitas gmid` | `build/gmid/{nmos,pmos}_<corner>.npz` |
+| sizing | `epitas size` | `build/sizing/cfd.json` |
+| netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
+| layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
+| GDS | `make gds` | `build/gds/<cell>.gds` |
+
+The design inputs are in `spec/cfd.yaml`. The limits are never retyped there: they are read from the
+locked `signoff/cfd.limits.toml`.
+
+## Tools
+
+The flow needs ngspice, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+`signoff run signoff/cfd.toml` counts as signed off. Rows that are not met yet, and cells, faults
+and tests not built yet, are listed in `signoff/pending`, which CI prints.
