@@ -44,7 +44,7 @@ layout: build/sizing/cfd.json
 gds: netlist layout
 	mkdir -p build/gds
 	for cell in $(CELLS); do \
-	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl < /dev/null > $$cell.magic.log 2>&1) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) build/layout/$$cell.tcl < /dev/null > build/layout/$$cell.magic.log 2>&1 \
 	    || { tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
 	done

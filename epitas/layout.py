@@ -45,6 +45,7 @@ WELL_TO_TAP = 620           # n-well past its n+ ring, and p+ ring past the n-we
 WELL_MARGIN = 800
 DEVICE_TO_RING = 1000
 WELL_TO_NMOS = 1000         # n-well to an NMOS row's top (NW.d1 asks 0.62 um)
+TIE_REACH = 19500           # diffusion to its ring, under the 20 um of LU.a and LU.b
 
 
 class LayoutError(SpecError):
@@ -204,6 +205,10 @@ class Device:
             return (self.x - half, self.y - low, self.x + half, self.y + low)
         return (self.x - half, self.y - self.below, self.x + half, self.y + self.above)
 
+    def diffusion(self):
+        half = self.core_width // 2
+        return (self.x - half, self.y - self.finger // 2, self.x + half, self.y + self.finger // 2)
+
     def columns(self):
         """Contact columns as (net, x): drains at even columns in orientation N."""
         sign = -1 if self.orient == "FN" else 1
@@ -220,6 +225,14 @@ class Device:
         offset = (2 * index + 1 - self.fingers) * self.pitch // 2
         sign = -1 if self.orient == "FN" else 1
         return self.x + sign * offset, self.y - self.finger // 2 - GATE_CONTACT
+
+
+def _reach(box, ring):
+    """Greatest distance from a point of box to the nearest side of ring."""
+    def axis(low, high, side_low, side_high):
+        middle = max(low, min(high, (side_low + side_high) // 2))
+        return min(middle - side_low, side_high - middle)
+    return min(axis(box[0], box[2], ring[0], ring[2]), axis(box[1], box[3], ring[1], ring[3]))
 
 
 def devices_of(cell):
@@ -382,6 +395,17 @@ def plan(name, cell):
         result.wells.append((well_left, well_bottom, well_right, well_top))
         result.rings.append(("n", nring_left, nring_bottom, nring_right, nring_top))
         nring_x = nring_left + RING // 2
+
+    # Latch-up reach of the rings
+    inner_p = (RING, RING, ring_right - RING, ring_top - RING)
+    inner_n = (nring_left + RING, nring_bottom + RING, nring_right - RING,
+               nring_top - RING) if has_pmos else None
+    for device in devices:
+        reach = _reach(device.diffusion(), inner_n if device.pmos else inner_p)
+        if reach > TIE_REACH:
+            raise LayoutError(f"{name}: device {device.name} has diffusion {reach / 1000:.1f} um "
+                              f"from its tap ring, over {TIE_REACH / 1000:g} um; "
+                              f"the cell needs a tap row")
 
     # Stubs from the devices to the tracks
     for (gate, drain), (_, members) in zip(channels, rows):

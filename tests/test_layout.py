@@ -1,0 +1,207 @@
+import copy
+import json
+import os
+import shutil
+import subprocess
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from epitas import layout
+from epitas.layout import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+PAIR = ["dummy", "m1", "m2", "m2", "m1", "m1", "m2", "m2", "m1", "dummy"]
+
+
+def device(name, model, d, g, s, w, l, ng, row, group=None):
+    bulk = "vss" if model == "sg13_hv_nmos" else "vdd"
+    return {"name": name, "model": model, "d": d, "g": g, "s": s, "b": bulk,
+            "w": w, "l": l, "ng": ng, "row": row, "group": group or name}
+
+
+def comparator():
+    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+    devices = []
+    count = {}
+    for group in PAIR:
+        count[group] = count.get(group, 0) + 1
+        if group == "dummy":
+            devices.append(device(f"md{count[group]}", nmos, "vss", "vss", "vss", 5, 0.5, 1,
+                                  "pair", "dummy"))
+        else:
+            drain, gate = ("pa", "inp") if group == "m1" else ("pb", "inn")
+            devices.append(device(f"{group}{'abcd'[count[group] - 1]}", nmos, drain, gate, "tail",
+                                  5, 0.5, 1, "pair", group))
+    devices += [
+        device("mb", nmos, "ibias", "ibias", "vss", 4, 1, 1, "nbias"),
+        device("m0", nmos, "tail", "ibias", "vss", 32, 1, 8, "nbias"),
+        device("m7", nmos, "xa", "xa", "vss", 2, 0.5, 1, "nlatch"),
+        device("m8", nmos, "xb", "xb", "vss", 2, 0.5, 1, "nlatch"),
+        device("m9", nmos, "xa", "xb", "vss", 3, 0.5, 1, "nlatch"),
+        device("m10", nmos, "xb", "xa", "vss", 2, 0.5, 1, "nlatch"),
+        device("mr", nmos, "xa", "rst", "vss", 1, 0.5, 1, "nlatch"),
+        device("m11", nmos, "m", "xb", "vss", 2, 0.5, 1, "nlatch"),
+        device("m12", nmos, "ob", "xa", "vss", 2, 0.5, 1, "nlatch"),
+        device("m16", nmos, "out", "ob", "vss", 1, 0.5, 1, "nlatch"),
+        device("m3", pmos, "pa", "pa", "vdd", 4, 0.5, 2, "pmos"),
+        device("m4", pmos, "pb", "pb", "vdd", 4, 0.5, 2, "pmos"),
+        device("m5", pmos, "xa", "pa", "vdd", 6, 0.5, 3, "pmos"),
+        device("m6", pmos, "xb", "pb", "vdd", 4, 0.5, 2, "pmos"),
+        device("m13", pmos, "m", "m", "vdd", 2, 0.5, 1, "pmos"),
+        device("m14", pmos, "ob", "m", "vdd", 2, 0.5, 1, "pmos"),
+        device("m15", pmos, "out", "ob", "vdd", 2, 0.5, 1, "pmos"),
+    ]
+    return {"ports": ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"],
+            "rows": ["pair", "nbias", "nlatch", "pmos"], "devices": devices}
+
+
+def write_sizing(build, data):
+    path = Path(build) / "sizing" / "cfd.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+# Placement
+
+def test_pair_row_keeps_order_with_dummies_and_one_centroid():
+    places = layout.placement(comparator())
+    pair = sorted((place["x"], name) for name, place in places.items() if place["row"] == "pair")
+    groups = [places[name]["group"] for _, name in pair]
+    assert groups == PAIR
+    centroid = {}
+    for group in ("m1", "m2"):
+        xs = [x for x, name in pair if places[name]["group"] == group]
+        centroid[group] = sum(xs) / len(xs)
+    assert centroid["m1"] == pytest.approx(centroid["m2"], abs=1e-9)
+
+
+def test_every_device_placed_once_without_overlap():
+    cell = comparator()
+    places = layout.placement(cell)
+    assert sorted(places) == sorted(item["name"] for item in cell["devices"])
+    boxes = [(p["x"] - p["width"] / 2, p["x"] + p["width"] / 2, p["row"]) for p in places.values()]
+    for index, (left, right, row) in enumerate(boxes):
+        for other_left, other_right, other_row in boxes[index + 1:]:
+            if row == other_row:
+                assert right <= other_left or other_right <= left
+
+
+def test_rows_bottom_to_top_and_pmos_in_the_well():
+    cell = comparator()
+    plan = layout.plan("cfd_comparator", cell)
+    heights = [min(device.y for device in members) for _, members in plan.rows]
+    assert heights == sorted(heights)
+    well = plan.wells[0]
+    for device in plan.devices:
+        box = device.diffusion()
+        inside = well[0] < box[0] and box[2] < well[2] and well[1] < box[1] and box[3] < well[3]
+        assert inside == device.pmos
+
+
+def test_every_port_labelled_in_order():
+    plan = layout.plan("cfd_comparator", comparator())
+    assert [(net, index) for net, index, _, _ in plan.labels] == \
+        [(port, index) for index, port in enumerate(comparator()["ports"], start=1)]
+
+
+def test_cells_wrapper_and_bare_mapping_read_alike(tmp_path):
+    bare = write_sizing(tmp_path / "bare", {"cfd_comparator": comparator()})
+    wrapped = write_sizing(tmp_path / "wrapped", {"cells": {"cfd_comparator": comparator()}})
+    assert layout.load_cells(bare) == layout.load_cells(wrapped)
+
+
+# Errors
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no sizing"):
+        layout.main(Namespace(spec="spec/cfd.yaml", build=str(tmp_path), out=None))
+
+
+def test_garbled_sizing_fails(tmp_path):
+    path = write_sizing(tmp_path, {})
+    path.write_text('{"cfd_comparator": {"ports": [')
+    with pytest.raises(LayoutError, match="unreadable"):
+        layout.load_cells(path)
+
+
+def test_unknown_model_fails():
+    cell = comparator()
+    cell["devices"][3]["model"] = "sg13_lv_nmos"
+    with pytest.raises(LayoutError, match="unknown model 'sg13_lv_nmos'"):
+        layout.placement(cell)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("l", 0.49, "under 0.5 um"),
+    ("l", 0.505, "off the 10 nm grid"),
+    ("w", 0.29, "under 0.3 um"),
+    ("row", "nowhere", "not in rows"),
+    ("b", "tail", "bulk"),
+])
+def test_bad_device_fails(key, value, message):
+    cell = comparator()
+    cell["devices"][1][key] = value
+    with pytest.raises(LayoutError, match=message):
+        layout.placement(cell)
+
+
+@pytest.mark.parametrize("width, splits", [(5.0, True), (4.99, False)])
+def test_fingers_round_within_two_per_mille(width, splits):
+    cell = comparator()
+    cell["devices"][1].update(w=width, ng=3)
+    if splits:
+        assert layout.placement(cell)["m1a"]["width"] > 0
+    else:
+        with pytest.raises(LayoutError, match="does not split"):
+            layout.placement(cell)
+
+
+def test_smallest_length_and_finger_pass():
+    cell = comparator()
+    cell["devices"][1].update(l=0.5, w=0.3)
+    assert layout.placement(cell)["m1a"]["height"] > 0
+
+
+def test_pmos_row_below_nmos_fails():
+    cell = comparator()
+    cell["rows"] = ["pmos", "pair", "nbias", "nlatch"]
+    with pytest.raises(LayoutError, match="PMOS rows must be above"):
+        layout.placement(cell)
+
+
+def test_missing_device_key_fails():
+    cell = comparator()
+    del cell["devices"][0]["ng"]
+    with pytest.raises(LayoutError, match="missing 'ng'"):
+        layout.placement(cell)
+
+
+def test_cell_past_tap_reach_fails():
+    cell = comparator()
+    wide = [device(f"mw{row}{index}", "sg13_hv_nmos", "vss", "vss", "vss", 10, 0.5, 1, f"wide{row}",
+                   "dummy") for row in range(5) for index in range(30)]
+    cell["devices"] += wide
+    cell["rows"] = [f"wide{row}" for row in range(5)] + cell["rows"]
+    with pytest.raises(LayoutError, match="tap row"):
+        layout.placement(cell)
+
+
+# Magic
+
+@pytest.mark.magic
+@pytest.mark.skipif(shutil.which("magic") is None or not MAGICRC.exists(), reason="no Magic or kit")
+def test_magic_draws_the_comparator(tmp_path):
+    gds = tmp_path / "cfd_comparator.gds"
+    script = tmp_path / "cfd_comparator.tcl"
+    script.write_text(layout.render("cfd_comparator", comparator(), gds))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+        stdin=subprocess.DEVNULL, capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert gds.exists() and b"cfd_comparator" in gds.read_bytes()
