@@ -228,11 +228,8 @@ class Device:
 
 
 def _reach(box, ring):
-    """Greatest distance from a point of box to the nearest side of ring."""
-    def axis(low, high, side_low, side_high):
-        middle = max(low, min(high, (side_low + side_high) // 2))
-        return min(middle - side_low, side_high - middle)
-    return min(axis(box[0], box[2], ring[0], ring[2]), axis(box[1], box[3], ring[1], ring[3]))
+    """Distance from the nearest point of box to the nearest side of ring, box inside ring."""
+    return min(box[0] - ring[0], ring[2] - box[2], box[1] - ring[1], ring[3] - box[3])
 
 
 def devices_of(cell):
@@ -396,14 +393,15 @@ def plan(name, cell):
         result.rings.append(("n", nring_left, nring_bottom, nring_right, nring_top))
         nring_x = nring_left + RING // 2
 
-    # Latch-up reach of the rings
+    # Latch-up reach of the rings, read as the kit's deck reads LU.a and LU.b:
+    # some part of each device's diffusion lies within the reach of its tie
     inner_p = (RING, RING, ring_right - RING, ring_top - RING)
     inner_n = (nring_left + RING, nring_bottom + RING, nring_right - RING,
                nring_top - RING) if has_pmos else None
     for device in devices:
         reach = _reach(device.diffusion(), inner_n if device.pmos else inner_p)
         if reach > TIE_REACH:
-            raise LayoutError(f"{name}: device {device.name} has diffusion {reach / 1000:.1f} um "
+            raise LayoutError(f"{name}: device {device.name} lies {reach / 1000:.1f} um "
                               f"from its tap ring, over {TIE_REACH / 1000:g} um; "
                               f"the cell needs a tap row")
 

@@ -8,7 +8,7 @@ from ..spec import SpecError
 from .common import device, fingers, vgs_for_gm_id, width_for
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
-ROWS = ["pair", "nbias", "nlatch", "pmos"]
+ROWS = ["pair", "nbias", "nlatch", "nlogic", "pmos"]
 
 
 def pair_order(units):
@@ -110,15 +110,15 @@ def size(spec, tables, corner):
     inverter_p = logic * cell["inverter_pmos_ratio"]
     devices += [
         device("m15", "pmos", "s", "ob", "vdd", "vdd", inverter_p, length, 1, "pmos", "inverter"),
-        device("m16", "nmos", "s", "ob", "vss", "vss", logic, length, 1, "nlatch", "inverter"),
+        device("m16", "nmos", "s", "ob", "vss", "vss", logic, length, 1, "nlogic", "inverter"),
         device("m17", "pmos", "n1", "rst", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
         device("m18", "pmos", "out", "qb", "n1", "vdd", logic_p, length, 1, "pmos", "latch"),
-        device("m19", "nmos", "out", "rst", "vss", "vss", logic, length, 1, "nlatch", "latch"),
-        device("m20", "nmos", "out", "qb", "vss", "vss", logic, length, 1, "nlatch", "latch"),
+        device("m19", "nmos", "out", "rst", "vss", "vss", logic, length, 1, "nlogic", "latch"),
+        device("m20", "nmos", "out", "qb", "vss", "vss", logic, length, 1, "nlogic", "latch"),
         device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
         device("m22", "pmos", "qb", "out", "n2", "vdd", logic_p, length, 1, "pmos", "latch"),
-        device("m23", "nmos", "qb", "s", "vss", "vss", logic, length, 1, "nlatch", "latch"),
-        device("m24", "nmos", "qb", "out", "vss", "vss", logic, length, 1, "nlatch", "latch"),
+        device("m23", "nmos", "qb", "s", "vss", "vss", logic, length, 1, "nlogic", "latch"),
+        device("m24", "nmos", "qb", "out", "vss", "vss", logic, length, 1, "nlogic", "latch"),
     ]
 
     design = {

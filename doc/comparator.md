@@ -32,13 +32,13 @@ times the delay, about 0.3 mV.
 
 | Figure | tt | ss_hot | ff_cold | Schematic tt |
 |---|---|---|---|---|
-| delay at 6.75 mV/ns (ns) | 4.75 | 5.71 | 4.20 | 2.77 |
-| delay at 67.5 mV/ns (ns) | 3.17 | 3.80 | 2.84 | 1.59 |
-| delay spread (ps) | 1578 | 1913 | 1361 | 1180 |
-| set threshold at the input (mV) | 2.92 | 2.91 | 2.91 | 2.35 |
-| same, referred through a gain of 5 (mV) | 0.58 | 0.58 | 0.58 | 0.47 |
-| regeneration time constant, simulated (ps) | 125 | 199 | 92 | 43 |
-| regeneration time constant, hand calculation (ps) | 100 | 158 | 73 | 29 |
+| delay at 6.75 mV/ns (ns) | 4.54 | 5.41 | 4.06 | 2.77 |
+| delay at 67.5 mV/ns (ns) | 2.96 | 3.53 | 2.66 | 1.59 |
+| delay spread (ps) | 1586 | 1881 | 1396 | 1180 |
+| set threshold at the input (mV) | 2.83 | 2.78 | 2.86 | 2.35 |
+| same, referred through a gain of 5 (mV) | 0.57 | 0.56 | 0.57 | 0.47 |
+| regeneration time constant, simulated (ps) | 105 | 166 | 77 | 43 |
+| regeneration time constant, hand calculation (ps) | 85 | 136 | 63 | 29 |
 | quiescent supply current (uA) | 482 | 463 | 505 | 482 |
 
 The extracted columns come from `python -m epitas.characterise` on the layout of this change, and
@@ -50,19 +50,19 @@ capacitance of one node by the transconductance that drives it:
 tau = C / (gm_n + gm_p - gds), where C sums the gate capacitance of the two devices that node drives,
 the junction and overlap capacitance of the three drains on it, and half the extracted wiring on
 `out` and `qb`, and gm comes from the NMOS and the stacked PMOS driven by the other node. At tt on the
-extracted cell this gives C = 48.5 fF and gm = 0.50 mS, so 100 ps against 125 ps simulated. The hand
-figure lies 20 % low after extraction and 33 % low on the schematic, because it leaves out the
+extracted cell this gives C = 41.6 fF and gm = 0.50 mS, so 85 ps against 105 ps simulated. The hand
+figure lies 18 % low after extraction and 33 % low on the schematic, because it leaves out the
 Miller doubling of the cross-coupled gate-drain overlap and the series resistance of the PMOS stack.
 
 ## Open points
 
 - The regeneration time constant misses its 50 ps target after extraction at every corner. The
-  schematic meets it at tt and ff_cold. The routing adds about 30 fF to each latch node, and at
+  schematic meets it at tt and ff_cold. The routing adds about 27 fF to each latch node, and at
   ss_hot even the schematic sits at 67 ps, because the hv devices at 120 C and 3.0 V have too little
   gm for their own capacitance. A compact latch with short local wiring is the next step.
 - The delay spread between the two slopes, 1.4 to 1.9 ns, is three to four times the walk budget of 500 ps
   on its own. The decision stage has too little gain, so the buffer needs several millivolts
   at the input before it switches, and that takes nanoseconds on a slow ramp.
-- The set threshold of +2.9 mV, 0.58 mV at the ZCD input, is outside the +-0.25 mV of the
+- The set threshold of +2.8 mV, 0.57 mV at the ZCD input, is outside the +-0.25 mV of the
   zcd_offset row. It comes from the buffer, whose mirror halves sit at different VDS at the switching
   point. Both rows stay in `signoff/pending` with these figures.
