@@ -8,14 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .kit import MOS as DEVICES
 from .spec import SpecError, corners as limit_corners, load_limits
 from .spice import SpiceError, corner_libs, run_many
-
-# Model, inner PSP instance and polarity of each device
-DEVICES = {
-    "nmos": ("sg13_hv_nmos", "nsg13_hv_nmos", 1.0),
-    "pmos": ("sg13_hv_pmos", "nsg13_hv_pmos", -1.0),
-}
 
 # PSP reports these as magnitudes for both polarities. sfl is the flicker noise density at 1 Hz.
 QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss", "sid", "sfl")
@@ -77,8 +72,9 @@ def sweep_deck(device, corner, length, grid):
     ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says, and that thread spins.
     pre_set num_threads=1 takes effect before the circuit is read and halves the CPU time.
     """
-    model, inner, sign = DEVICES[device]
-    vectors = ["v(g)", "v(d)", "v(b)"] + [f"@n.xm1.{inner}[{name}]" for name in QUANTITIES]
+    mos = DEVICES[device]
+    model, sign = mos.model, mos.sign
+    vectors = ["v(g)", "v(d)", "v(b)"] + [mos.probe("xm1", name) for name in QUANTITIES]
     drains = " ".join(number(sign * value) for value in grid.vds)
     bulks = " ".join(number(-sign * value) for value in grid.vsb)
     vgs = grid.vgs
@@ -116,7 +112,7 @@ def sweep_deck(device, corner, length, grid):
 
 def read_sweep(path, device, grid):
     """Arrays indexed (vgs, vds, vsb) from one sweep file, per um of W where they scale."""
-    sign = DEVICES[device][2]
+    sign = DEVICES[device].sign
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -220,7 +216,7 @@ def build(corners, build_dir, jobs=None, grid=GRID):
                 for quantity in QUANTITIES
             }
             info = {
-                "model": DEVICES[device][0],
+                "model": DEVICES[device].model,
                 "corner": corner["name"],
                 "process": corner["process"],
                 "temp": number(corner["temp"]),
@@ -341,14 +337,17 @@ class Table:
             result = result + weight * array[nearest]
         return result
 
-    def lookup(self, quantity, length, vgs, vds, vsb=0.0, width=1.0):
+    def lookup(self, quantity, length, vgs, vds, vsb=0.0, width=1.0, fingers=1):
         """Value at a bias point, scaled to width (um) where it scales with W.
 
         Arguments may be numpy arrays that broadcast together. width=1 gives the value per um.
+        fingers is the device's finger count, so width / fingers is its finger width.
         """
         array, form = self._quantity(quantity)
         if np.any(np.asarray(width) <= 0):
             raise TableError(f"{self.path}: width must be positive, got {width}")
+        if np.any(np.asarray(fingers) < 1):
+            raise TableError(f"{self.path}: fingers must be 1 or more, got {fingers}")
         point = (length, vgs, vds, vsb)
         value = self._interpolate(array, point)
         if form == "logarithmic":
@@ -359,7 +358,7 @@ class Table:
             value = value * np.asarray(width, float)
         return float(value) if np.ndim(value) == 0 else value
 
-    def vgs_for_current(self, ids, width, length, vds, vsb=0.0):
+    def vgs_for_current(self, ids, width, length, vds, vsb=0.0, fingers=1):
         """VGS (VSG for PMOS) that gives drain current ids (A) in a device of width um."""
         if not ids > 0 or not width > 0:
             raise TableError(f"{self.path}: current and width must be positive, "

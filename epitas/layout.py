@@ -5,15 +5,13 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
+from . import templates
+from .kit import BY_MODEL
 from .spec import MIN_LENGTH_UM, SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
 LIBRARY = ROOT / "layout" / "epitas.tcl"
 
-MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 GROUND = "vss"
 SUPPLY = "vdd"
 DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "ng", "row", "group")
@@ -98,15 +96,16 @@ def check_cell(name, cell):
         if device["name"] in names:
             raise LayoutError(f"{label}: listed twice")
         names.add(device["name"])
-        kind = MODELS.get(device["model"])
-        if kind is None:
+        mos = BY_MODEL.get(device["model"])
+        if mos is None:
             raise LayoutError(f"{label}: unknown model {device['model']!r}, "
-                              f"expected one of {', '.join(MODELS)}")
+                              f"expected one of {', '.join(BY_MODEL)}")
+        kind = mos.kind
         if device["row"] not in rows:
             raise LayoutError(f"{label}: row {device['row']!r} is not in rows")
         if polarity.setdefault(device["row"], kind) != kind:
             raise LayoutError(f"{label}: row {device['row']!r} mixes NMOS and PMOS")
-        bulk = GROUND if kind == "n" else SUPPLY
+        bulk = GROUND if kind == "nmos" else SUPPLY
         if device["b"] != bulk:
             raise LayoutError(f"{label}: bulk {device['b']} must be {bulk}, "
                               f"the cell has one substrate and one n-well")
@@ -116,11 +115,11 @@ def check_cell(name, cell):
         if row not in polarity:
             raise LayoutError(f"{name}: row {row!r} has no device")
     kinds = [polarity[row] for row in rows]
-    if "p" in kinds and "n" in kinds[kinds.index("p"):]:
+    if "pmos" in kinds and "nmos" in kinds[kinds.index("pmos"):]:
         raise LayoutError(f"{name}: PMOS rows must be above every NMOS row")
     nets = {device[key] for device in cell["devices"] for key in "dgs"}
     for port in cell["ports"]:
-        if port not in nets and not (port == SUPPLY and "p" in kinds):
+        if port not in nets and not (port == SUPPLY and "pmos" in kinds):
             raise LayoutError(f"{name}: port {port} reaches no device")
 
 
@@ -174,7 +173,7 @@ class Device:
 
     @property
     def pmos(self):
-        return MODELS[self.model] == "p"
+        return BY_MODEL[self.model].kind == "pmos"
 
     @property
     def pitch(self):
@@ -476,11 +475,6 @@ def area(cell, name=None):
 
 # Script
 
-def environment():
-    return Environment(loader=FileSystemLoader(str(TEMPLATES)), undefined=StrictUndefined,
-                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-
-
 def _relative(path):
     path = Path(path)
     try:
@@ -491,8 +485,8 @@ def _relative(path):
 
 def render(name, cell, gds, source="build/sizing/cfd.json"):
     layout = plan(name, cell)
-    template_name = f"{name}.tcl.j2" if (TEMPLATES / f"{name}.tcl.j2").exists() else "cell.tcl.j2"
-    return environment().get_template(template_name).render(
+    template_name = f"{name}.tcl.j2" if templates.exists(f"{name}.tcl.j2") else "cell.tcl.j2"
+    return templates.environment().get_template(template_name).render(
         plan=layout, um=_um, source=source, library=_relative(LIBRARY), gds=_relative(gds))
 
 

@@ -3,16 +3,8 @@
 import json
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
+from . import templates
 from .spec import SpecError
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-
-
-def environment():
-    return Environment(loader=FileSystemLoader(str(TEMPLATES)), undefined=StrictUndefined,
-                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
 def number(value):
@@ -20,7 +12,7 @@ def number(value):
 
 
 def render(name, cell, source="build/sizing/cfd.json"):
-    template = environment().get_template(f"{name}.spice.j2")
+    template = templates.environment().get_template(f"{name}.spice.j2")
     blocks = []
     for item in cell["devices"]:
         if item["block"] not in blocks:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import yaml
 
-KIT = "ihp-sg13g2"
+from .kit import DEVICES, KIT
 
 CELLS = (
     "cfd_attenuator", "cfd_filter", "cfd_follower", "cfd_diffamp", "cfd_comparator",
@@ -15,7 +15,6 @@ CELLS = (
 )
 
 SECTIONS = ("kit", "limits", "devices", "channel", "budgets", "cells")
-DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "resistor": "rppd", "capacitor": "cap_cmim"}
 CHANNEL = ("fraction", "tau_ns", "vref_v", "vref_range_v", "arming_threshold_mv", "rise_ns", "amplitude_v")
 BUDGETS = ("supply_current_ua", "comparator_ua", "regeneration_tau_ps", "zcd_gain")
 

@@ -1,5 +1,6 @@
 """Batch ngspice runs, one folder and one thread per job."""
 
+import math
 import os
 import re
 import shutil
@@ -8,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from .kit import KIT
+
 SEED = 7
 
 
@@ -17,7 +19,9 @@ class SpiceError(RuntimeError):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError(f"PDK_ROOT is not set: point it at the folder that holds {KIT}")
     if not Path(root, KIT).is_dir():
         raise SpiceError(f"PDK_ROOT={root} holds no {KIT}")
     return Path(root)
@@ -65,20 +69,44 @@ class Result:
     figures: dict
 
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?inf|nan"
+# name = value, and what .meas adds behind it: from= to=, at=, targ= trig=
+FIGURE = re.compile(rf"^\s*([^\s=]+)\s*=\s*({NUMBER}|failed)((?:\s+[a-z]+=\s*(?:{NUMBER}))*)\s*$",
+                    re.IGNORECASE)
 
 
 def parse_figures(text):
+    """Every 'name = value' line of ngspice output; a failed measure reads as nan."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            value = match.group(2)
+            figures[match.group(1)] = math.nan if value.lower() == "failed" else float(value)
     return figures
 
 
-def run(deck_text, folder, name="deck", files=()):
-    """Write deck_text into folder, run ngspice in batch there and return its figures."""
+def require(figures, names, text, where):
+    """The named figures, each present and finite, or a SpiceError that says which are not."""
+    problems = []
+    for name in names:
+        value = figures.get(name)
+        if value is None:
+            shown = [line.strip() for line in text.splitlines()
+                     if re.match(rf"^\s*{re.escape(name)}\s*=", line)]
+            problems.append(f"{name}: unparsed line {shown[0][:80]!r}" if shown else f"{name}: missing")
+        elif not math.isfinite(value):
+            problems.append(f"{name}: {value}")
+    if problems:
+        raise SpiceError(f"{where}: no figure for " + "; ".join(problems))
+    return {name: figures[name] for name in names}
+
+
+def run(deck_text, folder, name="deck", files=(), figures=()):
+    """Write deck_text into folder, run ngspice in batch there and return its figures.
+
+    Each name in figures must come out as a finite value, or the run fails.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -100,7 +128,9 @@ def run(deck_text, folder, name="deck", files=()):
     if proc.returncode != 0 or bad:
         detail = "\n".join(bad[:10]) or proc.stderr[-2000:]
         raise SpiceError(f"ngspice failed in {folder} (exit {proc.returncode}):\n{detail}")
-    return Result(folder, text, parse_figures(text))
+    found = parse_figures(text)
+    require(found, figures, text, f"ngspice in {folder}")
+    return Result(folder, text, found)
 
 
 def run_many(jobs, workers=None):

@@ -30,7 +30,7 @@ def tables(build_dir):
 
 def operating_point(folder, device, length, vgs, vds, vsb, width):
     """ids and gm from ngspice op with the source lifted off ground."""
-    model, inner, _ = gmid.DEVICES[device]
+    mos = gmid.DEVICES[device]
     if device == "nmos":
         source = 0.3
         gate, drain, bulk = source + vgs, source + vds, source - vsb
@@ -45,12 +45,12 @@ def operating_point(folder, device, length, vgs, vds, vsb, width):
         f"vg g 0 {gate}",
         f"vd d 0 {drain}",
         f"vb b 0 {bulk}",
-        f"xm1 d g s b {model} w={width}u l={length}u ng=1",
+        f"xm1 d g s b {mos.model} w={width}u l={length}u ng=1",
         ".control",
         "pre_set num_threads=1",
         "op",
-        f"let ids = @n.xm1.{inner}[ids]",
-        f"let gm = @n.xm1.{inner}[gm]",
+        f"let ids = {mos.probe('xm1', 'ids')}",
+        f"let gm = {mos.probe('xm1', 'gm')}",
         "print ids gm",
         ".endc",
         ".end",

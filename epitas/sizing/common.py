@@ -4,9 +4,9 @@ import math
 
 import numpy as np
 
+from ..kit import MOS
 from ..spec import SpecError
 
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 GRID_UM = 0.5
 MIN_FINGER_UM = 2.0
 
@@ -51,10 +51,10 @@ def fingers(width, finger_um):
 
 def device(name, kind, drain, gate, source, body, width, length, count, row, block,
            group=None, current=None):
-    if kind not in MODELS:
+    if kind not in MOS:
         raise SpecError(f"{name}: unknown device kind {kind}")
     return {
-        "name": name, "model": MODELS[kind], "kind": kind,
+        "name": name, "model": MOS[kind].model, "kind": kind,
         "d": drain, "g": gate, "s": source, "b": body,
         "w": width, "l": length, "ng": count,
         "row": row, "block": block, "group": group or name,
