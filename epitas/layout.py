@@ -43,7 +43,7 @@ WELL_TO_TAP = 620           # n-well past its n+ ring, and p+ ring past the n-we
 WELL_MARGIN = 800
 DEVICE_TO_RING = 1000
 WELL_TO_NMOS = 1000         # n-well to an NMOS row's top (NW.d1 asks 0.62 um)
-TIE_REACH = 19500           # diffusion to its ring, under the 20 um of LU.a and LU.b
+TIE_REACH = 19500           # diffusion to its nearest tap, under the 20 um of LU.a and LU.b
 
 
 class LayoutError(SpecError):
@@ -226,9 +226,10 @@ class Device:
         return self.x + sign * offset, self.y - self.finger // 2 - GATE_CONTACT
 
 
-def _reach(box, ring):
-    """Distance from the nearest point of box to the nearest side of ring, box inside ring."""
-    return min(box[0] - ring[0], ring[2] - box[2], box[1] - ring[1], ring[3] - box[3])
+def _side_reach(members, left, right):
+    """Farthest any device of a row lies from the nearer of two vertical tap sides."""
+    return max(min(device.diffusion()[0] - left, right - device.diffusion()[2])
+               for device in members)
 
 
 def devices_of(cell):
@@ -264,6 +265,7 @@ class Plan:
     gate_vias: list = field(default_factory=list)   # (x, y)
     track_vias: list = field(default_factory=list)  # (x, y)
     stacks: list = field(default_factory=list)      # (x, y)
+    strips: list = field(default_factory=list)      # tap strips (kind, x1, y1, x2, y2)
     trunks: list = field(default_factory=list)      # (net, x, y1, y2)
     rings: list = field(default_factory=list)       # (kind, x1, y1, x2, y2)
     wells: list = field(default_factory=list)
@@ -354,10 +356,15 @@ def plan(name, cell):
     well_right = nring_right + WELL_TO_TAP
     ring_right = well_right + WELL_MARGIN + RING if has_pmos else x_end + DEVICE_TO_RING + RING
 
-    # Rows and channels, bottom to top
+    # Rows and channels, bottom to top. A row that lies out of tap reach of the ring's left and
+    # right sides gets a tap strip across the ring below it, once the last tap below is out of
+    # reach too, so the latch-up rules hold by construction.
     result = Plan(name=name, ports=list(cell["ports"]), devices=devices, rows=rows)
     channels = []
     cursor = RING + RING_CLEARANCE
+    last_tap = RING
+    sides = (RING, ring_right - RING)
+    strip_ends = (ring_left, ring_right)
     well_bottom = nring_bottom = None
     previous_top = None
     for index, (row, members) in enumerate(rows):
@@ -365,6 +372,16 @@ def plan(name, cell):
             well_bottom = max(cursor - CHANNEL_GAP + PITCH, previous_top + WELL_TO_NMOS)
             nring_bottom = well_bottom + WELL_TO_TAP
             cursor = nring_bottom + RING + RING_CLEARANCE
+            last_tap = nring_bottom + RING
+            sides = (nring_left + RING, nring_right - RING)
+            strip_ends = (nring_left, nring_right)
+        if _side_reach(members, *sides) > TIE_REACH:
+            lowest = cursor + (len(gate_nets[index]) - 1) * PITCH + GATE_CLEARANCE + POLY_BELOW
+            if lowest - last_tap > TIE_REACH:
+                kind = "n" if members[0].pmos else "p"
+                result.strips.append((kind, strip_ends[0], cursor, strip_ends[1], cursor + RING))
+                last_tap = cursor + RING
+                cursor = last_tap + RING_CLEARANCE
         gate = [Track(net, cursor + offset * PITCH)
                 for offset, net in enumerate(gate_nets[index])]
         baseline = gate[-1].y + GATE_CLEARANCE
@@ -391,18 +408,6 @@ def plan(name, cell):
         result.wells.append((well_left, well_bottom, well_right, well_top))
         result.rings.append(("n", nring_left, nring_bottom, nring_right, nring_top))
         nring_x = nring_left + RING // 2
-
-    # Latch-up reach of the rings, read as the kit's deck reads LU.a and LU.b:
-    # some part of each device's diffusion lies within the reach of its tie
-    inner_p = (RING, RING, ring_right - RING, ring_top - RING)
-    inner_n = (nring_left + RING, nring_bottom + RING, nring_right - RING,
-               nring_top - RING) if has_pmos else None
-    for device in devices:
-        reach = _reach(device.diffusion(), inner_n if device.pmos else inner_p)
-        if reach > TIE_REACH:
-            raise LayoutError(f"{name}: device {device.name} lies {reach / 1000:.1f} um "
-                              f"from its tap ring, over {TIE_REACH / 1000:g} um; "
-                              f"the cell needs a tap row")
 
     # Stubs from the devices to the tracks
     for (gate, drain), (_, members) in zip(channels, rows):

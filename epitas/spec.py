@@ -38,18 +38,29 @@ def load_limits(path="signoff/cfd.limits.toml"):
         raise SpecError(f"{path}: {error}") from None
 
 
-def corners(limits):
-    """Corners of the locked limits with the passives' defaults filled in."""
+def corners(limits, where="limits"):
+    """Corners of the locked limits with the passives' defaults filled in.
+
+    Only what Epitas reads is checked here; the structure of the file is signoff's to judge.
+    """
+    rows = limits.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise SpecError(f"{where}: corner: no [[corner]] tables")
     result = []
-    for corner in limits.get("corner", []):
+    for index, corner in enumerate(rows):
+        label = f"corner[{index}]"
+        corner = _mapping(where, label, corner)
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                _fail(where, f"{label}.{key}", "missing")
         result.append({
-            "name": corner["name"],
-            "process": corner["process"],
-            "vdd": float(corner["vdd"]),
-            "temp": float(corner["temp"]),
-            "res": corner.get("res", "typ"),
-            "cap": corner.get("cap", "typ"),
-            "params": dict(corner.get("params", {})),
+            "name": _text(where, f"{label}.name", corner["name"]),
+            "process": _text(where, f"{label}.process", corner["process"]),
+            "vdd": float(_number(where, f"{label}.vdd", corner["vdd"], positive=True)),
+            "temp": float(_number(where, f"{label}.temp", corner["temp"])),
+            "res": _text(where, f"{label}.res", corner.get("res", "typ")),
+            "cap": _text(where, f"{label}.cap", corner.get("cap", "typ")),
+            "params": dict(_mapping(where, f"{label}.params", corner.get("params", {}))),
         })
     return result
 
@@ -95,29 +106,23 @@ def load(path="spec/cfd.yaml"):
         limits = load_limits(limits_path)
     except SpecError as error:
         raise SpecError(f"{path}: limits: {error}") from None
-    _check_limits(path, limits_path, limits, channel)
+    try:
+        corner_list = corners(limits, limits_path)
+    except SpecError as error:
+        raise SpecError(f"{path}: limits: {error}") from None
+    _check_vref(path, limits_path, corner_list, channel)
 
     return Spec(
         path=path,
         kit=kit,
         limits_path=limits_path,
         limits=limits,
-        corners=corners(limits),
+        corners=corner_list,
         devices=devices,
         channel=channel,
         budgets=budgets,
         cells=cells,
     )
-
-
-def limit(spec, row):
-    """The locked [[spec]] row of that name."""
-    rows = [entry for entry in spec.limits.get("spec", []) if entry.get("name") == row]
-    if not rows:
-        raise SpecError(f"{spec.limits_path}: spec.{row}: no [[spec]] row of that name")
-    if len(rows) > 1:
-        raise SpecError(f"{spec.limits_path}: spec.{row}: {len(rows)} [[spec]] rows share the name")
-    return dict(rows[0])
 
 
 # YAML reading
@@ -220,49 +225,17 @@ def _cells(path, value):
     return table
 
 
-def _check_limits(path, limits_path, limits, channel):
-    prefix = f"limits: {limits_path}"
-    if limits.get("kit") != KIT:
-        _fail(path, f"{prefix}: kit", f"expected {KIT}, got {_shown(limits.get('kit'))}")
-
-    rows = limits.get("corner")
-    if not isinstance(rows, list) or not rows:
-        _fail(path, f"{prefix}: corner", "no [[corner]] tables")
-    names = set()
-    for index, corner in enumerate(rows):
-        where = f"{prefix}: corner[{index}]"
-        corner = _mapping(path, where, corner)
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
-                _fail(path, f"{where}.{key}", "missing")
-        name = _text(path, f"{where}.name", corner["name"])
-        if name in names:
-            _fail(path, f"{where}.name", f"corner {name} given twice")
-        names.add(name)
-        _text(path, f"{where}.process", corner["process"])
-        _number(path, f"{where}.vdd", corner["vdd"], positive=True)
-        _number(path, f"{where}.temp", corner["temp"])
-        for key in ("res", "cap"):
-            if key in corner:
-                _text(path, f"{where}.{key}", corner[key])
-        params = _mapping(path, f"{where}.params", corner.get("params", {}))
-
-        # Each bench takes vref from the corner, so the sizing range must cover it.
-        if "vref" in params:
-            vref = _number(path, f"{where}.params.vref", params["vref"])
-            low, high = channel["vref_range_v"]
-            if not low <= vref <= high:
-                _fail(path, "channel.vref_range_v",
-                      f"[{low}, {high}] leaves out vref {vref} of corner {name} in {limits_path}")
-
-    rows = limits.get("spec", [])
-    if not isinstance(rows, list):
-        _fail(path, f"{prefix}: spec", f"expected [[spec]] tables, got {_shown(rows)}")
-    for index, row in enumerate(rows):
-        row = _mapping(path, f"{prefix}: spec[{index}]", row)
-        if "name" not in row:
-            _fail(path, f"{prefix}: spec[{index}].name", "missing")
-        _text(path, f"{prefix}: spec[{index}].name", row["name"])
+def _check_vref(path, limits_path, corner_list, channel):
+    """Each bench takes vref from its corner, so the sizing range must cover every corner's vref."""
+    low, high = channel["vref_range_v"]
+    for corner in corner_list:
+        if "vref" not in corner["params"]:
+            continue
+        vref = _number(path, f"limits: {limits_path}: corner {corner['name']}: params.vref",
+                       corner["params"]["vref"])
+        if not low <= vref <= high:
+            _fail(path, "channel.vref_range_v",
+                  f"[{low}, {high}] leaves out vref {vref} of corner {corner['name']} in {limits_path}")
 
 
 # Values

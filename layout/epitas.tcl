@@ -198,6 +198,23 @@ proc epitas::ring {kind x1 y1 x2 y2 width} {
     }
 }
 
+# A horizontal tap strip across a ring, outer box (x1, y1, x2, y2), joined
+# to the ring's left and right sides in diffusion and metal1. Its contacts
+# stop short of the ring as the ring's own do.
+proc epitas::tap_strip {kind x1 y1 x2 y2 ring_width} {
+    switch -- $kind {
+        p {set diffusion hvpsd; set contact hvpsc}
+        n {set diffusion hvnsd; set contact hvnsc}
+        default {epitas::fail "tap strip kind $kind is not p or n"}
+    }
+    epitas::rect $diffusion $x1 $y1 $x2 $y2
+    epitas::rect m1 $x1 $y1 $x2 $y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set corner [expr {$ring_width + 0.4}]
+    epitas::rect $contact [expr {$x1 + $corner}] [expr {$middle - 0.08}] \
+        [expr {$x2 - $corner}] [expr {$middle + 0.08}]
+}
+
 proc epitas::nwell {x1 y1 x2 y2} {
     epitas::rect nwell $x1 $y1 $x2 $y2
 }

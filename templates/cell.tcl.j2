@@ -18,6 +18,9 @@ if {[catch {
 {% for ring in plan.rings %}
     epitas::ring {{ ring[0] }} {{ um(ring[1]) }} {{ um(ring[2]) }} {{ um(ring[3]) }} {{ um(ring[4]) }} 0.6
 {% endfor %}
+{% for strip in plan.strips %}
+    epitas::tap_strip {{ strip[0] }} {{ um(strip[1]) }} {{ um(strip[2]) }} {{ um(strip[3]) }} {{ um(strip[4]) }} 0.6
+{% endfor %}
 
     # Gate vias
 {% for x, y in plan.gate_vias %}

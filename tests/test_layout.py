@@ -181,21 +181,45 @@ def test_missing_device_key_fails():
         layout.placement(cell)
 
 
-def test_cell_past_tap_reach_fails():
-    cell = comparator()
-    wide = [device(f"mw{row}{index}", "sg13_hv_nmos", "vss", "vss", "vss", 10, 0.5, 1, f"wide{row}",
-                   "dummy") for row in range(5) for index in range(30)]
-    cell["devices"] += wide
-    cell["rows"] = [f"wide{row}" for row in range(5)] + cell["rows"]
-    with pytest.raises(LayoutError, match="tap row"):
-        layout.placement(cell)
+def wide_rows(cell, count, per_row=30):
+    """count rows of wide NMOS dummies under the cell's own rows."""
+    rows = [f"wide{row}" for row in range(count)]
+    cell["devices"] += [device(f"mw{row}{index}", "sg13_hv_nmos", "vss", "vss", "vss", 10, 0.5, 1,
+                               f"wide{row}", "dummy") for row in range(count) for index in range(per_row)]
+    cell["rows"] = rows + cell["rows"]
+    return cell
+
+
+def test_comparator_needs_no_tap_strip():
+    assert layout.plan("cfd_comparator", comparator()).strips == []
+
+
+def test_wide_tall_cell_gets_tap_strips_below_far_rows():
+    plan = layout.plan("wide", wide_rows(comparator(), 5))
+    strips = [strip for strip in plan.strips if strip[0] == "p"]
+    assert strips, "no tap strip in a cell of five wide rows"
+    ring = plan.rings[0]
+    for _, x1, y1, x2, y2 in strips:
+        assert (x1, x2) == (ring[1], ring[3])
+        assert y2 - y1 == layout.RING
+    # each strip sits in a channel, clear of every device's poly and diffusion
+    for device in plan.devices:
+        low, high = device.y - device.below, device.y + device.above
+        for _, _, y1, _, y2 in strips:
+            assert y2 < low or high < y1
+
+
+def test_narrow_cell_gets_no_tap_strip_however_tall():
+    plan = layout.plan("narrow", wide_rows(comparator(), 8, per_row=2))
+    assert plan.strips == []
 
 
 # Magic
 
 @pytest.mark.magic
-@pytest.mark.skipif(shutil.which("magic") is None or not MAGICRC.exists(), reason="no Magic or kit")
 def test_magic_draws_the_comparator(tmp_path):
+    assert shutil.which("magic"), "Magic is not on PATH"
+    assert MAGICRC.is_file(), f"no Magic set-up of the kit at {MAGICRC}"
     gds = tmp_path / "cfd_comparator.gds"
     script = tmp_path / "cfd_comparator.tcl"
     script.write_text(layout.render("cfd_comparator", comparator(), gds))

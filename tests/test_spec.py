@@ -1,4 +1,3 @@
-import importlib
 import os
 import re
 import subprocess
@@ -8,42 +7,11 @@ from pathlib import Path
 import pytest
 import yaml
 
-from epitas.spec import CELLS, SpecError, limit, load
+from epitas.spec import CELLS, SpecError, corners, load
 
 ROOT = Path(__file__).resolve().parents[1]
 SHIPPED = ROOT / "spec" / "cfd.yaml"
 LIMITS = ROOT / "signoff" / "cfd.limits.toml"
-
-SMALL_LIMITS = """\
-kind = "analog"
-kit = "{kit}"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-params = {{vref = 0.5}}
-
-[[spec]]
-name = "jitter"
-figure = "jitter.jitter_ps"
-max = 200
-
-[[spec]]
-name = "{second}"
-figure = "walk.supply_ma"
-max = 2
-"""
-
-
-def sizing_built():
-    try:
-        module = importlib.import_module("epitas.sizing")
-    except ImportError:
-        return False
-    return hasattr(module, "main")
-
 
 def shipped():
     data = yaml.safe_load(SHIPPED.read_text())
@@ -67,12 +35,6 @@ def refused(path, *fragments):
     return message
 
 
-def small_limits(folder, kit="ihp-sg13g2", second="supply_current"):
-    path = folder / "small.limits.toml"
-    path.write_text(SMALL_LIMITS.format(kit=kit, second=second))
-    return path
-
-
 # Shipped specification
 
 def test_shipped_spec_loads(monkeypatch):
@@ -85,7 +47,8 @@ def test_shipped_spec_loads(monkeypatch):
     assert spec.devices["min_length_um"] >= 0.5
     assert spec.budgets["supply_current_ua"] == 2000
     assert spec.cell("cfd_comparator")["slopes_mv_ns"] == [6.75, 67.5]
-    assert limit(spec, "jitter")["max"] == 200
+    assert spec.corners[1] == {"name": "ss_hot", "process": "ss", "vdd": 3.0, "temp": 120.0,
+                               "res": "wcs", "cap": "wcs", "params": {"vref": 0.6}}
 
 
 def test_load_writes_nothing(tmp_path, monkeypatch):
@@ -305,12 +268,6 @@ def test_garbled_limits_file(tmp_path):
     refused(write(tmp_path, data), ": limits: ", "garbled.limits.toml")
 
 
-def test_limits_kit(tmp_path):
-    data = shipped()
-    data["limits"] = str(small_limits(tmp_path, kit="nokit"))
-    refused(write(tmp_path, data), "small.limits.toml: kit: expected ihp-sg13g2")
-
-
 def test_limits_without_corners(tmp_path):
     limits = tmp_path / "bare.limits.toml"
     limits.write_text('kit = "ihp-sg13g2"\n')
@@ -327,29 +284,22 @@ def test_limits_corner_without_vdd(tmp_path):
     refused(write(tmp_path, data), "corner.limits.toml: corner[0].vdd: missing")
 
 
-# Rows
-
-def test_limit_rows(tmp_path):
+def test_limits_corner_with_text_vdd(tmp_path):
+    limits = tmp_path / "corner.limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "3.3"\ntemp = 27\n')
     data = shipped()
-    data["limits"] = str(small_limits(tmp_path))
-    spec = load(write(tmp_path, data))
-    assert limit(spec, "supply_current")["max"] == 2
-    assert limit(spec, "jitter")["figure"] == "jitter.jitter_ps"
-    with pytest.raises(SpecError, match=r"small.limits.toml: spec.walk: no \[\[spec\]\] row"):
-        limit(spec, "walk")
+    data["limits"] = str(limits)
+    refused(write(tmp_path, data), "corner.limits.toml: corner[0].vdd: expected a number")
 
 
-def test_limit_row_given_twice(tmp_path):
-    data = shipped()
-    data["limits"] = str(small_limits(tmp_path, second="jitter"))
-    spec = load(write(tmp_path, data))
-    with pytest.raises(SpecError, match=r"small.limits.toml: spec.jitter: 2 \[\[spec\]\] rows"):
-        limit(spec, "jitter")
+def test_corner_defaults_for_passives():
+    read = corners({"corner": [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}]})
+    assert read == [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27.0, "res": "typ",
+                     "cap": "typ", "params": {}}]
 
 
 # Command line
 
-@pytest.mark.skipif(not sizing_built(), reason="sizing is not built yet")
 def test_command_reports_bad_spec(tmp_path):
     data = shipped()
     data["channel"]["fraction"] = 0.95
