@@ -27,7 +27,7 @@ build/gmid/.built: $(VENV)/.installed epitas/gmid.py signoff/cfd.limits.toml
 	touch $@
 
 size: build/sizing/cfd.json
-build/sizing/cfd.json: build/gmid/.built $(SPEC) $(wildcard epitas/sizing/*.py) $(wildcard templates/*.spice.j2)
+build/sizing/cfd.json: build/gmid/.built $(SPEC) $(wildcard epitas/sizing/*.py) epitas/operating_point.py $(wildcard templates/*.spice.j2)
 	$(EPITAS) --spec $(SPEC) size
 
 # build/cells is what signoff compares with the committed cells/

@@ -29,3 +29,15 @@ def test_missing_or_garbled_values_miss():
     misses = prediction_misses(predicted, simulated, QUANTITIES, 0.15)
     assert set(misses) == {"gds", "sid"}
     assert relative_error(1.0, 0.0) == math.inf
+
+
+def test_marked_prediction_misses_every_quantity():
+    simulated = {"gm": 1e-3, "gds": 1e-5, "sid": 1e-23}
+    marked = {"outside": {"axis": "vds", "value": 0.04, "low": 0.05, "high": 3.3}}
+    assert set(prediction_misses(marked, simulated, QUANTITIES, 0.15)) == set(QUANTITIES)
+
+
+def test_not_finite_simulated_value_misses():
+    predicted = {"gm": 1e-3}
+    for bad in (float("nan"), float("inf")):
+        assert prediction_misses(predicted, {"gm": bad}, ("gm",), 0.15) == {"gm": math.inf}

@@ -1,55 +1,257 @@
-"""Predicted gm, gds and sid of every comparator device against ngspice op at tt."""
+"""Table predictions of every sized device against ngspice op at the sizing corner."""
 
+import copy
 import json
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from epitas import operating_point as op
 from epitas import spec as specification
 from epitas.checks import prediction_misses
-from epitas.sizing import comparator
+from epitas.gmid import Table
+from epitas.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "cfd.json"
+CASES = Path(__file__).resolve().parent / "cases"
 TOLERANCE = 0.15
-QUANTITIES = ("gm", "gds", "sid")
+COMPARED = ("gm", "gds", "sid")
 
-# Logic devices at rest are off or fully on at a VDS below the table's first point, so their
-# small-signal values are not what the tables predict. Listed under epitas:test:operating_point.
-LISTED_MISSES = {name: "logic device at rest" for name in
-                 ("m16", "m17", "m18", "m19", "m20", "m21", "m22", "m23", "m24")}
+# Logic devices at rest are off or fully on with VDS below the tables' first point (m18 with its
+# VSG just below zero), so their predictions are marked outside the table on this axis. Listed
+# under epitas:test:operating_point.
+AT_REST = {("cfd_comparator", name): "vds" for name in
+           ("m16", "m17", "m19", "m20", "m21", "m22")}
+AT_REST[("cfd_comparator", "m18")] = "vgs"
+
+# Off at the top of the VDS axis, inside the tables. A 2 um finger leaks about 1.7 times the
+# current per um of the 10 um finger that the tables scale from.
+LEAKAGE = {("cfd_comparator", name): "off at VDS = 3.3 V, narrow-finger leakage is 40 % above "
+           "the tables" for name in ("m23", "m24")}
 
 
-def sized_cell():
+def sized_cells():
     if not SIZING.exists():
         pytest.fail(f"{SIZING} is missing: run make size first")
-    return json.loads(SIZING.read_text())["cells"]["cfd_comparator"]
+    return json.loads(SIZING.read_text())["cells"]
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    cell = sized_cell()
-    corner = specification.load(ROOT / "spec" / "cfd.yaml").corners[0]
-    _, devices = comparator.run_op(cell, corner, tmp_path_factory.mktemp("op"))
-    return devices
+    spec = specification.load(ROOT / "spec" / "cfd.yaml")
+    result = {}
+    for name, cell in sized_cells().items():
+        corner = op.corner_of(spec, name, cell)
+        _, result[name] = op.simulate(name, cell, corner, tmp_path_factory.mktemp(name))
+    return result
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return {kind: Table.load(ROOT / "build", kind, "tt") for kind in ("nmos", "pmos")}
 
 
 def device_cases():
-    cell = sized_cell() if SIZING.exists() else {"devices": []}
+    cells = json.loads(SIZING.read_text())["cells"] if SIZING.exists() else {}
     cases = []
-    for item in cell["devices"]:
-        if item["group"] == "dummy":
-            continue
-        marks = []
-        if item["name"] in LISTED_MISSES:
-            marks.append(pytest.mark.xfail(reason=LISTED_MISSES[item["name"]], strict=False))
-        cases.append(pytest.param(item, id=item["name"], marks=marks))
-    return cases or [pytest.param(None, id="no-sizing")]
+    for name, cell in cells.items():
+        for item in cell["devices"]:
+            if op.tied(item):
+                continue
+            marks = []
+            if (name, item["name"]) in LEAKAGE:
+                marks.append(pytest.mark.xfail(reason=LEAKAGE[(name, item["name"])], strict=True))
+            cases.append(pytest.param(name, item, id=f"{name}-{item['name']}", marks=marks))
+    return cases or [pytest.param(None, None, id="no-sizing")]
 
 
-@pytest.mark.parametrize("item", device_cases())
-def test_prediction_within_tolerance(item, simulated):
+# Sized cells
+
+@pytest.mark.parametrize("name, item", device_cases())
+def test_prediction_within_tolerance(name, item, simulated):
     assert item is not None, f"{SIZING} holds no devices"
-    misses = prediction_misses(item["prediction"], simulated[item["name"]], QUANTITIES, TOLERANCE)
-    assert not misses, f"{item['name']}: " + ", ".join(
+    prediction = item["prediction"]
+    assert prediction is not None, f"{name} {item['name']}: no prediction"
+    listed = AT_REST.get((name, item["name"]))
+    if "outside" in prediction:
+        mark = prediction["outside"]
+        assert not op.analog(item), f"{name} {item['name']}: analog device marked: {mark['reason']}"
+        assert mark["axis"] == listed, (f"{name} {item['name']}: marked outside the table "
+                                        f"({mark['reason']}), listed for {listed}")
+        pytest.xfail(f"at rest, {mark['reason']}")
+    assert listed is None, f"{name} {item['name']}: listed outside the table on {listed} but predicted"
+    misses = prediction_misses(prediction, simulated[name][item["name"]], COMPARED, TOLERANCE)
+    assert not misses, f"{name} {item['name']}: " + ", ".join(
         f"{quantity} off by {error:.0%}" for quantity, error in misses.items())
+
+
+def test_only_tied_devices_go_unpredicted():
+    for name, cell in sized_cells().items():
+        for item in cell["devices"]:
+            assert (item["prediction"] is None) == op.tied(item), f"{name} {item['name']}"
+
+
+def test_deck_biases_the_listed_ports():
+    cell = sized_cells()["cfd_comparator"]
+    corner = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27.0}
+    text = op.deck("cfd_comparator", cell, corner).splitlines()
+    for line in ("vvdd vdd 0 3.3", "vvss vss 0 0", "vrst rst 0 3.3", "vinp inp 0 2.8",
+                 "vinn inn 0 2.8", "iibias 0 ibias 20u",
+                 "xdut inp inn rst ibias out vdd vss cfd_comparator"):
+        assert line in text
+    assert not [line for line in text if line.startswith(("vout", "iout"))]
+
+
+# Reading op output
+
+def mirror():
+    return json.loads((CASES / "mirror.json").read_text())
+
+
+def mirror_output():
+    return (CASES / "mirror_op.txt").read_text()
+
+
+def test_read_takes_every_voltage_and_device_value():
+    voltages, devices = op.read(mirror_output(), mirror(), "mirror")
+    assert voltages == {"ref": pytest.approx(0.92502606083), "vss": 0.0, "out": 1.5}
+    assert devices["m2"]["ids"] == pytest.approx(4.1480597124e-05)
+    assert set(devices["m1"]) == set(op.QUANTITIES)
+
+
+@pytest.mark.parametrize("line", ["@n.xdut.xm2.nsg13_hv_nmos[sid]", "v(ref)"])
+def test_read_missing_value_fails(line):
+    text = "\n".join(row for row in mirror_output().splitlines() if not row.startswith(line))
+    with pytest.raises(SpiceError, match=rf"{re.escape(line)}: missing"):
+        op.read(text, mirror(), "mirror")
+
+
+def test_read_garbled_line_fails():
+    text = mirror_output().replace("[gds] = 2.3333584807e-06", "[gds] = 2.33335x4807e-06")
+    with pytest.raises(SpiceError, match=r"xm2.*gds.*unparsed line"):
+        op.read(text, mirror(), "mirror")
+
+
+# Bias data of a sizing module
+
+@pytest.mark.parametrize("ports, message", [
+    ({"vdd": {"v": 3.3}}, "vdd, which is not a port"),
+    ({"ref": {"v": 1.0, "ua": 20.0}}, "must be"),
+    ({"ref": {"ma": 1.0}}, "must be"),
+    ({"ref": {"v": "high"}}, "not a number"),
+    ({"ref": {"v": float("nan")}}, "not a number"),
+])
+def test_bad_bias_data_fails(ports, message):
+    cell = mirror()
+    cell["operating_point"]["ports"] = ports
+    with pytest.raises(op.OperatingPointError, match=message):
+        op.sources("mirror", cell)
+
+
+def test_missing_bias_data_fails():
+    cell = mirror()
+    del cell["operating_point"]
+    with pytest.raises(op.OperatingPointError, match="no operating_point"):
+        op.sources("mirror", cell)
+
+
+def test_unknown_corner_fails():
+    spec = SimpleNamespace(corners=[{"name": "tt"}], limits_path="signoff/cfd.limits.toml")
+    cell = mirror()
+    cell["operating_point"]["corner"] = "nokit"
+    with pytest.raises(op.OperatingPointError, match="'nokit' is not a corner"):
+        op.corner_of(spec, "mirror", cell)
+
+
+# Table edges
+
+def device(current_ua=None):
+    return {"name": "m1", "kind": "nmos", "w": 4.0, "l": 1.0, "ng": 1, "current_ua": current_ua}
+
+
+def edge_point(table, axis, side, offset):
+    """VGS, VDS and VSB with one axis at offset past (positive) or inside its edge."""
+    point = {"vgs": 1.0, "vds": 1.0, "vsb": 0.0}
+    values = table.axes[axis]
+    point[axis] = values[0] - offset if side == "below" else values[-1] + offset
+    return point["vgs"], point["vds"], point["vsb"]
+
+
+@pytest.mark.parametrize("axis", ["vgs", "vds"])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_logic_device_just_past_the_edge_is_marked(tables, axis, side):
+    table = tables["nmos"]
+    point = edge_point(table, axis, side, 1e-3)
+    prediction = op.predict_device("cell", table, device(), *point)
+    mark = prediction["outside"]
+    assert mark["axis"] == axis and mark["value"] == pytest.approx(point[("vgs", "vds").index(axis)])
+    assert (mark["low"], mark["high"]) == (table.axes[axis][0], table.axes[axis][-1])
+    assert f"{axis} = " in mark["reason"] and side in mark["reason"]
+    assert not set(prediction) & set(op.QUANTITIES)
+
+
+@pytest.mark.parametrize("axis", ["vgs", "vds"])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_analog_device_just_past_the_edge_fails(tables, axis, side):
+    table = tables["nmos"]
+    with pytest.raises(op.OperatingPointError, match=rf"cell: m1 \(designed for 20.0 uA\).*{axis} = "):
+        op.predict_device("cell", table, device(20.0), *edge_point(table, axis, side, 1e-3))
+
+
+@pytest.mark.parametrize("current_ua", [None, 20.0])
+@pytest.mark.parametrize("axis", ["vgs", "vds"])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_just_inside_the_edge_is_predicted(tables, current_ua, axis, side):
+    table = tables["nmos"]
+    prediction = op.predict_device("cell", table, device(current_ua),
+                                   *edge_point(table, axis, side, -1e-3))
+    assert "outside" not in prediction
+    assert all(prediction[quantity] > 0 for quantity in op.QUANTITIES)
+
+
+def test_analog_device_with_its_current_past_the_table_fails(tables):
+    table = tables["nmos"]
+    with pytest.raises(op.OperatingPointError, match="cell: m1: .*outside the table"):
+        op.predict_device("cell", table, device(20.0), 1.0, 1.0, 0.0, current=1.0)
+
+
+# Bias solve
+
+def test_bias_solve_meets_the_injected_current(tables):
+    cell = mirror()
+    voltages, _ = op.read(mirror_output(), cell, "mirror")
+    start = dict(voltages, ref=0.7)
+    solved = op.solve_bias("mirror", cell, tables, start)
+    assert set(solved) == set(voltages) and solved["out"] == 1.5
+    first = cell["devices"][0]
+    carried = op.lookup(tables["nmos"], first, "ids", *op.terminal_voltages(first, solved))
+    assert carried == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_mirror_predictions_within_tolerance(tables):
+    cell = mirror()
+    voltages, simulated = op.read(mirror_output(), cell, "mirror")
+    op.predict("mirror", cell, tables, voltages)
+    for item in cell["devices"]:
+        assert not prediction_misses(item["prediction"], simulated[item["name"]], COMPARED, TOLERANCE)
+
+
+def test_device_without_a_current_on_an_analog_net_fails(tables):
+    cell = mirror()
+    logic = copy.deepcopy(cell["devices"][1])
+    logic.update(name="m3", d="ref", current_ua=None)
+    cell["devices"].append(logic)
+    voltages, _ = op.read(mirror_output(), mirror(), "mirror")
+    with pytest.raises(op.OperatingPointError, match="m3 has its d on the analog net ref"):
+        op.solve_bias("mirror", cell, tables, voltages)
+
+
+def test_bias_solve_past_the_table_fails(tables):
+    cell = mirror()
+    cell["operating_point"]["ports"]["ref"] = {"ua": 1e6}
+    voltages, _ = op.read(mirror_output(), cell, "mirror")
+    with pytest.raises(op.OperatingPointError, match="m1 .*leaves the nmos table in the bias solve"):
+        op.solve_bias("mirror", cell, tables, voltages)

@@ -1,9 +1,5 @@
 """cfd_comparator: preamplifier, decision stage, output buffer, inverter and reset latch."""
 
-from pathlib import Path
-
-from .. import spice
-from ..netlist import render
 from ..spec import SpecError
 from .common import device, fingers, vgs_for_gm_id, width_for
 
@@ -128,156 +124,13 @@ def size(spec, tables, corner):
         "decision_ratio": round(cross_width / diode_width, 4),
         "buffer_ua": round(buffer_current * 1e6, 3),
     }
-    return {"ports": PORTS, "rows": ROWS, "devices": devices, "design": design}
 
+    # op bias: rst high holds the latch at rest with out low
+    ports = {
+        "vdd": {"v": vdd}, "vss": {"v": 0.0}, "rst": {"v": vdd},
+        "inp": {"v": round(common_mode, 4)}, "inn": {"v": round(common_mode, 4)},
+        "ibias": {"ua": cell["bias_ua"]},
+    }
+    return {"ports": PORTS, "rows": ROWS, "devices": devices, "design": design,
+            "operating_point": {"corner": corner["name"], "ports": ports}}
 
-QUANTITIES = ("gm", "gds", "sid", "ids")
-
-
-def op_deck(cell, corner, common_mode):
-    return "\n".join([
-        "* cfd_comparator operating point for the sizing predictions",
-        spice.corner_libs(corner["process"], corner["res"], corner["cap"]),
-        render("cfd_comparator", cell),
-        f"vdd vdd 0 {corner['vdd']}",
-        f"ib vdd ibias {cell['design']['bias_ua']}u",
-        f"vrst rst 0 {corner['vdd']}",
-        f"vp inp 0 {common_mode}",
-        f"vn inn 0 {common_mode}",
-        "xdut inp inn rst ibias out vdd 0 cfd_comparator",
-        ".control",
-        f".options temp={corner['temp']}",
-        "op",
-        *[f"print v(xdut.{net})" if net not in ("vdd", "vss", *cell["ports"]) else f"print v({net})"
-          for net in nets(cell) if net not in ("vss",)],
-        *[f"print @n.xdut.x{item['name']}.n{item['model']}[{quantity}]"
-          for item in cell["devices"] for quantity in QUANTITIES],
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def nets(cell):
-    found = []
-    for item in cell["devices"]:
-        for terminal in "dgsb":
-            if item[terminal] not in found:
-                found.append(item[terminal])
-    return found
-
-
-def read_op(text, cell):
-    values = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2:
-            key = parts[0].strip()
-            try:
-                values[key] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                continue
-    voltages = {"vss": 0.0}
-    for net in nets(cell):
-        if net == "vss":
-            continue
-        key = f"v(xdut.{net})" if net not in cell["ports"] else f"v({net})"
-        if key not in values:
-            raise SpecError(f"operating point: no value for {key}")
-        voltages[net] = values[key]
-    devices = {}
-    for item in cell["devices"]:
-        record = {}
-        for quantity in QUANTITIES:
-            key = f"@n.xdut.x{item['name']}.n{item['model']}[{quantity}]"
-            if key not in values:
-                raise SpecError(f"operating point: no value for {key}")
-            record[quantity] = values[key]
-        devices[item["name"]] = record
-    return voltages, devices
-
-
-def terminal_voltages(item, voltages):
-    """VGS, VDS and VSB as magnitudes (VSG, VSD and VBS for PMOS)."""
-    sign = 1.0 if item["kind"] == "nmos" else -1.0
-    gate, drain, source, body = (voltages[item[terminal]] for terminal in "gdsb")
-    return sign * (gate - source), sign * (drain - source), sign * (source - body)
-
-
-def run_op(cell, corner, folder):
-    common_mode = cell["design"]["input_common_mode_v"]
-    result = spice.run(op_deck(cell, corner, common_mode), folder, name="op")
-    return read_op(result.stdout, cell)
-
-
-def expected_currents(cell, tables, voltages):
-    """Drain currents from the bias current through each mirror at its simulated VDS.
-
-    A mirror output carries the table current at its diode's VGS and its own VDS, so the
-    channel-length modulation of every copy is in the prediction.
-    """
-    devices = {item["name"]: item for item in cell["devices"]}
-    bias = cell["design"]["bias_ua"] * 1e-6
-    gates = {}
-
-    def bias_point(name):
-        item = devices[name]
-        return (tables[item["kind"]], item, *terminal_voltages(item, voltages))
-
-    def gate_for(name, current):
-        table, item, _, vds, vsb = bias_point(name)
-        vgs = table.vgs_for_current(current, item["w"], item["l"], vds, vsb)
-        gates[name] = vgs
-        return vgs
-
-    def copy(name, vgs):
-        table, item, _, vds, vsb = bias_point(name)
-        return float(table.lookup("ids", item["l"], vgs, vds, vsb, width=item["w"]))
-
-    currents = {"mb": bias}
-    tail = copy("m0", gate_for("mb", bias))
-    currents["m0"] = tail
-    pair = [item for item in cell["devices"] if item["group"] in ("m1", "m2")]
-    for item in pair:
-        currents[item["name"]] = tail / len(pair)
-    for load, mirror in (("m3", "m5"), ("m4", "m6")):
-        currents[load] = tail / 2
-        currents[mirror] = copy(mirror, gate_for(load, tail / 2))
-    for mirror, diode, cross in (("m5", "m7", "m9"), ("m6", "m8", "m10")):
-        share = devices[diode]["w"] / (devices[diode]["w"] + devices[cross]["w"])
-        currents[diode] = currents[mirror] * share
-        currents[cross] = currents[mirror] - currents[diode]
-    for diode, copy_name, load in (("m8", "m11", "m13"), ("m7", "m12", "m14")):
-        currents[copy_name] = copy(copy_name, gate_for(diode, currents[diode]))
-    currents["m13"] = currents["m11"]
-    currents["m14"] = copy("m14", gate_for("m13", currents["m13"]))
-    return currents
-
-
-def predict(cell, spec, build):
-    """Table predictions of gm, gds and sid at each device's simulated VDS and VSB.
-
-    The analog devices take VGS from their expected current, the logic devices from the
-    simulated operating point, where rst holds the latch in its idle state.
-    """
-    from ..gmid import Table
-
-    corner = spec.corners[0]
-    tables = {kind: Table.load(build, kind, corner["name"]) for kind in ("nmos", "pmos")}
-    voltages, _ = run_op(cell, corner, Path(build) / "sizing" / "op_cfd_comparator")
-    currents = expected_currents(cell, tables, voltages)
-    for item in cell["devices"]:
-        if item["group"] == "dummy":
-            item["prediction"] = None
-            continue
-        table = tables[item["kind"]]
-        vgs, vds, vsb = terminal_voltages(item, voltages)
-        vds = max(vds, float(table.axes["vds"][0]))
-        if item["name"] in currents:
-            vgs = table.vgs_for_current(currents[item["name"]], item["w"], item["l"], vds, vsb)
-        vgs = max(vgs, float(table.axes["vgs"][0]))
-        item["prediction"] = {
-            "vgs": round(vgs, 4), "vds": round(vds, 4), "vsb": round(vsb, 4),
-            **{quantity: float(table.lookup(quantity, item["l"], vgs, vds, vsb, width=item["w"]))
-               for quantity in QUANTITIES},
-        }
