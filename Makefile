@@ -56,7 +56,7 @@ signoff: gds
 	signoff run signoff/cfd.toml
 
 characterise: gds
-	$(PY) -m epitas.characterise
+	$(EPITAS) --spec $(SPEC) characterise
 
 check: test signoff
 

@@ -1,9 +1,9 @@
 * cfd_comparator: delay at two input slopes, set threshold and reset-latch regeneration
-* The caller sets .param vdd, vcm, slow, fast and creep (V/s) and includes the cell netlist.
+* The caller sets .param vdd, vcm, ibias, trip and the slopes slow, fast and creep (V/s), and includes the cell netlist.
 
 * delay: released at 10 ns, ramps cross zero at 23 ns
 vs1 vdd1 0 {vdd}
-ib1 vdd1 ibias1 20u
+ib1 vdd1 ibias1 {ibias}
 vr1 rst1 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vd1 dif1 0 pwl(0 {-3n*slow} 20n {-3n*slow} 60n {37n*slow})
 ep1 inp1 0 vol='vcm + v(dif1)/2'
@@ -12,7 +12,7 @@ x1 inp1 inn1 rst1 ibias1 out1 vdd1 0 cfd_comparator
 cl1 out1 0 10f
 
 vs2 vdd2 0 {vdd}
-ib2 vdd2 ibias2 20u
+ib2 vdd2 ibias2 {ibias}
 vr2 rst2 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vd2 dif2 0 pwl(0 {-3n*fast} 20n {-3n*fast} 60n {37n*fast})
 ep2 inp2 0 vol='vcm + v(dif2)/2'
@@ -22,7 +22,7 @@ cl2 out2 0 10f
 
 * set threshold: a creeping ramp from -3 mV
 vs3 vdd3 0 {vdd}
-ib3 vdd3 ibias3 20u
+ib3 vdd3 ibias3 {ibias}
 vr3 rst3 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vd3 dif3 0 pwl(0 -3m 20n -3m 100n {-3m+80n*creep})
 ep3 inp3 0 vol='vcm + v(dif3)/2'
@@ -32,7 +32,7 @@ cl3 out3 0 10f
 
 * regeneration: latch released with s low, out and qb started 2 mV apart near the trip point
 vs4 vdd4 0 {vdd}
-ib4 vdd4 ibias4 20u
+ib4 vdd4 ibias4 {ibias}
 vr4 rst4 0 0
 vp4 inp4 0 {vcm-0.1}
 vn4 inn4 0 {vcm+0.1}

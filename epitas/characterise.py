@@ -1,86 +1,185 @@
 """Comparator characterisation at the three corners, on the extracted cell by default."""
 
-import argparse
+import bisect
 import json
 import math
 import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import spec as specification
 from . import spice
+from .kit import MOS
 from .spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "comparator.sp"
+SCHEMATIC = ROOT / "cells" / "cfd_comparator.spice"
+CELL = "cfd_comparator"
+
 FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "set_threshold_mv",
            "regeneration_tau_ps", "supply_ua")
 TRIP_DEVICES = {"gate_on_out": ("m22", "m24"), "drain_on_out": ("m18", "m19", "m20"),
                 "driven_by_qb": ("m18", "m20")}
-PMOS = {"m17", "m18", "m21", "m22"}
+TRIP_QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol", "cjd")
+LATCH_NETS = ("out", "qb")
+WAVEFORMS = ("v(dif1)", "v(out1)", "v(dif2)", "v(out2)", "v(dif3)", "v(out3)", "v(split4)", "i(vs1)")
 
 
-def extracted_netlist(cell="cfd_comparator"):
-    command = ["signoff", "extract", "signoff/cfd.toml", cell]
-    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+# Settings from the specification and the sizing
+
+def bench_settings(spec):
+    """What the bench and the trip deck take from the specification."""
+    cell = spec.cell(CELL)
+    for key in ("input_drop_v", "bias_ua", "slopes_mv_ns"):
+        if key not in cell:
+            raise SpecError(f"{spec.path}: cells.{CELL}.{key}: missing")
+    slopes = cell["slopes_mv_ns"]
+    if not isinstance(slopes, list) or len(slopes) != 2:
+        raise SpecError(f"{spec.path}: cells.{CELL}.slopes_mv_ns: expected [slow, fast]")
+    return {"input_drop_v": cell["input_drop_v"], "bias_ua": cell["bias_ua"],
+            "slopes_mv_ns": slopes, "zcd_gain": spec.budgets["zcd_gain"]}
+
+
+def sized_cell(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no sizing, run epitas size first") from None
+    except json.JSONDecodeError as error:
+        raise SpecError(f"{path}: not JSON ({error})") from None
+    try:
+        return data["cells"][CELL]
+    except (KeyError, TypeError):
+        raise SpecError(f"{path}: no {CELL} in the sizing") from None
+
+
+def device_kinds(cell, where="sizing"):
+    """Device name -> nmos or pmos, as the sizing has it."""
+    kinds = {}
+    for item in cell.get("devices", []):
+        kind = item.get("kind")
+        if kind not in MOS:
+            raise SpecError(f"{where}: {CELL}.{item.get('name')}: unknown kind {kind!r}")
+        kinds[item["name"]] = kind
+    return kinds
+
+
+def probe(kinds, name, quantity):
+    if name not in kinds:
+        raise SpecError(f"sizing: {CELL} has no device {name}")
+    return MOS[kinds[name]].probe(f"x4.x{name}", quantity)
+
+
+def designed_supply(cell, bias_ua):
+    """Quiescent current from vdd as the sizing predicts it, in A.
+
+    The bias current comes from the same supply in the bench. Every sized branch whose source is
+    on vdd adds the current that the sizing predicts at its own VDS. The logic devices carry no
+    designed current and are left out, because they draw none at rest.
+    """
+    total = bias_ua * 1e-6
+    for item in cell.get("devices", []):
+        if item.get("s") != "vdd" or item.get("current_ua") is None:
+            continue
+        try:
+            total += float(item["prediction"]["ids"])
+        except (KeyError, TypeError, ValueError):
+            raise SpecError(f"sizing: {CELL}.{item.get('name')}: no predicted ids") from None
+    return total
+
+
+# Extracted netlist
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+
+def parse_value(text):
+    """A SPICE number with an optional scale suffix; anything else behind it fails."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise SpecError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def net_capacitance(netlist_text, net):
+    """Capacitance from a net to every other net, in F.
+
+    With parasitics = "rc" the extraction splits a net into pieces named net__*, and every piece
+    counts. A capacitor between two pieces of the same net is left out, because the hand
+    calculation moves the whole net as one node and such a capacitor then carries no charge.
+    """
+    net = net.lower()
+
+    def on_net(node):
+        node = node.lower()
+        return node == net or node.startswith(net + "__")
+
+    total = 0.0
+    found = False
+    for number, line in enumerate(netlist_text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        if len(fields) < 4:
+            raise SpecError(f"netlist line {number}: capacitor without two nodes and a value: "
+                            f"{line.strip()!r}")
+        try:
+            value = parse_value(fields[3])
+        except SpecError as error:
+            raise SpecError(f"netlist line {number}: {error}") from None
+        first, second = on_net(fields[1]), on_net(fields[2])
+        if first or second:
+            found = True
+        if first != second:
+            total += value
+    if not found:
+        raise SpecError(f"net {net}: no capacitor touches it or a piece of it in the netlist")
+    return total
+
+
+def extracted_netlist():
+    command = ["signoff", "extract", "signoff/cfd.toml", CELL]
+    try:
+        proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpecError("signoff is not on PATH") from None
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
     if proc.returncode != 0 or not path.exists():
         raise SpecError(f"signoff extract failed:\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
     return path
 
 
-def net_capacitance(netlist_text, net):
-    """Sum of the extracted capacitors that touch a net, in F."""
-    total = 0.0
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "cC" and net in fields[1:3]:
-            total += parse_value(fields[3])
-    return total
+# Decks
 
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def parse_value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)\S*", text.lower())
-    if not match:
-        raise SpecError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def corner_header(corner, title):
+def corner_header(corner, title, settings):
     vdd = corner["vdd"]
     return "\n".join([
         f"* {title}",
         spice.corner_libs(corner["process"], corner["res"], corner["cap"]),
         f".temp {corner['temp']}",
-        f".param vdd={vdd} vcm={vdd - 0.5}",
+        f".param vdd={vdd:.6g} vcm={vdd - settings['input_drop_v']:.6g} "
+        f"ibias={settings['bias_ua'] * 1e-6:.6g}",
     ])
 
 
-def inner_model(name):
-    return "nsg13_hv_pmos" if name in PMOS else "nsg13_hv_nmos"
-
-
-def trip_deck(corner, schematic):
+def trip_deck(corner, schematic, settings, kinds):
     """Operating point of the reset latch held at its trip point, for the hand calculation."""
-    names = sorted({name for group in TRIP_DEVICES.values() for name in group})
-    prints = []
-    for name in names:
-        model = inner_model(name)
-        for quantity in ("gm", "gds", "cgg", "cgsol", "cgdol", "cjd"):
-            prints.append(f"print @n.x4.x{name}.{model}[{quantity}]")
+    prints = [f"print {probe(kinds, name, quantity)}"
+              for name in trip_names() for quantity in TRIP_QUANTITIES]
     return "\n".join([
-        corner_header(corner, "cfd_comparator reset latch at its trip point"),
+        corner_header(corner, f"{CELL} reset latch at its trip point", settings),
         f".include {schematic}",
         "vs4 vdd4 0 {vdd}",
-        "ib4 vdd4 ibias4 20u",
+        "ib4 vdd4 ibias4 {ibias}",
         "vr4 rst4 0 0",
         "vp4 inp4 0 {vcm-0.1}",
         "vn4 inn4 0 {vcm+0.1}",
-        "x4 inp4 inn4 rst4 ibias4 out4 vdd4 0 cfd_comparator",
+        f"x4 inp4 inn4 rst4 ibias4 out4 vdd4 0 {CELL}",
         "vtie out4 x4.qb 0",
         ".control",
         "op",
@@ -91,10 +190,46 @@ def trip_deck(corner, schematic):
     ])
 
 
-def hand_tau(values, wiring):
+def trip_names():
+    return sorted({name for group in TRIP_DEVICES.values() for name in group})
+
+
+def trip_figures(kinds):
+    return ["v(out4)", *(probe(kinds, name, quantity)
+                         for name in trip_names() for quantity in TRIP_QUANTITIES)]
+
+
+def bench_deck(corner, netlist, settings, trip, waveforms=None):
+    """The comparator bench with the corner, its parameters and the cell netlist.
+
+    waveforms, a file name and its vectors, adds a control block that writes them. The block
+    must quit, or ngspice in batch mode runs the transient a second time after it.
+    """
+    lines = BENCH.read_text().rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SpecError(f"{BENCH}: does not end with .end")
+    slow, fast = (slope * 1e6 for slope in settings["slopes_mv_ns"])
+    control = []
+    if waveforms:
+        name, vectors = waveforms
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+                   f"wrdata {name} {' '.join(vectors)}", "quit", ".endc"]
+    return "\n".join([
+        corner_header(corner, f"{CELL} characterisation", settings),
+        f".param slow={slow:.6g} fast={fast:.6g} creep=0.1e6 trip={trip:.6g}",
+        f".include {netlist}",
+        *lines[:-1],
+        *control,
+        ".end",
+    ])
+
+
+# Hand calculation
+
+def hand_tau(values, wiring, kinds):
     """tau = C / (gm_n + gm_p - g_out) of one latch node at the trip point."""
     def get(name, quantity):
-        key = f"@n.x4.x{name}.{inner_model(name)}[{quantity}]"
+        key = probe(kinds, name, quantity)
         if key not in values:
             raise SpecError(f"trip point: no value for {key}")
         return values[key]
@@ -106,42 +241,133 @@ def hand_tau(values, wiring):
         capacitance += get(name, "cjd") + get(name, "cgdol")
     gain = sum(get(name, "gm") for name in TRIP_DEVICES["driven_by_qb"])
     loss = sum(get(name, "gds") for name in TRIP_DEVICES["drain_on_out"])
+    if gain <= loss:
+        raise SpecError(f"trip point: gm {gain:.4g} S does not exceed gds {loss:.4g} S, "
+                        "so the latch does not regenerate")
     return capacitance / (gain - loss), capacitance, gain
 
 
-def read_values(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+# Waveform measures
 
-
-def characterise_corner(corner, netlist, schematic, folder, slopes):
-    folder = Path(folder)
-    trip = spice.run(trip_deck(corner, schematic), folder / "trip", name="trip")
-    values = read_values(trip.stdout)
-    if "v(out4)" not in values:
-        raise SpecError(f"{corner['name']}: trip point not found")
-    netlist_text = Path(netlist).read_text()
-    wiring = net_capacitance(netlist_text, "out") + net_capacitance(netlist_text, "qb")
-    tau, capacitance, gain = hand_tau(values, wiring / 2)
-
-    slow, fast = (slope * 1e6 for slope in slopes)
-    bench = (ROOT / "benches" / "comparator.sp").read_text().split("\n", 2)[2]
-    deck = "\n".join([
-        corner_header(corner, "cfd_comparator characterisation"),
-        f".param slow={slow} fast={fast} creep=0.1e6 trip={values['v(out4)']}",
-        f".include {netlist}",
-        bench,
-    ])
-    result = spice.run(deck, folder / "bench", name="comparator")
-    figures = {name: result.figures.get(name) for name in FIGURES}
-    missing = [name for name, value in figures.items() if value is None or not math.isfinite(value)]
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no waveform file") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise SpecError(f"{path}: expected a header and at least two rows")
+    header = rows[0]
+    if header[0] != "time":
+        raise SpecError(f"{path}: the header does not start with time")
+    missing = [name for name in names if name not in header]
     if missing:
-        raise SpecError(f"{corner['name']}: bench printed no {', '.join(missing)} (see {folder})")
-    figures["set_threshold_zcd_mv"] = figures["set_threshold_mv"] / 5
+        raise SpecError(f"{path}: no column {', '.join(missing)}")
+
+    columns = [[] for _ in header]
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(header):
+            raise SpecError(f"{path}: line {number}: {len(row)} columns where the header names "
+                            f"{len(header)}")
+        try:
+            values = [float(item) for item in row]
+        except ValueError:
+            shown = " ".join(row)[:80]
+            raise SpecError(f"{path}: line {number}: unreadable number in {shown!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SpecError(f"{path}: line {number}: a value is not finite")
+        if columns[0] and values[0] <= columns[0][-1]:
+            raise SpecError(f"{path}: line {number}: time does not increase")
+        for column, value in zip(columns, values):
+            column.append(value)
+    table = dict(zip(header, columns))
+    return {name: table[name] for name in ("time", *names)}
+
+
+def _check_trace(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise SpecError(f"a trace needs as many values as times, at least two "
+                        f"({len(times)} and {len(values)})")
+
+
+def crossing(times, values, level, edge, count=1):
+    """Time of the count-th rising or falling crossing of level, linearly interpolated."""
+    _check_trace(times, values)
+    if edge not in ("rise", "fall"):
+        raise SpecError(f"edge {edge!r}: expected rise or fall")
+    seen = 0
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if edge == "rise" else (before > level >= after):
+            seen += 1
+            if seen == count:
+                start, stop = times[index - 1], times[index]
+                return start + (level - before) * (stop - start) / (after - before)
+    raise SpecError(f"{edge} {count} through {level:g}: only {seen} in the data")
+
+
+def value_at(times, values, when):
+    """The trace at a time inside the data, linearly interpolated."""
+    _check_trace(times, values)
+    if not times[0] <= when <= times[-1]:
+        raise SpecError(f"{when:g} s lies outside the data, {times[0]:g} to {times[-1]:g} s")
+    index = min(max(bisect.bisect_right(times, when), 1), len(times) - 1)
+    start, stop = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (when - start) / (stop - start)
+
+
+def mean_between(times, values, start, stop):
+    """Time average of the trace from start to stop (trapezoids)."""
+    if not stop > start:
+        raise SpecError(f"averaging window {start:g} to {stop:g} s is empty")
+    inner = [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points = [(start, value_at(times, values, start)), *inner, (stop, value_at(times, values, stop))]
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def fit_time_constant(times, values, low, high):
+    """Time constant of exponential growth from low to high, by least squares on ln(value).
+
+    The samples between the first rising crossings of low and high are fitted, so the window
+    must hold at least three of them.
+    """
+    if not 0 < low < high:
+        raise SpecError(f"fit window {low:g} to {high:g}: expected 0 < low < high")
+    start = crossing(times, values, low, "rise")
+    stop = crossing(times, values, high, "rise")
+    points = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    if len(points) < 3 or any(value <= 0 for _, value in points):
+        raise SpecError(f"fit window {low:g} to {high:g}: too few positive samples ({len(points)})")
+    mean_time = sum(time for time, _ in points) / len(points)
+    mean_log = sum(math.log(value) for _, value in points) / len(points)
+    spread = sum((time - mean_time) ** 2 for time, _ in points)
+    slope = sum((time - mean_time) * (math.log(value) - mean_log) for time, value in points) / spread
+    if slope <= 0:
+        raise SpecError(f"fit window {low:g} to {high:g}: the trace does not grow")
+    return 1 / slope
+
+
+# Runs
+
+def run_trip(corner, schematic, settings, kinds, folder):
+    deck = trip_deck(corner, schematic, settings, kinds)
+    return spice.run(deck, Path(folder) / "trip", name="trip", figures=trip_figures(kinds)).figures
+
+
+def run_bench(corner, netlist, settings, trip, folder, waveforms=None):
+    deck = bench_deck(corner, netlist, settings, trip, waveforms)
+    result = spice.run(deck, Path(folder) / "bench", name="comparator", figures=FIGURES)
+    return {name: result.figures[name] for name in FIGURES}
+
+
+def characterise_corner(corner, netlist, schematic, settings, kinds, wiring, folder):
+    values = run_trip(corner, schematic, settings, kinds, folder)
+    tau, capacitance, gain = hand_tau(values, wiring / 2, kinds)
+    figures = run_bench(corner, netlist, settings, values["v(out4)"], folder)
+    figures["set_threshold_zcd_mv"] = figures["set_threshold_mv"] / settings["zcd_gain"]
     figures["trip_v"] = values["v(out4)"]
     figures["hand_tau_ps"] = tau * 1e12
     figures["hand_c_ff"] = capacitance * 1e15
@@ -149,37 +375,39 @@ def characterise_corner(corner, netlist, schematic, folder, slopes):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="epitas.characterise")
-    parser.add_argument("--schematic", action="store_true", help="the schematic, not the extracted cell")
-    parser.add_argument("--build", default=str(ROOT / "build"))
-    args = parser.parse_args(argv)
+def main(args):
+    try:
+        characterise(args)
+    except spice.SpiceError as error:
+        raise SpecError(str(error)) from None
 
-    spec = specification.load(ROOT / "spec" / "cfd.yaml")
-    slopes = spec.cell("cfd_comparator")["slopes_mv_ns"]
-    schematic = ROOT / "cells" / "cfd_comparator.spice"
-    netlist = schematic if args.schematic else extracted_netlist()
-    view = "schematic" if args.schematic else "extracted"
-    out = Path(args.build) / "characterise" / view
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {corner["name"]: pool.submit(characterise_corner, corner, netlist, schematic,
-                                            out / corner["name"], slopes)
+
+def characterise(args):
+    spec = specification.load(args.spec)
+    settings = bench_settings(spec)
+    build = Path(args.build)
+    sizing = build / "sizing" / "cfd.json"
+    kinds = device_kinds(sized_cell(sizing), str(sizing))
+
+    # The schematic has no wiring, so its hand calculation takes none.
+    if args.schematic:
+        netlist, wiring, view = SCHEMATIC, 0.0, "schematic"
+    else:
+        netlist, view = extracted_netlist(), "extracted"
+        text = netlist.read_text()
+        wiring = sum(net_capacitance(text, net) for net in LATCH_NETS)
+
+    out = build / "characterise" / view
+    with ThreadPoolExecutor(max_workers=len(spec.corners)) as pool:
+        jobs = {corner["name"]: pool.submit(characterise_corner, corner, netlist, SCHEMATIC, settings,
+                                            kinds, wiring, out / corner["name"])
                 for corner in spec.corners}
         results = {name: job.result() for name, job in jobs.items()}
     (out / "comparator.json").write_text(json.dumps({"view": view, "corners": results}, indent=1))
 
     names = list(results)
-    print(f"cfd_comparator, {view} netlist")
+    print(f"{CELL}, {view} netlist")
     print("| Figure | " + " | ".join(names) + " |")
     print("|---|" + "---|" * len(names))
     for figure in (*FIGURES, "set_threshold_zcd_mv", "hand_tau_ps", "hand_c_ff", "hand_gm_ms", "trip_v"):
         print(f"| {figure} | " + " | ".join(f"{results[name][figure]:.4g}" for name in names) + " |")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpecError, spice.SpiceError) as error:
-        print(f"epitas.characterise: {error}", file=sys.stderr)
-        sys.exit(2)

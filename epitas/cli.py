@@ -24,6 +24,10 @@ def build_parser():
 
     layout = commands.add_parser("layout", help="write the Magic Tcl layout scripts")
     layout.add_argument("--out", default=None, help="script folder (default build/layout)")
+
+    characterise = commands.add_parser("characterise", help="run the comparator bench at every corner")
+    characterise.add_argument("--schematic", action="store_true",
+                              help="the netlist in cells/, not the extracted cell")
     return parser
 
 
@@ -43,6 +47,9 @@ def main(argv=None):
         elif args.command == "layout":
             from . import layout
             layout.main(args)
+        elif args.command == "characterise":
+            from . import characterise
+            characterise.main(args)
     except SpecError as error:
         print(f"epitas: {error}", file=sys.stderr)
         return 2

@@ -22,13 +22,14 @@ pin until the reference cell exists.
 
 ## Characterisation
 
-`make characterise` runs `benches/comparator.sp` at the three locked corners on the netlist that
-`signoff extract` gives, and `python -m epitas.characterise --schematic` runs it on `cells/`. Each
-run has four copies of the cell: two differential ramps at 6.75 and 67.5 mV/ns at the input (the
-100 mV and 1 V pulses of the walk bench, 1.35 and 13.5 mV/ns, through a gain of 5), a ramp of
-0.1 mV/ns for the set threshold, and a released latch started 2 mV off its trip point. Delays run
-from the zero crossing of the ramp to `out` at vdd/2. The set threshold includes the 0.1 mV/ns ramp
-times the delay, about 0.3 mV.
+`make characterise` (that is, `epitas characterise`) runs `benches/comparator.sp` at the three
+locked corners on the netlist that `signoff extract` gives, and `epitas characterise --schematic`
+runs it on `cells/`. The input common mode (vdd less `input_drop_v`), the bias current and the ZCD
+gain are read from the specification. Each run has four copies of the cell: two differential ramps
+at 6.75 and 67.5 mV/ns at the input (the 100 mV and 1 V pulses of the walk bench, 1.35 and 13.5
+mV/ns, through a gain of 5), a ramp of 0.1 mV/ns for the set threshold, and a released latch started
+2 mV off its trip point. Delays run from the zero crossing of the ramp to `out` at vdd/2. The set
+threshold includes the 0.1 mV/ns ramp times the delay, about 0.3 mV.
 
 | Figure | tt | ss_hot | ff_cold | Schematic tt |
 |---|---|---|---|---|
@@ -41,15 +42,19 @@ times the delay, about 0.3 mV.
 | regeneration time constant, hand calculation (ps) | 85 | 136 | 63 | 29 |
 | quiescent supply current (uA) | 482 | 463 | 505 | 482 |
 
-The extracted columns come from `python -m epitas.characterise` on the layout of this change, and
-the schematic column from the same command with `--schematic`.
+The extracted columns come from `epitas characterise` on the layout of this change, and the
+schematic column from the same command with `--schematic`. The test suite runs the bench once at tt
+on the schematic and measures each figure again from the waveforms of that run (crossing times, the
+input at the output's half-supply crossing, a least-squares exponential fit and the average supply
+current), and the supply current also against the branch currents that the sizing predicts.
 
 The regeneration time constant is fitted to the growth of q - qb from 20 to 200 mV. The hand
 calculation takes the reset latch at its trip point (both nodes tied in an `op`) and divides the
 capacitance of one node by the transconductance that drives it:
 tau = C / (gm_n + gm_p - gds), where C sums the gate capacitance of the two devices that node drives,
 the junction and overlap capacitance of the three drains on it, and half the extracted wiring on
-`out` and `qb`, and gm comes from the NMOS and the stacked PMOS driven by the other node. At tt on the
+`out` and `qb` (every piece `out__*` and `qb__*` counts when resistance is extracted too), and gm
+comes from the NMOS and the stacked PMOS driven by the other node. At tt on the
 extracted cell this gives C = 41.6 fF and gm = 0.50 mS, so 85 ps against 105 ps simulated. The hand
 figure lies 18 % low after extraction and 33 % low on the schematic, because it leaves out the
 Miller doubling of the cross-coupled gate-drain overlap and the series resistance of the PMOS stack.
