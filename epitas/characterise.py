@@ -376,13 +376,6 @@ def characterise_corner(corner, netlist, schematic, settings, kinds, wiring, fol
 
 
 def main(args):
-    try:
-        characterise(args)
-    except spice.SpiceError as error:
-        raise SpecError(str(error)) from None
-
-
-def characterise(args):
     spec = specification.load(args.spec)
     settings = bench_settings(spec)
     build = Path(args.build)

@@ -34,6 +34,7 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     from .spec import SpecError
+    from .spice import SpiceError
     try:
         if args.command == "gmid":
             from . import gmid
@@ -50,7 +51,7 @@ def main(argv=None):
         elif args.command == "characterise":
             from . import characterise
             characterise.main(args)
-    except SpecError as error:
+    except (SpecError, SpiceError) as error:
         print(f"epitas: {error}", file=sys.stderr)
         return 2
     return 0

@@ -210,7 +210,7 @@ def test_command_errors_reach_the_user(tmp_path, capsys):
 def test_simulator_errors_reach_the_user(monkeypatch, capsys):
     def fails(args):
         raise spice.SpiceError("ngspice failed in bench")
-    monkeypatch.setattr(characterise, "characterise", fails)
+    monkeypatch.setattr(characterise, "main", fails)
     assert cli.main(["characterise"]) == 2
     assert capsys.readouterr().err == "epitas: ngspice failed in bench\n"
 

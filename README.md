@@ -25,6 +25,7 @@ runs the comparator's own bench at the three corners on the extracted cell.
 | netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
 | GDS | `make gds` | `build/gds/<cell>.gds` |
+| comparator bench | `epitas characterise [--schematic]` | a table of figures at the three corners |
 
 The design inputs are in `spec/cfd.yaml`. The limits are never retyped there: they are read from the
 locked `signoff/cfd.limits.toml`.
