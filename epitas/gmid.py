@@ -1,8 +1,11 @@
 """gm/ID tables of the hv devices, built with batch ngspice and read by interpolation."""
 
 import itertools
+import os
+import re
 import time
 import zipfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +13,7 @@ import numpy as np
 
 from .kit import MOS as DEVICES
 from .spec import SpecError, corners as limit_corners, load_limits
-from .spice import SpiceError, corner_libs, run_many
+from .spice import SpiceError, corner_libs, run
 
 # PSP reports these as magnitudes for both polarities. sfl is the flicker noise density at 1 Hz.
 QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss", "sid", "sfl")
@@ -21,14 +24,12 @@ PER_WIDTH = frozenset(QUANTITIES) - {"vth", "vdss"}
 # PMOS gives a few negative gm values deep in subthreshold at high VSD.
 LOGARITHMIC = frozenset({"ids", "gds", "cgg", "sid", "sfl"})
 OVER_CURRENT = frozenset({"gm", "gmb"})
-AXES = ("length", "vgs", "vds", "vsb")
+AXES = ("width", "length", "vgs", "vds", "vsb")
+POSITIVE_AXES = ("width", "length")
 
-# Swept device, W in um
-WIDTH = 10.0
-FINGERS = 1
-
-DATA_FILE = "sweep.txt"
+DATA_FILE = "sweep.raw"
 SCALE_COLUMNS = ("v-sweep", "v(g)", "v(d)", "v(b)")
+BINARY = b"Binary:\n"
 
 
 class TableError(SpecError):
@@ -37,19 +38,25 @@ class TableError(SpecError):
 
 @dataclass(frozen=True)
 class Grid:
-    """Sweep points: L in um, voltages as magnitudes (VSG, VSD and VBS for PMOS).
+    """Sweep points: finger width and L in um, voltages as magnitudes (VSG, VSD and VBS for PMOS).
 
-    VDS is dense below 0.3 V, where a subthreshold device leaves triode, and VSB steps by 0.2 V
-    because the PMOS body effect is strong. Steps of 0.4 V leave a PMOS lookup midway up to 14 %
-    off in ids.
+    The finger widths span what the sizing can draw, from the 2 um minimum finger to the 8 um
+    finger of the input pair units. The NMOS carries most current per um near W = 2.5 um at
+    L = 0.5 um and falls off steeply on either side, so 2.5 um is a sweep point of its own.
+
+    VDS is dense below 0.3 V, where a subthreshold device leaves triode, through the knee into
+    saturation up to 1 V, and again near 3 V, where gds turns up. VSB steps by 0.2 V because
+    the PMOS body effect is strong. Steps of 0.4 V leave a PMOS lookup midway up to 14 % off
+    in ids.
     """
 
+    widths: tuple = (2.0, 2.5, 4.0, 8.0)
     lengths: tuple = (0.5, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0)
     vgs_start: float = 0.0
     vgs_stop: float = 3.3
     vgs_step: float = 0.05
-    vds: tuple = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.65, 0.8, 1.0, 1.2, 1.45, 1.65,
-                  2.0, 2.4, 2.8, 3.3)
+    vds: tuple = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.575, 0.65, 0.725,
+                  0.8, 0.9, 1.0, 1.2, 1.45, 1.65, 2.0, 2.4, 2.8, 3.05, 3.3)
     vsb: tuple = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8)
 
     @property
@@ -66,19 +73,35 @@ def number(value):
     return f"{value + 0.0:.9g}"
 
 
+def instance(index):
+    return f"xw{index}"
+
+
+def sweep_vectors(device, grid):
+    """The saved vectors of one sweep after the scale: every quantity of each swept width."""
+    mos = DEVICES[device]
+    return [mos.probe(instance(index), name)
+            for index in range(len(grid.widths)) for name in QUANTITIES]
+
+
 def sweep_deck(device, corner, length, grid):
     """One ngspice deck that sweeps VGS at every VDS and VSB of the grid for one L.
 
-    ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says, and that thread spins.
-    pre_set num_threads=1 takes effect before the circuit is read and halves the CPU time.
+    Each swept width is a one-finger device of its own on the same nodes, so one solve serves
+    them all. Every VGS sweep is appended to one binary raw file, because text output takes a
+    third longer to write and read. ngspice starts a second OpenMP thread whatever
+    OMP_NUM_THREADS says, and that thread spins. pre_set num_threads=1 takes effect before the
+    circuit is read and halves the CPU time.
     """
     mos = DEVICES[device]
     model, sign = mos.model, mos.sign
-    vectors = ["v(g)", "v(d)", "v(b)"] + [mos.probe("xm1", name) for name in QUANTITIES]
+    vectors = ["v(g)", "v(d)", "v(b)"] + sweep_vectors(device, grid)
     drains = " ".join(number(sign * value) for value in grid.vds)
     bulks = " ".join(number(-sign * value) for value in grid.vsb)
     vgs = grid.vgs
     sweep = " ".join(number(sign * value) for value in (vgs[0], vgs[-1], grid.vgs_step))
+    devices = [f"{instance(index)} d g 0 b {model} w={number(width)}u l={number(length)}u ng=1"
+               for index, width in enumerate(grid.widths)]
     lines = [
         f"gm/ID sweep of {model} L = {length} um at {corner['name']}",
         corner_libs(corner["process"], corner["res"], corner["cap"]),
@@ -86,19 +109,17 @@ def sweep_deck(device, corner, length, grid):
         "vg g 0 0",
         "vd d 0 0",
         "vb b 0 0",
-        f"xm1 d g 0 b {model} w={number(WIDTH)}u l={number(length)}u ng={FINGERS}",
+        *devices,
         ".control",
         "pre_set num_threads=1",
         "save " + " ".join(vectors),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=10",
+        "set filetype=binary",
         f"foreach bulk {bulks}",
         "  alter vb dc = $bulk",
         f"  foreach drain {drains}",
         "    alter vd dc = $drain",
         f"    dc vg {sweep}",
-        f"    wrdata {DATA_FILE} " + " ".join(vectors),
+        f"    write {DATA_FILE} " + " ".join(vectors),
         "    set appendwrite",
         "    destroy all",
         "  end",
@@ -110,35 +131,78 @@ def sweep_deck(device, corner, length, grid):
     return "\n".join(lines)
 
 
-def read_sweep(path, device, grid):
-    """Arrays indexed (vgs, vds, vsb) from one sweep file, per um of W where they scale."""
-    sign = DEVICES[device].sign
+def vector_name(name):
+    """A raw file's variable name as it was saved: ngspice wraps the scale and some probes."""
+    wrapped = re.fullmatch(r"[iv]\((@.*|v-sweep)\)", name)
+    return wrapped.group(1) if wrapped else name
+
+
+def read_plots(path):
+    """(names, points x variables) of every plot in a binary ngspice raw file, in file order."""
     try:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
     except OSError as error:
         raise TableError(f"{path}: no sweep output ({error.strerror})") from None
 
-    # Rows of numbers, with a header line before each VGS sweep
-    rows = []
-    for line_number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "v-sweep":
-            if fields[:4] != list(SCALE_COLUMNS) or len(fields) != 4 + len(QUANTITIES):
-                raise TableError(f"{path}:{line_number}: unexpected header {' '.join(fields[:6])}")
-            continue
+    plots = []
+    position = 0
+    while position < len(data):
+        where = f"{path}: plot {len(plots) + 1}"
+        marker = data.find(BINARY, position)
+        if marker < 0:
+            raise TableError(f"{where}: no binary data after byte {position}")
+        fields, names, listing = {}, [], False
+        for line in data[position:marker].decode("ascii", errors="replace").splitlines():
+            if listing:
+                parts = line.split()
+                if len(parts) < 3 or parts[0] != str(len(names)):
+                    raise TableError(f"{where}: unparsed variable line {line.strip()[:60]}")
+                names.append(vector_name(parts[1]))
+                continue
+            key, colon, value = line.partition(":")
+            if not colon:
+                raise TableError(f"{where}: unparsed header line {line.strip()[:60]}")
+            listing = key == "Variables"
+            fields[key] = value.strip()
         try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise TableError(f"{path}:{line_number}: unparsed line {line.strip()[:60]}") from None
+            count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise TableError(f"{where}: no variable or point count in the header") from None
+        if fields.get("Flags") != "real" or count != len(names) or points < 1:
+            raise TableError(f"{where}: header gives flags {fields.get('Flags')}, {count} "
+                             f"variables of which {len(names)} are listed, {points} points")
+        start = marker + len(BINARY)
+        end = start + 8 * count * points
+        if end > len(data):
+            raise TableError(f"{where}: the file ends {end - len(data)} bytes short")
+        plots.append((names, np.frombuffer(data, "<f8", count * points, start)
+                      .reshape(points, count)))
+        position = end
+    return plots
 
+
+def read_sweep(path, device, grid):
+    """Arrays indexed (width, vgs, vds, vsb) from one sweep file, per um of W where they scale."""
+    sign = DEVICES[device].sign
+    header = list(SCALE_COLUMNS) + sweep_vectors(device, grid)
     vgs, vds, vsb = grid.vgs, np.array(grid.vds), np.array(grid.vsb)
-    shape = (len(vsb), len(vds), len(vgs), 4 + len(QUANTITIES))
-    if len(rows) != shape[0] * shape[1] * shape[2] or any(len(row) != shape[3] for row in rows):
-        raise TableError(f"{path}: {len(rows)} rows, expected {shape[0] * shape[1] * shape[2]} "
-                         f"of {shape[3]} columns")
-    data = np.array(rows).reshape(shape)
+
+    # One plot of the VGS sweep for each VSB (outer) and VDS (inner)
+    plots = read_plots(path)
+    if len(plots) != len(vsb) * len(vds):
+        raise TableError(f"{path}: {len(plots)} plots, expected {len(vsb) * len(vds)}")
+    for index, (names, values) in enumerate(plots, 1):
+        if len(names) != len(header):
+            raise TableError(f"{path}: plot {index} saves {len(names)} vectors, "
+                             f"expected {len(header)}")
+        for name, wanted in zip(names, header):
+            if name != wanted:
+                raise TableError(f"{path}: plot {index} saves {name} where {wanted} belongs")
+        if values.shape[0] != len(vgs):
+            raise TableError(f"{path}: plot {index} has {values.shape[0]} points, "
+                             f"expected {len(vgs)}")
+    data = np.stack([values for _, values in plots]).reshape(len(vsb), len(vds), len(vgs),
+                                                             len(header))
 
     # The applied voltages must be the grid, in this order
     applied = {
@@ -153,9 +217,14 @@ def read_sweep(path, device, grid):
         raise TableError(f"{path}: a value is not finite")
 
     result = {}
-    for column, name in enumerate(QUANTITIES, 4):
-        values = data[..., column].transpose(2, 1, 0)
-        result[name] = values / WIDTH if name in PER_WIDTH else values
+    widths = np.array(grid.widths, float)
+    for offset, name in enumerate(QUANTITIES):
+        columns = [len(SCALE_COLUMNS) + index * len(QUANTITIES) + offset
+                   for index in range(len(widths))]
+        values = data[..., columns].transpose(3, 2, 1, 0)
+        if name in PER_WIDTH:
+            values = values / widths[:, None, None, None]
+        result[name] = np.ascontiguousarray(values)
     return result
 
 
@@ -164,11 +233,11 @@ def table_path(build_dir, device, corner_name):
 
 
 def save_table(path, axes, values, info):
-    """Write one table: the axes, a 4-D array per quantity and a few strings about the sweep."""
+    """Write one table: the axes, a 5-D array per quantity and a few strings about the sweep."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.stem + ".partial.npz")
-    arrays = {name: np.asarray(axes[name], float) for name in AXES}
+    arrays = {name: np.asarray(axes[name], float) for name in AXES if name in axes}
     arrays.update({name: np.asarray(array, float) for name, array in values.items()})
     arrays.update({f"info_{key}": np.array(str(value)) for key, value in info.items()})
     np.savez(partial, **arrays)
@@ -176,66 +245,80 @@ def save_table(path, axes, values, info):
     return path
 
 
+def sweep(device, corner, length, grid, runs):
+    """Run one sweep deck and read its output, which goes once read unless it fails to parse."""
+    folder = runs / f"{device}_{corner['name']}_l{number(length)}"
+    output = folder / DATA_FILE
+    output.unlink(missing_ok=True)
+    try:
+        run(sweep_deck(device, corner, length, grid), folder)
+    except SpiceError as error:
+        raise TableError(str(error)) from None
+    values = read_sweep(output, device, grid)
+    output.unlink()
+    return values
+
+
 def build(corners, build_dir, jobs=None, grid=GRID):
     """Sweep both devices at every corner and write build_dir/gmid/<device>_<corner>.npz."""
     build_dir = Path(build_dir)
     runs = build_dir / "gmid" / "runs"
-    decks = []
-    keys = []
-    for device in DEVICES:
-        for corner in corners:
-            for length in grid.lengths:
-                folder = runs / f"{device}_{corner['name']}_l{number(length)}"
-                (folder / DATA_FILE).unlink(missing_ok=True)
-                decks.append((sweep_deck(device, corner, length, grid), folder))
-                keys.append((device, corner["name"], length))
-
-    try:
-        results = run_many(decks, workers=jobs)
-    except SpiceError as error:
-        raise TableError(str(error)) from None
-
-    # Gather the lengths of each device and corner into one table. The text output is large, so
-    # it goes once read, and a sweep that fails to parse keeps its file.
-    sweeps = {}
-    for (device, name, length), result in zip(keys, results):
-        sweeps[(device, name, length)] = read_sweep(result.folder / DATA_FILE, device, grid)
-        (result.folder / DATA_FILE).unlink()
     axes = {
+        "width": np.array(grid.widths, float),
         "length": np.array(grid.lengths, float),
         "vgs": grid.vgs,
         "vds": np.array(grid.vds, float),
         "vsb": np.array(grid.vsb, float),
     }
+    tables = [(device, corner) for device in DEVICES for corner in corners]
+
+    # Sweeps are read in the worker threads while other decks run, and each table is written
+    # as soon as its lengths are in.
     paths = []
-    for device in DEVICES:
-        for corner in corners:
-            values = {
-                quantity: np.stack([sweeps[(device, corner["name"], length)][quantity]
-                                    for length in grid.lengths])
-                for quantity in QUANTITIES
-            }
+    pool = ThreadPoolExecutor(max_workers=jobs or max(1, os.cpu_count() or 1))
+    try:
+        pending = [[pool.submit(sweep, device, corner, length, grid, runs)
+                    for length in grid.lengths] for device, corner in tables]
+        for (device, corner), futures in zip(tables, pending):
+            sweeps = [future.result() for future in futures]
+            values = {quantity: np.stack([values[quantity] for values in sweeps], axis=1)
+                      for quantity in QUANTITIES}
             info = {
                 "model": DEVICES[device].model,
                 "corner": corner["name"],
                 "process": corner["process"],
                 "temp": number(corner["temp"]),
-                "width_um": number(WIDTH),
-                "fingers": FINGERS,
             }
             path = table_path(build_dir, device, corner["name"])
             paths.append(save_table(path, axes, values, info))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     return paths
+
+
+def coordinate(name, value):
+    """Where interpolation is linear: in 1/W, which follows the narrow-width effect, and log(L)."""
+    if name == "width":
+        return -1.0 / value
+    if name == "length":
+        return np.log(value)
+    return value
 
 
 class Table:
     """One device at one corner. Lengths and widths in um, voltages as magnitudes.
 
-    For PMOS, vgs, vds and vsb mean VSG, VSD and VBS. Interpolation is multilinear in log(L), VGS,
-    VDS and VSB, which follows the 1/L scaling of current between grid lengths.
+    For PMOS, vgs, vds and vsb mean VSG, VSD and VBS. Interpolation is multilinear in 1/W of the
+    finger, log(L), VGS, VDS and VSB, where 1/W follows the narrow-width effect and log(L) the
+    1/L scaling of current. A lookup takes the device's total width and its finger count, and
+    width / fingers must lie within the swept finger widths. Between the swept widths a value
+    per um stays within 1 % of a sweep at the finger itself (2 % for gm and gmb).
 
-    Values scale with W from a 10 um finger. Keep fingers at 5 um or wider: narrower ones carry
-    more current per um (6 % at 2 um and 16 % at 1 um, NMOS at L = 1 um).
+    gds goes as a logarithm along VDS and is held to 15 % between VDS points where the device
+    carries 1 nA or more per um and VDS is at least vdss + 0.1 V. Outside that region gds bends
+    too sharply between points. Within 0.1 V of vdss a lookup can be twice the true gds at
+    L = 10 um and 16 % off at L = 1 um, and below 1 nA per um, where the PMOS gds comes from
+    leakage, it can be twice the true value as well.
     """
 
     def __init__(self, path, axes, values, info):
@@ -243,8 +326,7 @@ class Table:
         self.axes = axes
         self.values = values
         self.info = info
-        self._coordinates = {name: np.log(axis) if name == "length" else axis
-                             for name, axis in axes.items()}
+        self._coordinates = {name: coordinate(name, axis) for name, axis in axes.items()}
         self._prepared = {}
 
     @classmethod
@@ -268,16 +350,21 @@ class Table:
                 values = {name: np.array(data[name], float) for name in QUANTITIES}
                 info = {name[5:]: str(data[name]) for name in names if name.startswith("info_")}
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            if isinstance(error, TableError):
+                raise
             raise TableError(f"{path}: unreadable gm/ID table ({error})") from None
 
         # Axes strictly increasing, arrays on the axes, every value finite
-        shape = tuple(len(axes[name]) for name in AXES)
         for name in AXES:
             axis = axes[name]
             if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
                 raise TableError(f"{path}: axis {name} is not an increasing list of two or more")
-        if axes["length"][0] <= 0:
-            raise TableError(f"{path}: lengths must be positive")
+            if not np.all(np.isfinite(axis)):
+                raise TableError(f"{path}: axis {name} holds a value that is not finite")
+        for name in POSITIVE_AXES:
+            if axes[name][0] <= 0:
+                raise TableError(f"{path}: axis {name} must be positive")
+        shape = tuple(len(axes[name]) for name in AXES)
         for name, array in values.items():
             if array.shape != shape:
                 raise TableError(f"{path}: {name} has shape {array.shape}, axes give {shape}")
@@ -288,6 +375,10 @@ class Table:
     @property
     def quantities(self):
         return tuple(self.values)
+
+    @property
+    def finger_range(self):
+        return float(self.axes["width"][0]), float(self.axes["width"][-1])
 
     def _quantity(self, quantity):
         """The array to interpolate for a quantity and how to turn the result back."""
@@ -315,13 +406,14 @@ class Table:
         outside = ~np.isfinite(value) | (value < low - slack) | (value > high + slack)
         if np.any(outside):
             bad = value[outside].flat[0] if value.ndim else float(value)
-            raise TableError(f"{self.path}: {name} = {bad:g} is outside the table "
+            label = "finger width" if name == "width" else name
+            raise TableError(f"{self.path}: {label} = {bad:g} is outside the table "
                              f"({low:g} to {high:g})")
         value = np.clip(value, low, high)
         grid = self._coordinates[name]
-        coordinate = np.log(value) if name == "length" else value
-        index = np.clip(np.searchsorted(grid, coordinate, side="right") - 1, 0, len(grid) - 2)
-        fraction = (coordinate - grid[index]) / (grid[index + 1] - grid[index])
+        position = coordinate(name, value)
+        index = np.clip(np.searchsorted(grid, position, side="right") - 1, 0, len(grid) - 2)
+        fraction = (position - grid[index]) / (grid[index + 1] - grid[index])
         return index, fraction
 
     def _interpolate(self, array, point):
@@ -337,23 +429,36 @@ class Table:
             result = result + weight * array[nearest]
         return result
 
-    def lookup(self, quantity, length, vgs, vds, vsb=0.0, width=1.0, fingers=1):
-        """Value at a bias point, scaled to width (um) where it scales with W.
-
-        Arguments may be numpy arrays that broadcast together. width=1 gives the value per um.
-        fingers is the device's finger count, so width / fingers is its finger width.
-        """
+    def _value(self, quantity, point):
+        """Value per um of W (or as is for vth and vdss) at (finger width, L, VGS, VDS, VSB)."""
         array, form = self._quantity(quantity)
-        if np.any(np.asarray(width) <= 0):
-            raise TableError(f"{self.path}: width must be positive, got {width}")
-        if np.any(np.asarray(fingers) < 1):
-            raise TableError(f"{self.path}: fingers must be 1 or more, got {fingers}")
-        point = (length, vgs, vds, vsb)
         value = self._interpolate(array, point)
         if form == "logarithmic":
-            value = np.exp(value)
-        elif form == "over_current":
-            value = value * self.lookup("ids", *point)
+            return np.exp(value)
+        if form == "over_current":
+            return value * self._value("ids", point)
+        return value
+
+    def finger_width(self, width, fingers):
+        """width / fingers, once both are checked: a positive width and a whole finger count."""
+        width = np.asarray(width, float)
+        fingers = np.asarray(fingers, float)
+        if not np.all(width > 0):
+            raise TableError(f"{self.path}: width must be positive, got {width}")
+        if not np.all((fingers >= 1) & (fingers == np.floor(fingers))):
+            raise TableError(f"{self.path}: fingers must be a whole number of 1 or more, "
+                             f"got {fingers}")
+        return width / fingers
+
+    def lookup(self, quantity, length, vgs, vds, vsb=0.0, width=1.0, fingers=1):
+        """Value at a bias point for a device of width um split into equal fingers.
+
+        Values that scale with W come for the whole device. Arguments may be numpy arrays that
+        broadcast together. For a value per um at finger width F, pass width=F and divide by F.
+        """
+        self._quantity(quantity)
+        finger = self.finger_width(width, fingers)
+        value = self._value(quantity, (finger, length, vgs, vds, vsb))
         if quantity in PER_WIDTH:
             value = value * np.asarray(width, float)
         return float(value) if np.ndim(value) == 0 else value
@@ -363,12 +468,13 @@ class Table:
         if not ids > 0 or not width > 0:
             raise TableError(f"{self.path}: current and width must be positive, "
                              f"got ids = {ids:g} A, width = {width:g} um")
+        finger = self.finger_width(width, fingers)
         array, form = self._quantity("ids")
         logarithmic = form == "logarithmic"
         axis = self.axes["vgs"]
 
         # Along VGS the interpolant is linear between grid points, so the inverse is exact
-        column = self._interpolate(array, (length, axis, vds, vsb))
+        column = self._interpolate(array, (finger, length, axis, vds, vsb))
         if not np.all(np.diff(column) > 0):
             raise TableError(f"{self.path}: ids is not increasing with vgs at L = {length:g} um, "
                              f"vds = {vds:g} V, vsb = {vsb:g} V")
@@ -376,8 +482,8 @@ class Table:
         if target < column[0] or target > column[-1]:
             low, high = (np.exp(column[[0, -1]]) if logarithmic else column[[0, -1]]) * width
             raise TableError(f"{self.path}: ids = {ids:g} A is outside the table ({low:g} to "
-                             f"{high:g} A at W = {width:g} um, L = {length:g} um, "
-                             f"vds = {vds:g} V, vsb = {vsb:g} V)")
+                             f"{high:g} A at W = {width:g} um in {fingers:g} fingers, "
+                             f"L = {length:g} um, vds = {vds:g} V, vsb = {vsb:g} V)")
         return float(np.interp(target, column, axis))
 
 

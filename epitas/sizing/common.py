@@ -9,43 +9,102 @@ from ..spec import SpecError
 
 GRID_UM = 0.5
 MIN_FINGER_UM = 2.0
+VGS_STEP = 0.005
+SETTLE_STEPS = 20
 
 
-def vgs_for_gm_id(table, gm_id, length, vds=None, vsb=0.0):
-    """VGS at which gm/ID falls to gm_id; vds None means a diode (VDS = VGS)."""
-    grid = np.round(np.arange(0.2, 3.25, 0.005), 4)
-    ratios = []
-    for vgs in grid:
-        drain = vgs if vds is None else vds
-        ids = table.lookup("ids", length, vgs, drain, vsb)
-        gm = table.lookup("gm", length, vgs, drain, vsb)
-        ratios.append(gm / ids)
-    ratios = np.array(ratios)
+def positive(name, value):
+    """value as a float, or a SpecError when it is not a finite number above zero."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise SpecError(f"{name} must be a positive number, got {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise SpecError(f"{name} must be a positive number, got {value!r}")
+    return number
+
+
+def vgs_for_gm_id(table, gm_id, length, finger_width, vds=None, vsb=0.0):
+    """VGS at which gm/ID falls to gm_id above the device's peak; vds None means a diode.
+
+    finger_width (um) selects the table's finger. The search starts at 0.2 V, because deep
+    in subthreshold the PMOS gm is a difference of leakage terms and its ratio to ids is noise.
+    """
+    gm_id = positive("gm/ID", gm_id)
+    length = positive("length", length)
+    finger_width = positive("finger width", finger_width)
+    axis = table.axes["vgs"]
+    grid = np.round(np.arange(max(0.2, axis[0]), axis[-1] + VGS_STEP / 2, VGS_STEP), 4)
+    grid = grid[grid <= axis[-1]]
+    drain = grid if vds is None else vds
+    ids = table.lookup("ids", length, grid, drain, vsb, width=finger_width)
+    gm = table.lookup("gm", length, grid, drain, vsb, width=finger_width)
+    ratios = gm / ids
+
+    # Walk down from the greatest gm/ID to the first point at or below the target
     peak = int(np.argmax(ratios))
     if gm_id > ratios[peak]:
-        raise SpecError(f"gm/ID of {gm_id} is above the device's {ratios[peak]:.1f} at L = {length} um")
+        raise SpecError(f"gm/ID of {gm_id:g} is above the device's {ratios[peak]:.2f} "
+                        f"at L = {length:g} um")
     below = np.nonzero(ratios[peak:] <= gm_id)[0]
     if len(below) == 0:
-        raise SpecError(f"gm/ID of {gm_id} is not reached below VGS = 3.25 V")
+        raise SpecError(f"gm/ID of {gm_id:g} is not reached below VGS = {grid[-1]:g} V "
+                        f"at L = {length:g} um")
     index = peak + int(below[0])
+    if index == peak:
+        return float(grid[peak])
+
     # linear step between the two grid points that bracket the target
     high, low = ratios[index - 1], ratios[index]
-    fraction = 0.0 if high == low else (high - gm_id) / (high - low)
+    fraction = (high - gm_id) / (high - low)
     return float(grid[index - 1] + fraction * (grid[index] - grid[index - 1]))
 
 
-def width_for(table, current, gm_id, length, vds=None, vsb=0.0):
-    """Total width in um that carries current (A) at the given gm/ID."""
-    vgs = vgs_for_gm_id(table, gm_id, length, vds, vsb)
-    drain = vgs if vds is None else vds
-    per_um = table.lookup("ids", length, vgs, drain, vsb)
-    return current / per_um, vgs
+def width_for(table, current, gm_id, length, finger_um, vds=None, vsb=0.0):
+    """Width (um), finger count and VGS of a device that carries current (A) at gm/ID.
+
+    The current per um depends on the finger width, so the width is sized again at the finger
+    that the last sizing gave until the finger stays put. Near a rounding step the finger can
+    flip between two widths, and then the wider one is taken, which holds gm/ID at or below the
+    target.
+    """
+    current = positive("current", current)
+    finger = check_finger(finger_um)
+    results = []
+    for _ in range(SETTLE_STEPS):
+        vgs = vgs_for_gm_id(table, gm_id, length, finger, vds, vsb)
+        drain = vgs if vds is None else vds
+        per_um = table.lookup("ids", length, vgs, drain, vsb, width=finger) / finger
+        result = fingers(current / per_um, finger_um)
+        if result[0] / result[1] == finger:
+            return (*result, vgs)
+        if result in results:
+            width, count = max(results[results.index(result):])
+            return width, count, vgs_for_gm_id(table, gm_id, length, width / count, vds, vsb)
+        results.append(result)
+        finger = result[0] / result[1]
+    raise SpecError(f"the finger width does not settle in {SETTLE_STEPS} steps "
+                    f"at L = {length:g} um")
+
+
+def check_finger(finger_um):
+    finger_um = positive("finger width", finger_um)
+    if finger_um < MIN_FINGER_UM or not math.isclose(finger_um / GRID_UM,
+                                                     round(finger_um / GRID_UM)):
+        raise SpecError(f"widest finger of {finger_um:g} um must be at least "
+                        f"{MIN_FINGER_UM:g} um and on the {GRID_UM:g} um grid")
+    return finger_um
 
 
 def fingers(width, finger_um):
-    """Round a width to the layout grid and split it into equal fingers."""
+    """Round a width to the layout grid and split it into equal fingers no wider than finger_um.
+
+    A finger rounds to the nearest grid point, halves upwards.
+    """
+    width = positive("width", width)
+    finger_um = check_finger(finger_um)
     count = max(1, math.ceil(width / finger_um - 1e-9))
-    finger = max(MIN_FINGER_UM, round(width / count / GRID_UM) * GRID_UM)
+    finger = max(MIN_FINGER_UM, math.floor(width / count / GRID_UM + 0.5) * GRID_UM)
     return round(finger * count, 3), count
 
 

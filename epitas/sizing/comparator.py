@@ -32,8 +32,8 @@ def size(spec, tables, corner):
     devices = []
 
     # bias diode and preamplifier tail
-    bias_width, bias_vgs = width_for(nmos, bias, cell["bias_gm_id"], cell["bias_length_um"])
-    bias_width, bias_fingers = fingers(bias_width, finger)
+    bias_width, bias_fingers, bias_vgs = width_for(nmos, bias, cell["bias_gm_id"],
+                                                   cell["bias_length_um"], finger)
     ratio = int(cell["tail_ratio"])
     if ratio != cell["tail_ratio"] or ratio < 1:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.tail_ratio: must be a whole number")
@@ -46,15 +46,14 @@ def size(spec, tables, corner):
     # input pair, the source follows the input common mode
     units = int(cell["pair_units"])
     unit_current = side / units
-    load_vsg = vgs_for_gm_id(pmos, cell["load_gm_id"], length)
+    load_vsg = vgs_for_gm_id(pmos, cell["load_gm_id"], length, finger)
     vsb = 1.5
     for _ in range(3):
-        pair_vgs = vgs_for_gm_id(nmos, cell["pair_gm_id"], length, vds=0.5, vsb=vsb)
+        pair_vgs = vgs_for_gm_id(nmos, cell["pair_gm_id"], length, finger * 2, vds=0.5, vsb=vsb)
         vsb = common_mode - pair_vgs
     pair_vds = max(0.1, (vdd - load_vsg) - vsb)
-    unit_width, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
-                                     vds=pair_vds, vsb=vsb)
-    unit_width, _ = fingers(unit_width, finger * 2)
+    unit_width, _, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
+                                        finger * 2, vds=pair_vds, vsb=vsb)
     devices.append(device("md1", "nmos", "vss", "vss", "vss", "vss", unit_width, length, 1,
                           "pair", "preamplifier", group="dummy"))
     counts = {"a": 0, "b": 0}
@@ -70,8 +69,7 @@ def size(spec, tables, corner):
                           "pair", "preamplifier", group="dummy"))
 
     # diode loads and their copies into the decision stage
-    load_width, _ = width_for(pmos, side, cell["load_gm_id"], length)
-    load_width, load_fingers = fingers(load_width, finger)
+    load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
     for name, drain, gate in (("m3", "pa", "pa"), ("m4", "pb", "pb"), ("m5", "xa", "pa"), ("m6", "xb", "pb")):
         devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", load_width, length,
                               load_fingers, "pmos", "preamplifier" if name in ("m3", "m4") else "decision",
@@ -82,8 +80,8 @@ def size(spec, tables, corner):
     if not 0 < decision < 1:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.decision_ratio: must lie between 0 and 1")
     diode_current = side / (1 + decision)
-    diode_width, _ = width_for(nmos, diode_current, cell["decision_gm_id"], length)
-    diode_width, diode_fingers = fingers(diode_width, finger)
+    diode_width, diode_fingers, _ = width_for(nmos, diode_current, cell["decision_gm_id"],
+                                              length, finger)
     cross_width, cross_fingers = fingers(diode_width * decision, finger)
     devices += [
         device("m7", "nmos", "xa", "xa", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current),
@@ -95,8 +93,8 @@ def size(spec, tables, corner):
     # output buffer, biased by copies of the decision diodes
     buffer_width, buffer_fingers = fingers(diode_width * cell["buffer_ratio"], finger)
     buffer_current = diode_current * buffer_width / diode_width
-    mirror_width, _ = width_for(pmos, buffer_current, cell["load_gm_id"], length)
-    mirror_width, mirror_fingers = fingers(mirror_width, finger)
+    mirror_width, mirror_fingers, _ = width_for(pmos, buffer_current, cell["load_gm_id"],
+                                                length, finger)
     devices += [
         device("m11", "nmos", "m", "xb", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current),
         device("m12", "nmos", "ob", "xa", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current),
@@ -226,13 +224,14 @@ def expected_currents(cell, tables, voltages):
 
     def gate_for(name, current):
         table, item, _, vds, vsb = bias_point(name)
-        vgs = table.vgs_for_current(current, item["w"], item["l"], vds, vsb)
+        vgs = table.vgs_for_current(current, item["w"], item["l"], vds, vsb, fingers=item["ng"])
         gates[name] = vgs
         return vgs
 
     def copy(name, vgs):
         table, item, _, vds, vsb = bias_point(name)
-        return float(table.lookup("ids", item["l"], vgs, vds, vsb, width=item["w"]))
+        return float(table.lookup("ids", item["l"], vgs, vds, vsb, width=item["w"],
+                                  fingers=item["ng"]))
 
     currents = {"mb": bias}
     tail = copy("m0", gate_for("mb", bias))
@@ -274,10 +273,12 @@ def predict(cell, spec, build):
         vgs, vds, vsb = terminal_voltages(item, voltages)
         vds = max(vds, float(table.axes["vds"][0]))
         if item["name"] in currents:
-            vgs = table.vgs_for_current(currents[item["name"]], item["w"], item["l"], vds, vsb)
+            vgs = table.vgs_for_current(currents[item["name"]], item["w"], item["l"], vds, vsb,
+                                        fingers=item["ng"])
         vgs = max(vgs, float(table.axes["vgs"][0]))
         item["prediction"] = {
             "vgs": round(vgs, 4), "vds": round(vds, 4), "vsb": round(vsb, 4),
-            **{quantity: float(table.lookup(quantity, item["l"], vgs, vds, vsb, width=item["w"]))
+            **{quantity: float(table.lookup(quantity, item["l"], vgs, vds, vsb, width=item["w"],
+                                            fingers=item["ng"]))
                for quantity in QUANTITIES},
         }
