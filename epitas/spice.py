@@ -5,7 +5,6 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -131,11 +130,3 @@ def run(deck_text, folder, name="deck", files=(), figures=()):
     found = parse_figures(text)
     require(found, figures, text, f"ngspice in {folder}")
     return Result(folder, text, found)
-
-
-def run_many(jobs, workers=None):
-    """Run (deck_text, folder) pairs in parallel, one ngspice process per core."""
-    workers = workers or max(1, os.cpu_count() or 1)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, deck, folder) for deck, folder in jobs]
-        return [future.result() for future in futures]

@@ -27,12 +27,6 @@ AT_REST = {("cfd_comparator", name): "vds" for name in
            ("m16", "m17", "m19", "m20", "m21", "m22")}
 AT_REST[("cfd_comparator", "m18")] = "vgs"
 
-# Off at the top of the VDS axis, inside the tables. A 2 um finger leaks about 1.7 times the
-# current per um of the 10 um finger that the tables scale from.
-LEAKAGE = {("cfd_comparator", name): "off at VDS = 3.3 V, narrow-finger leakage is 40 % above "
-           "the tables" for name in ("m23", "m24")}
-
-
 def sized_cells():
     if not SIZING.exists():
         pytest.fail(f"{SIZING} is missing: run make size first")
@@ -61,10 +55,7 @@ def device_cases():
         for item in cell["devices"]:
             if op.tied(item):
                 continue
-            marks = []
-            if (name, item["name"]) in LEAKAGE:
-                marks.append(pytest.mark.xfail(reason=LEAKAGE[(name, item["name"])], strict=True))
-            cases.append(pytest.param(name, item, id=f"{name}-{item['name']}", marks=marks))
+            cases.append(pytest.param(name, item, id=f"{name}-{item['name']}"))
     return cases or [pytest.param(None, None, id="no-sizing")]
 
 
