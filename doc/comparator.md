@@ -33,17 +33,18 @@ threshold includes the 0.1 mV/ns ramp times the delay, about 0.3 mV.
 
 | Figure | tt | ss_hot | ff_cold | Schematic tt |
 |---|---|---|---|---|
-| delay at 6.75 mV/ns (ns) | 4.54 | 5.41 | 4.06 | 2.77 |
-| delay at 67.5 mV/ns (ns) | 2.96 | 3.53 | 2.66 | 1.59 |
-| delay spread (ps) | 1586 | 1881 | 1396 | 1180 |
-| set threshold at the input (mV) | 2.83 | 2.78 | 2.86 | 2.35 |
-| same, referred through a gain of 5 (mV) | 0.57 | 0.56 | 0.57 | 0.47 |
+| delay at 6.75 mV/ns (ns) | 4.58 | 5.46 | 4.09 | 2.80 |
+| delay at 67.5 mV/ns (ns) | 2.97 | 3.54 | 2.67 | 1.60 |
+| delay spread (ps) | 1612 | 1916 | 1414 | 1201 |
+| set threshold at the input (mV) | 2.90 | 2.85 | 2.92 | 2.41 |
+| same, referred through a gain of 5 (mV) | 0.58 | 0.57 | 0.58 | 0.48 |
 | regeneration time constant, simulated (ps) | 105 | 166 | 77 | 43 |
 | regeneration time constant, hand calculation (ps) | 85 | 136 | 63 | 29 |
 | quiescent supply current (uA) | 482 | 463 | 505 | 482 |
 
-The extracted columns come from `epitas characterise` on the layout of this change, and the
-schematic column from the same command with `--schematic`. The test suite runs the bench once at tt
+The extracted columns come from `epitas characterise` on the layout sized from the gm/ID tables at
+the cells' own finger widths (input pair units of 4.5 um), and the schematic column from the same
+command with `--schematic`. The test suite runs the bench once at tt
 on the schematic and measures each figure again from the waveforms of that run (crossing times, the
 input at the output's half-supply crossing, a least-squares exponential fit and the average supply
 current), and the supply current also against the branch currents that the sizing predicts.
@@ -68,6 +69,11 @@ Miller doubling of the cross-coupled gate-drain overlap and the series resistanc
 - The delay spread between the two slopes, 1.4 to 1.9 ns, is three to four times the walk budget of 500 ps
   on its own. The decision stage has too little gain, so the buffer needs several millivolts
   at the input before it switches, and that takes nanoseconds on a slow ramp.
-- The set threshold of +2.8 mV, 0.57 mV at the ZCD input, is outside the +-0.25 mV of the
+- The set threshold of +2.9 mV, 0.58 mV at the ZCD input, is outside the +-0.25 mV of the
   zcd_offset row. It comes from the buffer, whose mirror halves sit at different VDS at the switching
   point. Both rows stay in `signoff/pending` with these figures.
+- The mirror copies carry more than the sizing asks, because it sizes each copy at its diode's
+  current and leaves out channel-length modulation at the copy's higher VDS. In the operating point
+  at tt the buffer devices m11 to m14 carry 56 uA against 45.7 uA designed, and the tail 170 uA
+  against 160 uA. The operating-point test predicts these currents from the tables and passes, so
+  this is a sizing error and not a table error.
