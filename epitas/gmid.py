@@ -398,12 +398,19 @@ class Table:
             self._prepared[quantity] = (array, form)
         return self._prepared[quantity]
 
-    def _locate(self, name, value):
+    def outside(self, name, value):
+        """Where values lie off the axis name, a rounding slack allowed; NaN counts as off."""
         axis = self.axes[name]
         value = np.asarray(value, float)
         low, high = axis[0], axis[-1]
         slack = 1e-9 * max(1.0, abs(high))
-        outside = ~np.isfinite(value) | (value < low - slack) | (value > high + slack)
+        return ~np.isfinite(value) | (value < low - slack) | (value > high + slack)
+
+    def _locate(self, name, value):
+        axis = self.axes[name]
+        value = np.asarray(value, float)
+        low, high = axis[0], axis[-1]
+        outside = self.outside(name, value)
         if np.any(outside):
             bad = value[outside].flat[0] if value.ndim else float(value)
             label = "finger width" if name == "width" else name

@@ -133,9 +133,7 @@ def outside(table, item, vgs, vds, vsb):
     """The first axis on which a bias point leaves the table, or None."""
     for axis, value in (("length", item["l"]), ("vgs", vgs), ("vds", vds), ("vsb", vsb)):
         low, high = float(table.axes[axis][0]), float(table.axes[axis][-1])
-        # the same slack as the table's own lookup
-        slack = 1e-9 * max(1.0, abs(high))
-        if not low - slack <= value <= high + slack:
+        if table.outside(axis, value):
             unit = "um" if axis == "length" else "V"
             side = "below" if value < low else "above"
             return {"axis": axis, "value": float(f"{value:.6g}"), "low": low, "high": high,
