@@ -5,6 +5,8 @@ from .common import device, fingers, vgs_for_gm_id, width_for
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
 ROWS = ["pair", "nbias", "nlatch", "nlogic", "pmos"]
+DIFFERENTIAL = [["inp", "inn"], ["pa", "pb"], ["xa", "xb"]]
+SWITCHING = ["out", "qb", "s", "ob", "m", "rst"]
 
 
 def pair_order(units):
@@ -130,4 +132,5 @@ def size(spec, tables, corner):
         "ibias": {"ua": cell["bias_ua"]},
     }
     return {"ports": PORTS, "rows": ROWS, "devices": devices, "design": design,
+            "differential": DIFFERENTIAL, "switching": SWITCHING,
             "operating_point": {"corner": corner["name"], "ports": ports}}
