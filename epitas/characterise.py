@@ -106,21 +106,9 @@ def parse_value(text):
     return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
-def net_capacitance(netlist_text, net):
-    """Capacitance from a net to every other net, in F.
-
-    With parasitics = "rc" the extraction splits a net into pieces named net__*, and every piece
-    counts. A capacitor between two pieces of the same net is left out, because the hand
-    calculation moves the whole net as one node and such a capacitor then carries no charge.
-    """
-    net = net.lower()
-
-    def on_net(node):
-        node = node.lower()
-        return node == net or node.startswith(net + "__")
-
-    total = 0.0
-    found = False
+def capacitors(netlist_text):
+    """Every capacitor of a netlist as (line number, node, node, value in F)."""
+    found = []
     for number, line in enumerate(netlist_text.splitlines(), 1):
         fields = line.split()
         if not fields or fields[0][0] not in "cC":
@@ -132,13 +120,52 @@ def net_capacitance(netlist_text, net):
             value = parse_value(fields[3])
         except SpecError as error:
             raise SpecError(f"netlist line {number}: {error}") from None
-        first, second = on_net(fields[1]), on_net(fields[2])
+        found.append((number, fields[1], fields[2], value))
+    return found
+
+
+def on_net(node, net):
+    """True for the net itself and for the net__* pieces of an RC extraction."""
+    node, net = node.lower(), net.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def net_capacitance(netlist_text, net):
+    """Capacitance from a net to every other net, in F.
+
+    With parasitics = "rc" the extraction splits a net into pieces named net__*, and every piece
+    counts. A capacitor between two pieces of the same net is left out, because the hand
+    calculation moves the whole net as one node and such a capacitor then carries no charge.
+    """
+    total = 0.0
+    found = False
+    for _, first, second, value in capacitors(netlist_text):
+        first, second = on_net(first, net), on_net(second, net)
         if first or second:
             found = True
         if first != second:
             total += value
     if not found:
-        raise SpecError(f"net {net}: no capacitor touches it or a piece of it in the netlist")
+        raise SpecError(f"net {net.lower()}: no capacitor touches it or a piece of it in the netlist")
+    return total
+
+
+def coupling(netlist_text, net, other):
+    """Capacitance between two nets, in F, every piece of each counted."""
+    if net.lower() == other.lower():
+        raise SpecError(f"net {net.lower()}: coupling to itself")
+    total = 0.0
+    touched = set()
+    for _, first, second, value in capacitors(netlist_text):
+        for name in (net, other):
+            if on_net(first, name) or on_net(second, name):
+                touched.add(name)
+        if ((on_net(first, net) and on_net(second, other))
+                or (on_net(first, other) and on_net(second, net))):
+            total += value
+    for name in (net, other):
+        if name not in touched:
+            raise SpecError(f"net {name.lower()}: no capacitor touches it or a piece of it in the netlist")
     return total
 
 
