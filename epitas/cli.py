@@ -28,6 +28,11 @@ def build_parser():
     characterise = commands.add_parser("characterise", help="run the comparator bench at every corner")
     characterise.add_argument("--schematic", action="store_true",
                               help="the netlist in cells/, not the extracted cell")
+
+    balance = commands.add_parser("balance", help="capacitance of both halves of each differential pair")
+    balance.add_argument("--netlist", default=None,
+                         help="extracted netlist (default build/extracted/cfd_comparator.spice)")
+    balance.add_argument("--json", action="store_true", help="JSON instead of Markdown tables")
     return parser
 
 
@@ -51,6 +56,9 @@ def main(argv=None):
         elif args.command == "characterise":
             from . import characterise
             characterise.main(args)
+        elif args.command == "balance":
+            from . import balance
+            balance.main(args)
     except (SpecError, SpiceError) as error:
         print(f"epitas: {error}", file=sys.stderr)
         return 2

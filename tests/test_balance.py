@@ -1,0 +1,194 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from epitas import cli
+from epitas.balance import as_json, as_markdown, balance, balance_nets, read_netlist
+from epitas.characterise import coupling, net_capacitance
+from epitas.spec import SpecError
+
+CASES = Path(__file__).parent / "cases"
+PAIRS = [("pa", "pb"), ("xa", "xb")]
+SWITCHING = ["out", "m"]
+
+
+def near(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def text(case):
+    return (CASES / case).read_text()
+
+
+# Coupling between two nets
+
+@pytest.mark.parametrize("case", ["pairs_c.spice", "pairs_rc.spice"])
+def test_coupling_sums_the_pieces_of_both_nets(case):
+    netlist = text(case)
+    assert coupling(netlist, "pa", "out") == near(3e-15)
+    assert coupling(netlist, "out", "pa") == near(3e-15)
+    assert coupling(netlist, "pb", "m") == near(1.5e-15)
+    assert coupling(netlist, "xb", "m") == near(2.5e-15)
+    assert coupling(netlist, "pa", "vss") == near(4e-15)
+    assert coupling(netlist, "xa", "pa") == 0.0
+
+
+def test_capacitor_between_pieces_of_one_net_is_left_out():
+    netlist = text("pairs_rc.spice")
+    assert net_capacitance(netlist, "pa") == near(7.75e-15)
+    assert net_capacitance(netlist, "xb") == near(4.7e-15)
+
+    # the same capacitor taken to another net counts
+    moved = netlist.replace("Cw20 m__a_3598_4134n0 m 6f", "Cw20 m__a_3598_4134n0 xb 6f")
+    assert coupling(moved, "xb", "m") == near(8.5e-15)
+    assert coupling(netlist, "xb", "m") == near(2.5e-15)
+
+
+def test_coupling_to_itself_fails():
+    with pytest.raises(SpecError, match="net pa: coupling to itself"):
+        coupling(text("pairs_c.spice"), "pa", "PA")
+
+
+# The balance of both halves
+
+@pytest.mark.parametrize("case", ["pairs_c.spice", "pairs_rc.spice"])
+def test_both_halves_of_every_pair(case):
+    result = balance(text(case), PAIRS, SWITCHING)
+    first, second = result["pairs"]
+    assert first["pair"] == ["pa", "pb"] and second["pair"] == ["xa", "xb"]
+    pa, pb = first["halves"]["pa"], first["halves"]["pb"]
+    assert list(pa) == ["total", "vss", "out", "m"]
+    assert pa["total"] == near(7.75e-15) and pb["total"] == near(7.25e-15)
+    assert pa["vss"] == near(4e-15) and pb["vss"] == near(4.5e-15)
+    assert pa["out"] == near(3e-15) and pb["out"] == near(1e-15)
+    assert pa["m"] == near(0.5e-15) and pb["m"] == near(1.5e-15)
+    xa, xb = second["halves"]["xa"], second["halves"]["xb"]
+    assert xa["total"] == near(3.2e-15) and xb["total"] == near(4.7e-15)
+
+
+@pytest.mark.parametrize("pair", [("pa", "pb"), ("pb", "pa")])
+@pytest.mark.parametrize("switching", [["out", "m"], ["m", "out"]])
+def test_worst_imbalance_on_either_half_and_either_net(pair, switching):
+    # out differs by 2 f with pa the heavier half, m by 1 f with pb the heavier half
+    worst = balance(text("pairs_c.spice"), [pair], switching)["worst"]
+    assert worst["net"] == "out" and worst["pair"] == list(pair)
+    assert worst["imbalance"] == near(2e-15)
+    assert worst["a"] == near(3e-15 if pair[0] == "pa" else 1e-15)
+
+
+@pytest.mark.parametrize("pairs", [PAIRS, PAIRS[::-1]])
+def test_worst_imbalance_on_either_pair(pairs):
+    # on m the x pair differs by 1.5 f and the p pair by 1 f
+    worst = balance(text("pairs_c.spice"), pairs, ["m"])["worst"]
+    assert worst["net"] == "m" and worst["pair"] == ["xa", "xb"]
+    assert worst["imbalance"] == near(1.5e-15)
+
+
+def test_equal_imbalances_name_the_first():
+    netlist = text("pairs_c.spice").replace("C3 pb m 1.5e-15", "C3 pb m 2.5f")
+    assert balance(netlist, PAIRS, ["out", "m"])["worst"]["net"] == "out"
+    assert balance(netlist, PAIRS, ["m", "out"])["worst"]["net"] == "m"
+
+
+@pytest.mark.parametrize("pairs, switching, name", [
+    ([("pa", "pq")], SWITCHING, "net pq"),
+    ([("qa", "pb")], SWITCHING, "net qa"),
+    (PAIRS, ["out", "ob"], "net ob"),
+])
+def test_missing_net_fails(pairs, switching, name):
+    with pytest.raises(SpecError, match=name):
+        balance(text("pairs_rc.spice"), pairs, switching)
+
+
+def test_missing_ground_fails():
+    netlist = "\n".join(line for line in text("pairs_c.spice").splitlines() if " vss " not in line)
+    with pytest.raises(SpecError, match="net vss"):
+        balance(netlist, PAIRS, SWITCHING)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(SpecError, match="netlist line 4: unreadable value '1fF'"):
+        balance(text("pairs_garbled.spice"), [("pa", "pb")], ["out"])
+    with pytest.raises(SpecError, match="netlist line 4: capacitor without"):
+        balance(text("latch_short.spice"), [("out", "qb")], ["vdd"])
+
+
+def test_missing_netlist_says_how_to_make_it(tmp_path):
+    with pytest.raises(SpecError, match="run signoff extract signoff/cfd.toml cfd_comparator"):
+        read_netlist(tmp_path / "cfd_comparator.spice")
+    with pytest.raises(SpecError, match="unreadable"):
+        read_netlist(tmp_path)
+
+
+# Nets from the sizing
+
+def test_nets_from_the_sizing():
+    cell = {"differential": [["pa", "pb"], ["xa", "xb"]], "switching": ["out", "m"]}
+    assert balance_nets(cell) == (PAIRS, SWITCHING)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ({"switching": ["out"]}, "differential: missing"),
+    ({"differential": [["pa", "pb"]]}, "switching: missing"),
+    ({"differential": [["pa", "pb", "pc"]], "switching": ["out"]}, "expected a list of \\[a, b\\]"),
+    ({"differential": [], "switching": ["out"]}, "expected a list of \\[a, b\\]"),
+    ({"differential": [["pa", "pb"]], "switching": "out"}, "expected a list of net names"),
+    ({"differential": [["pa", "pb"]], "switching": ["out", "pa"]}, "pa named twice"),
+    ({"differential": [["pa", "pb"]], "switching": ["out", "vss"]}, "vss named twice"),
+])
+def test_garbled_sizing_fails(cell, message):
+    with pytest.raises(SpecError, match=message):
+        balance_nets(cell)
+
+
+# Output
+
+def test_markdown_tables_in_femtofarads():
+    result = balance(text("pairs_rc.spice"), PAIRS, SWITCHING)
+    lines = as_markdown(result, "pairs_rc.spice").splitlines()
+    assert "| pa / pb | pa | pb | pa - pb |" in lines
+    assert "| total | 7.75 | 7.25 | 0.50 |" in lines
+    assert "| to vss | 4.00 | 4.50 | -0.50 |" in lines
+    assert "| to out | 3.00 | 1.00 | 2.00 |" in lines
+    assert "| to out | 0.20 | 0.20 | 0.00 |" in lines
+    assert lines[-1] == "Worst imbalance: 2.00 fF to out on pa / pb (pa 3.00 fF, pb 1.00 fF)."
+
+
+def test_json_in_femtofarads():
+    result = balance(text("pairs_c.spice"), PAIRS, SWITCHING)
+    data = as_json(result, "pairs_c.spice")
+    assert data["unit"] == "fF"
+    rows = data["pairs"][1]["rows"]
+    assert rows["m"]["xa"] == near(1.0) and rows["m"]["xb"] == near(2.5)
+    assert rows["m"]["difference"] == near(-1.5)
+    assert data["worst"] == {"net": "out", "pair": ["pa", "pb"], "pa": near(3.0), "pb": near(1.0),
+                             "imbalance": near(2.0)}
+
+
+def sizing(build, cell):
+    (build / "sizing").mkdir(parents=True, exist_ok=True)
+    (build / "sizing" / "cfd.json").write_text(json.dumps({"cells": {"cfd_comparator": cell}}))
+
+
+def test_command_prints_tables_or_json(tmp_path, capsys):
+    sizing(tmp_path, {"differential": [["pa", "pb"], ["xa", "xb"]], "switching": ["out", "m"]})
+    netlist = str(CASES / "pairs_rc.spice")
+    assert cli.main(["--build", str(tmp_path), "balance", "--netlist", netlist]) == 0
+    printed = capsys.readouterr().out
+    assert "| xa / xb | xa | xb | xa - xb |" in printed and "| to m | 1.00 | 2.50 | -1.50 |" in printed
+    assert cli.main(["--build", str(tmp_path), "balance", "--netlist", netlist, "--json"]) == 0
+    assert json.loads(capsys.readouterr().out)["worst"]["net"] == "out"
+
+
+def test_command_errors_reach_the_user(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "balance"]) == 2
+    assert "no sizing" in capsys.readouterr().err
+
+    sizing(tmp_path, {"differential": [["pa", "pb"]]})
+    assert cli.main(["--build", str(tmp_path), "balance"]) == 2
+    assert "switching: missing" in capsys.readouterr().err
+
+    sizing(tmp_path, {"differential": [["pa", "pb"]], "switching": ["out"]})
+    assert cli.main(["--build", str(tmp_path), "balance"]) == 2
+    assert "no extracted netlist, run signoff extract" in capsys.readouterr().err

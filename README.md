@@ -26,6 +26,7 @@ runs the comparator's own bench at the three corners on the extracted cell.
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
 | GDS | `make gds` | `build/gds/<cell>.gds` |
 | comparator bench | `epitas characterise [--schematic]` | a table of figures at the three corners |
+| pair balance | `epitas balance [--netlist FILE] [--json]` | a table of both halves of every differential pair, from `signoff extract` |
 
 The design inputs are in `spec/cfd.yaml`. The limits are never retyped there: they are read from the
 locked `signoff/cfd.limits.toml`.
