@@ -6,12 +6,15 @@ EPITAS := $(PY) -m epitas.cli
 SPEC ?= spec/cfd.yaml
 CELLS := cfd_comparator
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# the Python that has the klayout module
+PYTHON_EXE ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
+export PYTHON_EXE
 
-.PHONY: all venv gmid size netlist cells layout gds test signoff check characterise clean
+.PHONY: all venv gmid size netlist cells layout gds picture test signoff check characterise clean
 
 all: gds
 
@@ -48,6 +51,10 @@ gds: netlist layout
 	    || { tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
 	done
+
+# not part of check: the picture in doc/ is refreshed after a layout change
+picture: gds
+	for cell in $(CELLS); do $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 test: gds
 	$(PY) -m pytest -q

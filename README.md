@@ -16,7 +16,8 @@ On a fresh machine two commands do all the set-up:
     make check    # the test command: the build above, pytest, and signoff run signoff/cfd.toml
 
 `make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
-runs the comparator's own bench at the three corners on the extracted cell.
+runs the comparator's own bench at the three corners on the extracted cell. `make picture`
+renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colours.
 
 | Step | Command | Output |
 |---|---|---|
