@@ -15,6 +15,7 @@ LIBRARY = ROOT / "layout" / "epitas.tcl"
 GROUND = "vss"
 SUPPLY = "vdd"
 DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "ng", "row", "group")
+SIDES = ("a", "b", "centre", "dummy")
 
 # Device drawing of the kit generator, in nm
 COLUMN_EXTRA = 380          # contact column pitch is L plus this
@@ -29,7 +30,7 @@ MIN_FINGER = 300
 # Our own drawing rules, in nm
 DEVICE_GAP = 600
 WIRE = 200                  # metal2 stubs
-TRACK = 300                 # metal3 tracks and metal2 trunks
+TRACK = 300                 # metal3 tracks
 PITCH = 600
 VIA_REACH = 150             # metal past a via centre at a wire end
 MIN_TRACK = 1000            # metal3 minimum area (M3.d) with a 0.3 um track
@@ -38,12 +39,15 @@ DRAIN_CLEARANCE = 500       # row top to its lowest drain track
 CHANNEL_GAP = 900           # drain tracks of one row to gate tracks of the next
 RING = 600                  # tap ring diffusion and metal1 width
 RING_CLEARANCE = 600        # tap ring to the nearest track
-TRUNK_START = 700           # p+ ring to the first trunk
 WELL_TO_TAP = 620           # n-well past its n+ ring, and p+ ring past the n-well (NW.e1, NW.f1)
 WELL_MARGIN = 800
 DEVICE_TO_RING = 1000
 WELL_TO_NMOS = 1000         # n-well to an NMOS row's top (NW.d1 asks 0.62 um)
 TIE_REACH = 19500           # diffusion to its nearest tap, under the 20 um of LU.a and LU.b
+RISER = 300                 # metal4 risers between channels
+STUB_CLEAR = 450            # metal2 stubs from opposite rows closer than this must not overlap
+END_GAP = 600               # two tracks end to end on one level
+UPPER = "^"                 # suffix of the upper part of a split net
 
 
 class LayoutError(SpecError):
@@ -111,12 +115,18 @@ def check_cell(name, cell):
                               f"the cell has one substrate and one n-well")
         finger_width(device, label)
         length(device, label)
+        if device.get("match") is not None and device.get("side") not in SIDES:
+            raise LayoutError(f"{label}: side {device.get('side')!r} of a matched group must be "
+                              f"one of {', '.join(SIDES)}")
     for row in rows:
         if row not in polarity:
             raise LayoutError(f"{name}: row {row!r} has no device")
     kinds = [polarity[row] for row in rows]
     if "pmos" in kinds and "nmos" in kinds[kinds.index("pmos"):]:
         raise LayoutError(f"{name}: PMOS rows must be above every NMOS row")
+    for pair in cell.get("differential", []):
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise LayoutError(f"{name}: differential pair {pair!r} must name two nets")
     nets = {device[key] for device in cell["devices"] for key in "dgs"}
     for port in cell["ports"]:
         if port not in nets and not (port == SUPPLY and "pmos" in kinds):
@@ -167,9 +177,13 @@ class Device:
     fingers: int
     row: str
     group: str
+    match: str = None
+    side: str = None
     x: int = 0                  # diffusion centre
     y: int = 0
     orient: str = "N"
+    gate_up: bool = False       # gate contact above the diffusion, stub upwards
+    columns_down: bool = False  # source and drain stubs leave downwards
 
     @property
     def pmos(self):
@@ -185,11 +199,11 @@ class Device:
 
     @property
     def below(self):
-        return self.finger // 2 + POLY_BELOW
+        return self.finger // 2 + (POLY_ABOVE if self.gate_up else POLY_BELOW)
 
     @property
     def above(self):
-        return self.finger // 2 + POLY_ABOVE
+        return self.finger // 2 + (POLY_BELOW if self.gate_up else POLY_ABOVE)
 
     @property
     def core_height(self):
@@ -218,11 +232,19 @@ class Device:
             result.append((net, self.x + sign * offset))
         return result
 
+    def column_end(self):
+        """Where the metal2 of every contact column ends on the side its stubs leave."""
+        if self.columns_down:
+            return self.y - self.finger // 2 + COLUMN_TOP
+        return self.y + self.finger // 2 - COLUMN_TOP
+
     def gate(self):
-        """Gate via position: the middle finger's bottom contact."""
+        """Gate via position: the middle finger's gate contact, below or above the diffusion."""
         index = self.fingers // 2
         offset = (2 * index + 1 - self.fingers) * self.pitch // 2
         sign = -1 if self.orient == "FN" else 1
+        if self.gate_up:
+            return self.x + sign * offset, self.y + self.finger // 2 + GATE_CONTACT
         return self.x + sign * offset, self.y - self.finger // 2 - GATE_CONTACT
 
 
@@ -239,7 +261,8 @@ def devices_of(cell):
             name=item["name"], model=item["model"],
             nets={key: item[key] for key in "dgsb"},
             finger=finger_width(item, item["name"]), length=length(item, item["name"]),
-            fingers=int(item["ng"]), row=item["row"], group=item["group"]))
+            fingers=int(item["ng"]), row=item["row"], group=item["group"],
+            match=item.get("match"), side=item.get("side")))
     return result
 
 
@@ -252,6 +275,9 @@ class Track:
     points: list = field(default_factory=list)
     left: int = 0
     right: int = 0
+    channel: int = 0
+    level: int = 0
+    upper: bool = False         # the part of a split net that the row above reaches
 
 
 @dataclass
@@ -260,13 +286,15 @@ class Plan:
     ports: list
     devices: list
     rows: list
+    axis: int = 0
     tracks: list = field(default_factory=list)
     stubs: list = field(default_factory=list)       # (x, y1, y2)
-    gate_vias: list = field(default_factory=list)   # (x, y)
+    gate_vias: list = field(default_factory=list)   # (x, y, direction)
     track_vias: list = field(default_factory=list)  # (x, y)
+    riser_vias: list = field(default_factory=list)  # (x, y)
+    risers: list = field(default_factory=list)      # (net, x, y1, y2)
     stacks: list = field(default_factory=list)      # (x, y)
     strips: list = field(default_factory=list)      # tap strips (kind, x1, y1, x2, y2)
-    trunks: list = field(default_factory=list)      # (net, x, y1, y2)
     rings: list = field(default_factory=list)       # (kind, x1, y1, x2, y2)
     wells: list = field(default_factory=list)
     labels: list = field(default_factory=list)      # (net, index, layer, box)
@@ -288,19 +316,230 @@ def _row_order(cell, devices):
     return [(row, by_row[row]) for row in cell["rows"]]
 
 
-def _matched(members):
-    groups = [device.group for device in members if device.group != "dummy"]
-    return any(groups.count(group) > 1 for group in groups)
+def group_order(name, members):
+    """Left-to-right order of a matched group.
 
-
-def _channel_nets(members, keys):
-    nets = []
+    Pairs nest from the centre outwards in the order their a side is listed, and the b side
+    mirrors the a side. A pair of one unit a side sits a | b around what lies inside it, and a
+    pair of an even number of units goes a b b a on each side, so that every pair shares the
+    group's centroid. The two dummies close the ends.
+    """
+    label = f"{name}: matched group {members[0].match}"
+    dummies = [device for device in members if device.side == "dummy"]
+    if len(dummies) != 2:
+        raise LayoutError(f"{label}: needs exactly two dummies, one for each end")
+    units = {"a": {}, "b": {}}
     for device in members:
-        for key in keys:
-            net = device.nets[key]
-            if net not in nets:
-                nets.append(net)
-    return nets
+        if device.side in units:
+            units[device.side].setdefault(device.group, []).append(device)
+    if len(units["a"]) != len(units["b"]):
+        raise LayoutError(f"{label}: {len(units['a'])} groups on side a and "
+                          f"{len(units['b'])} on side b")
+    sequence = [device for device in members if device.side == "centre"]
+    for first, second in zip(units["a"].values(), units["b"].values()):
+        count = len(first)
+        if len(second) != count:
+            raise LayoutError(f"{label}: {first[0].group} has {count} units and "
+                              f"{second[0].group} has {len(second)}")
+        if first[0].core_width != second[0].core_width:
+            raise LayoutError(f"{label}: {first[0].group} and {second[0].group} differ in width")
+        if count == 1:
+            sequence = [first[0]] + sequence + [second[0]]
+        elif count % 2 == 0:
+            pattern = []
+            for index in range(count // 2):
+                pattern += ["a", "b"] if index % 2 == 0 else ["b", "a"]
+            pools = {"a": iter(first), "b": iter(second)}
+            left = [next(pools[side]) for side in pattern]
+            right = [next(pools[side]) for side in reversed(pattern)]
+            sequence = left + sequence + right
+        else:
+            raise LayoutError(f"{label}: {first[0].group} has {count} units a side, "
+                              f"expected one or an even number")
+    if dummies[0].core_width != dummies[1].core_width:
+        raise LayoutError(f"{label}: the two dummies differ in width")
+    return [dummies[0]] + sequence + [dummies[1]]
+
+
+def _row_blocks(name, members):
+    """The row as blocks in listed order: a single device, or a whole matched group."""
+    blocks, groups = [], {}
+    for device in members:
+        if device.match is None:
+            blocks.append([device])
+        elif device.match in groups:
+            groups[device.match].append(device)
+        else:
+            groups[device.match] = [device]
+            blocks.append(groups[device.match])
+    return [group_order(name, block) if block[0].match is not None else block
+            for block in blocks]
+
+
+def _place_row(name, members):
+    """x offsets of a row from its anchor: the centre of its first matched group, or its middle."""
+    blocks = _row_blocks(name, members)
+    x = 0
+    anchor = None
+    for block in blocks:
+        start = x
+        for device in block:
+            device.x = x + device.core_width // 2
+            x += device.core_width + DEVICE_GAP
+        if anchor is None and block[0].match is not None:
+            anchor = (start + x - DEVICE_GAP) // 2
+            for device in block:
+                if device.x > anchor:
+                    device.orient = "FN"
+    end = x - DEVICE_GAP
+    if anchor is None:
+        anchor = end // 2
+    for device in members:
+        device.x -= anchor
+    return anchor, end - anchor
+
+
+def _terminals(row, below):
+    """(net, x, from_below) of every stub that a row sends into the channel above or below it."""
+    result = []
+    for device in row:
+        gate_x, _ = device.gate()
+        if device.gate_up == below:
+            result.append((device.nets["g"], gate_x, below))
+        if device.columns_down != below:
+            result += [(net, x, below) for net, x in device.columns()]
+    return result
+
+
+def _mirror(axis, span):
+    return (2 * axis - span[1], 2 * axis - span[0])
+
+
+class _Crossing(Exception):
+    def __init__(self, nets):
+        super().__init__(", ".join(nets))
+        self.nets = nets
+
+
+def _cycle(after, waiting):
+    """Nets of one cycle among the waiting nets, following 'must lie above'."""
+    net = min(waiting)
+    seen = []
+    while net not in seen:
+        seen.append(net)
+        net = min(after[net] & waiting)
+    return seen[seen.index(net):]
+
+
+def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
+    """Levels of the tracks in one channel, lowest first.
+
+    A stub from the row below and a stub from the row above that come closer than STUB_CLEAR
+    in x order their nets, because the lower stub ends on its own track before the upper one
+    starts. Two halves of a differential pair share a level or sit on neighbouring ones, and no
+    switching net runs next to either half where their spans overlap.
+    """
+    nets = list(spans)
+    below = {net: [] for net in nets}
+    for net, x, from_below in terminals:
+        if from_below:
+            below[net].append(x)
+    after = {net: set() for net in nets}
+    for net, x, from_below in terminals:
+        if from_below:
+            continue
+        for other in nets:
+            if other != net and any(abs(x - low) < STUB_CLEAR for low in below[other]):
+                after[net].add(other)
+    partner = {}
+    for first, second in pairs:
+        if first in spans and second in spans:
+            partner[first], partner[second] = second, first
+    if top_net in after:
+        after[top_net] |= set(nets) - {top_net}
+
+    def kind(net):
+        return 0 if net in partner else 2 if net in switching else 1
+
+    def overlaps(one, other):
+        return one[0] < other[1] + END_GAP and other[0] < one[1] + END_GAP
+
+    levels = {}
+    occupied = {}
+
+    def free(net, level):
+        if any(level <= levels[other] for other in after[net] if other in levels):
+            return False
+        if any(levels[net_] <= level for net_ in levels if net in after[net_]):
+            return False
+        if any(overlaps(spans[net], spans[other]) for other in occupied.get(level, [])):
+            return False
+        for neighbour in (level - 1, level + 1):
+            for other in occupied.get(neighbour, []):
+                clash = (kind(net) == 2 and kind(other) == 0) or (kind(net) == 0 and kind(other) == 2)
+                if clash and spans[net][0] < spans[other][1] and spans[other][0] < spans[net][1]:
+                    return False
+        return True
+
+    def put(net, level):
+        levels[net] = level
+        occupied.setdefault(level, []).append(net)
+
+    waiting = set(nets)
+    while waiting:
+        ready = [net for net in waiting if not (after[net] & waiting)
+                 or (partner.get(net) in waiting and not (after[net] & waiting) - {partner[net]})]
+        ready = [net for net in ready if partner.get(net) not in waiting
+                 or not (after[partner[net]] & waiting) - {net}]
+        if not ready:
+            raise _Crossing(_cycle(after, waiting))
+        net = min(ready, key=lambda item: (kind(item), spans[item][0], item))
+        mate = partner.get(net) if partner.get(net) in waiting else None
+        if mate is None:
+            level = max((levels[other] + 1 for other in after[net]), default=0)
+            while not free(net, level):
+                level += 1
+            put(net, level)
+            waiting.discard(net)
+            continue
+
+        # both halves of a pair at once: one level, else neighbouring levels
+        if net in after[mate] and mate in after[net]:
+            raise _Crossing([net, mate])
+        level = max((levels[other] + 1 for other in (after[net] | after[mate]) - {net, mate}
+                     if other in levels), default=0)
+        while True:
+            placed = False
+            for first, second, step in ((net, mate, 0), (net, mate, 1), (mate, net, 1)):
+                if not free(first, level):
+                    continue
+                put(first, level)
+                if free(second, level + step):
+                    put(second, level + step)
+                    placed = True
+                    break
+                levels.pop(first)
+                occupied[level].remove(first)
+            if placed:
+                break
+            level += 1
+        waiting -= {net, mate}
+
+    # empty levels go unless they part a switching net from a differential one
+    for level in sorted(set(range(max(levels.values(), default=0))) - set(levels.values()),
+                        reverse=True):
+        lower = occupied.get(level - 1, [])
+        upper = occupied.get(level + 1, [])
+        if any({kind(one), kind(other)} == {0, 2} and spans[one][0] < spans[other][1]
+               and spans[other][0] < spans[one][1] for one in lower for other in upper):
+            continue
+        for net in levels:
+            if levels[net] > level:
+                levels[net] -= 1
+        occupied = {}
+        for net, value in levels.items():
+            occupied.setdefault(value, []).append(net)
+    return levels
 
 
 def plan(name, cell):
@@ -308,98 +547,274 @@ def plan(name, cell):
     devices = devices_of(cell)
     rows = _row_order(cell, devices)
     has_pmos = any(device.pmos for device in devices)
+    pairs = [tuple(pair) for pair in cell.get("differential", [])]
+    switching = set(cell.get("switching", []))
+    result = Plan(name=name, ports=list(cell["ports"]), devices=devices, rows=rows)
 
-    # Trunks carry nets that have tracks in more than one channel
-    gate_nets = [_channel_nets(members, "g") for _, members in rows]
-    drain_nets = [_channel_nets(members, "ds") for _, members in rows]
-    count = {}
-    for nets in gate_nets + drain_nets:
-        for net in nets:
-            count[net] = count.get(net, 0) + 1
-    trunk_nets = [net for net in count if count[net] > 1 and net != GROUND]
-    if has_pmos:
-        # vdd reaches the n-well ring from the PMOS channels, and needs a
-        # trunk only when an NMOS channel uses it too
-        nmos_rows = [index for index, (_, members) in enumerate(rows) if not members[0].pmos]
-        outside = any(SUPPLY in gate_nets[index] or SUPPLY in drain_nets[index]
-                      for index in nmos_rows)
-        first_pmos = len(nmos_rows)
-        inside = any(SUPPLY in gate_nets[index] or SUPPLY in drain_nets[index]
-                     for index in range(first_pmos, len(rows)))
-        if not inside:
-            raise LayoutError(f"{name}: no PMOS terminal on {SUPPLY} to tie the n-well ring to")
-        if SUPPLY in trunk_nets and not outside:
-            trunk_nets.remove(SUPPLY)
+    # The top NMOS row and the PMOS row above it face each other, so that the nets between
+    # them meet in one channel
+    boundary = next((index for index, (_, members) in enumerate(rows) if members[0].pmos), None)
+    if boundary:
+        for device in rows[boundary - 1][1]:
+            device.gate_up = True
+        for device in rows[boundary][1]:
+            device.columns_down = True
 
-    # Columns
+    # Columns: every row hangs on one axis
+    extents = [_place_row(name, members) for _, members in rows]
+    differential = {net for pair in pairs for net in pair}
+    fixed = [any(set(device.nets.values()) & differential for device in members)
+             for _, members in rows]
+    if not any(fixed):
+        fixed = [True] * len(rows)
+    left = max(extent[0] for extent, keep in zip(extents, fixed) if keep)
+    right = max(extent[1] for extent, keep in zip(extents, fixed) if keep)
+
+    # rows clear of the differential nets slide to the middle of the others
+    shifts = []
+    for (row_left, row_right), keep in zip(extents, fixed):
+        shift = 0
+        if not keep:
+            shift = _snap(max(0, (left + right - row_left - row_right) / 2) - left + row_left)
+            right = max(right, row_right + shift)
+        shifts.append(shift)
     ring_left = 0
-    trunk_x = {net: RING + TRUNK_START + index * PITCH for index, net in enumerate(trunk_nets)}
-    trunk_end = max(trunk_x.values(), default=RING) + TRACK // 2
-    well_left = max(trunk_end + PITCH, RING + WELL_TO_TAP + WELL_MARGIN)
+    well_left = RING + WELL_TO_TAP + WELL_MARGIN
     nring_left = well_left + WELL_TO_TAP
     x_start = nring_left + RING + DEVICE_TO_RING
-
-    # Devices in each row, left to right in the listed order
-    row_width = 0
-    for _, members in rows:
-        x = x_start
+    axis = x_start + left
+    for (_, members), shift in zip(rows, shifts):
         for device in members:
-            device.x = x + device.core_width // 2
-            x += device.core_width + DEVICE_GAP
-        row_width = max(row_width, x - DEVICE_GAP - x_start)
-        if _matched(members):
-            middle = (members[0].x + members[-1].x) // 2
-            for device in members:
-                device.orient = "FN" if device.x > middle else "N"
-    x_end = x_start + row_width
+            device.x += axis + shift
+    x_end = axis + right
     nring_right = x_end + DEVICE_TO_RING + RING
     well_right = nring_right + WELL_TO_TAP
     ring_right = well_right + WELL_MARGIN + RING if has_pmos else x_end + DEVICE_TO_RING + RING
+    result.axis = axis
+    nring_x = (nring_left + RING // 2, nring_right - RING // 2)
+    ring_x = (RING // 2, ring_right - RING // 2)
 
-    # Rows and channels, bottom to top. A row that lies out of tap reach of the ring's left and
-    # right sides gets a tap strip across the ring below it, once the last tap below is out of
-    # reach too, so the latch-up rules hold by construction.
-    result = Plan(name=name, ports=list(cell["ports"]), devices=devices, rows=rows)
-    channels = []
-    cursor = RING + RING_CLEARANCE
+    # Stubs into each channel; channel k lies below row k
+    count = len(rows)
+    channel_terms = []
+    for index in range(count + 1):
+        terms = []
+        if index > 0:
+            terms += _terminals(rows[index - 1][1], below=True)
+        if index < count:
+            terms += _terminals(rows[index][1], below=False)
+        channel_terms.append(terms)
+    inside_well = [has_pmos and boundary is not None and index >= boundary
+                   for index in range(count + 1)]
+
+    # Risers on metal4 join the tracks of a net in several channels. The halves of a
+    # differential pair get mirrored risers.
+    channels_of = {}
+    for index, terms in enumerate(channel_terms):
+        for net, _, _ in terms:
+            channels_of.setdefault(net, set()).add(index)
+    risers = {}
+    taken = []
+
+    def riser_free(x, low, high):
+        return all(abs(x - other) >= 2 * RISER or high < other_low or other_high < low
+                   for other, other_low, other_high in taken)
+
+    def points(net):
+        return sorted(x for terms in channel_terms for other, x, _ in terms if other == net)
+
+    riser_nets = [net for net, found in channels_of.items()
+                  if len(found) > 1 and net != GROUND
+                  and not (net == SUPPLY and all(inside_well[index] for index in found))]
+    partner = {}
+    for first, second in pairs:
+        partner[first], partner[second] = second, first
+    for net in riser_nets:
+        if net in risers:
+            continue
+        found = channels_of[net]
+        low, high = min(found), max(found)
+        xs = points(net)
+        start = _snap(xs[len(xs) // 2])
+        mate = partner.get(net) if partner.get(net) in riser_nets else None
+        if mate is not None:
+            mate_found = channels_of[mate]
+            low, high = min(low, min(mate_found)), max(high, max(mate_found))
+            if abs(start - axis) < RISER:
+                start = axis - RISER if start <= axis else axis + RISER
+        for step in range(200):
+            offset = (step + 1) // 2 * RISER * 2 * (1 if step % 2 else -1)
+            x = start + offset
+            if mate is None:
+                if riser_free(x, low, high):
+                    risers[net] = x
+                    taken.append((x, low, high))
+                    break
+            else:
+                other = 2 * axis - x
+                if abs(other - x) >= 2 * RISER and riser_free(x, low, high) \
+                        and riser_free(other, low, high):
+                    risers[net], risers[mate] = x, other
+                    taken += [(x, low, high), (other, low, high)]
+                    break
+        else:
+            raise LayoutError(f"{name}: no room for the riser of {net}")
+    for net in riser_nets:
+        if net == SUPPLY and not any(inside_well[index] for index in channels_of[net]):
+            raise LayoutError(f"{name}: {SUPPLY} reaches no channel inside the n-well ring")
+
+    # Track spans in each channel. Where the stubs of two nets from the rows below and above
+    # cross, one net is split into a lower track for the stubs from below and an upper track for
+    # those from above, joined by a jog on metal4.
+    def riser_from_below(net, index):
+        return min(channels_of[net]) < index
+
+    def spans_of(index, split):
+        terms = [(net + UPPER if net in split and not from_below else net, x, from_below)
+                 for net, x, from_below in channel_terms[index]]
+        found = {}
+        for net, x, _ in terms:
+            found.setdefault(net, []).append(x)
+        jogs = {}
+        busy = [(x, low, high) for x, low, high in taken if low <= index <= high]
+        for net in sorted(split, key=lambda item: (item not in partner, item)):
+            if net in jogs:
+                continue
+            low_xs, high_xs = found[net], found[net + UPPER]
+            start = _snap((max(min(low_xs), min(high_xs)) + min(max(low_xs), max(high_xs))) / 2)
+            mate = partner.get(net) if partner.get(net) in split else None
+            for step in range(200):
+                x = start + (step + 1) // 2 * RISER * 2 * (1 if step % 2 else -1)
+                chosen = [x] if mate is None else [x, 2 * axis - x]
+                if len(chosen) == 2 and abs(chosen[0] - chosen[1]) < 2 * RISER:
+                    continue
+                if all(abs(one - other) >= 2 * RISER for one in chosen for other, _, _ in busy):
+                    break
+            else:
+                raise LayoutError(f"{name}: channel {index}: no room for the jog of {net}")
+            jogs[net] = chosen[0]
+            busy.append((chosen[0], index, index))
+            if mate is not None:
+                jogs[mate] = chosen[1]
+                busy.append((chosen[1], index, index))
+        for net, x in jogs.items():
+            found[net].append(x)
+            found[net + UPPER].append(x)
+        for net in list(found):
+            real = net.rstrip(UPPER)
+            xs = found[net]
+            if real in risers and (net == real) == (real not in split or riser_from_below(real, index)):
+                xs.append(risers[real])
+            sides = ring_x if real == GROUND else nring_x if real == SUPPLY and inside_well[index] \
+                else None
+            if sides and (index, real) not in ties:
+                middle = sum(xs) / len(xs)
+                ties[(index, real)] = min(sides, key=lambda side: abs(side - middle))
+            if sides and net == real:
+                xs.append(ties[(index, real)])
+        spans = {net: (min(xs) - VIA_REACH, max(max(xs) + VIA_REACH, min(xs) - VIA_REACH + MIN_TRACK))
+                 for net, xs in found.items()}
+        for first, second in channel_pairs(split):
+            if first in spans and second in spans:
+                left = min(spans[first][0], _mirror(axis, spans[second])[0])
+                right = max(spans[first][1], _mirror(axis, spans[second])[1])
+                spans[first] = (left, right)
+                spans[second] = _mirror(axis, (left, right))
+        return terms, spans, jogs
+
+    def channel_pairs(split):
+        return pairs + [(first + UPPER, second + UPPER) for first, second in pairs
+                        if first in split and second in split]
+
+    ties = {}
+    jogs_of = {}
+
+    # Rows and channels, bottom to top
+    well_bottom = nring_bottom = None
     last_tap = RING
     sides = (RING, ring_right - RING)
     strip_ends = (ring_left, ring_right)
-    well_bottom = nring_bottom = None
-    previous_top = None
-    for index, (row, members) in enumerate(rows):
-        if members[0].pmos and well_bottom is None:
-            well_bottom = max(cursor - CHANNEL_GAP + PITCH, previous_top + WELL_TO_NMOS)
+    edge, clear = RING, RING_CLEARANCE
+    tracks = []
+    all_spans = []
+    for index in range(count + 1):
+        members = rows[index][1] if index < count else []
+        if index == boundary and has_pmos:
+            well_bottom = edge + WELL_TO_NMOS
             nring_bottom = well_bottom + WELL_TO_TAP
-            cursor = nring_bottom + RING + RING_CLEARANCE
             last_tap = nring_bottom + RING
             sides = (nring_left + RING, nring_right - RING)
             strip_ends = (nring_left, nring_right)
-        if _side_reach(members, *sides) > TIE_REACH:
-            lowest = cursor + (len(gate_nets[index]) - 1) * PITCH + GATE_CLEARANCE + POLY_BELOW
+        base = edge + clear
+        if members and _side_reach(members, *sides) > TIE_REACH:
+            nets = {net for net, _, _ in channel_terms[index]}
+            lowest = base + (len(nets) + 1) * PITCH
             if lowest - last_tap > TIE_REACH:
+                if index == boundary:
+                    raise LayoutError(f"{name}: row {rows[index][0]} needs a tap strip below it, "
+                                      f"where the n-well starts")
                 kind = "n" if members[0].pmos else "p"
-                result.strips.append((kind, strip_ends[0], cursor, strip_ends[1], cursor + RING))
-                last_tap = cursor + RING
-                cursor = last_tap + RING_CLEARANCE
-        gate = [Track(net, cursor + offset * PITCH)
-                for offset, net in enumerate(gate_nets[index])]
-        baseline = gate[-1].y + GATE_CLEARANCE
+                result.strips.append((kind, strip_ends[0], base, strip_ends[1], base + RING))
+                last_tap = base + RING
+                base = last_tap + RING_CLEARANCE
+        split = set()
+        while True:
+            terms, spans, jogs = spans_of(index, split)
+            top_net = SUPPLY if index == boundary and SUPPLY in spans else None
+            try:
+                levels = _assign(name, index, spans, terms, channel_pairs(split),
+                                 switching | {net + UPPER for net in switching}, top_net)
+                break
+            except _Crossing as crossing:
+                both = [net for net in crossing.nets if net in spans and net + UPPER not in spans
+                        and any(not below for other, _, below in terms if other == net)
+                        and any(below for other, _, below in terms if other == net)]
+                if not both:
+                    raise LayoutError(f"{name}: channel {index}: the stubs of "
+                                      f"{', '.join(crossing.nets)} cross and none can be split")
+                split.add(both[0])
+                if both[0] in partner:
+                    split.add(partner[both[0]])
+        jogs_of[index] = jogs
+        all_spans.append(spans)
+        level_y = {}
+        for level in sorted(set(levels.values())):
+            level_y[level] = base + level * PITCH
+        if top_net is not None:
+            level = levels[top_net]
+            if list(levels.values()).count(level) == 1:
+                level_y[level] = max(level_y[level], nring_bottom + RING // 2)
+        for net, level in levels.items():
+            span = spans[net]
+            tracks.append(Track(net.rstrip(UPPER), level_y[level], left=span[0], right=span[1],
+                                channel=index, level=level, upper=net.endswith(UPPER)))
+        last = max(level_y.values(), default=base - PITCH)
+        if not members:
+            top_edge = last + RING_CLEARANCE if levels else edge + clear
+            break
+        facing_down = not members[0].gate_up or members[0].columns_down
+        bottom = last + (GATE_CLEARANCE if facing_down else DRAIN_CLEARANCE)
+        if index == boundary and has_pmos:
+            inner = nring_bottom + RING
+            for device in members:
+                bottom = max(bottom, inner + DEVICE_TO_RING - (device.below - device.finger // 2),
+                             inner + RING_CLEARANCE)
+        if not levels:
+            bottom = max(edge + CHANNEL_GAP, bottom)
         for device in members:
-            device.y = baseline + device.below
-        top = baseline + max(device.core_height for device in members)
-        drain = [Track(net, top + DRAIN_CLEARANCE + offset * PITCH)
-                 for offset, net in enumerate(drain_nets[index])]
-        channels.append((gate, drain))
-        cursor = drain[-1].y + CHANNEL_GAP
-        previous_top = top
-    last = cursor - CHANNEL_GAP
+            device.y = bottom + device.below
+        edge = bottom + max(device.core_height for device in members)
+        clear = GATE_CLEARANCE if members[0].gate_up else DRAIN_CLEARANCE
+        if members[0].columns_down and not members[0].gate_up:
+            clear = RING_CLEARANCE
     if has_pmos:
-        nring_top = last + RING_CLEARANCE + RING
+        last_row = rows[-1][1]
+        diffusion_top = max(device.y + device.finger // 2 for device in last_row)
+        nring_top = max(top_edge, diffusion_top + DEVICE_TO_RING, edge + RING_CLEARANCE) + RING
         well_top = nring_top + WELL_TO_TAP
         ring_top = well_top + WELL_MARGIN + RING
     else:
-        ring_top = last + RING_CLEARANCE + RING
+        ring_top = max(top_edge, edge + RING_CLEARANCE) + RING
 
     # Rings and well
     result.rings.append(("p", ring_left, 0, ring_right, ring_top))
@@ -407,44 +822,56 @@ def plan(name, cell):
     if has_pmos:
         result.wells.append((well_left, well_bottom, well_right, well_top))
         result.rings.append(("n", nring_left, nring_bottom, nring_right, nring_top))
-        nring_x = nring_left + RING // 2
 
     # Stubs from the devices to the tracks
-    for (gate, drain), (_, members) in zip(channels, rows):
-        gate_track = {track.net: track for track in gate}
-        drain_track = {track.net: track for track in drain}
+    track_of = {(track.channel, track.net, track.upper): track for track in tracks}
+
+    def landing(channel, net, from_below):
+        return track_of.get((channel, net, not from_below)) or track_of[(channel, net, False)]
+
+    for index, (_, members) in enumerate(rows):
         for device in members:
             x, y = device.gate()
-            track = gate_track[device.nets["g"]]
-            result.gate_vias.append((x, y))
-            result.stubs.append((x, track.y - VIA_REACH, y + 80))
+            channel = index + 1 if device.gate_up else index
+            track = landing(channel, device.nets["g"], device.gate_up)
+            result.gate_vias.append((x, y, "up" if device.gate_up else "down"))
+            if device.gate_up:
+                result.stubs.append((x, y - 80, track.y + VIA_REACH))
+            else:
+                result.stubs.append((x, track.y - VIA_REACH, y + 80))
             track.points.append(x)
-            column_top = device.y + device.finger // 2 - COLUMN_TOP
+            channel = index if device.columns_down else index + 1
+            end = device.column_end()
             for net, x in device.columns():
-                track = drain_track[net]
-                result.stubs.append((x, column_top - WIRE, track.y + VIA_REACH))
+                track = landing(channel, net, not device.columns_down)
+                if device.columns_down:
+                    result.stubs.append((x, track.y - VIA_REACH, end + WIRE))
+                else:
+                    result.stubs.append((x, end - WIRE, track.y + VIA_REACH))
                 track.points.append(x)
 
-    # Tracks, trunks and ring ties
-    tracks = [track for gate, drain in channels for track in gate + drain]
+    # Track vias, risers and ring ties
     for track in tracks:
         result.track_vias.extend((x, track.y) for x in track.points)
-        ends = list(track.points)
-        if track.net == GROUND:
-            ends.append(RING // 2)
-            result.stacks.append((RING // 2, track.y))
-        elif track.net == SUPPLY and has_pmos and nring_bottom < track.y < nring_top:
-            ends.append(nring_x)
-            result.stacks.append((nring_x, track.y))
-        if track.net in trunk_x:
-            ends.append(trunk_x[track.net])
-            result.track_vias.append((trunk_x[track.net], track.y))
-        track.left = min(ends) - VIA_REACH
-        track.right = max(max(ends) + VIA_REACH, track.left + MIN_TRACK)
+        tie = ties.get((track.channel, track.net))
+        if tie is None or track.upper:
+            continue
+        if track.net == SUPPLY and not nring_bottom + RING // 2 <= track.y <= nring_top - RING // 2:
+            raise LayoutError(f"{name}: {SUPPLY} track at {track.y / 1000:g} um misses "
+                              f"the n-well ring")
+        result.stacks.append((tie, track.y))
+    for net, x in risers.items():
+        levels = [track.y for track in tracks if track.net == net and
+                  track.upper == (track_of.get((track.channel, net, True)) is not None
+                                  and not riser_from_below(net, track.channel))]
+        result.riser_vias.extend((x, y) for y in levels)
+        result.risers.append((net, x, min(levels) - VIA_REACH, max(levels) + VIA_REACH))
+    for index, jogs in jogs_of.items():
+        for net, x in jogs.items():
+            levels = [track_of[(index, net, False)].y, track_of[(index, net, True)].y]
+            result.riser_vias.extend((x, y) for y in levels)
+            result.risers.append((net, x, min(levels) - VIA_REACH, max(levels) + VIA_REACH))
     result.tracks = tracks
-    for net, x in trunk_x.items():
-        levels = [track.y for track in tracks if track.net == net]
-        result.trunks.append((net, x, min(levels) - VIA_REACH, max(levels) + VIA_REACH))
 
     # Port labels on metal
     for index, port in enumerate(result.ports, start=1):
@@ -462,12 +889,16 @@ def plan(name, cell):
     return result
 
 
+def _snap(value, grid=10):
+    return int(round(value / grid)) * grid
+
 def placement(cell, name=None):
     """Device positions of a cell: diffusion centres in um, row and orientation."""
     name = name or "cell"
     layout = plan(name, cell)
     return {device.name: {"x": device.x / 1000, "y": device.y / 1000, "row": device.row,
-                          "group": device.group, "orient": device.orient,
+                          "group": device.group, "match": device.match, "side": device.side,
+                          "orient": device.orient,
                           "width": device.core_width / 1000, "height": device.core_height / 1000}
             for device in layout.devices}
 

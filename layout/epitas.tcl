@@ -47,12 +47,12 @@ proc epitas::box_microns {} {
 # Kit device
 #
 # Draws one sg13_hv_nmos or sg13_hv_pmos from the kit's generator with the
-# gate contacted only at the bottom, sources and drains carried up to metal2
+# gate contacted only at the bottom or only at the top, sources and drains carried up to metal2
 # and no gate via. The instance's bounding box lands with its lower-left
 # corner at (x, y). Orientation N keeps the generator's drawing and FN mirrors
 # it left to right. The size is compared with the one the placement assumed,
 # because every route is computed from that model.
-proc epitas::device {name model x y width height {orient N} {finger_width 1.0} {length 0.5} {fingers 1}} {
+proc epitas::device {name model x y width height {orient N} {finger_width 1.0} {length 0.5} {fingers 1} {gate bottom}} {
     if {[lsearch {sg13_hv_nmos sg13_hv_pmos} $model] < 0} {
         epitas::fail "device $name: model $model has no generator here"
     }
@@ -62,8 +62,11 @@ proc epitas::device {name model x y width height {orient N} {finger_width 1.0} {
     dict set parameters nf $fingers
     dict set parameters m 1
     dict set parameters guard 0
-    dict set parameters topc 0
-    dict set parameters botc 1
+    switch -- $gate {
+        bottom {dict set parameters topc 0; dict set parameters botc 1}
+        top {dict set parameters topc 1; dict set parameters botc 0}
+        default {epitas::fail "device $name: gate contact $gate is not bottom or top"}
+    }
     dict set parameters viagate 0
     dict set parameters viasrc 100
     dict set parameters viadrn 100
@@ -117,6 +120,7 @@ proc epitas::via {cut x y {direction vertical}} {
     switch -- $cut {
         via1 {set lower m1; set upper m2; set lower_across 0.105}
         via2 {set lower m2; set upper m3; set lower_across 0.1}
+        via3 {set lower m3; set upper m4; set lower_across 0.1}
         default {epitas::fail "no via $cut"}
     }
     epitas::via_pad $lower $x $y $direction $lower_across 0.15
@@ -132,13 +136,21 @@ proc epitas::via_stack {x y} {
     epitas::via via2 $x $y vertical
 }
 
-# Gate contact of a kit device: a metal1 landing under the bottom gate
-# contact (centre x, y) and a via1 below its top edge, so that metal2 can
-# leave downwards.
-proc epitas::gate_via {x y} {
-    set top [expr {$y + 0.08}]
-    epitas::rect m1 [expr {$x - 0.13}] [expr {$top - 0.3}] [expr {$x + 0.13}] $top
-    epitas::rect via1 [expr {$x - 0.1}] [expr {$top - 0.25}] [expr {$x + 0.1}] [expr {$top - 0.05}]
+# Gate contact of a kit device: a metal1 landing on the gate contact
+# (centre x, y) that reaches away from the diffusion, and a via1 in it, so
+# that metal2 can leave downwards (bottom contact) or upwards (top contact).
+proc epitas::gate_via {x y {direction down}} {
+    if {$direction eq "down"} {
+        set top [expr {$y + 0.08}]
+        epitas::rect m1 [expr {$x - 0.13}] [expr {$top - 0.3}] [expr {$x + 0.13}] $top
+        epitas::rect via1 [expr {$x - 0.1}] [expr {$top - 0.25}] [expr {$x + 0.1}] [expr {$top - 0.05}]
+    } elseif {$direction eq "up"} {
+        set bottom [expr {$y - 0.08}]
+        epitas::rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$bottom + 0.3}]
+        epitas::rect via1 [expr {$x - 0.1}] [expr {$bottom + 0.05}] [expr {$x + 0.1}] [expr {$bottom + 0.25}]
+    } else {
+        epitas::fail "gate via direction $direction is not up or down"
+    }
 }
 
 # Wires

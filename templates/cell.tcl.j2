@@ -8,7 +8,7 @@ if {[catch {
     # Devices
 {% for device in plan.devices %}
 {% set box = device.instance_box() %}
-    epitas::device {{ device.name }} {{ device.model }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ device.orient }} {{ um(device.finger) }} {{ um(device.length) }} {{ device.fingers }}
+    epitas::device {{ device.name }} {{ device.model }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ device.orient }} {{ um(device.finger) }} {{ um(device.length) }} {{ device.fingers }} {{ "top" if device.gate_up else "bottom" }}
 {% endfor %}
 
     # Well and tap rings
@@ -23,8 +23,8 @@ if {[catch {
 {% endfor %}
 
     # Gate vias
-{% for x, y in plan.gate_vias %}
-    epitas::gate_via {{ um(x) }} {{ um(y) }}
+{% for x, y, direction in plan.gate_vias %}
+    epitas::gate_via {{ um(x) }} {{ um(y) }} {{ direction }}
 {% endfor %}
 
     # Stubs on metal2
@@ -37,14 +37,18 @@ if {[catch {
     epitas::wire m3 {{ um(track.left) }} {{ um(track.y) }} {{ um(track.right) }} {{ um(track.y) }} 0.3 ;# {{ track.net }}
 {% endfor %}
 
-    # Trunks on metal2
-{% for net, x, y1, y2 in plan.trunks %}
-    epitas::wire m2 {{ um(x) }} {{ um(y1) }} {{ um(x) }} {{ um(y2) }} 0.3 ;# {{ net }}
+    # Risers and jogs on metal4
+{% for net, x, y1, y2 in plan.risers %}
+    epitas::wire m4 {{ um(x) }} {{ um(y1) }} {{ um(x) }} {{ um(y2) }} 0.3 ;# {{ net }}
 {% endfor %}
 
     # Track vias
 {% for x, y in plan.track_vias %}
     epitas::via via2 {{ um(x) }} {{ um(y) }}
+{% endfor %}
+
+{% for x, y in plan.riser_vias %}
+    epitas::via via3 {{ um(x) }} {{ um(y) }}
 {% endfor %}
 
     # Ring ties

@@ -109,7 +109,7 @@ def fingers(width, finger_um):
 
 
 def device(name, kind, drain, gate, source, body, width, length, count, row, block,
-           group=None, current=None):
+           group=None, current=None, match=None, side=None):
     if kind not in MOS:
         raise SpecError(f"{name}: unknown device kind {kind}")
     return {
@@ -118,4 +118,5 @@ def device(name, kind, drain, gate, source, body, width, length, count, row, blo
         "w": width, "l": length, "ng": count,
         "row": row, "block": block, "group": group or name,
         "current_ua": None if current is None else round(current * 1e6, 3),
+        "match": match, "side": side,
     }

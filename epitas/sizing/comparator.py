@@ -4,17 +4,9 @@ from ..spec import SpecError
 from .common import device, fingers, vgs_for_gm_id, width_for
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
-ROWS = ["pair", "nbias", "nlatch", "nlogic", "pmos"]
+ROWS = ["nbias", "pair", "nlatch", "pmos"]
 DIFFERENTIAL = [["inp", "inn"], ["pa", "pb"], ["xa", "xb"]]
 SWITCHING = ["out", "qb", "s", "ob", "m", "rst"]
-
-
-def pair_order(units):
-    """Common-centroid row of unit devices: A B B A repeated, a dummy at each end."""
-    pattern = []
-    for index in range(units):
-        pattern += ["a", "b"] if index % 2 == 0 else ["b", "a"]
-    return pattern
 
 
 def size(spec, tables, corner):
@@ -29,17 +21,29 @@ def size(spec, tables, corner):
     side = tail / 2
     devices = []
 
-    # bias diode and preamplifier tail
+    # bias diode and preamplifier tail: the tail in two halves either side of the diode
     bias_width, bias_fingers, bias_vgs = width_for(nmos, bias, cell["bias_gm_id"],
                                                    cell["bias_length_um"], finger)
+    bias_length = cell["bias_length_um"]
+    bias_finger = round(bias_width / bias_fingers, 3)
     ratio = int(cell["tail_ratio"])
-    if ratio != cell["tail_ratio"] or ratio < 1:
-        raise SpecError(f"{spec.path}: cells.cfd_comparator.tail_ratio: must be a whole number")
-    devices.append(device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width,
-                          cell["bias_length_um"], bias_fingers, "nbias", "bias", current=bias))
-    devices.append(device("m0", "nmos", "tail", "ibias", "vss", "vss", bias_width * ratio,
-                          cell["bias_length_um"], bias_fingers * ratio, "nbias", "preamplifier",
-                          current=tail))
+    if ratio != cell["tail_ratio"] or ratio < 2 or ratio % 2:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator.tail_ratio: must be an even whole number")
+    half = ratio // 2
+    devices += [
+        device("md3", "nmos", "vss", "vss", "vss", "vss", bias_finger, bias_length, 1,
+               "nbias", "bias", group="dummy", match="bias", side="dummy"),
+        device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width, bias_length,
+               bias_fingers, "nbias", "bias", current=bias, match="bias", side="centre"),
+        device("m0a", "nmos", "tail", "ibias", "vss", "vss", round(bias_width * half, 3),
+               bias_length, bias_fingers * half, "nbias", "preamplifier", group="m0",
+               current=tail / 2, match="bias", side="a"),
+        device("m0b", "nmos", "tail", "ibias", "vss", "vss", round(bias_width * half, 3),
+               bias_length, bias_fingers * half, "nbias", "preamplifier", group="m0",
+               current=tail / 2, match="bias", side="b"),
+        device("md4", "nmos", "vss", "vss", "vss", "vss", bias_finger, bias_length, 1,
+               "nbias", "bias", group="dummy", match="bias", side="dummy"),
+    ]
 
     # input pair, the source follows the input common mode
     units = int(cell["pair_units"])
@@ -53,27 +57,19 @@ def size(spec, tables, corner):
     unit_width, _, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
                                         finger * 2, vds=pair_vds, vsb=vsb)
     devices.append(device("md1", "nmos", "vss", "vss", "vss", "vss", unit_width, length, 1,
-                          "pair", "preamplifier", group="dummy"))
-    counts = {"a": 0, "b": 0}
-    for side_name in pair_order(units):
-        counts[side_name] += 1
-        if side_name == "a":
-            name, drain, gate, group = f"m1{'abcdefgh'[counts['a'] - 1]}", "pa", "inp", "m1"
-        else:
-            name, drain, gate, group = f"m2{'abcdefgh'[counts['b'] - 1]}", "pb", "inn", "m2"
-        devices.append(device(name, "nmos", drain, gate, "tail", "vss", unit_width, length, 1,
-                              "pair", "preamplifier", group=group, current=unit_current))
+                          "pair", "preamplifier", group="dummy", match="input", side="dummy"))
+    for index in range(units):
+        letter = "abcdefgh"[index]
+        devices.append(device(f"m1{letter}", "nmos", "pa", "inp", "tail", "vss", unit_width,
+                              length, 1, "pair", "preamplifier", group="m1",
+                              current=unit_current, match="input", side="a"))
+        devices.append(device(f"m2{letter}", "nmos", "pb", "inn", "tail", "vss", unit_width,
+                              length, 1, "pair", "preamplifier", group="m2",
+                              current=unit_current, match="input", side="b"))
     devices.append(device("md2", "nmos", "vss", "vss", "vss", "vss", unit_width, length, 1,
-                          "pair", "preamplifier", group="dummy"))
+                          "pair", "preamplifier", group="dummy", match="input", side="dummy"))
 
-    # diode loads and their copies into the decision stage
-    load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
-    for name, drain, gate in (("m3", "pa", "pa"), ("m4", "pb", "pb"), ("m5", "xa", "pa"), ("m6", "xb", "pb")):
-        devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", load_width, length,
-                              load_fingers, "pmos", "preamplifier" if name in ("m3", "m4") else "decision",
-                              current=side))
-
-    # decision stage: diodes and a weaker cross-coupled pair
+    # decision stage: diodes and a weaker cross-coupled pair, the buffer outside them
     decision = cell["decision_ratio"]
     if not 0 < decision < 1:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.decision_ratio: must lie between 0 and 1")
@@ -81,23 +77,40 @@ def size(spec, tables, corner):
     diode_width, diode_fingers, _ = width_for(nmos, diode_current, cell["decision_gm_id"],
                                               length, finger)
     cross_width, cross_fingers = fingers(diode_width * decision, finger)
-    devices += [
-        device("m7", "nmos", "xa", "xa", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current),
-        device("m8", "nmos", "xb", "xb", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current),
-        device("m9", "nmos", "xa", "xb", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current),
-        device("m10", "nmos", "xb", "xa", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current),
-    ]
-
-    # output buffer, biased by copies of the decision diodes
     buffer_width, buffer_fingers = fingers(diode_width * cell["buffer_ratio"], finger)
     buffer_current = diode_current * buffer_width / diode_width
+    decision_finger = round(buffer_width / buffer_fingers, 3)
+    devices += [
+        device("md5", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
+               "nlatch", "decision", group="dummy", match="decision", side="dummy"),
+        device("m9", "nmos", "xa", "xb", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="a"),
+        device("m10", "nmos", "xb", "xa", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="b"),
+        device("m7", "nmos", "xa", "xa", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="a"),
+        device("m8", "nmos", "xb", "xb", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="b"),
+        device("m11", "nmos", "m", "xb", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="decision", side="a"),
+        device("m12", "nmos", "ob", "xa", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="decision", side="b"),
+        device("md6", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
+               "nlatch", "decision", group="dummy", match="decision", side="dummy"),
+    ]
+
+    # diode loads, their copies into the decision stage and the buffer mirror
+    load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
     mirror_width, mirror_fingers, _ = width_for(pmos, buffer_current, cell["load_gm_id"],
                                                 length, finger)
+    mirror_finger = round(mirror_width / mirror_fingers, 3)
+    devices.append(device("md7", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
+                          "pmos", "preamplifier", group="dummy", match="mirrors", side="dummy"))
+    for name, drain, gate, block, side_name in (
+            ("m3", "pa", "pa", "preamplifier", "a"), ("m4", "pb", "pb", "preamplifier", "b"),
+            ("m5", "xa", "pa", "decision", "a"), ("m6", "xb", "pb", "decision", "b")):
+        devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", load_width, length,
+                              load_fingers, "pmos", block, current=side, match="mirrors",
+                              side=side_name))
     devices += [
-        device("m11", "nmos", "m", "xb", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current),
-        device("m12", "nmos", "ob", "xa", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current),
-        device("m13", "pmos", "m", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current),
-        device("m14", "pmos", "ob", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current),
+        device("m13", "pmos", "m", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirrors", side="a"),
+        device("m14", "pmos", "ob", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirrors", side="b"),
+        device("md8", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
+               "pmos", "buffer", group="dummy", match="mirrors", side="dummy"),
     ]
 
     # inverter and reset latch: out = nor(rst, qb), qb = nor(s, out)
@@ -105,16 +118,16 @@ def size(spec, tables, corner):
     logic_p = logic * cell["logic_pmos_ratio"]
     inverter_p = logic * cell["inverter_pmos_ratio"]
     devices += [
+        device("m16", "nmos", "s", "ob", "vss", "vss", logic, length, 1, "nlatch", "inverter"),
+        device("m19", "nmos", "out", "rst", "vss", "vss", logic, length, 1, "nlatch", "latch"),
+        device("m20", "nmos", "out", "qb", "vss", "vss", logic, length, 1, "nlatch", "latch"),
+        device("m24", "nmos", "qb", "out", "vss", "vss", logic, length, 1, "nlatch", "latch"),
+        device("m23", "nmos", "qb", "s", "vss", "vss", logic, length, 1, "nlatch", "latch"),
         device("m15", "pmos", "s", "ob", "vdd", "vdd", inverter_p, length, 1, "pmos", "inverter"),
-        device("m16", "nmos", "s", "ob", "vss", "vss", logic, length, 1, "nlogic", "inverter"),
         device("m17", "pmos", "n1", "rst", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
         device("m18", "pmos", "out", "qb", "n1", "vdd", logic_p, length, 1, "pmos", "latch"),
-        device("m19", "nmos", "out", "rst", "vss", "vss", logic, length, 1, "nlogic", "latch"),
-        device("m20", "nmos", "out", "qb", "vss", "vss", logic, length, 1, "nlogic", "latch"),
-        device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
         device("m22", "pmos", "qb", "out", "n2", "vdd", logic_p, length, 1, "pmos", "latch"),
-        device("m23", "nmos", "qb", "s", "vss", "vss", logic, length, 1, "nlogic", "latch"),
-        device("m24", "nmos", "qb", "out", "vss", "vss", logic, length, 1, "nlogic", "latch"),
+        device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
     ]
 
     design = {
