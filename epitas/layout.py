@@ -34,7 +34,7 @@ TRACK = 300                 # metal3 tracks
 PITCH = 600
 VIA_REACH = 150             # metal past a via centre at a wire end
 MIN_TRACK = 1000            # metal3 minimum area (M3.d) with a 0.3 um track
-GATE_CLEARANCE = 800        # row bottom to its highest gate track
+GATE_CLEARANCE = 500        # gate contact row edge to its nearest track
 DRAIN_CLEARANCE = 500       # row top to its lowest drain track
 CHANNEL_GAP = 900           # drain tracks of one row to gate tracks of the next
 RING = 600                  # tap ring diffusion and metal1 width
@@ -45,7 +45,7 @@ DEVICE_TO_RING = 1000
 WELL_TO_NMOS = 1000         # n-well to an NMOS row's top (NW.d1 asks 0.62 um)
 TIE_REACH = 19500           # diffusion to its nearest tap, under the 20 um of LU.a and LU.b
 RISER = 300                 # metal4 risers between channels
-STUB_CLEAR = 450            # metal2 stubs from opposite rows closer than this must not overlap
+STUB_CLEAR = 420            # metal2 stubs from opposite rows closer than this (0.2 um wires, 0.21 um apart) must not overlap
 END_GAP = 600               # two tracks end to end on one level
 UPPER = "^"                 # suffix of the upper part of a split net
 
@@ -341,8 +341,8 @@ def group_order(name, members):
         if len(second) != count:
             raise LayoutError(f"{label}: {first[0].group} has {count} units and "
                               f"{second[0].group} has {len(second)}")
-        if first[0].core_width != second[0].core_width:
-            raise LayoutError(f"{label}: {first[0].group} and {second[0].group} differ in width")
+        if any(_size(one) != _size(first[0]) for one in first + second):
+            raise LayoutError(f"{label}: {first[0].group} and {second[0].group} differ in size")
         if count == 1:
             sequence = [first[0]] + sequence + [second[0]]
         elif count % 2 == 0:
@@ -356,9 +356,13 @@ def group_order(name, members):
         else:
             raise LayoutError(f"{label}: {first[0].group} has {count} units a side, "
                               f"expected one or an even number")
-    if dummies[0].core_width != dummies[1].core_width:
-        raise LayoutError(f"{label}: the two dummies differ in width")
+    if _size(dummies[0]) != _size(dummies[1]):
+        raise LayoutError(f"{label}: the two dummies differ in size")
     return [dummies[0]] + sequence + [dummies[1]]
+
+
+def _size(device):
+    return device.model, device.finger, device.length, device.fingers
 
 
 def _row_blocks(name, members):
@@ -386,17 +390,38 @@ def _place_row(name, members):
         for device in block:
             device.x = x + device.core_width // 2
             x += device.core_width + DEVICE_GAP
-        if anchor is None and block[0].match is not None:
-            anchor = (start + x - DEVICE_GAP) // 2
+        if block[0].match is not None:
+            middle = (start + x - DEVICE_GAP) // 2
             for device in block:
-                if device.x > anchor:
+                if device.x > middle:
                     device.orient = "FN"
+            if anchor is None:
+                anchor = middle
     end = x - DEVICE_GAP
     if anchor is None:
         anchor = end // 2
     for device in members:
         device.x -= anchor
     return anchor, end - anchor
+
+
+def _stack(lower, upper):
+    """Single devices right of the matched groups in the two facing rows go column for column,
+    the k-th of the lower row under the k-th of the upper one, as in a standard cell, so that
+    the stubs of a gate's NMOS and PMOS meet on the same nets."""
+    lower = sorted((device for device in lower if device.match is None and device.x > 0),
+                   key=lambda device: device.x)
+    upper = sorted((device for device in upper if device.match is None and device.x > 0),
+                   key=lambda device: device.x)
+    if not lower or not upper:
+        return
+    x = max(row[0].x - row[0].core_width // 2 for row in (lower, upper))
+    for index in range(max(len(lower), len(upper))):
+        column = [row[index] for row in (lower, upper) if index < len(row)]
+        width = max(device.core_width for device in column)
+        for device in column:
+            device.x = x + width // 2
+        x += width + DEVICE_GAP
 
 
 def _terminals(row, below):
@@ -437,7 +462,8 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
     A stub from the row below and a stub from the row above that come closer than STUB_CLEAR
     in x order their nets, because the lower stub ends on its own track before the upper one
     starts. Two halves of a differential pair share a level or sit on neighbouring ones, and no
-    switching net runs next to either half where their spans overlap.
+    other net runs next to either half where their spans overlap, except a quiet net beside
+    both halves of a pair on one level.
     """
     nets = list(spans)
     below = {net: [] for net in nets}
@@ -464,6 +490,30 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
     def overlaps(one, other):
         return one[0] < other[1] + END_GAP and other[0] < one[1] + END_GAP
 
+    def covers(one, other):
+        return spans[one][0] <= spans[other][0] and spans[other][1] <= spans[one][1]
+
+    def apart(one, other):
+        """Only its own partner may run beside a half of a differential pair, or a quiet net
+        that runs beside both halves alike, because they share a level and it covers both."""
+        if kind(one) != 0 and kind(other) != 0 or partner.get(one) == other:
+            return False
+        for half, plain in ((one, other), (other, one)):
+            if kind(half) == 0 and kind(plain) == 1:
+                mate = partner[half]
+                level = levels.get(half, levels.get(mate))
+                if levels.get(mate, level) == level and covers(plain, half) and covers(plain, mate):
+                    return False
+        return True
+
+    def beside(net, level):
+        for neighbour in (level - 1, level + 1):
+            for other in occupied.get(neighbour, []):
+                if apart(net, other) and spans[net][0] < spans[other][1] \
+                        and spans[other][0] < spans[net][1]:
+                    return True
+        return False
+
     levels = {}
     occupied = {}
 
@@ -474,12 +524,7 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
             return False
         if any(overlaps(spans[net], spans[other]) for other in occupied.get(level, [])):
             return False
-        for neighbour in (level - 1, level + 1):
-            for other in occupied.get(neighbour, []):
-                clash = (kind(net) == 2 and kind(other) == 0) or (kind(net) == 0 and kind(other) == 2)
-                if clash and spans[net][0] < spans[other][1] and spans[other][0] < spans[net][1]:
-                    return False
-        return True
+        return not beside(net, level)
 
     def put(net, level):
         levels[net] = level
@@ -516,8 +561,11 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
                 put(first, level)
                 if free(second, level + step):
                     put(second, level + step)
-                    placed = True
-                    break
+                    if not beside(first, level):
+                        placed = True
+                        break
+                    levels.pop(second)
+                    occupied[level + step].remove(second)
                 levels.pop(first)
                 occupied[level].remove(first)
             if placed:
@@ -525,12 +573,12 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
             level += 1
         waiting -= {net, mate}
 
-    # empty levels go unless they part a switching net from a differential one
+    # empty levels go unless they part a differential pair from other nets
     for level in sorted(set(range(max(levels.values(), default=0))) - set(levels.values()),
                         reverse=True):
         lower = occupied.get(level - 1, [])
         upper = occupied.get(level + 1, [])
-        if any({kind(one), kind(other)} == {0, 2} and spans[one][0] < spans[other][1]
+        if any(apart(one, other) and spans[one][0] < spans[other][1]
                and spans[other][0] < spans[one][1] for one in lower for other in upper):
             continue
         for net in levels:
@@ -562,6 +610,12 @@ def plan(name, cell):
 
     # Columns: every row hangs on one axis
     extents = [_place_row(name, members) for _, members in rows]
+    if boundary:
+        _stack(rows[boundary - 1][1], rows[boundary][1])
+        for index in (boundary - 1, boundary):
+            members = rows[index][1]
+            extents[index] = (extents[index][0],
+                              max(device.x + device.core_width // 2 for device in members))
     differential = {net for pair in pairs for net in pair}
     fixed = [any(set(device.nets.values()) & differential for device in members)
              for _, members in rows]

@@ -229,3 +229,181 @@ def test_magic_draws_the_comparator(tmp_path):
         stdin=subprocess.DEVNULL, capture_output=True, text=True, env=environment, timeout=60)
     assert result.returncode == 0, result.stderr[-2000:]
     assert gds.exists() and b"cfd_comparator" in gds.read_bytes()
+
+
+# Matched groups
+
+def unit(name, d, g, s, side, group=None, w=2, ng=1, row="r", model="sg13_hv_nmos", match="g"):
+    item = device(name, model, d, g, s, w, 0.5, ng, row, group or name)
+    item.update(match=match, side=side)
+    return item
+
+
+def group_cell(devices, rows=("r",)):
+    return {"ports": ["vss"], "rows": list(rows), "devices": devices}
+
+
+def order(cell, row="r"):
+    places = layout.placement(cell)
+    return [name for _, name in sorted((place["x"], name) for name, place in places.items()
+                                       if place["row"] == row)]
+
+
+def test_units_go_abba_on_each_side_with_one_centroid():
+    devices = [unit("d1", "vss", "vss", "vss", "dummy")]
+    devices += [unit(f"a{index}", "p", "i", "t", "a", "a") for index in range(4)]
+    devices += [unit(f"b{index}", "q", "j", "t", "b", "b") for index in range(4)]
+    devices += [unit("d2", "vss", "vss", "vss", "dummy")]
+    names = order(group_cell(devices))
+    assert names == ["d1", "a0", "b0", "b1", "a1", "a2", "b2", "b3", "a3", "d2"]
+
+
+def test_single_units_nest_from_the_centre_in_listed_order():
+    devices = [unit("d1", "vss", "vss", "vss", "dummy"),
+               unit("inner_a", "x", "y", "vss", "a"), unit("inner_b", "y", "x", "vss", "b"),
+               unit("outer_a", "m", "y", "vss", "a"), unit("outer_b", "o", "x", "vss", "b"),
+               unit("centre", "t", "t", "vss", "centre"),
+               unit("d2", "vss", "vss", "vss", "dummy")]
+    cell = group_cell(devices)
+    assert order(cell) == ["d1", "outer_a", "inner_a", "centre", "inner_b", "outer_b", "d2"]
+    places = layout.placement(cell)
+    middle = places["centre"]["x"]
+    for first, second in (("inner_a", "inner_b"), ("outer_a", "outer_b"), ("d1", "d2")):
+        assert places[first]["x"] + places[second]["x"] == pytest.approx(2 * middle, abs=1e-9)
+        assert (places[first]["orient"], places[second]["orient"]) == ("N", "FN")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda devices: devices.pop(0), "two dummies"),
+    (lambda devices: devices.pop(1), "units"),
+    (lambda devices: devices[1].update(w=3), "differ in size"),
+    (lambda devices: devices[4].update(w=3), "differ in size"),
+    (lambda devices: devices[0].update(w=3), "dummies differ"),
+    (lambda devices: devices[1].update(side="left"), "side"),
+])
+def test_broken_group_fails(change, message):
+    devices = [unit("d1", "vss", "vss", "vss", "dummy"),
+               unit("a0", "p", "i", "t", "a", "a"), unit("a1", "p", "i", "t", "a", "a"),
+               unit("b0", "q", "j", "t", "b", "b"), unit("b1", "q", "j", "t", "b", "b"),
+               unit("d2", "vss", "vss", "vss", "dummy")]
+    change(devices)
+    with pytest.raises(LayoutError, match=message):
+        layout.placement(group_cell(devices))
+
+
+def test_three_units_a_side_fail():
+    devices = [unit("d1", "vss", "vss", "vss", "dummy")]
+    devices += [unit(f"a{index}", "p", "i", "t", "a", "a") for index in range(3)]
+    devices += [unit(f"b{index}", "q", "j", "t", "b", "b") for index in range(3)]
+    devices += [unit("d2", "vss", "vss", "vss", "dummy")]
+    with pytest.raises(LayoutError, match="one or an even number"):
+        layout.placement(group_cell(devices))
+
+
+# Tracks in one channel
+
+def spans(**values):
+    return {net: (left, right) for net, (left, right) in values.items()}
+
+
+def test_stub_from_below_puts_its_net_under_the_net_coming_down_beside_it():
+    terms = [("low", 1000, True), ("high", 1300, False)]
+    both = spans(low=(0, 2000), high=(0, 2000))
+    levels = layout._assign("t", 0, both, terms, [], set())
+    assert levels["low"] < levels["high"]
+    terms = [("low", 1000, False), ("high", 1300, True)]
+    levels = layout._assign("t", 0, both, terms, [], set())
+    assert levels["low"] > levels["high"]
+
+
+def test_stubs_just_apart_leave_the_order_free():
+    terms = [("b", 1000, True), ("a", 1000 + layout.STUB_CLEAR, False)]
+    levels = layout._assign("t", 0, spans(a=(0, 2000), b=(0, 3000)), terms, [], set())
+    assert levels["a"] < levels["b"]
+    terms = [("b", 1000, True), ("a", 1000 + layout.STUB_CLEAR - 10, False)]
+    levels = layout._assign("t", 0, spans(a=(0, 2000), b=(0, 3000)), terms, [], set())
+    assert levels["b"] < levels["a"]
+
+
+def test_crossing_stubs_raise_for_a_split():
+    terms = [("a", 1000, True), ("b", 1100, False), ("b", 5000, True), ("a", 5100, False)]
+    with pytest.raises(layout._Crossing) as crossing:
+        layout._assign("t", 0, spans(a=(0, 6000), b=(0, 6000)), terms, [], set())
+    assert sorted(crossing.value.nets) == ["a", "b"]
+
+
+def test_pair_halves_share_a_level_when_apart_and_neighbour_otherwise():
+    mirrored = layout._assign("t", 0, spans(p=(0, 4000), q=(6000, 10000)), [], [("p", "q")], set())
+    assert mirrored["p"] == mirrored["q"]
+    stacked = layout._assign("t", 0, spans(p=(0, 10000), q=(0, 10000)), [], [("p", "q")], set())
+    assert abs(stacked["p"] - stacked["q"]) == 1
+
+
+@pytest.mark.parametrize("other", ["sw", "quiet"])
+def test_no_other_net_beside_a_pair_on_two_levels(other):
+    tracks = spans(p=(0, 10000), q=(0, 10000), **{other: (5000, 20000)})
+    levels = layout._assign("t", 0, tracks, [], [("p", "q")], {"sw"})
+    for half in ("p", "q"):
+        assert abs(levels[other] - levels[half]) > 1
+
+
+def test_quiet_net_over_both_halves_of_a_level_may_run_beside_it():
+    tracks = spans(p=(1000, 4000), q=(6000, 9000), quiet=(0, 10000))
+    levels = layout._assign("t", 0, tracks, [], [("p", "q")], set())
+    assert levels["p"] == levels["q"] and abs(levels["quiet"] - levels["p"]) == 1
+    tracks = spans(p=(1000, 4000), q=(6000, 9000), sw=(0, 10000))
+    levels = layout._assign("t", 0, tracks, [], [("p", "q")], {"sw"})
+    assert abs(levels["sw"] - levels["p"]) > 1
+    tracks = spans(p=(1000, 4000), q=(6000, 9000), quiet=(0, 8000))
+    levels = layout._assign("t", 0, tracks, [], [("p", "q")], set())
+    assert abs(levels["quiet"] - levels["p"]) > 1
+
+
+# The sized comparator
+
+def sized():
+    path = ROOT / "build" / "sizing" / "cfd.json"
+    assert path.exists(), "no sizing: run make size first"
+    return layout.load_cells(path)["cfd_comparator"]
+
+
+def test_sized_comparator_mirrors_its_differential_routing():
+    cell = sized()
+    plan = layout.plan("cfd_comparator", cell)
+    risers = {net: x for net, x, _, _ in plan.risers}
+    for first, second in cell["differential"]:
+        if first in risers:
+            assert risers[first] + risers[second] == 2 * plan.axis
+        for channel in {track.channel for track in plan.tracks if track.net == first}:
+            one = next(t for t in plan.tracks if t.net == first and t.channel == channel)
+            two = next(t for t in plan.tracks if t.net == second and t.channel == channel)
+            assert one.left + two.right == 2 * plan.axis == one.right + two.left
+            assert abs(one.level - two.level) <= 1
+
+
+def test_sized_comparator_keeps_switching_nets_off_differential_tracks():
+    cell = sized()
+    plan = layout.plan("cfd_comparator", cell)
+    halves = {net for pair in cell["differential"] for net in pair}
+    for one in plan.tracks:
+        if one.net not in halves:
+            continue
+        for other in plan.tracks:
+            if other.channel == one.channel and other.net in cell["switching"] \
+                    and abs(other.level - one.level) <= 1:
+                assert other.right <= one.left or one.right <= other.left, (one, other)
+
+
+def test_sized_comparator_wires_its_latch_in_one_channel():
+    plan = layout.plan("cfd_comparator", sized())
+    risers = {net for net, _, _, _ in plan.risers}
+    for net in ("out", "qb", "s", "ob", "m", "n1", "n2"):
+        assert net not in risers
+        assert len({track.channel for track in plan.tracks if track.net == net}) == 1
+
+
+def test_sized_comparator_stacks_its_gates():
+    places = layout.placement(sized())
+    for lower, upper in (("m16", "m15"), ("m19", "m17"), ("m20", "m18"), ("m24", "m22"),
+                         ("m23", "m21")):
+        assert places[lower]["x"] == places[upper]["x"]

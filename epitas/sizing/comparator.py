@@ -93,24 +93,30 @@ def size(spec, tables, corner):
                "nlatch", "decision", group="dummy", match="decision", side="dummy"),
     ]
 
-    # diode loads, their copies into the decision stage and the buffer mirror
+    # diode loads and their copies into the decision stage, then the buffer mirror in a group
+    # of its own, so that no switching drain sits beside one half of the loads
     load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
-    mirror_width, mirror_fingers, _ = width_for(pmos, buffer_current, cell["load_gm_id"],
-                                                length, finger)
-    mirror_finger = round(mirror_width / mirror_fingers, 3)
-    devices.append(device("md7", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
-                          "pmos", "preamplifier", group="dummy", match="mirrors", side="dummy"))
+    load_finger = round(load_width / load_fingers, 3)
+    devices.append(device("md7", "pmos", "vdd", "vdd", "vdd", "vdd", load_finger, length, 1,
+                          "pmos", "preamplifier", group="dummy", match="loads", side="dummy"))
     for name, drain, gate, block, side_name in (
             ("m3", "pa", "pa", "preamplifier", "a"), ("m4", "pb", "pb", "preamplifier", "b"),
             ("m5", "xa", "pa", "decision", "a"), ("m6", "xb", "pb", "decision", "b")):
         devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", load_width, length,
-                              load_fingers, "pmos", block, current=side, match="mirrors",
+                              load_fingers, "pmos", block, current=side, match="loads",
                               side=side_name))
+    devices.append(device("md8", "pmos", "vdd", "vdd", "vdd", "vdd", load_finger, length, 1,
+                          "pmos", "decision", group="dummy", match="loads", side="dummy"))
+    mirror_width, mirror_fingers, _ = width_for(pmos, buffer_current, cell["load_gm_id"],
+                                                length, finger)
+    mirror_finger = round(mirror_width / mirror_fingers, 3)
     devices += [
-        device("m13", "pmos", "m", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirrors", side="a"),
-        device("m14", "pmos", "ob", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirrors", side="b"),
-        device("md8", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
-               "pmos", "buffer", group="dummy", match="mirrors", side="dummy"),
+        device("md9", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
+               "pmos", "buffer", group="dummy", match="mirror", side="dummy"),
+        device("m13", "pmos", "m", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirror", side="a"),
+        device("m14", "pmos", "ob", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirror", side="b"),
+        device("md10", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
+               "pmos", "buffer", group="dummy", match="mirror", side="dummy"),
     ]
 
     # inverter and reset latch: out = nor(rst, qb), qb = nor(s, out)
