@@ -1,9 +1,12 @@
 import json
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from epitas import cli
+from epitas import cli, layout
 from epitas.balance import as_json, as_markdown, balance, balance_nets, read_netlist
 from epitas.characterise import coupling, net_capacitance
 from epitas.spec import SpecError
@@ -192,3 +195,44 @@ def test_command_errors_reach_the_user(tmp_path, capsys):
     sizing(tmp_path, {"differential": [["pa", "pb"]], "switching": ["out"]})
     assert cli.main(["--build", str(tmp_path), "balance"]) == 2
     assert "no extracted netlist, run signoff extract" in capsys.readouterr().err
+
+
+# Hand calculation at one point: the input tracks of the drawn comparator
+
+SIDEWALL = "defaultsidewall    allm3 metal3"
+
+
+def metal3_sidewall():
+    """Metal3 sidewall coupling of the kit's Magic extraction: aF/um and the spacing offset."""
+    tech = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+    assert tech.is_file(), f"no extraction rules at {tech}"
+    # the nominal style is the block under 'variants ()'; the others are the kit's cap corners
+    found, block = [], None
+    for line in tech.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["variants"]:
+            block = line.strip()
+        elif fields[:3] == ["defaultsidewall", "allm3", "metal3"] and block == "variants ()":
+            found.append(fields)
+    assert len(found) == 1, f"expected one '{SIDEWALL}' line of the nominal style in {tech}"
+    return float(found[0][3]), float(found[0][4])
+
+
+def test_input_coupling_against_the_parallel_tracks_by_hand():
+    root = Path(__file__).resolve().parents[1]
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    gds = root / "build" / "gds" / "cfd_comparator.gds"
+    assert gds.is_file(), "no layout: run make gds first"
+    result = subprocess.run(["signoff", "extract", "signoff/cfd.toml", "cfd_comparator"], cwd=root,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    extracted = coupling((root / "build/extracted/cfd_comparator.spice").read_text(), "inp", "inn")
+
+    # the two tracks run side by side over the input pair; their stubs add a little more
+    plan = layout.plan("cfd_comparator", layout.load_cells(root / "build/sizing/cfd.json")["cfd_comparator"])
+    inp, inn = (next(track for track in plan.tracks if track.net == net) for net in ("inp", "inn"))
+    length = (min(inp.right, inn.right) - max(inp.left, inn.left)) / 1000
+    spacing = abs(inp.y - inn.y) / 1000 - layout.TRACK / 1000
+    per_um, offset = metal3_sidewall()
+    hand = per_um * length / (spacing + offset) * 1e-18
+    assert hand < extracted < 1.3 * hand, f"extracted {extracted * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF"

@@ -87,10 +87,14 @@ def size(spec, tables, corner):
         device("m10", "nmos", "xb", "xa", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="b"),
         device("m7", "nmos", "xa", "xa", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="a"),
         device("m8", "nmos", "xb", "xb", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="b"),
-        device("m11", "nmos", "m", "xb", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="decision", side="a"),
-        device("m12", "nmos", "ob", "xa", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="decision", side="b"),
         device("md6", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
                "nlatch", "decision", group="dummy", match="decision", side="dummy"),
+        device("md11", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
+               "nlatch", "buffer", group="dummy", match="buffer", side="dummy"),
+        device("m11", "nmos", "m", "xb", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="buffer", side="a"),
+        device("m12", "nmos", "ob", "xa", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="buffer", side="b"),
+        device("md12", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
+               "nlatch", "buffer", group="dummy", match="buffer", side="dummy"),
     ]
 
     # diode loads and their copies into the decision stage, then the buffer mirror in a group
