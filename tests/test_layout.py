@@ -407,3 +407,22 @@ def test_sized_comparator_stacks_its_gates():
     for lower, upper in (("m16", "m15"), ("m19", "m17"), ("m20", "m18"), ("m24", "m22"),
                          ("m23", "m21")):
         assert places[lower]["x"] == places[upper]["x"]
+
+
+def test_crossing_stubs_split_one_net_with_a_jog():
+    # an NMOS under a PMOS with drain and gate nets swapped: each net must lie below the other
+    devices = [device("mn", "sg13_hv_nmos", "x", "y", "vss", 2, 0.5, 1, "n"),
+               device("mp", "sg13_hv_pmos", "y", "x", "vdd", 3, 0.5, 1, "p")]
+    cell = {"ports": ["x", "y", "vdd", "vss"], "rows": ["n", "p"], "devices": devices}
+    plan = layout.plan("crossed", cell)
+    tracks = [track for track in plan.tracks if track.channel == 1 and track.net in "xy"]
+    split = [net for net in "xy" if len([track for track in tracks if track.net == net]) == 2]
+    assert len(split) == 1
+    lower, upper = sorted((track for track in tracks if track.net == split[0]),
+                          key=lambda track: track.y)
+    assert upper.upper and not lower.upper
+    jog = [x for net, x, y1, y2 in plan.risers if net == split[0]]
+    assert len(jog) == 1
+    assert lower.left <= jog[0] <= lower.right and upper.left <= jog[0] <= upper.right
+    other = next(track for track in tracks if track.net != split[0])
+    assert lower.y < other.y < upper.y

@@ -23,6 +23,9 @@ comes from the `ibias` pin until the reference cell exists.
 
 ![cfd_comparator layout](cfd_comparator.png)
 
+The picture is rendered from the GDS by `make picture` (`layout/picture.py`, KLayout with the kit's
+layer colours).
+
 The cell is 42.8 x 34.1 um (1503 um^2 in `signoff run`) and has four rows, from the bottom: the
 bias mirror, the input pair, the decision stage with the buffer pair and the NMOS logic, and every
 PMOS in one n-well. Each row hangs on one vertical axis, and the halves of every differential net
