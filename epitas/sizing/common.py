@@ -120,3 +120,10 @@ def device(name, kind, drain, gate, source, body, width, length, count, row, blo
         "current_ua": None if current is None else round(current * 1e6, 3),
         "match": match, "side": side,
     }
+
+
+def dummy(name, kind, finger, length, row, block, match):
+    """One finger of a matched group's row end, every terminal on the rail of its kind."""
+    rail = "vss" if kind == "nmos" else "vdd"
+    return device(name, kind, rail, rail, rail, rail, finger, length, 1, row, block,
+                  group="dummy", match=match, side="dummy")

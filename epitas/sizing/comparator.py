@@ -1,7 +1,7 @@
 """cfd_comparator: preamplifier, decision stage, output buffer, inverter and reset latch."""
 
 from ..spec import SpecError
-from .common import device, fingers, vgs_for_gm_id, width_for
+from .common import device, dummy, fingers, vgs_for_gm_id, width_for
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
 ROWS = ["nbias", "pair", "nlatch", "pmos"]
@@ -31,8 +31,7 @@ def size(spec, tables, corner):
         raise SpecError(f"{spec.path}: cells.cfd_comparator.tail_ratio: must be an even whole number")
     half = ratio // 2
     devices += [
-        device("md3", "nmos", "vss", "vss", "vss", "vss", bias_finger, bias_length, 1,
-               "nbias", "bias", group="dummy", match="bias", side="dummy"),
+        dummy("md3", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"),
         device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width, bias_length,
                bias_fingers, "nbias", "bias", current=bias, match="bias", side="centre"),
         device("m0a", "nmos", "tail", "ibias", "vss", "vss", round(bias_width * half, 3),
@@ -41,8 +40,7 @@ def size(spec, tables, corner):
         device("m0b", "nmos", "tail", "ibias", "vss", "vss", round(bias_width * half, 3),
                bias_length, bias_fingers * half, "nbias", "preamplifier", group="m0",
                current=tail / 2, match="bias", side="b"),
-        device("md4", "nmos", "vss", "vss", "vss", "vss", bias_finger, bias_length, 1,
-               "nbias", "bias", group="dummy", match="bias", side="dummy"),
+        dummy("md4", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"),
     ]
 
     # input pair, the source follows the input common mode
@@ -56,8 +54,7 @@ def size(spec, tables, corner):
     pair_vds = max(0.1, (vdd - load_vsg) - vsb)
     unit_width, _, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
                                         finger * 2, vds=pair_vds, vsb=vsb)
-    devices.append(device("md1", "nmos", "vss", "vss", "vss", "vss", unit_width, length, 1,
-                          "pair", "preamplifier", group="dummy", match="input", side="dummy"))
+    devices.append(dummy("md1", "nmos", unit_width, length, "pair", "preamplifier", "input"))
     for index in range(units):
         letter = "abcdefgh"[index]
         devices.append(device(f"m1{letter}", "nmos", "pa", "inp", "tail", "vss", unit_width,
@@ -66,8 +63,7 @@ def size(spec, tables, corner):
         devices.append(device(f"m2{letter}", "nmos", "pb", "inn", "tail", "vss", unit_width,
                               length, 1, "pair", "preamplifier", group="m2",
                               current=unit_current, match="input", side="b"))
-    devices.append(device("md2", "nmos", "vss", "vss", "vss", "vss", unit_width, length, 1,
-                          "pair", "preamplifier", group="dummy", match="input", side="dummy"))
+    devices.append(dummy("md2", "nmos", unit_width, length, "pair", "preamplifier", "input"))
 
     # decision stage: diodes and a weaker cross-coupled pair, the buffer outside them
     decision = cell["decision_ratio"]
@@ -81,46 +77,38 @@ def size(spec, tables, corner):
     buffer_current = diode_current * buffer_width / diode_width
     decision_finger = round(buffer_width / buffer_fingers, 3)
     devices += [
-        device("md5", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
-               "nlatch", "decision", group="dummy", match="decision", side="dummy"),
+        dummy("md5", "nmos", decision_finger, length, "nlatch", "decision", "decision"),
         device("m9", "nmos", "xa", "xb", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="a"),
         device("m10", "nmos", "xb", "xa", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="b"),
         device("m7", "nmos", "xa", "xa", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="a"),
         device("m8", "nmos", "xb", "xb", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="b"),
-        device("md6", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
-               "nlatch", "decision", group="dummy", match="decision", side="dummy"),
-        device("md11", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
-               "nlatch", "buffer", group="dummy", match="buffer", side="dummy"),
+        dummy("md6", "nmos", decision_finger, length, "nlatch", "decision", "decision"),
+        dummy("md11", "nmos", decision_finger, length, "nlatch", "buffer", "buffer"),
         device("m11", "nmos", "m", "xb", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="buffer", side="a"),
         device("m12", "nmos", "ob", "xa", "vss", "vss", buffer_width, length, buffer_fingers, "nlatch", "buffer", current=buffer_current, match="buffer", side="b"),
-        device("md12", "nmos", "vss", "vss", "vss", "vss", decision_finger, length, 1,
-               "nlatch", "buffer", group="dummy", match="buffer", side="dummy"),
+        dummy("md12", "nmos", decision_finger, length, "nlatch", "buffer", "buffer"),
     ]
 
     # diode loads and their copies into the decision stage, then the buffer mirror in a group
     # of its own, so that no switching drain sits beside one half of the loads
     load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
     load_finger = round(load_width / load_fingers, 3)
-    devices.append(device("md7", "pmos", "vdd", "vdd", "vdd", "vdd", load_finger, length, 1,
-                          "pmos", "preamplifier", group="dummy", match="loads", side="dummy"))
+    devices.append(dummy("md7", "pmos", load_finger, length, "pmos", "preamplifier", "loads"))
     for name, drain, gate, block, side_name in (
             ("m3", "pa", "pa", "preamplifier", "a"), ("m4", "pb", "pb", "preamplifier", "b"),
             ("m5", "xa", "pa", "decision", "a"), ("m6", "xb", "pb", "decision", "b")):
         devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", load_width, length,
                               load_fingers, "pmos", block, current=side, match="loads",
                               side=side_name))
-    devices.append(device("md8", "pmos", "vdd", "vdd", "vdd", "vdd", load_finger, length, 1,
-                          "pmos", "decision", group="dummy", match="loads", side="dummy"))
+    devices.append(dummy("md8", "pmos", load_finger, length, "pmos", "decision", "loads"))
     mirror_width, mirror_fingers, _ = width_for(pmos, buffer_current, cell["load_gm_id"],
                                                 length, finger)
     mirror_finger = round(mirror_width / mirror_fingers, 3)
     devices += [
-        device("md9", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
-               "pmos", "buffer", group="dummy", match="mirror", side="dummy"),
+        dummy("md9", "pmos", mirror_finger, length, "pmos", "buffer", "mirror"),
         device("m13", "pmos", "m", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirror", side="a"),
         device("m14", "pmos", "ob", "m", "vdd", "vdd", mirror_width, length, mirror_fingers, "pmos", "buffer", current=buffer_current, match="mirror", side="b"),
-        device("md10", "pmos", "vdd", "vdd", "vdd", "vdd", mirror_finger, length, 1,
-               "pmos", "buffer", group="dummy", match="mirror", side="dummy"),
+        dummy("md10", "pmos", mirror_finger, length, "pmos", "buffer", "mirror"),
     ]
 
     # inverter and reset latch: out = nor(rst, qb), qb = nor(s, out)
