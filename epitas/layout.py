@@ -696,21 +696,11 @@ def plan(name, cell):
             low, high = min(low, min(mate_found)), max(high, max(mate_found))
             if abs(start - axis) < RISER:
                 start = axis - RISER if start <= axis else axis + RISER
-        for step in range(200):
-            offset = (step + 1) // 2 * RISER * 2 * (1 if step % 2 else -1)
-            x = start + offset
-            if mate is None:
-                if riser_free(x, low, high):
-                    risers[net] = x
-                    taken.append((x, low, high))
-                    break
-            else:
-                other = 2 * axis - x
-                if abs(other - x) >= 2 * RISER and riser_free(x, low, high) \
-                        and riser_free(other, low, high):
-                    risers[net], risers[mate] = x, other
-                    taken += [(x, low, high), (other, low, high)]
-                    break
+        chosen = _metal4_slot(start, axis, mate is not None, lambda x: riser_free(x, low, high))
+        if chosen:
+            for one, x in zip((net, mate), chosen):
+                risers[one] = x
+                taken.append((x, low, high))
         else:
             raise LayoutError(f"{name}: no room for the riser of {net}")
     for net in riser_nets:
@@ -720,8 +710,9 @@ def plan(name, cell):
     # Track spans in each channel. Where the stubs of two nets from the rows below and above
     # cross, one net is split into a lower track for the stubs from below and an upper track for
     # those from above, joined by a jog on metal4.
-    def riser_from_below(net, index):
-        return min(channels_of[net]) < index
+    def lands_upper(net, index, split):
+        """A riser lands on the upper part of a split net when it comes only from above."""
+        return split and not min(channels_of[net]) < index
 
     def spans_of(index, split):
         terms = [(net + UPPER if net in split and not from_below else net, x, from_below)
@@ -737,14 +728,9 @@ def plan(name, cell):
             low_xs, high_xs = found[net], found[net + UPPER]
             start = _snap((max(min(low_xs), min(high_xs)) + min(max(low_xs), max(high_xs))) / 2)
             mate = partner.get(net) if partner.get(net) in split else None
-            for step in range(200):
-                x = start + (step + 1) // 2 * RISER * 2 * (1 if step % 2 else -1)
-                chosen = [x] if mate is None else [x, 2 * axis - x]
-                if len(chosen) == 2 and abs(chosen[0] - chosen[1]) < 2 * RISER:
-                    continue
-                if all(abs(one - other) >= 2 * RISER for one in chosen for other, _, _ in busy):
-                    break
-            else:
+            chosen = _metal4_slot(start, axis, mate is not None,
+                                  lambda x: all(abs(x - other) >= 2 * RISER for other, _, _ in busy))
+            if not chosen:
                 raise LayoutError(f"{name}: channel {index}: no room for the jog of {net}")
             jogs[net] = chosen[0]
             busy.append((chosen[0], index, index))
@@ -757,7 +743,7 @@ def plan(name, cell):
         for net in list(found):
             real = net.rstrip(UPPER)
             xs = found[net]
-            if real in risers and (net == real) == (real not in split or riser_from_below(real, index)):
+            if real in risers and (net != real) == lands_upper(real, index, real in split):
                 xs.append(risers[real])
             sides = ring_x if real == GROUND else nring_x if real == SUPPLY and inside_well[index] \
                 else None
@@ -790,7 +776,6 @@ def plan(name, cell):
     strip_ends = (ring_left, ring_right)
     edge, clear = RING, RING_CLEARANCE
     tracks = []
-    all_spans = []
     for index in range(count + 1):
         members = rows[index][1] if index < count else []
         if index == boundary and has_pmos:
@@ -830,7 +815,6 @@ def plan(name, cell):
                 if both[0] in partner:
                     split.add(partner[both[0]])
         jogs_of[index] = jogs
-        all_spans.append(spans)
         level_y = {}
         for level in sorted(set(levels.values())):
             level_y[level] = base + level * PITCH
@@ -915,9 +899,8 @@ def plan(name, cell):
                               f"the n-well ring")
         result.stacks.append((tie, track.y))
     for net, x in risers.items():
-        levels = [track.y for track in tracks if track.net == net and
-                  track.upper == (track_of.get((track.channel, net, True)) is not None
-                                  and not riser_from_below(net, track.channel))]
+        levels = [track.y for track in tracks if track.net == net and track.upper ==
+                  lands_upper(net, track.channel, (track.channel, net, True) in track_of)]
         result.riser_vias.extend((x, y) for y in levels)
         result.risers.append((net, x, min(levels) - VIA_REACH, max(levels) + VIA_REACH))
     for index, jogs in jogs_of.items():
@@ -943,8 +926,22 @@ def plan(name, cell):
     return result
 
 
+def _metal4_slot(start, axis, mirrored, clear):
+    """x nearest to start, stepping out a metal4 pitch at a time, where clear(x) holds (and
+    clear(2 axis - x) too for a mirrored pair, whose two columns must not touch)."""
+    for step in range(200):
+        x = start + (step + 1) // 2 * RISER * 2 * (1 if step % 2 else -1)
+        if not mirrored:
+            if clear(x):
+                return [x]
+        elif abs(2 * axis - 2 * x) >= 2 * RISER and clear(x) and clear(2 * axis - x):
+            return [x, 2 * axis - x]
+    return None
+
+
 def _snap(value, grid=10):
     return int(round(value / grid)) * grid
+
 
 def placement(cell, name=None):
     """Device positions of a cell: diffusion centres in um, row and orientation."""
