@@ -50,6 +50,7 @@ gds: netlist layout
 	  magic -dnull -noconsole -rcfile $(MAGICRC) build/layout/$$cell.tcl < /dev/null > build/layout/$$cell.magic.log 2>&1 \
 	    || { tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
+	  $(PYTHON_EXE) layout/extblock.py build/gds/$$cell.gds || exit 1; \
 	done
 
 # not part of check: the picture in doc/ is refreshed after a layout change

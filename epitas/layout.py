@@ -1,6 +1,7 @@
 """Placement and routing of the sized cells, written as Magic Tcl scripts."""
 
 import json
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +16,11 @@ LIBRARY = ROOT / "layout" / "epitas.tcl"
 GROUND = "vss"
 SUPPLY = "vdd"
 DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "ng", "row", "group")
+RESISTOR_KEYS = ("name", "model", "p", "n", "b", "w", "l", "row", "group")
+MOS_TERMINALS = ("d", "g", "s", "ng")
 SIDES = ("a", "b", "centre", "dummy")
+RESISTOR = "rppd"
+KIND_NAMES = {"nmos": "NMOS", "pmos": "PMOS", "resistor": "rppd units"}
 
 # Device drawing of the kit generator, in nm
 COLUMN_EXTRA = 380          # contact column pitch is L plus this
@@ -27,8 +32,14 @@ COLUMN_TOP = 30             # metal2 of a contact column stops this far inside t
 WELL_SURROUND = 620         # n-well that the generator paints around a PMOS
 MIN_FINGER = 300
 
+# Resistor drawing of the kit generator (straight rppd), in nm
+HEAD = 430                  # poly of each head past the end of the body
+HEAD_PAD = 240              # body end to the centre of the metal2 pad on a head
+MIN_BODY = 500              # least w and l the generator draws
+
 # Our own drawing rules, in nm
 DEVICE_GAP = 600
+RESISTOR_GAP = 840          # SalBlock of neighbouring units (0.2 um past each body) 0.44 um apart, over Sal.b
 WIRE = 200                  # metal2 stubs
 TRACK = 300                 # metal3 tracks
 PITCH = 600
@@ -46,6 +57,7 @@ WELL_TO_NMOS = 1000         # n-well to an NMOS row's top (NW.d1 asks 0.62 um)
 TIE_REACH = 19500           # diffusion to its nearest tap, under the 20 um of LU.a and LU.b
 RISER = 300                 # metal4 risers between channels
 STUB_CLEAR = 420            # metal2 stubs from opposite rows closer than this (0.2 um wires, 0.21 um apart) must not overlap
+VIA_PITCH = 420             # via2 cuts of 0.2 um, 0.22 um apart (V2.b)
 END_GAP = 600               # two tracks end to end on one level
 UPPER = "^"                 # suffix of the upper part of a split net
 
@@ -94,27 +106,40 @@ def check_cell(name, cell):
     polarity = {}
     for device in cell["devices"]:
         label = f"{name}: device {device.get('name', '?')}"
-        for key in DEVICE_KEYS:
+        resistor = device.get("model") == RESISTOR
+        for key in RESISTOR_KEYS if resistor else DEVICE_KEYS:
             if key not in device:
                 raise LayoutError(f"{label}: missing '{key}'")
         if device["name"] in names:
             raise LayoutError(f"{label}: listed twice")
         names.add(device["name"])
-        mos = BY_MODEL.get(device["model"])
-        if mos is None:
-            raise LayoutError(f"{label}: unknown model {device['model']!r}, "
-                              f"expected one of {', '.join(BY_MODEL)}")
-        kind = mos.kind
+        if resistor:
+            kind = "resistor"
+            extra = [key for key in MOS_TERMINALS if key in device]
+            if extra:
+                raise LayoutError(f"{label}: an rppd unit has p and n, not {', '.join(extra)}")
+        else:
+            mos = BY_MODEL.get(device["model"])
+            if mos is None:
+                raise LayoutError(f"{label}: unknown model {device['model']!r}, "
+                                  f"expected one of {', '.join([*BY_MODEL, RESISTOR])}")
+            kind = mos.kind
         if device["row"] not in rows:
             raise LayoutError(f"{label}: row {device['row']!r} is not in rows")
         if polarity.setdefault(device["row"], kind) != kind:
-            raise LayoutError(f"{label}: row {device['row']!r} mixes NMOS and PMOS")
-        bulk = GROUND if kind == "nmos" else SUPPLY
+            raise LayoutError(f"{label}: row {device['row']!r} mixes "
+                              f"{KIND_NAMES[polarity[device['row']]]} and {KIND_NAMES[kind]}")
+        bulk = SUPPLY if kind == "pmos" else GROUND
         if device["b"] != bulk:
             raise LayoutError(f"{label}: bulk {device['b']} must be {bulk}, "
                               f"the cell has one substrate and one n-well")
-        finger_width(device, label)
-        length(device, label)
+        if resistor:
+            resistor_size(device, label)
+            if device.get("side") == "dummy" and (device["p"], device["n"]) != (GROUND, GROUND):
+                raise LayoutError(f"{label}: a dummy unit must have p and n on {GROUND}")
+        else:
+            finger_width(device, label)
+            length(device, label)
         if device.get("match") is not None and device.get("side") not in SIDES:
             raise LayoutError(f"{label}: side {device.get('side')!r} of a matched group must be "
                               f"one of {', '.join(SIDES)}")
@@ -122,12 +147,29 @@ def check_cell(name, cell):
         if row not in polarity:
             raise LayoutError(f"{name}: row {row!r} has no device")
     kinds = [polarity[row] for row in rows]
-    if "pmos" in kinds and "nmos" in kinds[kinds.index("pmos"):]:
-        raise LayoutError(f"{name}: PMOS rows must be above every NMOS row")
+    if "pmos" in kinds:
+        first = kinds.index("pmos")
+        if "nmos" in kinds[first:]:
+            raise LayoutError(f"{name}: PMOS rows must be above every NMOS row")
+        if "resistor" in kinds[first:]:
+            raise LayoutError(f"{name}: rows of rppd units must lie below the PMOS rows, "
+                              f"outside the n-well")
+        if first > 0 and kinds[first - 1] == "resistor":
+            raise LayoutError(f"{name}: row {rows[first - 1]!r} under the PMOS must hold NMOS, "
+                              f"whose gates meet the PMOS in one channel")
+    gates_up = cell.get("gates_up", [])
+    if not isinstance(gates_up, list):
+        raise LayoutError(f"{name}: gates_up must be a list of row names")
+    for row in gates_up:
+        if row not in polarity:
+            raise LayoutError(f"{name}: gates_up names {row!r}, which is not in rows")
+        if polarity[row] != "nmos":
+            raise LayoutError(f"{name}: gates_up names {row!r}, a row of "
+                              f"{KIND_NAMES[polarity[row]]}, but only NMOS rows turn their gates up")
     for pair in cell.get("differential", []):
         if not isinstance(pair, (list, tuple)) or len(pair) != 2:
             raise LayoutError(f"{name}: differential pair {pair!r} must name two nets")
-    nets = {device[key] for device in cell["devices"] for key in "dgs"}
+    nets = {device[key] for device in cell["devices"] for key in "dgspn" if key in device}
     for port in cell["ports"]:
         if port not in nets and not (port == SUPPLY and "pmos" in kinds):
             raise LayoutError(f"{name}: port {port} reaches no device")
@@ -165,6 +207,26 @@ def length(device, label=""):
     return drawn
 
 
+def resistor_size(device, label=""):
+    """Body width and length of an rppd unit in nm, on the 10 nm grid."""
+    size = []
+    for key in "wl":
+        try:
+            value = float(device[key])
+        except (TypeError, ValueError):
+            raise LayoutError(f"{label}: {key} must be a number") from None
+        if not math.isfinite(value):
+            raise LayoutError(f"{label}: {key} must be a number")
+        if value < MIN_BODY / 1000 - 1e-9:
+            raise LayoutError(f"{label}: rppd {key} = {value:g} um is under "
+                              f"{MIN_BODY / 1000:g} um")
+        drawn = int(round(value * 100)) * 10
+        if abs(drawn - value * 1000) > 1e-6:
+            raise LayoutError(f"{label}: rppd {key} = {value:g} um is off the 10 nm grid")
+        size.append(drawn)
+    return tuple(size)
+
+
 # Device geometry
 
 @dataclass
@@ -184,6 +246,9 @@ class Device:
     orient: str = "N"
     gate_up: bool = False       # gate contact above the diffusion, stub upwards
     columns_down: bool = False  # source and drain stubs leave downwards
+
+    resistor = False
+    gap = DEVICE_GAP
 
     @property
     def pmos(self):
@@ -247,6 +312,55 @@ class Device:
             return self.x + sign * offset, self.y + self.finger // 2 + GATE_CONTACT
         return self.x + sign * offset, self.y - self.finger // 2 - GATE_CONTACT
 
+    def terminals(self, up):
+        """(net, x) of the stubs that leave upwards, or downwards."""
+        result = []
+        if self.gate_up == up:
+            result.append((self.nets["g"], self.gate()[0]))
+        if self.columns_down != up:
+            result += self.columns()
+        return result
+
+
+class Resistor(Device):
+    """A straight rppd unit with its body vertical and centred on (x, y), p at the top head and n
+    at the bottom one. finger holds the body's width. It has no diffusion, gate or columns."""
+
+    resistor = True
+    gap = RESISTOR_GAP
+
+    @property
+    def pmos(self):
+        return False
+
+    @property
+    def width(self):
+        return self.finger
+
+    @property
+    def core_width(self):
+        return self.finger
+
+    @property
+    def below(self):
+        return self.length // 2 + HEAD
+
+    @property
+    def above(self):
+        return self.length // 2 + HEAD
+
+    def instance_box(self):
+        half = self.finger // 2
+        return (self.x - half, self.y - self.below, self.x + half, self.y + self.above)
+
+    def head(self, up):
+        """y of the metal2 pad's centre on the top head, or on the bottom one."""
+        offset = self.length // 2 + HEAD_PAD
+        return self.y + offset if up else self.y - offset
+
+    def terminals(self, up):
+        return [(self.nets["p" if up else "n"], self.x)]
+
 
 def _side_reach(members, left, right):
     """Farthest any device of a row lies from the nearer of two vertical tap sides."""
@@ -257,6 +371,14 @@ def _side_reach(members, left, right):
 def devices_of(cell):
     result = []
     for item in cell["devices"]:
+        if item["model"] == RESISTOR:
+            width, body = resistor_size(item, item["name"])
+            result.append(Resistor(
+                name=item["name"], model=item["model"],
+                nets={key: item[key] for key in "pnb"},
+                finger=width, length=body, fingers=1, row=item["row"], group=item["group"],
+                match=item.get("match"), side=item.get("side")))
+            continue
         result.append(Device(
             name=item["name"], model=item["model"],
             nets={key: item[key] for key in "dgsb"},
@@ -291,6 +413,7 @@ class Plan:
     stubs: list = field(default_factory=list)       # (x, y1, y2)
     gate_vias: list = field(default_factory=list)   # (x, y, direction)
     track_vias: list = field(default_factory=list)  # (x, y)
+    bars: list = field(default_factory=list)        # metal2 across two stubs at a track (x1, x2, y)
     riser_vias: list = field(default_factory=list)  # (x, y)
     risers: list = field(default_factory=list)      # (net, x, y1, y2)
     stacks: list = field(default_factory=list)      # (x, y)
@@ -383,21 +506,22 @@ def _row_blocks(name, members):
 def _place_row(name, members):
     """x offsets of a row from its anchor: the centre of its first matched group, or its middle."""
     blocks = _row_blocks(name, members)
+    gap = members[0].gap
     x = 0
     anchor = None
     for block in blocks:
         start = x
         for device in block:
             device.x = x + device.core_width // 2
-            x += device.core_width + DEVICE_GAP
+            x += device.core_width + gap
         if block[0].match is not None:
-            middle = (start + x - DEVICE_GAP) // 2
+            middle = (start + x - gap) // 2
             for device in block:
                 if device.x > middle:
                     device.orient = "FN"
             if anchor is None:
                 anchor = middle
-    end = x - DEVICE_GAP
+    end = x - gap
     if anchor is None:
         anchor = end // 2
     for device in members:
@@ -426,14 +550,7 @@ def _stack(lower, upper):
 
 def _terminals(row, below):
     """(net, x, from_below) of every stub that a row sends into the channel above or below it."""
-    result = []
-    for device in row:
-        gate_x, _ = device.gate()
-        if device.gate_up == below:
-            result.append((device.nets["g"], gate_x, below))
-        if device.columns_down != below:
-            result += [(net, x, below) for net, x in device.columns()]
-    return result
+    return [(net, x, below) for device in row for net, x in device.terminals(up=below)]
 
 
 def _mirror(axis, span):
@@ -607,6 +724,10 @@ def plan(name, cell):
             device.gate_up = True
         for device in rows[boundary][1]:
             device.columns_down = True
+    for row, members in rows:
+        if row in cell.get("gates_up", []):
+            for device in members:
+                device.gate_up = True
 
     # Columns: every row hangs on one axis
     extents = [_place_row(name, members) for _, members in rows]
@@ -704,7 +825,7 @@ def plan(name, cell):
         else:
             raise LayoutError(f"{name}: no room for the riser of {net}")
     for net in riser_nets:
-        if net == SUPPLY and not any(inside_well[index] for index in channels_of[net]):
+        if net == SUPPLY and has_pmos and not any(inside_well[index] for index in channels_of[net]):
             raise LayoutError(f"{name}: {SUPPLY} reaches no channel inside the n-well ring")
 
     # Track spans in each channel. Where the stubs of two nets from the rows below and above
@@ -785,7 +906,8 @@ def plan(name, cell):
             sides = (nring_left + RING, nring_right - RING)
             strip_ends = (nring_left, nring_right)
         base = edge + clear
-        if members and _side_reach(members, *sides) > TIE_REACH:
+        diffused = [device for device in members if not device.resistor]
+        if diffused and _side_reach(diffused, *sides) > TIE_REACH:
             nets = {net for net, _, _ in channel_terms[index]}
             lowest = base + (len(nets) + 1) * PITCH
             if lowest - last_tap > TIE_REACH:
@@ -869,6 +991,17 @@ def plan(name, cell):
 
     for index, (_, members) in enumerate(rows):
         for device in members:
+            if device.resistor:
+                for up in (True, False):
+                    for net, x in device.terminals(up):
+                        track = landing(index + 1 if up else index, net, up)
+                        y = device.head(up)
+                        if up:
+                            result.stubs.append((x, y, track.y + VIA_REACH))
+                        else:
+                            result.stubs.append((x, track.y - VIA_REACH, y))
+                        track.points.append(x)
+                continue
             x, y = device.gate()
             channel = index + 1 if device.gate_up else index
             track = landing(channel, device.nets["g"], device.gate_up)
@@ -890,7 +1023,9 @@ def plan(name, cell):
 
     # Track vias, risers and ring ties
     for track in tracks:
-        result.track_vias.extend((x, track.y) for x in track.points)
+        vias, bars = _track_vias(track.points)
+        result.track_vias.extend((x, track.y) for x in vias)
+        result.bars.extend((left, right, track.y) for left, right in bars)
         tie = ties.get((track.channel, track.net))
         if tie is None or track.upper:
             continue
@@ -924,6 +1059,23 @@ def plan(name, cell):
             box = (track.left, track.y - TRACK // 2, track.left + TRACK, track.y + TRACK // 2)
             result.labels.append((port, index, "m3", box))
     return result
+
+
+def _track_vias(points):
+    """Via positions along a track, and metal2 bars as (left, right).
+
+    A stub that reaches the track less than a via pitch from one that has a via gets no via of
+    its own, which happens where one net comes from both sides. A bar joins it to every such
+    neighbour, so no notch is left between them.
+    """
+    vias, bars = [], []
+    for x in points:
+        near = [other for other in vias if other != x and abs(other - x) < VIA_PITCH]
+        if near:
+            bars.append((min(near + [x]) - WIRE // 2, max(near + [x]) + WIRE // 2))
+        else:
+            vias.append(x)
+    return vias, bars
 
 
 def _metal4_slot(start, axis, mirrored, clear):

@@ -50,8 +50,7 @@ proc epitas::box_microns {} {
 # gate contacted only at the bottom or only at the top, sources and drains carried up to metal2
 # and no gate via. The instance's bounding box lands with its lower-left
 # corner at (x, y). Orientation N keeps the generator's drawing and FN mirrors
-# it left to right. The size is compared with the one the placement assumed,
-# because every route is computed from that model.
+# it left to right.
 proc epitas::device {name model x y width height {orient N} {finger_width 1.0} {length 0.5} {fingers 1} {gate bottom}} {
     if {[lsearch {sg13_hv_nmos sg13_hv_pmos} $model] < 0} {
         epitas::fail "device $name: model $model has no generator here"
@@ -81,8 +80,37 @@ proc epitas::device {name model x y width height {orient N} {finger_width 1.0} {
     } elseif {$orient ne "N"} {
         epitas::fail "device $name: orientation $orient is not N or FN"
     }
+    epitas::land $name $x $y $width $height
+}
 
-    # Move the instance so that its box starts at (x, y)
+# Kit resistor
+#
+# Draws one straight rppd unit from the kit's generator with its body
+# vertical, single contacts ('bar 0', as CntB.h1 asks), no guard ring and a
+# via1 with a metal2 pad on each head, where our stubs land. The box is the
+# poly of the body and both heads.
+proc epitas::resistor {name x y width height {body_width 0.5} {body_length 2.0}} {
+    set parameters [sg13g2::rppd_defaults]
+    dict set parameters w $body_width
+    dict set parameters l $body_length
+    dict set parameters m 1
+    dict set parameters nx 1
+    dict set parameters snake 0
+    dict set parameters guard 0
+    dict set parameters bar 0
+    dict set parameters vias 1
+    dict set parameters doports 0
+
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rppd $name {*}$parameters
+    select cell $name
+    epitas::land $name $x $y $width $height
+}
+
+# Moves the selected instance so that its box starts at (x, y), then
+# compares the box with the one the placement assumed, because every route
+# is computed from that model.
+proc epitas::land {name x y width height} {
     lassign [epitas::box_microns] llx lly urx ury
     set dx [expr {$x - $llx}]
     set dy [expr {$y - $lly}]

@@ -8,7 +8,11 @@ if {[catch {
     # Devices
 {% for device in plan.devices %}
 {% set box = device.instance_box() %}
+{% if device.resistor %}
+    epitas::resistor {{ device.name }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ um(device.width) }} {{ um(device.length) }}
+{% else %}
     epitas::device {{ device.name }} {{ device.model }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ device.orient }} {{ um(device.finger) }} {{ um(device.length) }} {{ device.fingers }} {{ "top" if device.gate_up else "bottom" }}
+{% endif %}
 {% endfor %}
 
     # Well and tap rings
@@ -30,6 +34,9 @@ if {[catch {
     # Stubs on metal2
 {% for x, y1, y2 in plan.stubs %}
     epitas::wire m2 {{ um(x) }} {{ um(y1) }} {{ um(x) }} {{ um(y2) }} 0.2
+{% endfor %}
+{% for x1, x2, y in plan.bars %}
+    epitas::wire m2 {{ um(x1) }} {{ um(y) }} {{ um(x2) }} {{ um(y) }} 0.3
 {% endfor %}
 
     # Tracks on metal3

@@ -426,3 +426,292 @@ def test_crossing_stubs_split_one_net_with_a_jog():
     assert lower.left <= jog[0] <= lower.right and upper.left <= jog[0] <= upper.right
     other = next(track for track in tracks if track.net != split[0])
     assert lower.y < other.y < upper.y
+
+
+# rppd units
+
+STAGE = ROOT / "tests" / "cases" / "rppd_stage.json"
+LOADS = ["rd1", "r1a1", "r1b1", "r1b2", "r1a2", "rd2"]
+
+
+def stage():
+    return copy.deepcopy(layout.load_cells(STAGE)["rppd_stage"])
+
+
+def entry(cell, name):
+    return next(item for item in cell["devices"] if item["name"] == name)
+
+
+def with_pmos(cell, rows):
+    cell["devices"].append(device("mp", "sg13_hv_pmos", "outn", "outp", "vdd", 2, 0.5, 1, "pmos"))
+    cell["rows"] = rows
+    return cell
+
+
+def test_stage_loads_go_abba_with_a_dummy_at_each_end():
+    cell = stage()
+    assert order(cell, "loads") == LOADS
+    places = layout.placement(cell)
+    a = [places[name]["x"] for name in ("r1a1", "r1a2")]
+    b = [places[name]["x"] for name in ("r1b1", "r1b2")]
+    assert sum(a) == pytest.approx(sum(b), abs=1e-9)
+    xs = [places[name]["x"] for name in LOADS]
+    pitch = (500 + layout.RESISTOR_GAP) / 1000
+    assert [round(second - first, 3) for first, second in zip(xs, xs[1:])] == [pitch] * 5
+
+
+def test_stage_pair_and_loads_share_the_axis():
+    plan = layout.plan("rppd_stage", stage())
+    for row in ("stage", "loads"):
+        xs = [device.x for device in plan.devices if device.row == row]
+        assert min(xs) + max(xs) == 2 * plan.axis
+
+
+def test_unit_box_is_body_and_both_heads():
+    plan = layout.plan("rppd_stage", stage())
+    unit = next(device for device in plan.devices if device.name == "r1a1")
+    box = unit.instance_box()
+    assert (box[2] - box[0], box[3] - box[1]) == (500, 5400 + 2 * layout.HEAD)
+    assert (box[0] + box[2]) // 2 == unit.x and (box[1] + box[3]) // 2 == unit.y
+
+
+def test_units_send_p_up_and_n_down():
+    plan = layout.plan("rppd_stage", stage())
+    rows = [row for row, _ in plan.rows]
+    for unit in (device for device in plan.devices if device.resistor):
+        index = rows.index(unit.row)
+        for up, net, channel in ((True, unit.nets["p"], index + 1), (False, unit.nets["n"], index)):
+            y = unit.head(up)
+            stub = next(stub for stub in plan.stubs if stub[0] == unit.x and y in stub[1:])
+            end = stub[2] if up else stub[1]
+            track = next(track for track in plan.tracks
+                         if track.net == net and track.channel == channel
+                         and track.y == end + (-1 if up else 1) * layout.VIA_REACH)
+            assert unit.x in track.points
+
+
+def test_link_nets_rise_in_mirror():
+    plan = layout.plan("rppd_stage", stage())
+    risers = {net: x for net, x, _, _ in plan.risers}
+    assert risers["r1a_1"] + risers["r1b_1"] == 2 * plan.axis
+
+
+def test_stage_gates_go_up_and_bias_gates_down():
+    plan = layout.plan("rppd_stage", stage())
+    for device in plan.devices:
+        if device.row == "stage":
+            assert device.gate_up
+        if device.row == "nbias":
+            assert not device.gate_up
+    directions = {direction for _, _, direction in plan.gate_vias}
+    assert directions == {"up", "down"}
+
+
+def test_without_gates_up_the_stage_gates_go_down():
+    cell = stage()
+    del cell["gates_up"]
+    plan = layout.plan("rppd_stage", cell)
+    assert {direction for _, _, direction in plan.gate_vias} == {"down"}
+
+
+def test_stage_script_draws_units_from_the_generator():
+    script = layout.render("rppd_stage", stage(), ROOT / "build" / "rppd_stage.gds")
+    lines = [line.split() for line in script.splitlines() if "epitas::resistor" in line]
+    assert [line[1] for line in lines] == ["rd1", "r1a1", "r1a2", "r1b1", "r1b2", "rd2"]
+    assert all(line[4:] == ["0.500", "6.260", "0.500", "5.400"] for line in lines)
+
+
+def test_stage_schematic_matches_its_sizing():
+    lines = (ROOT / "tests" / "cases" / "rppd_stage.spice").read_text().splitlines()
+    drawn = {}
+    for line in lines:
+        if line.startswith("x"):
+            name, *fields = line.split()
+            drawn[name[1:]] = fields
+    cell = stage()
+    assert next(line for line in lines if line.startswith(".subckt")).split()[2:] == cell["ports"]
+    expected = {}
+    for item in cell["devices"]:
+        if item["model"] == "rppd":
+            nets = [item["p"], item["n"], item["b"]]
+            sizes = [f"w={item['w']:g}u", f"l={item['l']:g}u"]
+        else:
+            nets = [item["d"], item["g"], item["s"], item["b"]]
+            sizes = [f"w={item['w']:g}u", f"l={item['l']:g}u", f"ng={item['ng']}"]
+        expected[item["name"]] = nets + [item["model"]] + sizes
+    assert drawn == expected
+
+
+def test_resistor_row_under_an_nmos_row_stays_out_of_the_well():
+    cell = with_pmos(stage(), ["nbias", "loads", "stage", "pmos"])
+    plan = layout.plan("rppd_stage", cell)
+    well = plan.wells[0]
+    for device in plan.devices:
+        if device.resistor:
+            assert device.instance_box()[3] < well[1]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: entry(cell, "r1a1").pop("p"), "missing 'p'"),
+    (lambda cell: entry(cell, "r1a1").pop("n"), "missing 'n'"),
+    (lambda cell: entry(cell, "r1a1").update(d="outn"), "has p and n, not d"),
+    (lambda cell: entry(cell, "r1a1").update(ng=1), "has p and n, not ng"),
+    (lambda cell: entry(cell, "r1a1").update(b="vdd"), "bulk vdd must be vss"),
+    (lambda cell: entry(cell, "r1a1").update(w=0.49), "w = 0.49 um is under 0.5 um"),
+    (lambda cell: entry(cell, "r1a1").update(l=0.49), "l = 0.49 um is under 0.5 um"),
+    (lambda cell: entry(cell, "r1a1").update(l=5.405), "off the 10 nm grid"),
+    (lambda cell: entry(cell, "r1a1").update(w="wide"), "w must be a number"),
+    (lambda cell: entry(cell, "r1a1").update(l=float("nan")), "l must be a number"),
+    (lambda cell: entry(cell, "rd1").update(p="outn"), "dummy unit must have p and n on vss"),
+    (lambda cell: entry(cell, "rd2").update(n="vdd"), "dummy unit must have p and n on vss"),
+    (lambda cell: entry(cell, "rd1").update(l=5.0), "dummies differ in size"),
+    (lambda cell: entry(cell, "rd2").update(w=0.6), "dummies differ in size"),
+    (lambda cell: entry(cell, "r1a2").update(l=5.0), "differ in size"),
+    (lambda cell: entry(cell, "r1b1").update(w=0.6), "differ in size"),
+    (lambda cell: entry(cell, "r1a2").update(side="up"), "side 'up'"),
+    (lambda cell: entry(cell, "r1a1").update(row="attic"), "not in rows"),
+])
+def test_broken_unit_fails(change, message):
+    cell = stage()
+    change(cell)
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("rppd_stage", cell)
+
+
+@pytest.mark.parametrize("key, value", [("w", 0.5), ("l", 0.5)])
+def test_smallest_unit_passes(key, value):
+    cell = stage()
+    for name in LOADS:
+        entry(cell, name)[key] = value
+    assert layout.placement(cell)["r1a1"]["height"] > 0
+
+
+@pytest.mark.parametrize("first", ["mos", "unit"])
+def test_mixed_row_fails_in_either_order(first):
+    cell = stage()
+    bias = entry(cell, "mb")
+    bias["row"] = "loads"
+    cell["devices"].remove(bias)
+    if first == "mos":
+        cell["devices"].insert(0, bias)
+        message = "row 'loads' mixes NMOS and rppd units"
+    else:
+        cell["devices"].append(bias)
+        message = "row 'loads' mixes rppd units and NMOS"
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("rppd_stage", cell)
+
+
+@pytest.mark.parametrize("first", ["mos", "unit"])
+def test_unit_in_a_pmos_row_fails(first):
+    cell = with_pmos(stage(), ["nbias", "stage", "loads", "pmos"])
+    unit = entry(cell, "r1a1")
+    unit["row"] = "pmos"
+    cell["devices"].remove(unit)
+    if first == "mos":
+        cell["devices"].append(unit)
+        message = "mixes PMOS and rppd units"
+    else:
+        cell["devices"].insert(0, unit)
+        message = "mixes rppd units and PMOS"
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("rppd_stage", cell)
+
+
+def test_resistor_row_above_the_pmos_fails():
+    cell = with_pmos(stage(), ["nbias", "stage", "pmos", "loads"])
+    with pytest.raises(LayoutError, match="must lie below the PMOS rows"):
+        layout.plan("rppd_stage", cell)
+
+
+def test_resistor_row_right_under_the_pmos_fails():
+    cell = with_pmos(stage(), ["nbias", "stage", "loads", "pmos"])
+    with pytest.raises(LayoutError, match="'loads' under the PMOS must hold NMOS"):
+        layout.plan("rppd_stage", cell)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["pmos"], "gates_up names 'pmos', a row of PMOS"),
+    (["loads"], "gates_up names 'loads', a row of rppd units"),
+    (["attic"], "gates_up names 'attic', which is not in rows"),
+    ("stage", "gates_up must be a list"),
+])
+def test_bad_gates_up_fails(rows, message):
+    cell = with_pmos(stage(), ["nbias", "loads", "stage", "pmos"])
+    cell["gates_up"] = rows
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("rppd_stage", cell)
+
+
+def test_port_on_a_link_net_is_labelled_and_a_stray_port_fails():
+    cell = stage()
+    cell["ports"].append("r1a_1")
+    assert layout.plan("rppd_stage", cell).labels[-1][0] == "r1a_1"
+    cell["ports"].append("nowhere")
+    with pytest.raises(LayoutError, match="port nowhere reaches no device"):
+        layout.plan("rppd_stage", cell)
+
+
+# Vias on a track
+
+@pytest.mark.parametrize("points, vias, bars", [
+    ([1000, 1000 + layout.VIA_PITCH], [1000, 1000 + layout.VIA_PITCH], []),
+    ([1000, 1000 + layout.VIA_PITCH - 10], [1000], [(900, 1510)]),
+    ([1000 + layout.VIA_PITCH - 10, 1000], [1000 + layout.VIA_PITCH - 10], [(900, 1510)]),
+    ([5710, 6150, 5910], [5710, 6150], [(5610, 6250)]),
+])
+def test_close_stubs_share_a_via(points, vias, bars):
+    assert layout._track_vias(points) == (vias, bars)
+
+
+def test_stage_vias_keep_their_pitch():
+    plan = layout.plan("rppd_stage", stage())
+    assert plan.bars, "the stage has stubs of one net from both sides of a channel"
+    for track in plan.tracks:
+        xs = sorted({x for x, y in plan.track_vias if y == track.y
+                     and track.left <= x <= track.right})
+        assert all(second - first >= layout.VIA_PITCH for first, second in zip(xs, xs[1:]))
+        for x in track.points:
+            if x not in xs:
+                assert any(left < x < right and y == track.y and any(left < via < right for via in xs)
+                           for left, right, y in plan.bars)
+
+
+# The stage through Magic
+
+def magic(script):
+    assert shutil.which("magic"), "Magic is not on PATH"
+    assert MAGICRC.is_file(), f"no Magic set-up of the kit at {MAGICRC}"
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+        stdin=subprocess.DEVNULL, capture_output=True, text=True, env=environment, timeout=60)
+
+
+@pytest.mark.magic
+def test_magic_draws_the_stage_and_its_units_get_extblock(tmp_path):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE is not set: it names the Python that has the klayout module"
+    gds = tmp_path / "rppd_stage.gds"
+    script = tmp_path / "rppd_stage.tcl"
+    script.write_text(layout.render("rppd_stage", stage(), gds))
+    result = magic(script)
+    assert result.returncode == 0, result.stderr[-2000:]
+    added = subprocess.run([python, str(ROOT / "layout" / "extblock.py"), str(gds)],
+                           capture_output=True, text=True)
+    assert added.returncode == 0, added.stderr
+    assert "EXTBlock added in 1 rppd cells" in added.stdout
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("height", [6.26 - 0.01, 6.26 + 0.01])
+def test_magic_refuses_a_unit_of_another_size(tmp_path, height):
+    script = tmp_path / "unit.tcl"
+    script.write_text(f"source {layout.LIBRARY}\n"
+                      "epitas::start unit\n"
+                      f"epitas::resistor r1 0 0 0.5 {height:.3f} 0.5 5.4\n"
+                      "quit -noprompt\n")
+    result = magic(script)
+    assert result.returncode != 0
+    assert "device r1: drawn box" in result.stderr
+
