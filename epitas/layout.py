@@ -446,6 +446,11 @@ def group_order(name, members):
     mirrors the a side. A pair of one unit a side sits a | b around what lies inside it, and a
     pair of an even number of units goes a b b a on each side, so that every pair shares the
     group's centroid. The two dummies close the ends.
+
+    rppd units of a pair are one series chain a side, listed in chain order, and only the ends
+    of a chain reach the stage. They go a b a b, the b chain the mirror image of the a chain
+    (a1 b2 | a2 b1), so that the two loads and their links are wired as mirror images. Their
+    centroids then lie one unit apart.
     """
     label = f"{name}: matched group {members[0].match}"
     dummies = [device for device in members if device.side == "dummy"]
@@ -468,6 +473,11 @@ def group_order(name, members):
             raise LayoutError(f"{label}: {first[0].group} and {second[0].group} differ in size")
         if count == 1:
             sequence = [first[0]] + sequence + [second[0]]
+        elif count % 2 == 0 and first[0].resistor:
+            half = count // 2
+            left = [unit for pair in zip(first[:half], reversed(second[half:])) for unit in pair]
+            right = [unit for pair in zip(first[half:], reversed(second[:half])) for unit in pair]
+            sequence = left + sequence + right
         elif count % 2 == 0:
             pattern = []
             for index in range(count // 2):

@@ -431,7 +431,7 @@ def test_crossing_stubs_split_one_net_with_a_jog():
 # rppd units
 
 STAGE = ROOT / "tests" / "cases" / "rppd_stage.json"
-LOADS = ["rd1", "r1a1", "r1b1", "r1b2", "r1a2", "rd2"]
+LOADS = ["rd1", "r1a1", "r1b2", "r1a2", "r1b1", "rd2"]
 
 
 def stage():
@@ -448,16 +448,42 @@ def with_pmos(cell, rows):
     return cell
 
 
-def test_stage_loads_go_abba_with_a_dummy_at_each_end():
+def test_stage_loads_interleave_as_mirrored_chains_with_a_dummy_at_each_end():
     cell = stage()
     assert order(cell, "loads") == LOADS
     places = layout.placement(cell)
-    a = [places[name]["x"] for name in ("r1a1", "r1a2")]
-    b = [places[name]["x"] for name in ("r1b1", "r1b2")]
-    assert sum(a) == pytest.approx(sum(b), abs=1e-9)
+    axis = (places["rd1"]["x"] + places["rd2"]["x"]) / 2
+    for unit in "12":
+        assert places[f"r1a{unit}"]["x"] + places[f"r1b{unit}"]["x"] == pytest.approx(2 * axis)
     xs = [places[name]["x"] for name in LOADS]
     pitch = (500 + layout.RESISTOR_GAP) / 1000
     assert [round(second - first, 3) for first, second in zip(xs, xs[1:])] == [pitch] * 5
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_series_units_of_either_side_mirror_each_other(count):
+    cell = stage()
+    cell["devices"] = [item for item in cell["devices"] if item["row"] != "loads"]
+    template = {"model": "rppd", "kind": "resistor", "b": "vss", "w": 0.5, "l": 5.4,
+                "row": "loads", "block": "loads", "match": "loads"}
+    for side in "ab":
+        for unit in range(1, count + 1):
+            cell["devices"].append({**template, "name": f"r{side}{unit}", "p": f"{side}{unit}",
+                                    "n": "vdd" if unit == 1 else f"{side}{unit - 1}",
+                                    "group": f"r{side}", "side": side})
+    for name in ("rd1", "rd2"):
+        cell["devices"].append({**template, "name": name, "p": "vss", "n": "vss", "group": "dummy",
+                                "side": "dummy"})
+    cell["differential"] = []
+    placed = order(cell, "loads")
+    if count == 2:
+        assert placed == ["rd1", "ra1", "rb2", "ra2", "rb1", "rd2"]
+    else:
+        assert placed == ["rd1", "ra1", "rb4", "ra2", "rb3", "ra3", "rb2", "ra4", "rb1", "rd2"]
+    places = layout.placement(cell)
+    axis = (places["rd1"]["x"] + places["rd2"]["x"]) / 2
+    for unit in range(1, count + 1):
+        assert places[f"ra{unit}"]["x"] + places[f"rb{unit}"]["x"] == pytest.approx(2 * axis)
 
 
 def test_stage_pair_and_loads_share_the_axis():
