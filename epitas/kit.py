@@ -1,6 +1,8 @@
 """The kit and the devices that Epitas draws with."""
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
@@ -27,3 +29,42 @@ PASSIVES = {"resistor": "rppd", "capacitor": "cap_cmim"}
 
 # Role in spec/cfd.yaml -> model name
 DEVICES = {**{kind: mos.model for kind, mos in MOS.items()}, **PASSIVES}
+
+
+# rppd unit resistor, after the kit's rppd subcircuit and res_rppd card (resistors_mod.lib) with
+# no bends: R = rsh l / (w + WIDTH_GAIN) + 2 HEAD / w, and tc1 on the body
+RPPD = "rppd"
+RPPD_WIDTH_GAIN_UM = 0.011          # weff = w + 0.006 um in the subcircuit, and about 0.005 um more
+                                    # from the card (fitted to op at w = 0.5 um, 2 to 20 um long)
+RPPD_HEAD_OHM_UM = 35.0             # rzspec, one head
+RPPD_TC1 = 170e-6                   # per K, from 27 C
+RPPD_TNOM = 27.0
+SHEET = re.compile(r"^\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)\s*$", re.IGNORECASE)
+
+
+def rppd_sheet(res, corner_lib):
+    """Sheet resistance (ohm/sq) of rppd in one section (typ, bcs, wcs) of the kit's cornerRES.lib."""
+    section = None
+    for line in Path(corner_lib).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".lib":
+            section = fields[1].lower()
+            continue
+        match = SHEET.match(line)
+        if match and section == f"res_{res}":
+            return float(match.group(1))
+    raise ValueError(f"{corner_lib}: no rsh_rppd in section res_{res}")
+
+
+def rppd_resistance(width, length, sheet, temp=RPPD_TNOM):
+    """Resistance (ohm) of one straight rppd unit, width and length in um."""
+    body = sheet * length / (width + RPPD_WIDTH_GAIN_UM) * (1 + RPPD_TC1 * (temp - RPPD_TNOM))
+    return body + 2 * RPPD_HEAD_OHM_UM / width
+
+
+def rppd_length(resistance, width, sheet):
+    """Body length (um) of a straight rppd unit of the given resistance at 27 C."""
+    body = resistance - 2 * RPPD_HEAD_OHM_UM / width
+    if body <= 0:
+        raise ValueError(f"{resistance:g} ohm is below the heads of a {width:g} um rppd")
+    return body * (width + RPPD_WIDTH_GAIN_UM) / sheet

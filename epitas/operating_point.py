@@ -59,10 +59,18 @@ def corner_of(spec, name, cell):
 
 # Deck and reading
 
+def mos(item):
+    return item.get("kind") in MOS
+
+
+def terminals(item):
+    return "dgsb" if mos(item) else ("p", "n", "b")
+
+
 def nets(cell):
     found = []
     for item in cell["devices"]:
-        for terminal in "dgsb":
+        for terminal in terminals(item):
             if item[terminal] not in found:
                 found.append(item[terminal])
     return found
@@ -94,7 +102,8 @@ def deck(name, cell, corner):
         "set numdgt=10",
         "op",
         *[f"print {voltage_name(cell, net)}" for net in nets(cell)],
-        *[f"print {probe(item, quantity)}" for item in cell["devices"] for quantity in QUANTITIES],
+        *[f"print {probe(item, quantity)}" for item in cell["devices"] if mos(item)
+          for quantity in QUANTITIES],
         ".endc",
         ".end",
         "",
@@ -106,10 +115,10 @@ def read(text, cell, where):
     """Node voltages by net and gm, gds, sid and ids by device from ngspice op output."""
     voltages = {net: voltage_name(cell, net) for net in nets(cell)}
     probes = {(item["name"], quantity): probe(item, quantity)
-              for item in cell["devices"] for quantity in QUANTITIES}
+              for item in cell["devices"] if mos(item) for quantity in QUANTITIES}
     figures = spice.require(spice.parse_figures(text), [*voltages.values(), *probes.values()],
                             text, where)
-    devices = {item["name"]: {} for item in cell["devices"]}
+    devices = {item["name"]: {} for item in cell["devices"] if mos(item)}
     for (device, quantity), figure in probes.items():
         devices[device][quantity] = figures[figure]
     return {net: figures[figure] for net, figure in voltages.items()}, devices
@@ -143,11 +152,19 @@ def outside(table, item, vgs, vds, vsb):
 
 
 def analog(item):
-    return item.get("current_ua") is not None
+    return mos(item) and item.get("current_ua") is not None
 
 
 def tied(item):
-    return len({item[terminal] for terminal in "dgsb"}) == 1
+    return len({item[terminal] for terminal in terminals(item)}) == 1
+
+
+def resistance(name, item):
+    value = item.get("r_ohm")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise OperatingPointError(f"{name}: resistor {item['name']} has no resistance "
+                                  f"(r_ohm {value!r})")
+    return float(value)
 
 
 def lookup(table, item, quantity, vgs, vds, vsb):
@@ -188,7 +205,7 @@ def solved_nets(name, cell, fixed):
                 if net not in fixed and net not in unknown:
                     unknown.append(net)
     for item in cell["devices"]:
-        for terminal in "ds":
+        for terminal in "ds" if mos(item) else ():
             if item[terminal] in unknown and not analog(item):
                 raise OperatingPointError(f"{name}: {item['name']} has its {terminal} on the "
                                           f"analog net {item[terminal]} but no designed current")
@@ -211,6 +228,8 @@ def solve_bias(name, cell, tables, voltages):
     index = {net: position for position, net in enumerate(unknown)}
     members = [item for item in cell["devices"] if analog(item)
                and (item["d"] in index or item["s"] in index)]
+    loads = [(item["p"], item["n"], resistance(name, item)) for item in cell["devices"]
+             if not mos(item) and not tied(item) and (item["p"] in index or item["n"] in index)]
 
     def residual(values):
         state = {**voltages, **dict(zip(unknown, values))}
@@ -229,6 +248,12 @@ def solve_bias(name, cell, tables, voltages):
                 total[index[item["d"]]] -= current
             if item["s"] in index:
                 total[index[item["s"]]] += current
+        for top, bottom, ohms in loads:
+            current = (state[top] - state[bottom]) / ohms
+            if top in index:
+                total[index[top]] -= current
+            if bottom in index:
+                total[index[bottom]] += current
         return total
 
     values = np.array([voltages[net] for net in unknown], float)
@@ -262,7 +287,7 @@ def predict(name, cell, tables, voltages):
     """
     solved = solve_bias(name, cell, tables, voltages)
     for item in cell["devices"]:
-        if tied(item):
+        if tied(item) or not mos(item):
             item["prediction"] = None
             continue
         table = tables[item["kind"]]

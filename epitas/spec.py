@@ -16,7 +16,7 @@ CELLS = (
 
 SECTIONS = ("kit", "limits", "devices", "channel", "budgets", "cells")
 CHANNEL = ("fraction", "tau_ns", "vref_v", "vref_range_v", "arming_threshold_mv", "rise_ns", "amplitude_v")
-BUDGETS = ("supply_current_ua", "comparator_ua", "regeneration_tau_ps", "zcd_gain")
+BUDGETS = ("supply_current_ua", "comparator_ua", "zcd_gain")
 
 FRACTION = (0.65, 0.9)
 VREF_V = (0.4, 0.6)

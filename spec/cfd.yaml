@@ -7,18 +7,25 @@ devices: {nmos: sg13_hv_nmos, pmos: sg13_hv_pmos, resistor: rppd, capacitor: cap
 channel: {fraction: 0.75, tau_ns: 1.0, vref_v: 0.5, vref_range_v: [0.4, 0.6], arming_threshold_mv: 5,
           rise_ns: [25, 35], amplitude_v: [0.1, 1.0]}
 
-budgets: {supply_current_ua: 2000, comparator_ua: 500, regeneration_tau_ps: 50, zcd_gain: 5}
+budgets: {supply_current_ua: 2000, comparator_ua: 600, zcd_gain: 5}
 
 cells:
   cfd_comparator:
     bias_ua: 20              # current into the ibias pin
     bias_gm_id: 8
-    tail_ratio: 8            # preamplifier tail current over the bias current
-    pair_units: 4            # unit devices a side of the input pair
+    chain_stages: 3          # rppd-loaded NMOS stages ahead of the PMOS-loaded pair
+    chain_tail_ratio: [4, 6, 6]
+    chain_gm_id: [14, 8, 8]
+    chain_gain: [5, 4, 4]
+    chain_units: [2, 1, 1]   # unit devices a side
+    resistor_width_um: 0.5
+    resistor_units: 2        # series rppd units in each load
+    tail_ratio: 2            # PMOS-loaded pair tail current over the bias current
+    pair_units: 2            # unit devices a side of the PMOS-loaded pair
     pair_gm_id: 10
-    load_gm_id: 4            # PMOS diode loads of the preamplifier
-    decision_gm_id: 6        # NMOS diodes of the decision stage
-    decision_ratio: 0.75     # cross-coupled over diode, below 1 so the stage has no hysteresis
+    load_gm_id: 4            # PMOS diode loads of that pair
+    decision_gm_id: 12       # NMOS diodes of the decision stage
+    decision_ratio: 0.5      # cross-coupled over diode: loop gain 0.5, gain without hysteresis
     buffer_ratio: 1.0        # output buffer mirror over decision diode
     logic_width_um: 2        # NMOS width in the inverter and the reset latch
     logic_pmos_ratio: 1.5

@@ -53,7 +53,7 @@ def device_cases():
     cases = []
     for name, cell in cells.items():
         for item in cell["devices"]:
-            if op.tied(item):
+            if op.tied(item) or not op.mos(item):
                 continue
             cases.append(pytest.param(name, item, id=f"{name}-{item['name']}"))
     return cases or [pytest.param(None, None, id="no-sizing")]
@@ -82,7 +82,8 @@ def test_prediction_within_tolerance(name, item, simulated):
 def test_only_tied_devices_go_unpredicted():
     for name, cell in sized_cells().items():
         for item in cell["devices"]:
-            assert (item["prediction"] is None) == op.tied(item), f"{name} {item['name']}"
+            unpredicted = op.tied(item) or not op.mos(item)
+            assert (item["prediction"] is None) == unpredicted, f"{name} {item['name']}"
 
 
 def test_deck_biases_the_listed_ports():
@@ -246,3 +247,42 @@ def test_bias_solve_past_the_table_fails(tables):
     voltages, _ = op.read(mirror_output(), cell, "mirror")
     with pytest.raises(op.OperatingPointError, match="m1 .*leaves the nmos table in the bias solve"):
         op.solve_bias("mirror", cell, tables, voltages)
+
+
+# rppd loads in the bias solve
+
+def fed_by_a_resistor(ohms):
+    """The mirror with its reference fed from out (held at 1.5 V) through one rppd unit."""
+    cell = mirror()
+    del cell["operating_point"]["ports"]["ref"]
+    cell["devices"].append({"name": "r1", "model": "rppd", "kind": "resistor", "p": "out",
+                            "n": "ref", "b": "vss", "w": 0.5, "l": 10.0, "block": "mirror",
+                            "group": "r1", "current_ua": None, "r_ohm": ohms})
+    return cell
+
+
+def test_resistor_current_enters_the_bias_solve(tables):
+    voltages, _ = op.read(mirror_output(), mirror(), "mirror")
+    first = mirror()["devices"][0]
+    diode = op.lookup(tables["nmos"], first, "ids", *op.terminal_voltages(first, voltages))
+    ohms = (1.5 - voltages["ref"]) / diode
+    solved = op.solve_bias("mirror", fed_by_a_resistor(ohms), tables, dict(voltages, ref=0.7))
+    assert solved["ref"] == pytest.approx(voltages["ref"], abs=1e-6)
+
+    # twice the resistance gives less current, so the diode settles lower
+    lower = op.solve_bias("mirror", fed_by_a_resistor(2 * ohms), tables, dict(voltages, ref=0.7))
+    assert lower["ref"] < voltages["ref"] - 0.01
+
+
+@pytest.mark.parametrize("ohms", [None, 0, -1.0, True, "10k"])
+def test_resistor_without_a_resistance_fails(tables, ohms):
+    voltages, _ = op.read(mirror_output(), mirror(), "mirror")
+    with pytest.raises(op.OperatingPointError, match="resistor r1 has no resistance"):
+        op.solve_bias("mirror", fed_by_a_resistor(ohms), tables, voltages)
+
+
+def test_resistors_are_read_without_probes():
+    cell = fed_by_a_resistor(30e3)
+    assert not op.mos(cell["devices"][2]) and not op.tied(cell["devices"][2])
+    voltages, devices = op.read(mirror_output(), cell, "mirror")
+    assert set(voltages) == {"ref", "out", "vss"} and set(devices) == {"m1", "m2"}

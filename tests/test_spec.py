@@ -100,7 +100,7 @@ def test_binary_file(tmp_path):
     ("devices", "min_length_um"),
     ("channel", "fraction"), ("channel", "tau_ns"), ("channel", "vref_v"), ("channel", "vref_range_v"),
     ("channel", "arming_threshold_mv"), ("channel", "rise_ns"), ("channel", "amplitude_v"),
-    ("budgets", "supply_current_ua"), ("budgets", "comparator_ua"), ("budgets", "regeneration_tau_ps"),
+    ("budgets", "supply_current_ua"), ("budgets", "comparator_ua"),
     ("budgets", "zcd_gain"),
 ])
 def test_missing_key(tmp_path, section, key):

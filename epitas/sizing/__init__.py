@@ -5,21 +5,28 @@ from pathlib import Path
 
 from .. import operating_point
 from .. import spec as specification
+from .. import spice
 from ..gmid import Table
+from ..kit import rppd_sheet
 from . import comparator
 
-# size(spec, tables, corner) of each module returns the cell's ports, rows and devices, and under
+# size(spec, tables, corner, sheets, extremes) of each module returns the cell's ports, rows and devices, and under
 # operating_point the corner and a source for each port to bias for op
 CELLS = {"cfd_comparator": comparator}
 
 
 def size_all(spec, build_dir):
-    corner = spec.corners[0]
-    tables = {device: Table.load(build_dir, device, corner["name"]) for device in ("nmos", "pmos")}
-    result = {}
-    for name, module in CELLS.items():
-        result[name] = module.size(spec, tables, corner)
-    return result
+    """Each cell sized at the first corner and its rest point checked at the others."""
+    every = [(corner, {device: Table.load(build_dir, device, corner["name"])
+                       for device in ("nmos", "pmos")}) for corner in spec.corners]
+    library = spice.model_dir() / "cornerRES.lib"
+    try:
+        sheets = {corner["res"]: rppd_sheet(corner["res"], library) for corner in spec.corners}
+    except (OSError, ValueError) as error:
+        raise specification.SpecError(f"rppd sheet resistance: {error}") from None
+    (corner, tables), extremes = every[0], every[1:]
+    return {name: module.size(spec, tables, corner, sheets, extremes)
+            for name, module in CELLS.items()}
 
 
 def main(args):
@@ -28,6 +35,9 @@ def main(args):
     cells = size_all(spec, build)
     for name, cell in cells.items():
         operating_point.run(name, cell, spec, build)
+        finish = getattr(CELLS[name], "after_operating_point", None)
+        if finish:
+            finish(spec, cell)
     out = build / "sizing" / "cfd.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cells": cells}, indent=1) + "\n")

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ..kit import MOS
+from ..kit import MOS, RPPD
 from ..spec import SpecError
 
 GRID_UM = 0.5
@@ -122,8 +122,20 @@ def device(name, kind, drain, gate, source, body, width, length, count, row, blo
     }
 
 
+def resistor(name, top, bottom, width, length, row, block, group, match, side, resistance=None):
+    """One straight rppd unit: top and bottom are the nets at its two heads as drawn."""
+    return {
+        "name": name, "model": RPPD, "kind": "resistor", "p": top, "n": bottom, "b": "vss",
+        "w": round(width, 3), "l": round(length, 3), "row": row, "block": block, "group": group,
+        "current_ua": None, "match": match, "side": side,
+        "r_ohm": None if resistance is None else round(resistance, 1),
+    }
+
+
 def dummy(name, kind, finger, length, row, block, match):
-    """One finger of a matched group's row end, every terminal on the rail of its kind."""
-    rail = "vss" if kind == "nmos" else "vdd"
+    """One finger (or rppd unit) at a matched group's row end, every terminal on its rail."""
+    rail = "vss" if kind in ("nmos", "resistor") else "vdd"
+    if kind == "resistor":
+        return resistor(name, rail, rail, finger, length, row, block, "dummy", match, "dummy")
     return device(name, kind, rail, rail, rail, rail, finger, length, 1, row, block,
                   group="dummy", match=match, side="dummy")

@@ -1,15 +1,125 @@
-"""cfd_comparator: preamplifier, decision stage, output buffer, inverter and reset latch."""
+"""cfd_comparator: rppd-loaded preamplifier chain, PMOS-loaded pair, decision stage, output
+buffer, inverter and reset latch."""
 
+from ..kit import rppd_length, rppd_resistance
 from ..spec import SpecError
-from .common import device, dummy, fingers, vgs_for_gm_id, width_for
+from . import chain as preamplifier
+from .common import device, dummy, fingers, resistor, vgs_for_gm_id, width_for
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
-ROWS = ["nbias", "pair", "nlatch", "pmos"]
-DIFFERENTIAL = [["inp", "inn"], ["pa", "pb"], ["xa", "xb"]]
+ROWS = ["nbias", "chain", "loads", "pair", "nlatch", "pmos"]
+GATES_UP = ["chain"]
 SWITCHING = ["out", "qb", "s", "ob", "m", "rst"]
+CHAIN_KEYS = ("chain_tail_ratio", "chain_gm_id", "chain_gain", "chain_units")
+SATURATION_MARGIN_V = 0.1   # VDS above vdss that every chain pair and tail keeps at rest
+SETTLE = 4
+MIN_VDS = 0.05              # the tables' first VDS point
+RATIO_TOLERANCE = 0.05   # drawn decision ratio against the one asked
 
 
-def size(spec, tables, corner):
+def chain_settings(spec, cell):
+    """Per-stage settings of the preamplifier chain as one dict per stage."""
+    count = cell.get("chain_stages")
+    if count is None or count != int(count) or count < 1:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator.chain_stages: expected a whole "
+                        f"number of 1 or more, got {count!r}")
+    stages = []
+    for key in CHAIN_KEYS:
+        values = cell.get(key)
+        if not isinstance(values, list) or len(values) != count:
+            raise SpecError(f"{spec.path}: cells.cfd_comparator.{key}: expected a list of "
+                            f"{int(count)} values, one a stage, got {values!r}")
+    for index in range(int(count)):
+        stage = {key[len("chain_"):]: cell[key][index] for key in CHAIN_KEYS}
+        ratio, units = stage["tail_ratio"], stage["units"]
+        if ratio != int(ratio) or ratio < 2 or ratio % 2:
+            raise SpecError(f"{spec.path}: cells.cfd_comparator.chain_tail_ratio[{index}]: "
+                            f"must be an even whole number, got {ratio!r}")
+        if units != int(units) or not (units == 1 or units % 2 == 0):
+            raise SpecError(f"{spec.path}: cells.cfd_comparator.chain_units[{index}]: must be 1 "
+                            f"or an even whole number, got {units!r}")
+        stages.append(stage)
+    return stages
+
+
+def stage_nets(index):
+    return f"c{index}a", f"c{index}b"
+
+
+def load_units(out, count, width, length, block, resistance):
+    """Series rppd units from vdd to out. An even count brings both ends to the bottom heads,
+    next to the stage's drains, and the links between units alternate top and bottom."""
+    nodes = ["vdd", *(f"{out}_{unit}" for unit in range(1, count)), out]
+    units = []
+    for unit in range(1, count + 1):
+        lower, upper = nodes[unit - 1], nodes[unit]
+        top, bottom = (upper, lower) if unit % 2 else (lower, upper)
+        units.append(resistor(f"r{out}{unit}", top, bottom, width, length, "loads", block,
+                              f"r{out}", "loads", out[-1], resistance / count))
+    return units
+
+
+def output_common_mode(vdd, side_current, length, width, units, sheet, temp):
+    return vdd - side_current * units * rppd_resistance(width, length, sheet, temp)
+
+
+def pair_point(table, current, width, count, length, gate, drain):
+    """VGS, VSB and VDS of a pair device carrying current at gate and drain voltages."""
+    vsb = max(0.0, gate - 1.0)
+    for _ in range(SETTLE):
+        vgs = table.vgs_for_current(current, width, length, max(0.05, drain - vsb), vsb,
+                                    fingers=count)
+        vsb = gate - vgs
+    return vgs, vsb, drain - vsb
+
+
+def diode_vgs(table, current, width, length, count):
+    vgs = 1.0
+    for _ in range(SETTLE):
+        vgs = table.vgs_for_current(current, width, length, vgs, fingers=count)
+    return vgs
+
+
+def saturated(spec, corner, name, vds, need):
+    if vds < need + SATURATION_MARGIN_V:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator: the {name} leaves saturation at "
+                        f"{corner['name']}: VDS {vds:.3f} V against vdss {need:.3f} V "
+                        f"+ {SATURATION_MARGIN_V} V")
+
+
+def check_saturation(spec, cell, plan, corner, tables, sheet):
+    """Every chain pair and tail, and the PMOS-loaded pair, stay in saturation at rest at one
+    corner, with the loads at the corner's sheet resistance and temperature."""
+    nmos, pmos = tables["nmos"], tables["pmos"]
+    length = plan["length"]
+    vdd = corner["vdd"]
+    bias = plan["bias"]
+    tail_vgs = diode_vgs(nmos, bias["current"], bias["width"], bias["length"], bias["fingers"])
+    gate = vdd - cell["input_drop_v"]
+    for index, stage in enumerate(plan["stages"], 1):
+        drain = output_common_mode(vdd, stage["side"], stage["unit_length"],
+                                   plan["resistor_width"], plan["resistor_units"], sheet,
+                                   corner["temp"])
+        vgs, vsb, vds = pair_point(nmos, stage["side"] / stage["units"], stage["unit_width"],
+                                   stage["unit_fingers"], length, gate, drain)
+        need = nmos.lookup("vdss", length, vgs, max(vds, 0.05), vsb, width=stage["unit_width"],
+                           fingers=stage["unit_fingers"])
+        saturated(spec, corner, f"stage {index} pair", vds, need)
+        need = nmos.lookup("vdss", bias["length"], tail_vgs, max(vsb, 0.05), 0.0,
+                           width=bias["width"], fingers=bias["fingers"])
+        saturated(spec, corner, f"stage {index} tail", vsb, need)
+        gate = drain
+
+    core = plan["core"]
+    load_vsg = diode_vgs(pmos, core["side"], core["load_width"], length, core["load_fingers"])
+    vgs, vsb, vds = pair_point(nmos, core["side"] / core["units"], core["unit_width"], 1,
+                               length, gate, vdd - load_vsg)
+    need = nmos.lookup("vdss", length, vgs, max(vds, 0.05), vsb, width=core["unit_width"])
+    saturated(spec, corner, "PMOS-loaded pair", vds, need)
+
+
+def size(spec, tables, corner, sheets, extremes=()):
+    """sheets maps a corner's res setting to rppd ohm/sq; extremes are (corner, tables) to check."""
     cell = spec.cell("cfd_comparator")
     nmos, pmos = tables["nmos"], tables["pmos"]
     length = cell["length_um"]
@@ -19,53 +129,133 @@ def size(spec, tables, corner):
     bias = cell["bias_ua"] * 1e-6
     tail = bias * cell["tail_ratio"]
     side = tail / 2
+    stages = chain_settings(spec, cell)
+    sheet = sheets[corner["res"]]
+    resistor_width = cell["resistor_width_um"]
+    resistor_count = int(cell["resistor_units"])
+    if resistor_count != cell["resistor_units"] or resistor_count < 2 or resistor_count % 2:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator.resistor_units: must be an even "
+                        f"whole number, so that both ends of a load reach the drains")
     devices = []
 
-    # bias diode and preamplifier tail: the tail in two halves either side of the diode
+    # bias diode in the middle, the tails of the PMOS-loaded pair and the chain nested around it
     bias_width, bias_fingers, bias_vgs = width_for(nmos, bias, cell["bias_gm_id"],
-                                                   cell["bias_length_um"], finger)
+                                                   cell["bias_length_um"], finger * 2)
     bias_length = cell["bias_length_um"]
     bias_finger = round(bias_width / bias_fingers, 3)
     ratio = int(cell["tail_ratio"])
     if ratio != cell["tail_ratio"] or ratio < 2 or ratio % 2:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.tail_ratio: must be an even whole number")
-    half = ratio // 2
-    devices += [
-        dummy("md3", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"),
-        device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width, bias_length,
-               bias_fingers, "nbias", "bias", current=bias, match="bias", side="centre"),
-        device("m0a", "nmos", "tail", "ibias", "vss", "vss", round(bias_width * half, 3),
-               bias_length, bias_fingers * half, "nbias", "preamplifier", group="m0",
-               current=tail / 2, match="bias", side="a"),
-        device("m0b", "nmos", "tail", "ibias", "vss", "vss", round(bias_width * half, 3),
-               bias_length, bias_fingers * half, "nbias", "preamplifier", group="m0",
-               current=tail / 2, match="bias", side="b"),
-        dummy("md4", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"),
-    ]
+    tails = [("m0", "tail", ratio, "preamplifier")]
+    tails += [(f"mt{index}", f"t{index}", int(stage["tail_ratio"]), f"stage{index}")
+              for index, stage in enumerate(stages, 1)]
+    devices.append(dummy("md3", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
+    devices.append(device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width, bias_length,
+                          bias_fingers, "nbias", "bias", current=bias, match="bias",
+                          side="centre"))
+    for name, net, count, block in tails:
+        half = count // 2
+        for letter in "ab":
+            devices.append(device(f"{name}{letter}", "nmos", net, "ibias", "vss", "vss",
+                                  round(bias_width * half, 3), bias_length, bias_fingers * half,
+                                  "nbias", block, group=name, current=bias * half,
+                                  match="bias", side=letter))
+    devices.append(dummy("md4", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
 
-    # input pair, the source follows the input common mode
+    # chain: stage k's a device takes the a net before it and drives its own a net, so the
+    # signal inverts at every stage
+    chain = []
+    gate_nets = ("inp", "inn")
+    drain_cm = common_mode
+    units_row = []
+    loads_row = []
+    differential = [["inp", "inn"]]
+    links = []
+    plan = {"stages": chain, "length": length, "resistor_width": resistor_width,
+            "resistor_units": resistor_count,
+            "bias": {"current": bias, "width": bias_width, "length": bias_length,
+                     "fingers": bias_fingers}}
+    for index, stage in enumerate(stages, 1):
+        side_current = bias * stage["tail_ratio"] / 2
+        units = int(stage["units"])
+        unit_current = side_current / units
+        gate_cm = drain_cm
+        vds, vsb = 1.0, max(0.0, gate_cm - 1.0)
+        for _ in range(SETTLE):
+            unit_width, unit_fingers, vgs = width_for(nmos, unit_current, stage["gm_id"], length,
+                                                      finger * 2, vds=vds, vsb=vsb)
+            gds = units * nmos.lookup("gds", length, vgs, vds, vsb, width=unit_width,
+                                      fingers=unit_fingers)
+            gm = stage["gm_id"] * side_current
+            if gm <= stage["gain"] * gds:
+                raise SpecError(f"{spec.path}: cells.cfd_comparator: stage {index} cannot reach "
+                                f"a gain of {stage['gain']:g}: gm/gds is {gm / gds:.1f}")
+            load = 1 / (gm / stage["gain"] - gds)
+            unit_length = round(rppd_length(load / resistor_count, resistor_width, sheet), 2)
+            drain_cm = output_common_mode(vdd, side_current, unit_length, resistor_width,
+                                          resistor_count, sheet, corner["temp"])
+            vsb = gate_cm - vgs
+            vds = drain_cm - vsb
+            need = nmos.lookup("vdss", length, vgs, max(vds, MIN_VDS), vsb, width=unit_width,
+                               fingers=unit_fingers)
+            saturated(spec, corner, f"stage {index} pair with a load of {load:.0f} ohm", vds, need)
+        load = resistor_count * rppd_resistance(resistor_width, unit_length, sheet, corner["temp"])
+        chain.append({"side": side_current, "units": units, "unit_width": unit_width,
+                      "unit_fingers": unit_fingers, "unit_length": unit_length})
+        outputs = stage_nets(index)
+        block = f"stage{index}"
+        for letter, gate, drain in zip("ab", gate_nets, outputs):
+            for unit in range(units):
+                name = f"m{letter}{index}{'' if units == 1 else 'abcdefgh'[unit]}"
+                units_row.append(device(name, "nmos", drain, gate, f"t{index}", "vss",
+                                        unit_width, length, unit_fingers, "chain", block,
+                                        group=f"m{letter}{index}", current=unit_current,
+                                        match="chain", side=letter))
+            loads_row += load_units(drain, resistor_count, resistor_width, unit_length, block,
+                                    load)
+        differential.append(list(outputs))
+        linked = [[f"{outputs[0]}_{unit}", f"{outputs[1]}_{unit}"]
+                  for unit in range(1, resistor_count)]
+        differential += linked
+        links += [name for pair in linked for name in pair]
+        chain[-1].update({"load_ohm": round(load, 1), "gain": stage["gain"],
+                          "gm_ms": round(gm * 1e3, 4), "vgs_v": round(vgs, 4),
+                          "output_common_mode_v": round(drain_cm, 4)})
+        gate_nets = outputs
+    finger_of = units_row[0]["w"] / units_row[0]["ng"]
+    devices.append(dummy("md13", "nmos", round(finger_of, 3), length, "chain", "stage1", "chain"))
+    devices += units_row
+    devices.append(dummy("md14", "nmos", round(finger_of, 3), length, "chain", "stage1", "chain"))
+    unit_length = chain[0]["unit_length"]
+    devices.append(dummy("rd1", "resistor", resistor_width, unit_length, "loads", "stage1", "loads"))
+    devices += loads_row
+    devices.append(dummy("rd2", "resistor", resistor_width, unit_length, "loads", "stage1", "loads"))
+
+    # PMOS-loaded pair behind the chain; an odd chain leaves its positive net on b
+    positive, negative = (gate_nets[1], gate_nets[0]) if len(stages) % 2 else gate_nets
     units = int(cell["pair_units"])
     unit_current = side / units
     load_vsg = vgs_for_gm_id(pmos, cell["load_gm_id"], length, finger)
-    vsb = 1.5
-    for _ in range(3):
+    vsb = max(0.0, drain_cm - 1.0)
+    for _ in range(SETTLE):
         pair_vgs = vgs_for_gm_id(nmos, cell["pair_gm_id"], length, finger * 2, vds=0.5, vsb=vsb)
-        vsb = common_mode - pair_vgs
+        vsb = drain_cm - pair_vgs
     pair_vds = max(0.1, (vdd - load_vsg) - vsb)
-    unit_width, _, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
+    pair_width, _, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
                                         finger * 2, vds=pair_vds, vsb=vsb)
-    devices.append(dummy("md1", "nmos", unit_width, length, "pair", "preamplifier", "input"))
+    devices.append(dummy("md1", "nmos", pair_width, length, "pair", "preamplifier", "input"))
     for index in range(units):
         letter = "abcdefgh"[index]
-        devices.append(device(f"m1{letter}", "nmos", "pa", "inp", "tail", "vss", unit_width,
+        devices.append(device(f"m1{letter}", "nmos", "pa", positive, "tail", "vss", pair_width,
                               length, 1, "pair", "preamplifier", group="m1",
                               current=unit_current, match="input", side="a"))
-        devices.append(device(f"m2{letter}", "nmos", "pb", "inn", "tail", "vss", unit_width,
+        devices.append(device(f"m2{letter}", "nmos", "pb", negative, "tail", "vss", pair_width,
                               length, 1, "pair", "preamplifier", group="m2",
                               current=unit_current, match="input", side="b"))
-    devices.append(dummy("md2", "nmos", unit_width, length, "pair", "preamplifier", "input"))
+    devices.append(dummy("md2", "nmos", pair_width, length, "pair", "preamplifier", "input"))
 
-    # decision stage: diodes and a weaker cross-coupled pair, the buffer outside them
+    # decision stage: diodes and a cross-coupled pair at decision_ratio of their width, the
+    # buffer outside them
     decision = cell["decision_ratio"]
     if not 0 < decision < 1:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.decision_ratio: must lie between 0 and 1")
@@ -73,6 +263,10 @@ def size(spec, tables, corner):
     diode_width, diode_fingers, _ = width_for(nmos, diode_current, cell["decision_gm_id"],
                                               length, finger)
     cross_width, cross_fingers = fingers(diode_width * decision, finger)
+    if abs(cross_width / diode_width - decision) > RATIO_TOLERANCE * decision:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator.decision_ratio: {decision:g} is drawn "
+                        f"as {cross_width:g} over {diode_width:g} um, "
+                        f"{cross_width / diode_width:.3f}; widen the diodes (decision_gm_id)")
     buffer_width, buffer_fingers = fingers(diode_width * cell["buffer_ratio"], finger)
     buffer_current = diode_current * buffer_width / diode_width
     decision_finger = round(buffer_width / buffer_fingers, 3)
@@ -128,13 +322,21 @@ def size(spec, tables, corner):
         device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
     ]
 
+    # rest points at the extreme corners
+    plan["core"] = {"side": side, "units": units, "unit_width": pair_width,
+                    "load_width": load_width, "load_fingers": load_fingers}
+    for other, other_tables in [(corner, tables), *extremes]:
+        check_saturation(spec, cell, plan, other, other_tables, sheets[other["res"]])
+
     design = {
         "corner": corner["name"], "vdd": vdd, "input_common_mode_v": round(common_mode, 4),
         "bias_ua": cell["bias_ua"], "tail_ua": round(tail * 1e6, 3),
+        "chain": chain, "rppd_sheet_ohm": sheet,
         "pair_vgs_v": round(pair_vgs, 4), "load_vsg_v": round(load_vsg, 4),
         "decision_ratio": round(cross_width / diode_width, 4),
         "buffer_ua": round(buffer_current * 1e6, 3),
     }
+    differential += [["pa", "pb"], ["xa", "xb"]]
 
     # op bias: rst high holds the latch at rest with out low
     ports = {
@@ -142,6 +344,16 @@ def size(spec, tables, corner):
         "inp": {"v": round(common_mode, 4)}, "inn": {"v": round(common_mode, 4)},
         "ibias": {"ua": cell["bias_ua"]},
     }
-    return {"ports": PORTS, "rows": ROWS, "devices": devices, "design": design,
-            "differential": DIFFERENTIAL, "switching": SWITCHING,
+    return {"ports": PORTS, "rows": ROWS, "gates_up": GATES_UP, "devices": devices,
+            "design": design, "differential": differential, "links": links,
+            "switching": SWITCHING,
             "operating_point": {"corner": corner["name"], "ports": ports}}
+
+
+def after_operating_point(spec, cell):
+    """Noise density and random offset of the chain, from the devices as predicted at the op."""
+    corner = next(item for item in spec.corners if item["name"] == cell["operating_point"]["corner"])
+    gain = spec.budgets["zcd_gain"]
+    for key, figures in (("noise", preamplifier.noise(cell, corner, gain)),
+                         ("offset", preamplifier.offset(cell, gain))):
+        cell["design"][key] = {name: round(value, 4) for name, value in figures.items()}
