@@ -10,7 +10,9 @@ GROUND = "vss"
 
 
 def balance_nets(cell, where="sizing"):
-    """The differential pairs and the switching nets that the sizing names."""
+    """The differential pairs and the switching nets that the sizing names, and apart from them
+    the pairs of links between series rppd units, which the extraction does not name because
+    LVS merges the units."""
     for key in ("differential", "switching"):
         if key not in cell:
             raise SpecError(f"{where}: {CELL}.{key}: missing")
@@ -31,7 +33,17 @@ def balance_nets(cell, where="sizing"):
     if repeated:
         raise SpecError(f"{where}: {CELL}: {', '.join(repeated)} named twice among the pairs, "
                         f"the switching nets and {GROUND}")
-    return [tuple(pair) for pair in pairs], list(switching)
+    links = cell.get("links", [])
+    if not isinstance(links, list) or not all(isinstance(name, str) and name for name in links):
+        raise SpecError(f"{where}: {CELL}.links: expected a list of net names")
+    measured, merged = [], []
+    for pair in pairs:
+        inside = [name in links for name in pair]
+        if any(inside) and not all(inside):
+            raise SpecError(f"{where}: {CELL}: pair {pair[0]} / {pair[1]} has one half among the "
+                            f"links of series rppd units")
+        (merged if all(inside) else measured).append(tuple(pair))
+    return measured, list(switching), merged
 
 
 def read_netlist(path):
@@ -95,7 +107,7 @@ def as_json(result, netlist):
                       "imbalance": femto(worst["imbalance"])}}
 
 
-def as_markdown(result, netlist):
+def as_markdown(result, netlist, merged=()):
     lines = [f"{CELL}, capacitance of the differential pairs in fF ({netlist})", ""]
     for entry in result["pairs"]:
         a, b = entry["pair"]
@@ -109,16 +121,20 @@ def as_markdown(result, netlist):
     a, b = worst["pair"]
     lines.append(f"Worst imbalance: {shown(worst['imbalance'])} fF to {worst['net']} on {a} / {b} "
                  f"({a} {shown(worst['a'])} fF, {b} {shown(worst['b'])} fF).")
+    if merged:
+        names = ", ".join(f"{a} / {b}" for a, b in merged)
+        lines.append(f"Not in the extraction, which merges series rppd units: {names}.")
     return "\n".join(lines)
 
 
 def main(args):
     build = Path(args.build)
     sizing = build / "sizing" / "cfd.json"
-    pairs, switching = balance_nets(sized_cell(sizing), str(sizing))
+    pairs, switching, merged = balance_nets(sized_cell(sizing), str(sizing))
     netlist = Path(args.netlist) if args.netlist else build / "extracted" / f"{CELL}.spice"
     result = balance(read_netlist(netlist), pairs, switching)
     if args.json:
-        print(json.dumps(as_json(result, netlist), indent=1))
+        print(json.dumps({**as_json(result, netlist), "merged": [list(pair) for pair in merged]},
+                         indent=1))
     else:
-        print(as_markdown(result, netlist))
+        print(as_markdown(result, netlist, merged))

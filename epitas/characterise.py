@@ -20,6 +20,9 @@ CELL = "cfd_comparator"
 
 FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "set_threshold_mv",
            "regeneration_tau_ps", "supply_ua")
+BENCH_PARAMS = ("vcm", "ibias", "slow", "fast", "creep", "lead")
+# ngspice stops on a singular matrix in the extracted cell at ff_cold without it, as in signoff/cfd.toml
+OPTIONS = ".option rshunt=1e15"
 TRIP_DEVICES = {"gate_on_out": ("m22", "m24"), "drain_on_out": ("m18", "m19", "m20"),
                 "driven_by_qb": ("m18", "m20")}
 TRIP_QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol", "cjd")
@@ -42,6 +45,42 @@ def bench_settings(spec):
             "slopes_mv_ns": slopes, "zcd_gain": spec.budgets["zcd_gain"]}
 
 
+def bench_params(text):
+    """The bench's own .param values, which must all be on one line."""
+    lines = [line for line in text.splitlines() if line.lower().startswith(".param")]
+    if len(lines) != 1:
+        raise SpecError(f"{BENCH}: expected one .param line, found {len(lines)}")
+    found = {}
+    for item in lines[0].split()[1:]:
+        name, _, value = item.partition("=")
+        if not value:
+            raise SpecError(f"{BENCH}: unreadable parameter {item!r}")
+        found[name.lower()] = value
+    missing = [name for name in BENCH_PARAMS if name not in found]
+    if missing:
+        raise SpecError(f"{BENCH}: .param lacks {', '.join(missing)}")
+    return found
+
+
+def check_bench(text, settings):
+    """The bench's common mode, bias and slopes agree with the specification."""
+    found = bench_params(text)
+    drop = f"{{vdd-{settings['input_drop_v']:g}}}"
+    expected = {"vcm": drop, "ibias": settings["bias_ua"] * 1e-6,
+                "slow": settings["slopes_mv_ns"][0] * 1e6, "fast": settings["slopes_mv_ns"][1] * 1e6}
+    for name, value in expected.items():
+        given = found[name]
+        if isinstance(value, str):
+            same = given.replace(" ", "") == value
+        else:
+            same = math.isclose(parse_value(given), value, rel_tol=1e-9)
+        if not same:
+            raise SpecError(f"{BENCH}: {name} = {given} disagrees with spec/cfd.yaml ({value:g})"
+                            if not isinstance(value, str) else
+                            f"{BENCH}: {name} = {given} disagrees with spec/cfd.yaml ({value})")
+    return found
+
+
 def sized_cell(path):
     path = Path(path)
     try:
@@ -57,10 +96,12 @@ def sized_cell(path):
 
 
 def device_kinds(cell, where="sizing"):
-    """Device name -> nmos or pmos, as the sizing has it."""
+    """Device name -> nmos or pmos, as the sizing has it; rppd units are left out."""
     kinds = {}
     for item in cell.get("devices", []):
         kind = item.get("kind")
+        if kind == "resistor":
+            continue
         if kind not in MOS:
             raise SpecError(f"{where}: {CELL}.{item.get('name')}: unknown kind {kind!r}")
         kinds[item["name"]] = kind
@@ -77,12 +118,25 @@ def designed_supply(cell, bias_ua):
     """Quiescent current from vdd as the sizing predicts it, in A.
 
     The bias current comes from the same supply in the bench. Every sized branch whose source is
-    on vdd adds the current that the sizing predicts at its own VDS. The logic devices carry no
-    designed current and are left out, because they draw none at rest.
+    on vdd adds the current that the sizing predicts at its own VDS, and so does every device
+    whose drain reaches vdd through rppd loads alone. The logic devices carry no designed
+    current and are left out, because they draw none at rest.
     """
+    loaded = {"vdd"}
+    resistors = [(item["p"], item["n"]) for item in cell.get("devices", [])
+                 if item.get("kind") == "resistor"]
+    grown = True
+    while grown:
+        grown = False
+        for first, second in resistors:
+            if (first in loaded) != (second in loaded):
+                loaded |= {first, second}
+                grown = True
     total = bias_ua * 1e-6
     for item in cell.get("devices", []):
-        if item.get("s") != "vdd" or item.get("current_ua") is None:
+        if item.get("kind") == "resistor" or item.get("current_ua") is None:
+            continue
+        if item.get("s") != "vdd" and (item.get("d") not in loaded or item.get("d") == "vdd"):
             continue
         try:
             total += float(item["prediction"]["ids"])
@@ -183,14 +237,19 @@ def extracted_netlist():
 
 # Decks
 
-def corner_header(corner, title, settings):
+def corner_header(corner, title, settings=None):
+    """Models, temperature and vdd; the common mode and bias too, for a deck that has none."""
     vdd = corner["vdd"]
+    params = f".param vdd={vdd:.6g}"
+    if settings is not None:
+        params += (f" vcm={vdd - settings['input_drop_v']:.6g}"
+                   f" ibias={settings['bias_ua'] * 1e-6:.6g}")
     return "\n".join([
         f"* {title}",
         spice.corner_libs(corner["process"], corner["res"], corner["cap"]),
+        OPTIONS,
         f".temp {corner['temp']}",
-        f".param vdd={vdd:.6g} vcm={vdd - settings['input_drop_v']:.6g} "
-        f"ibias={settings['bias_ua'] * 1e-6:.6g}",
+        params,
     ])
 
 
@@ -226,26 +285,73 @@ def trip_figures(kinds):
                          for name in trip_names() for quantity in TRIP_QUANTITIES)]
 
 
-def bench_deck(corner, netlist, settings, trip, waveforms=None):
-    """The comparator bench with the corner, its parameters and the cell netlist.
+REGENERATION = """
+* regeneration: latch released with s low, out and qb started 2 mV apart near the trip point
+vs4 vdd4 0 {vdd}
+ib4 vdd4 ibias4 {ibias}
+vr4 rst4 0 0
+vp4 inp4 0 {vcm-0.1}
+vn4 inn4 0 {vcm+0.1}
+x4 inp4 inn4 rst4 ibias4 out4 vdd4 0 cfd_comparator
+.ic v(out4)={trip+1m} v(x4.qb)={trip-1m}
+bd4 split4 0 v=v(out4)-v(x4.qb)
+.meas tran t_regen_small when v(split4)=0.02 rise=1
+.meas tran t_regen_large when v(split4)=0.2 rise=1
+.meas tran regeneration_tau_ps param='(t_regen_large - t_regen_small) / 2.302585 * 1e12'
+"""
+
+
+def stage_probes(cell):
+    """(name, vector, level or other vector) of each differential node along the comparator,
+    chain stages first, for the lag of each one behind the input's zero crossing."""
+    try:
+        stages = len(cell["design"]["chain"])
+    except (KeyError, TypeError):
+        raise SpecError(f"sizing: {CELL}: no chain in the design") from None
+    nodes = [(f"stage{index}", f"c{index}a", f"c{index}b") for index in range(1, stages + 1)]
+    nodes += [("pair", "pa", "pb"), ("decision", "xa", "xb")]
+    return nodes
+
+
+def stage_lines(cell):
+    lines = []
+    for name, first, second in stage_probes(cell):
+        for instance, speed in (("x1", "slow"), ("x2", "fast")):
+            lines.append(f".meas tran t_{name}_{speed} when v({instance}.{first})="
+                         f"v({instance}.{second}) cross=1")
+    for instance, speed in (("x1", "slow"), ("x2", "fast")):
+        lines.append(f".meas tran t_buffer_{speed} when v({instance}.ob)='vdd/2' cross=1")
+    return lines
+
+
+def stage_names(cell):
+    return [name for name, _, _ in stage_probes(cell)] + ["buffer"]
+
+
+def bench_deck(corner, netlist, settings, trip, waveforms=None, cell=None):
+    """The comparator bench with the corner, the cell netlist, the regeneration case and, given
+    the sizing, the crossing of each differential node.
 
     waveforms, a file name and its vectors, adds a control block that writes them. The block
     must quit, or ngspice in batch mode runs the transient a second time after it.
     """
-    lines = BENCH.read_text().rstrip().splitlines()
+    text = BENCH.read_text()
+    check_bench(text, settings)
+    lines = text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise SpecError(f"{BENCH}: does not end with .end")
-    slow, fast = (slope * 1e6 for slope in settings["slopes_mv_ns"])
     control = []
     if waveforms:
         name, vectors = waveforms
         control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
                    f"wrdata {name} {' '.join(vectors)}", "quit", ".endc"]
     return "\n".join([
-        corner_header(corner, f"{CELL} characterisation", settings),
-        f".param slow={slow:.6g} fast={fast:.6g} creep=0.1e6 trip={trip:.6g}",
+        corner_header(corner, f"{CELL} characterisation"),
+        f".param trip={trip:.6g}",
         f".include {netlist}",
-        *lines[:-1],
+        *lines[1:-1],
+        REGENERATION,
+        *(stage_lines(cell) if cell else []),
         *control,
         ".end",
     ])
@@ -384,16 +490,26 @@ def run_trip(corner, schematic, settings, kinds, folder):
     return spice.run(deck, Path(folder) / "trip", name="trip", figures=trip_figures(kinds)).figures
 
 
-def run_bench(corner, netlist, settings, trip, folder, waveforms=None):
-    deck = bench_deck(corner, netlist, settings, trip, waveforms)
-    result = spice.run(deck, Path(folder) / "bench", name="comparator", figures=FIGURES)
-    return {name: result.figures[name] for name in FIGURES}
+def run_bench(corner, netlist, settings, trip, folder, waveforms=None, cell=None):
+    deck = bench_deck(corner, netlist, settings, trip, waveforms, cell)
+    lags = []
+    if cell:
+        lags = [f"t_{name}_{speed}" for name in stage_names(cell) for speed in ("slow", "fast")]
+    result = spice.run(deck, Path(folder) / "bench", name="comparator",
+                       figures=(*FIGURES, "t_zero_slow", "t_zero_fast", *lags))
+    figures = {name: result.figures[name] for name in FIGURES}
+    if cell:
+        for name in stage_names(cell):
+            slow = result.figures[f"t_{name}_slow"] - result.figures["t_zero_slow"]
+            fast = result.figures[f"t_{name}_fast"] - result.figures["t_zero_fast"]
+            figures[f"{name}_spread_ps"] = (slow - fast) * 1e12
+    return figures
 
 
-def characterise_corner(corner, netlist, schematic, settings, kinds, wiring, folder):
+def characterise_corner(corner, netlist, schematic, settings, kinds, wiring, folder, cell=None):
     values = run_trip(corner, schematic, settings, kinds, folder)
     tau, capacitance, gain = hand_tau(values, wiring / 2, kinds)
-    figures = run_bench(corner, netlist, settings, values["v(out4)"], folder)
+    figures = run_bench(corner, netlist, settings, values["v(out4)"], folder, cell=cell)
     figures["set_threshold_zcd_mv"] = figures["set_threshold_mv"] / settings["zcd_gain"]
     figures["trip_v"] = values["v(out4)"]
     figures["hand_tau_ps"] = tau * 1e12
@@ -407,7 +523,8 @@ def main(args):
     settings = bench_settings(spec)
     build = Path(args.build)
     sizing = build / "sizing" / "cfd.json"
-    kinds = device_kinds(sized_cell(sizing), str(sizing))
+    cell = sized_cell(sizing)
+    kinds = device_kinds(cell, str(sizing))
 
     # The schematic has no wiring, so its hand calculation takes none.
     if args.schematic:
@@ -420,7 +537,7 @@ def main(args):
     out = build / "characterise" / view
     with ThreadPoolExecutor(max_workers=len(spec.corners)) as pool:
         jobs = {corner["name"]: pool.submit(characterise_corner, corner, netlist, SCHEMATIC, settings,
-                                            kinds, wiring, out / corner["name"])
+                                            kinds, wiring, out / corner["name"], cell)
                 for corner in spec.corners}
         results = {name: job.result() for name, job in jobs.items()}
     (out / "comparator.json").write_text(json.dumps({"view": view, "corners": results}, indent=1))
@@ -429,5 +546,7 @@ def main(args):
     print(f"{CELL}, {view} netlist")
     print("| Figure | " + " | ".join(names) + " |")
     print("|---|" + "---|" * len(names))
-    for figure in (*FIGURES, "set_threshold_zcd_mv", "hand_tau_ps", "hand_c_ff", "hand_gm_ms", "trip_v"):
+    spreads = [f"{name}_spread_ps" for name in stage_names(cell)]
+    for figure in (*FIGURES, "set_threshold_zcd_mv", *spreads, "hand_tau_ps", "hand_c_ff",
+                   "hand_gm_ms", "trip_v"):
         print(f"| {figure} | " + " | ".join(f"{results[name][figure]:.4g}" for name in names) + " |")

@@ -128,7 +128,17 @@ def test_missing_netlist_says_how_to_make_it(tmp_path):
 
 def test_nets_from_the_sizing():
     cell = {"differential": [["pa", "pb"], ["xa", "xb"]], "switching": ["out", "m"]}
-    assert balance_nets(cell) == (PAIRS, SWITCHING)
+    assert balance_nets(cell) == (PAIRS, SWITCHING, [])
+
+
+def test_links_of_series_units_are_set_apart_and_named():
+    cell = {"differential": [["pa", "pb"], ["c1a_1", "c1b_1"], ["xa", "xb"]],
+            "switching": ["out", "m"], "links": ["c1a_1", "c1b_1"]}
+    pairs, switching, merged = balance_nets(cell)
+    assert (pairs, switching, merged) == (PAIRS, SWITCHING, [("c1a_1", "c1b_1")])
+    netlist = text("pairs_rc.spice")
+    shown = as_markdown(balance(netlist, pairs, switching), "x.spice", merged)
+    assert shown.endswith("Not in the extraction, which merges series rppd units: c1a_1 / c1b_1.")
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -139,6 +149,9 @@ def test_nets_from_the_sizing():
     ({"differential": [["pa", "pb"]], "switching": "out"}, "expected a list of net names"),
     ({"differential": [["pa", "pb"]], "switching": ["out", "pa"]}, "pa named twice"),
     ({"differential": [["pa", "pb"]], "switching": ["out", "vss"]}, "vss named twice"),
+    ({"differential": [["pa", "pb"]], "switching": ["out"], "links": "pa"}, "links: expected a list"),
+    ({"differential": [["pa", "pb"]], "switching": ["out"], "links": ["pa"]}, "one half among the links"),
+    ({"differential": [["pa", "pb"]], "switching": ["out"], "links": ["pb"]}, "one half among the links"),
 ])
 def test_garbled_sizing_fails(cell, message):
     with pytest.raises(SpecError, match=message):

@@ -144,6 +144,21 @@ def test_device_kinds_and_supply_from_the_sizing():
     assert characterise.device_kinds(cell) == {"ma": "pmos", "mb": "pmos", "mc": "nmos", "md": "pmos"}
     assert designed_supply(cell, 20) == near(146e-6)
 
+    # an NMOS stage whose drains reach vdd through two series loads a side counts; one whose
+    # load hangs on another net does not
+    loaded = copy.deepcopy(cell)
+    loaded["devices"] += [
+        {"name": "r1", "kind": "resistor", "p": "link", "n": "vdd"},
+        {"name": "r2", "kind": "resistor", "p": "link", "n": "out"},
+        {"name": "r3", "kind": "resistor", "p": "other", "n": "out2"},
+        {"name": "me", "kind": "nmos", "d": "out", "s": "t", "current_ua": 40,
+         "prediction": {"ids": 43e-6}},
+        {"name": "mf", "kind": "nmos", "d": "out2", "s": "t", "current_ua": 40,
+         "prediction": {"ids": 47e-6}},
+    ]
+    assert designed_supply(loaded, 20) == near(189e-6)
+    assert "r1" not in characterise.device_kinds(loaded)
+
     broken = copy.deepcopy(cell)
     del broken["devices"][3]["prediction"]
     with pytest.raises(SpecError, match="md: no predicted ids"):
@@ -182,22 +197,64 @@ def test_settings_come_from_the_specification(spec):
         characterise.bench_settings(changed)
 
 
-def test_decks_take_common_mode_and_bias_from_the_settings():
-    settings = {"input_drop_v": 0.7, "bias_ua": 25, "slopes_mv_ns": [5, 50], "zcd_gain": 4}
+def test_decks_take_the_corner_and_the_bench_its_own_stimulus(spec):
+    settings = characterise.bench_settings(spec)
     corner = {"name": "x", "process": "ss", "res": "wcs", "cap": "wcs", "vdd": 3.0, "temp": 120}
     bench = characterise.bench_deck(corner, SCHEMATIC, settings, 1.25)
-    assert ".param vdd=3 vcm=2.3 ibias=2.5e-05" in bench
-    assert ".param slow=5e+06 fast=5e+07 creep=0.1e6 trip=1.25" in bench
-    assert "20u" not in bench and bench.count("{ibias}") == 4
+    assert ".param vdd=3\n" in bench and ".param trip=1.25" in bench
+    assert bench.count(".param vcm=") == 1 and ".option rshunt=1e15" in bench
+    assert "x4 inp4 inn4 rst4 ibias4 out4 vdd4 0 cfd_comparator" in bench
     assert bench.rstrip().endswith(".end") and ".control" not in bench
 
     written = characterise.bench_deck(corner, SCHEMATIC, settings, 1.25, ("w.txt", ["v(a)", "i(vs1)"]))
     assert "run\nwrdata w.txt v(a) i(vs1)\nquit\n.endc\n.end" in written
 
     trip = characterise.trip_deck(corner, SCHEMATIC, settings, KINDS)
-    assert ".param vdd=3 vcm=2.3 ibias=2.5e-05" in trip and "ib4 vdd4 ibias4 {ibias}" in trip
+    assert f".param vdd=3 vcm={3 - settings['input_drop_v']:g} ibias=" in trip
+    assert "ib4 vdd4 ibias4 {ibias}" in trip
     assert "print @n.x4.xm22.nsg13_hv_pmos[cgg]" in trip
     assert "print @n.x4.xm24.nsg13_hv_nmos[cgg]" in trip
+
+
+def test_stage_crossings_follow_the_chain():
+    cell = {"design": {"chain": [{}, {}]}}
+    lines = characterise.stage_lines(cell)
+    assert ".meas tran t_stage2_fast when v(x2.c2a)=v(x2.c2b) cross=1" in lines
+    assert ".meas tran t_buffer_slow when v(x1.ob)='vdd/2' cross=1" in lines
+    assert characterise.stage_names(cell) == ["stage1", "stage2", "pair", "decision", "buffer"]
+    with pytest.raises(SpecError, match="no chain"):
+        characterise.stage_lines({"design": {}})
+
+
+BENCH_TEXT = characterise.BENCH.read_text()
+
+
+def test_bench_stimulus_agrees_with_the_specification(spec):
+    settings = characterise.bench_settings(spec)
+    assert characterise.check_bench(BENCH_TEXT, settings)["creep"] == "0.02e6"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"input_drop_v": 0.6}, "vcm"),
+    ({"bias_ua": 20.001}, "ibias"),
+    ({"slopes_mv_ns": [67.5, 6.75]}, "slow"),
+    ({"slopes_mv_ns": [6.75, 67.6]}, "fast"),
+])
+def test_bench_stimulus_apart_from_the_specification_fails(spec, change, message):
+    settings = {**characterise.bench_settings(spec), **change}
+    with pytest.raises(SpecError, match=message):
+        characterise.check_bench(BENCH_TEXT, settings)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* deck\n.end\n", "one .param line"),
+    (".param vcm={vdd-0.5} ibias\n", "unreadable parameter"),
+    (".param vcm={vdd-0.5} ibias=20u\n", "lacks slow"),
+    (".param vcm={vdd-0.5} ibias=20x slow=1 fast=1 creep=1 lead=1\n", "unreadable value"),
+])
+def test_missing_or_garbled_bench_parameters_fail(spec, text, message):
+    with pytest.raises(SpecError, match=message):
+        characterise.check_bench(text, characterise.bench_settings(spec))
 
 
 def test_command_errors_reach_the_user(tmp_path, capsys):
@@ -310,7 +367,7 @@ def tt_bench(spec, tmp_path_factory):
     folder = tmp_path_factory.mktemp("comparator")
     trip = characterise.run_trip(corner, SCHEMATIC, settings, kinds, folder)["v(out4)"]
     figures = characterise.run_bench(corner, SCHEMATIC, settings, trip, folder,
-                                     ("waves.txt", characterise.WAVEFORMS))
+                                     ("waves.txt", characterise.WAVEFORMS), cell)
     waves = read_waveforms(folder / "bench" / "waves.txt", characterise.WAVEFORMS)
     return {"figures": figures, "waves": waves, "vdd": corner["vdd"], "settings": settings, "cell": cell}
 
