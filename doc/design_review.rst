@@ -3,8 +3,9 @@ Design review
 
 The CFD channel times each pulse with a bistable latch that an arming discriminator releases at
 the start of the pulse and resets after it, and that sets at the zero crossing of d(t). The first
-table lists the eight findings of *Design review of the CFD plan* and the second lists three cases
-that a second review of the plan found by reading, with no simulation. Each row names the section
+table lists the eight findings of *Design review of the CFD plan*, the second lists three cases
+that a second review of the plan found by reading, with no simulation, and the third lists the
+six findings of the review of the first comparator and of the revised plan. Each row names the section
 of *Epitas architecture* that carries the fix and the bench, test or run that covers it or will
 cover it.
 
@@ -157,3 +158,85 @@ Cases of the second review
        the end of the run when the band is never reached (*Benches*).
      - startup bench
      - not built yet
+
+Review of the first comparator and of the revised plan
+------------------------------------------------------
+
+The first comparator was drawn and extracted, and its own delay spread turned out to be the
+largest term of the walk. A probe on the schematic found the cure, the plan was revised, and one
+reviewer read the revised plan against the requirements. The comparator figures below come from
+``signoff run`` (the comparator bench on the RC-extracted cell) and ``make characterise`` at the
+commit that closes the preamplifier-chain issue, as listed in *cfd_comparator*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 8 30 30 15 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - The walk budget left out the comparator's own delay spread
+     - blocking
+     - The paper's comparator, drawn and extracted, spread its delay by 1.59 ns at tt, 1.88 ns at
+       ss_hot and 1.40 ns at ff_cold between 6.75 and 67.5 mV/ns, three times the whole 500 ps
+       walk row. Its buffer node integrates a ramp, so the delay goes as the square root of
+       1/slope. The budget held only 115 ps of latch regeneration.
+     - Three rppd-loaded NMOS stages ahead of the PMOS-loaded pair, a decision ratio of 0.5 and a
+       walk budget built around the comparator's spread, within 600 uA (*The CFD channel*,
+       *Timing model*, *Budgets*).
+     - comparator bench in ``signoff run`` at every corner (stretch rows comparator_delay_spread
+       and comparator_set_threshold); walk bench
+     - comparator rows met after extraction; walk bench not built yet
+   * - 13
+     - The extraction allowance assumed the old square-root law
+     - serious
+     - The chain's remaining spread is saturation recovery, which the plan put at about 13 ps per
+       fF on each node. At the old extraction ratio the ss_hot spread would be 403 ps.
+     - At most 5 fF of wiring on each chain node, the chain extracted as soon as it is drawn, and
+       mirrored local routing (*Layout*).
+     - comparator bench after RC extraction; chain wiring from ``signoff extract``
+     - spread met; the 5 fF of wiring is missed (12 to 16 fF a node) and listed under
+       epitas:cell:cfd_comparator. The spread grows far less than 13 ps per fF
+   * - 14
+     - The level-sensitive latch sets at release, not at the crossing
+     - serious
+     - At idle d(t) is zero, so the decision is high at random. On a 1 V pulse the arming fires
+       81 ps in, before the lobe has passed the comparator's delay, and a latch released at once
+       sets several ns early.
+     - The release waits for more than the comparator's fast delay plus a margin; early pulses
+       are counted by the rearm bench and held at zero by the rearm_early row (*The CFD
+       channel*).
+     - rearm bench (rearm_early)
+     - not built yet
+   * - 15
+     - The arming reset level can fall below the baseline
+     - serious
+     - With 1 mV of offset sigma a -3 sigma arming sample resets at 0.5 mV, and with ``in`` resting
+       1 mV above vref it resets only on a rare noise dip, which loses the pulses after it.
+     - Arming offset sigma of at most 0.5 mV; the pin table gives the 3.5 mV reset level
+       (*Budgets*).
+     - rearm_mismatch at both ends of the baseline tolerance
+     - not built yet
+   * - 16
+     - The comparator bench overdrove its stages
+     - minor
+     - The ramps started at 3 ns times the slope, while the lobe of the CFD sits 1.56 ns ahead of
+       the crossing, so the stages limited harder than in the channel.
+     - The ramps start at 1.56 ns times the slope (*Timing model*).
+     - ``benches/comparator.sp``
+     - done
+   * - 17
+     - The decision stage no longer regenerates
+     - minor
+     - At a cross-coupled to diode ratio of 0.5 the loop gain is 0.5, so the paper's regenerative
+       stage only adds gain.
+     - Stated as a departure from the paper, with the NOR latch holding the decision. A loop gain
+       just above 1 stays the alternative if its hysteresis at the ZCD input stays below 0.1 mV.
+     - *cfd_comparator*, section *Decision stage*, with both variants run on the schematic
+     - done
+

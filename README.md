@@ -16,7 +16,8 @@ On a fresh machine two commands do all the set-up:
     make check    # the test command: the build above, pytest, and signoff run signoff/cfd.toml
 
 `make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
-runs the comparator's own bench at the three corners on the extracted cell. `make picture`
+runs the comparator's own bench at the three corners on the extracted cell, with the per-node
+spread and the hand calculation; `signoff run` runs the same bench as two stretch rows. `make picture`
 renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colours.
 
 | Step | Command | Output |
@@ -25,7 +26,7 @@ renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colo
 | sizing | `epitas size` | `build/sizing/cfd.json` |
 | netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
-| GDS | `make gds` | `build/gds/<cell>.gds` |
+| GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds` |
 | comparator bench | `epitas characterise [--schematic]` | a table of figures at the three corners |
 | pair balance | `epitas balance [--netlist FILE] [--json]` | a table of both halves of every differential pair, from `signoff extract` |
 

@@ -1,15 +1,15 @@
 # cfd_comparator
 
 The comparator turns the sign of the difference amplifier's output into one rising edge per event.
-An NMOS preamplifier with PMOS diode loads (gain about 2.8 at tt) feeds copies of its currents into
-a decision stage, NMOS diodes with a weaker cross-coupled pair (ratio 0.71), so positive feedback
-raises the gain without hysteresis. A differential buffer, biased by copies of the decision diodes,
-converts to one rail-to-rail node that an inverter squares into `s`. The reset latch is a pair of
-NOR gates, `out = nor(rst, qb)` and `qb = nor(s, out)`. While `rst` is high, `out` is held low. Once
-`rst` falls, the first rising `s` sets `out`, and it stays high whatever `s` does until the next
-reset. The latch therefore rests low and gives one rising edge per release, which is the fix of
-finding 2 of the plan's design review. Every device is an sg13_hv device of L >= 0.5 um, and bias
-comes from the `ibias` pin until the reference cell exists.
+Three NMOS pairs with rppd loads come first and give a gain of about 90 at tt. They drive the
+paper's preamplifier, an NMOS pair with PMOS diode loads. That pair copies its currents into a
+decision stage, which is a pair of NMOS diodes with a cross-coupled pair at half their width. A
+differential buffer, biased by copies of the decision diodes, converts to one rail-to-rail node
+that an inverter squares into `s`. The reset latch is a pair of NOR gates, `out = nor(rst, qb)` and
+`qb = nor(s, out)`. While `rst` is high, `out` is held low. Once `rst` falls, the first rising `s`
+sets `out`, and it stays high whatever `s` does until the next reset. The latch therefore rests low
+and gives one rising edge per release. Every device is an sg13_hv device of L >= 0.5 um or an rppd
+unit, and bias comes from the `ibias` pin until the reference cell exists.
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -19,6 +19,99 @@ comes from the `ibias` pin until the reference cell exists.
 | out | output | rises once when inp - inn crosses zero after a release |
 | vdd, vss | supply | 3.0 to 3.6 V, ground |
 
+## Why a chain of rppd stages
+
+The comparator alone sets most of the channel's amplitude walk. A 100 mV pulse reaches the
+comparator at 6.75 mV/ns and a 1 V pulse at 67.5 mV/ns (1.35 and 13.5 mV/ns at the ZCD input, times
+its gain of 5), and any difference in delay between the two is walk. The first comparator had only
+the paper's preamplifier (gain 2.8) ahead of the buffer, and its buffer node behaved as an
+integrator of a ramp, with a delay that goes as the square root of 1/slope. After extraction it
+spread its delay by 1.28 ns at tt, more than twice the whole 500 ps walk row.
+
+Gain ahead of the buffer cures that, because the buffer then sees a step rather than a ramp. Each
+chain stage is an NMOS pair with two series rppd units as the load of each side, and the loads set
+the gain without a second mirror pole. What spread remains comes from saturation recovery. A stage
+that limits on the slow ramp still tracks its input and lags it by about its time constant, while
+on the fast ramp it jumps from one limit to the other and lags by about 0.6 of it. Every stage
+therefore adds a little spread, and the later, slower stages add most.
+
+| Stage | Tail (uA) | Devices a side | Load (kohm) | Gain | Output common mode at tt (V) |
+|---|---|---|---|---|---|
+| 1 | 80 | 2 x 11/0.5 um | 10.4 | 5 | 2.89 |
+| 2 | 120 | 1 x 8/0.5 um | 9.5 | 4 | 2.73 |
+| 3 | 120 | 1 x 8/0.5 um | 9.4 | 4 | 2.73 |
+| PMOS-loaded pair | 40 | 2 x 2/0.5 um | PMOS diodes | | |
+
+The sizing (`epitas/sizing/comparator.py`) takes the number of stages, each stage's tail ratio,
+gm/ID, gain and unit count from `spec/cfd.yaml`. From the gm/ID tables it finds the device width
+and gds, and from gm and gds the load, which it draws as two rppd units from the sheet resistance in
+the kit's `cornerRES.lib`. It then checks that every pair and tail keeps 0.1 V of VDS above vdss at
+rest, at tt and again at ss_hot and ff_cold with the corner's rppd sheet and temperature. A stage 2
+gain of 6.6 fails at ss_hot and a gain of 8 at tt, and the sizing stops with the stage and corner.
+
+The chain's currents follow from the probe on the schematic that the review recorded (80, 80 and
+100 uA), with two changes found while sizing. Stages 2 and 3 take 120 uA at a gain of 4, because
+their lower load resistance shortens the recovery of the later stages, which dominate. The
+PMOS-loaded pair takes 40 uA instead of 80, which made the stages behind the chain slower than the
+chain's spread and took about 85 ps off the schematic spread at tt. The supply stays at 490 uA, under
+the 600 uA of the comparator budget.
+
+The table below gives each node's lag behind the input's zero crossing on the slow ramp less its lag
+on the fast one, in ps, so each row is the spread accumulated up to that node. It comes from `epitas
+characterise --schematic` and `make characterise` (RC extraction). The spread peaks at the PMOS-loaded
+pair and the decision stage and falls again at the buffer.
+
+| Node | Schematic tt | ss_hot | ff_cold | Extracted tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| c1a / c1b | 18.5 | 14.1 | 19.2 | 23.4 | 12.7 | 26.0 |
+| c2a / c2b | 68.6 | 53.0 | 68.9 | 129.5 | 97.7 | 130.1 |
+| c3a / c3b | 128.3 | 101.9 | 125.1 | 188.6 | 158.2 | 183.9 |
+| pa / pb | 125.5 | 51.7 | 129.1 | 199.6 | 105.9 | 197.9 |
+| xa / xb | 130.3 | 115.9 | 127.5 | 190.5 | 167.8 | 189.6 |
+| ob | 93.8 | 106.4 | 93.4 | 142.5 | 130.8 | 142.5 |
+
+## Decision stage
+
+At a cross-coupled to diode ratio of 0.5 the decision stage has a loop gain of 0.5, so it adds gain
+but does not regenerate. That is a departure from the paper's regenerative circuit. The NOR latch
+behind the inverter holds the decision instead. The alternative is a decision stage with a loop
+gain just above 1, equalised by an NMOS switch between `xa` and `xb` while `rst` is high. Both were
+run on the schematic of this sizing with the comparator bench, the alternative as a copy of the
+netlist with m9 and m10 at 4.5 um (ratio 1.1) and a 2/0.5 um switch.
+
+| Decision stage | Spread tt (ps) | ss_hot (ps) | ff_cold (ps) | Width of the ob switching loop at tt (mV) |
+|---|---|---|---|---|
+| ratio 0.5 (kept) | 94 | 105 | 95 | 0.278 |
+| ratio 1.1, equalised | 111 | 168 | 105 | 0.287 |
+
+The loop width comes from a triangle of 0.02 mV/ns up and down at the input, with `ob` watched at
+vdd/2. Most of it is the delay times the ramp on both edges, so the latch's own hysteresis is the
+difference of about 0.01 mV, 0.002 mV at the ZCD input, well inside 0.1 mV. The latch spreads the
+delay more, at ss_hot by 60 %, so the ratio of 0.5 stays. The sizing stops if the drawn ratio
+differs from the asked one by more than 5 %, because the finger grid would otherwise round a narrow
+cross-coupled pair up to the diode's width.
+
+## Noise and offset
+
+The chain sets the comparator's noise and random offset, because its gain of about 90 divides
+everything behind it. The sizing computes both from the devices as predicted at the operating point
+(`epitas/sizing/chain.py`). At tt the white noise density at the comparator input is 7.2 nV/rtHz,
+1.4 nV/rtHz at the ZCD input through its gain of 5. Stage 1 gives 7.0 nV/rtHz of it, and its rppd
+loads carry a fifth of the stage-1 noise power, while stages 2 and 3 add 1.5 and 0.4 nV/rtHz. A
+`.noise` run on the schematic at tt (`tests/test_chain.py`) gives 7.37 nV/rtHz at 50 MHz, where the
+flicker noise of the stage-1 pair still adds about 2 %. The flicker corner lies near 1.6 MHz.
+
+The random offset is estimated from the kit's threshold mismatch of 7 mV um per device and the rppd
+mismatch of the loads, each stage divided by the gain ahead of it. This gives 3.2 mV sigma at the
+comparator input and 0.64 mV at the ZCD input. Seeded mismatch samples of the chain alone come out
+higher, at 3.41 mV for the 40 samples in the test suite and 3.81 mV for a run of 400 samples outside
+CI. Most of the gap is the kit's 3 nm spread of each device's length, which the estimate leaves out
+and which at L = 0.5 um adds about 1.7 mV sigma at the input. With only the rppd mismatch applied,
+200 samples give 0.68 mV, so the pair devices set the offset. The 400-sample figure is 0.76 mV at the
+ZCD input, against the 3 mV of zcd_offset_sigma, which the difference amplifier's own offset must
+share. These figures were computed for stage-1 units of 4 x 5.5 um a side; the units are now
+2 x 11 um of the same area, and the estimate is unchanged.
+
 ## Layout
 
 ![cfd_comparator layout](cfd_comparator.png)
@@ -26,137 +119,131 @@ comes from the `ibias` pin until the reference cell exists.
 The picture is rendered from the GDS by `make picture` (`layout/picture.py`, KLayout with the kit's
 layer colours).
 
-The cell is 42.8 x 34.1 um (1503 um^2 in `signoff run`) and has four rows, from the bottom: the
-bias mirror, the input pair, the decision stage with the buffer pair and the NMOS logic, and every
-PMOS in one n-well. Each row hangs on one vertical axis, and the halves of every differential net
-lie in mirror image about it. Rows that carry no differential net (here the bias row) slide
-sideways to fill the outline.
-
-The sizing names each matched group, the side of each device in it, and its dummies, and the
-placer orders the group from that. Pairs nest outwards from the centre in the order the sizing lists
-them. A pair of one device a side sits a | b, and a pair of an even number of units goes a b b a on
-each side, so every pair of a group shares one centroid. Each group has a dummy at both ends, and
-the devices right of its centre are mirrored.
+The cell is 46.1 x 73.2 um (3440 um^2 in `signoff run`) and has six rows, from the bottom: the bias
+mirror with every tail, the chain's pairs, the chain's loads, the PMOS-loaded pair, the decision
+stage with the buffer pair and the NMOS logic, and every PMOS in one n-well. A p+ tap strip runs
+across the cell under the loads, because the loads row would otherwise lie more than 20 um from a
+tap. Each row hangs on one vertical axis, and the halves of every differential net lie in mirror
+image about it.
 
 | Row | Left to right | Groups |
 |---|---|---|
 | pmos | md7 m5 m3 m4 m6 md8, md9 m13 m14 md10, m15 m17 m18 m22 m21 | loads, buffer mirror, then the inverter and latch |
 | nlatch | md5 m7 m9 m10 m8 md6, md11 m11 m12 md12, m16 m19 m20 m24 m23 | decision stage, buffer pair, then the inverter and latch |
-| pair | md1 m1a m2a m2b m1b m1c m2c m2d m1d md2 | input pair, a b b a a b b a |
-| nbias | md3 m0a mb m0b md4 | the tail in two halves either side of the bias diode |
+| pair | md1 m1a m2a m2b m1b md2 | PMOS-loaded pair, a b b a |
+| loads | rd1 rc3a1 rc3b2 rc2a1 rc2b2 rc1a1 rc1b2 rc1a2 rc1b1 rc2a2 rc2b1 rc3a2 rc3b1 rd2 | the three stages' loads, nested |
+| chain | md13 ma3 ma2 ma1a mb1a mb1b ma1b mb2 mb3 md14 | the three stages' pairs, nested, gates contacted on top |
+| nbias | md3 mt3a mt2a mt1a m0a mb m0b mt1b mt2b mt3b md4 | every tail in two halves around the bias diode |
 
-Wiring runs on metal3 tracks in the channels between rows, reached by metal2 stubs from the
-contact columns and gates, with metal4 risers where a net joins two channels. The top NMOS row has
-its gates contacted on top and the PMOS row sends its drains and sources down, so the decision
-stage, the buffer, the inverter and the latch meet in the one channel between them. Their nodes
-never leave it, and the logic gates are stacked column for column, each NMOS under its PMOS, as in
-a standard cell. Only `ibias`, `tail`, `pa` and `pb` use risers.
+The loads are unit resistors from the kit's rppd generator (`epitas::resistor` in
+`layout/epitas.tcl`), w = 0.5 um, with 'bar 0' and no guard ring, and their heads brought to metal2.
+Magic writes rppd without EXTBlock, so `make gds` adds it with `layout/extblock.py`, drawn as the
+kit's own rppd cell has it. A load is two units in series, both ends at the bottom head and the link
+at the top. The two loads of a stage go a b a b, the b chain the mirror image of the a chain
+(rc1a1 rc1b2 | rc1a2 rc1b1), so that the ends and the links of the two sides are wired as mirror
+images. Their centroids then lie one unit pitch (1.34 um) apart. The chain row has its gates
+contacted on top, so each stage's inputs, drains, sources and the bottom heads of its loads meet in
+the one channel between the chain row and the loads row. Metal4 risers carry only the last stage's
+outputs to the PMOS-loaded pair, and `pa`, `pb`, `ibias`, the tails and `vdd`.
 
-Tracks in a channel are assigned from the bottom up. A net whose stub from the row below passes
-within 0.42 um of another net's stub from the row above goes lower than that net. Where two nets
-would each have to lie below the other, one of them is split into a lower and an upper track
-joined by a metal4 jog (this cell needs none). The two halves of a differential pair take one
-level when they lie on either side of the axis, or two neighbouring levels, with equal and
-mirrored extents. No other net runs on the level next to a half where their extents overlap,
-except a quiet net that covers both halves on a shared level (`vdd` above `pa` and `pb`).
+After RC extraction, `epitas balance` gives this table of the differential pairs. Each total is the
+net's wiring to every other net. The links inside the loads are not named in the extraction, because
+LVS merges series rppd units, so they are left out.
 
-After extraction with resistance (`parasitics = "rc"` in `signoff/cfd.toml`, as for every cell with
-MOS to come), `epitas balance` gives this table of the differential pairs. Each row of couplings
-lists only the switching nets.
-
-| Pair | Total (fF) | To vss (fF) | To ob (fF) | To m (fF) | Other switching nets (fF) |
-|---|---|---|---|---|---|
-| inp / inn | 5.07 / 5.42 | 1.66 / 1.70 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 |
-| pa / pb | 15.89 / 16.62 | 2.10 / 1.55 | 0.00 / 0.00 | 0.00 / 0.01 | 0.00 |
-| xa / xb | 12.70 / 12.79 | 3.78 / 4.56 | 0.38 / 0.00 | 0.15 / 0.63 | 0.00 |
+| Pair | Total (fF) | To vss (fF) | Largest coupling to a switching net (fF) |
+|---|---|---|---|
+| inp / inn | 6.01 / 5.28 | | 0 |
+| c1a / c1b | 15.72 / 13.70 | 1.74 / 1.66 | 0 |
+| c2a / c2b | 11.61 / 12.02 | 1.49 / 1.51 | 0 |
+| c3a / c3b | 13.67 / 14.62 | 3.33 / 3.78 | 0 |
+| pa / pb | 6.33 / 6.71 | 1.27 / 0.72 | 0 |
+| xa / xb | 12.73 / 12.45 | 4.45 / 5.22 | ob 0.74 / 0.04, m 0.14 / 0.55 |
 
 The buffer couples to one half of the decision stage through its own devices: the drain stub of
-m11 (`m`) runs beside its gate stub (`xb`), and that of m12 (`ob`) beside its gate stub (`xa`).
-The coupling of the parallel input tracks was compared with a hand calculation at one point:
-12.76 um of metal3 at 0.3 um spacing, with the kit's nominal sidewall coefficient of 37.679 aF/um
-over (s - 0.045 um), gives 1.89 fF, and the extraction gives 2.13 fF with the gate stubs
-(`tests/test_balance.py` holds the extraction within 1.0 to 1.3 times the hand figure).
+m12 (`ob`) runs beside its gate stub (`xa`), and that of m11 (`m`) beside its gate stub (`xb`). The
+worst difference is now 0.71 fF, to `ob`, against 0.48 fF before the decision diodes were resized.
 
-### Layout targets
+### Wiring of the chain
 
-The figures below come from commit 6fa59dc: `signoff run` for the area, `signoff extract` with
-`epitas balance` for the wiring and coupling, and `make characterise` against
-`epitas characterise --schematic` for the delay spread. The extraction is the kit's nominal one, so
-the wiring, coupling and area hold at every corner.
+The plan asks for at most 5 fF of wiring on each chain node, because it expected 13 ps of spread
+for every fF on each node. The layout misses that by about three times, and the spread still meets
+its rows with room: the chain's nodes carry about 80 fF in all and the extracted spread at tt is
+47 ps above the schematic one, under 1 ps per fF. The attempts, each built, extracted with
+`signoff extract` and measured with `net_capacitance`, in fF:
 
-| Target | Limit | tt | ss_hot | ff_cold | Before this layout (tt) |
+| Attempt | Change | c1a / c1b | c2a / c2b | c3a / c3b | pa / pb |
 |---|---|---|---|---|---|
-| delay spread, extracted over schematic | <= 1.15 | 1.069 | 1.097 | 1.049 | 1.34 |
-| wiring on `out` / `qb` (fF) | <= 10 | 9.06 / 8.93 | same | same | 25.9 / 29.2 |
-| largest coupling difference of a switching net to two halves (fF) | <= 0.5 | 0.48 (`m` to xa / xb) | same | same | 5.83 |
-| cell area (um^2) | <= 2000 | 1503 | same | same | 2527 |
+| 1 | four stage-1 units a side, PMOS-loaded pair four units a side in its own row | 19.5 / 19.2 | 13.1 / 13.6 | 15.9 / 17.6 | 9.1 / 9.9 |
+| 2 | stage 1 in two units a side (11 um, two fingers) | 15.7 / 13.7 | 11.6 / 12.0 | 15.8 / 18.2 | 9.1 / 9.9 |
+| 3 | PMOS-loaded pair nested around the chain in the chain row | 23.1 / 22.7 | 15.3 / 15.7 | 28.3 / 28.4 | 21.1 / 22.2 |
+| 4 | PMOS-loaded pair in two units a side | 19.5 / 19.1 | 13.1 / 13.6 | 16.7 / 16.8 | 6.3 / 6.7 |
+| 5 | attempts 2 and 4 together (kept) | 15.7 / 13.7 | 11.6 / 12.0 | 13.7 / 14.6 | 6.3 / 6.7 |
 
-The layout was reached in five steps, each run through drc, lvs and extraction.
-
-| Step | Change | out / qb (fF) | Worst coupling difference (fF) | Spread ratio (tt) | Area (um^2) |
-|---|---|---|---|---|---|
-| 1 | one axis, matched groups, facing rows, metal4 risers | 13.5 / 12.6 | 0.20 | 1.092 | 1579 |
-| 2 | logic gates stacked, stub spacing 0.42 um | 9.8 / 9.6 | 0.59 | not run | 1436 |
-| 3 | buffer mirror in its own group, no net beside a half | 9.7 / 9.4 | 0.40 | 1.144 | 1559 |
-| 4 | buffer pair in its own group | 9.2 / 9.1 | 0.503 | 1.075 | 1533 |
-| 5 | tracks 0.4 um from the rows | 9.1 / 8.9 | 0.48 | 1.069 | 1503 |
+The largest part of c1a is its coupling to the stage's own source net `t1` (5.4 fF in attempt 1),
+which runs beside the drains in the devices and through the channel. The rest is the channel
+itself: about fifteen tracks share it, so each stub crosses several levels. A channel with fewer
+nets, for instance the tails on their own level below the chain row, is the next thing to try.
+Attempt 5 leaves 2.0 fF of difference between c1a and c1b, which delays both halves alike on a
+differential ramp to first order.
 
 ## Characterisation
 
-`make characterise` (that is, `epitas characterise`) runs `benches/comparator.sp` at the three
-locked corners on the netlist that `signoff extract` gives, and `epitas characterise --schematic`
-runs it on `cells/`. The input common mode (vdd less `input_drop_v`), the bias current and the ZCD
-gain are read from the specification. Each run has four copies of the cell: two differential ramps
-at 6.75 and 67.5 mV/ns at the input (the 100 mV and 1 V pulses of the walk bench, 1.35 and 13.5
-mV/ns, through a gain of 5), a ramp of 0.1 mV/ns for the set threshold, and a released latch started
-2 mV off its trip point. Delays run from the zero crossing of the ramp to `out` at vdd/2. The set
-threshold includes the 0.1 mV/ns ramp times the delay, about 0.3 mV.
+The comparator bench (`benches/comparator.sp`) is a `[[bench]]` of `signoff/cfd.toml`. `signoff
+run` simulates it on the RC-extracted cell at every corner and judges two stretch rows:
+comparator_delay_spread (at most 250 ps) and comparator_set_threshold (within +-0.5 mV). The bench
+sets its own common mode (vdd - 0.5 V), bias (20 uA) and slopes, and a test holds them equal to
+`input_drop_v`, `bias_ua` and `slopes_mv_ns` of the specification. It has three copies of the cell.
+Two get differential ramps at 6.75 and 67.5 mV/ns, each starting 1.56 ns times its slope below zero,
+which is where the CFD's lobe sits. The third gets a creep of 0.02 mV/ns from -0.6 mV for the set
+threshold. The creep adds its slope times the delay, about 0.06 mV, which is left in the figure.
+Delays run from the ramp's zero crossing to `out` at vdd/2.
 
-| Figure | tt | ss_hot | ff_cold | Schematic tt |
+| Figure | Target | Extracted tt | ss_hot | ff_cold | Schematic tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| delay at 6.75 mV/ns (ns) | | 3.87 | 4.31 | 3.59 | 2.76 | 3.06 | 2.60 |
+| delay at 67.5 mV/ns (ns) | | 3.73 | 4.18 | 3.44 | 2.67 | 2.96 | 2.51 |
+| delay spread (ps) | 250 at tt, 300 elsewhere | 141 | 126 | 143 | 94 | 105 | 95 |
+| set threshold at the input (mV) | +-0.5 | 0.19 | 0.22 | 0.18 | 0.23 | 0.26 | 0.23 |
+| same, at the ZCD input (mV) | +-0.1 | 0.04 | 0.04 | 0.04 | 0.05 | 0.05 | 0.05 |
+| quiescent supply current (uA) | 600 at tt | 489 | 474 | 506 | 490 | 475 | 507 |
+| chain wiring, largest node (fF) | 5 | 15.7 | same | same | | | |
+
+The extracted columns come from `signoff run signoff/cfd.toml` (the spec check's comparator runs)
+and the schematic columns from `epitas characterise --schematic`, both at the commit that closes
+the preamplifier-chain issue. The op of the extracted cell at ff_cold stops on a singular matrix at
+a link between two rppd units unless ngspice adds a shunt to ground at every node, so
+`signoff/cfd.toml` and `epitas characterise` set `rshunt=1e15`. That value moves the tt delays by
+under 3 ps, while 1e12 moved them by 60 ps.
+
+`make characterise` runs the same bench on the extracted netlist, adds the reset latch's
+regeneration case and the per-node crossings above, and compares the regeneration with a hand
+calculation. Its delays, spread, threshold and supply agree with the `signoff run` figures to the
+digits shown. The regeneration target of the reset latch is withdrawn, because the latch switches
+on a rail-to-rail edge after the inverter and adds a constant delay and no walk.
+
+| Figure | Extracted tt | ss_hot | ff_cold | Schematic tt |
 |---|---|---|---|---|
-| delay at 6.75 mV/ns (ns) | 3.24 | 3.76 | 2.95 | 2.80 |
-| delay at 67.5 mV/ns (ns) | 1.95 | 2.34 | 1.76 | 1.60 |
-| delay spread (ps) | 1284 | 1419 | 1194 | 1201 |
-| set threshold at the input (mV) | 2.16 | 2.00 | 2.22 | 2.41 |
-| same, referred through a gain of 5 (mV) | 0.43 | 0.40 | 0.44 | 0.48 |
-| regeneration time constant, simulated (ps) | 60.9 | 96.0 | 45.4 | 43.1 |
-| regeneration time constant, hand calculation (ps) | 47.4 | 74.7 | 35.1 | 28.9 |
-| quiescent supply current (uA) | 482 | 462 | 504 | 482 |
-
-The extracted columns come from `make characterise` at commit 6fa59dc (RC extraction), and the
-schematic column from `epitas characterise --schematic` on the same netlist. The schematic figures
-at ss_hot and ff_cold are 1293 and 1138 ps of delay spread, and 66.8 and 32.5 ps of regeneration.
-The test suite runs the bench once at tt on the schematic and measures each figure again from the
-waveforms of that run (crossing times, the input at the output's half-supply crossing, a
-least-squares exponential fit and the average supply current), and the supply current also against
-the branch currents that the sizing predicts.
+| regeneration time constant, simulated (ps) | 62.4 | 98.5 | 46.5 | 43.1 |
+| regeneration time constant, hand calculation (ps) | 48.4 | 76.2 | 35.8 | 28.9 |
 
 The regeneration time constant is fitted to the growth of q - qb from 20 to 200 mV. The hand
 calculation takes the reset latch at its trip point (both nodes tied in an `op`) and divides the
 capacitance of one node by the transconductance that drives it:
-tau = C / (gm_n + gm_p - gds), where C sums the gate capacitance of the two devices that node drives,
-the junction and overlap capacitance of the three drains on it, and half the extracted wiring on
-`out` and `qb` (every piece `out__*` and `qb__*` counts when resistance is extracted too), and gm
-comes from the NMOS and the stacked PMOS driven by the other node. At tt on the
-extracted cell this gives C = 23.1 fF and gm = 0.50 mS, so 47 ps against 61 ps simulated. The hand
-figure lies 22 % low after extraction and 33 % low on the schematic, because it leaves out the
-Miller doubling of the cross-coupled gate-drain overlap and the series resistance of the PMOS stack.
+tau = C / (gm_n + gm_p - gds), where C sums the gate capacitance of the two devices that node
+drives, the junction and overlap capacitance of the three drains on it, and half the extracted
+wiring on `out` and `qb`, and gm comes from the NMOS and the stacked PMOS driven by the other node.
+It lies low by about a quarter, because it leaves out the Miller doubling of the cross-coupled
+gate-drain overlap and the series resistance of the PMOS stack. The test suite runs the bench once
+at tt on the schematic and measures each figure again from the waveforms of that run, and the supply
+current also against the branch currents that the sizing predicts, the chain's loads included.
 
 ## Open points
 
-- The regeneration time constant misses its 50 ps target after extraction at tt (61 ps) and
-  ss_hot (96 ps), and meets it at ff_cold (45 ps). The schematic meets it at tt and ff_cold. The
-  local latch wiring brought each latch node from about 27 fF of wiring to 9 fF, and at ss_hot even
-  the schematic sits at 67 ps, because the hv devices at 120 C and 3.0 V have too little gm for
-  their own capacitance.
-- The delay spread between the two slopes, 1.2 to 1.4 ns, is two to three times the walk budget of 500 ps
-  on its own. The decision stage has too little gain, so the buffer needs several millivolts
-  at the input before it switches, and that takes nanoseconds on a slow ramp.
-- The set threshold of +2.2 mV, 0.43 mV at the ZCD input, is outside the +-0.25 mV of the
-  zcd_offset row. It comes from the buffer, whose mirror halves sit at different VDS at the switching
-  point. Both rows stay in `signoff/pending` with these figures.
+- The chain nodes carry 12 to 16 fF of wiring against the 5 fF of the plan (five attempts above).
+  The spread rows are met anyway, so this stays in the comparator's pending row as a layout target.
+- The buffer's coupling to the decision stage is now 0.71 fF of difference (`ob` to `xa` and `xb`),
+  over the 0.5 fF that the first layout reached.
+- The set threshold, 0.18 to 0.22 mV at the input and 0.04 mV at the ZCD input, meets the
+  comparator's target. The zcd_offset row needs the difference amplifier, which is not built yet.
 - The mirror copies carry more than the sizing asks, because it sizes each copy at its diode's
-  current and leaves out channel-length modulation at the copy's higher VDS. In the operating point
-  at tt the buffer devices m11 to m14 carry 56 uA against 45.7 uA designed, and the tail 170 uA
-  against 160 uA. The operating-point test predicts these currents from the tables and passes, so
-  this is a sizing error and not a table error.
+  current and leaves out channel-length modulation at the copy's higher VDS.
