@@ -11,14 +11,6 @@ RECTANGLES = ROOT / "tests" / "cases" / "rectangles_gds.py"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 
-@pytest.fixture(scope="module")
-def python():
-    command = os.environ.get("PYTHON_EXE")
-    if not command:
-        pytest.fail("PYTHON_EXE is not set: it names the Python that has the klayout module")
-    return command
-
-
 def run(python, *args):
     return subprocess.run([python, *map(str, args)], cwd=ROOT, capture_output=True, text=True)
 

@@ -1,21 +1,10 @@
-import os
 import struct
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "picture.py"
 MAKER = ROOT / "tests" / "cases" / "rectangles_gds.py"
-
-
-@pytest.fixture(scope="module")
-def python():
-    command = os.environ.get("PYTHON_EXE")
-    if not command:
-        pytest.fail("PYTHON_EXE is not set: it names the Python that has the klayout module")
-    return command
 
 
 def run(python, *args):
