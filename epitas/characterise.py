@@ -75,9 +75,7 @@ def check_bench(text, settings):
         else:
             same = math.isclose(parse_value(given), value, rel_tol=1e-9)
         if not same:
-            raise SpecError(f"{BENCH}: {name} = {given} disagrees with spec/cfd.yaml ({value:g})"
-                            if not isinstance(value, str) else
-                            f"{BENCH}: {name} = {given} disagrees with spec/cfd.yaml ({value})")
+            raise SpecError(f"{BENCH}: {name} = {given} disagrees with spec/cfd.yaml ({value})")
     return found
 
 
