@@ -15,19 +15,24 @@ from .spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "comparator.sp"
+THRESHOLD_BENCH = ROOT / "benches" / "comparator_threshold.sp"
 SCHEMATIC = ROOT / "cells" / "cfd_comparator.spice"
 CELL = "cfd_comparator"
 
 FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "set_threshold_mv",
            "regeneration_tau_ps", "supply_ua")
-BENCH_PARAMS = ("vcm", "ibias", "slow", "fast", "creep", "lead")
+DELAY_FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "regeneration_tau_ps",
+                 "supply_ua")
+BENCH_PARAMS = {BENCH: ("vcm", "ibias", "slow", "fast", "lead"),
+                THRESHOLD_BENCH: ("vcm", "ibias")}
 # ngspice stops on a singular matrix in the extracted cell at ff_cold without it, as in signoff/cfd.toml
-OPTIONS = ".option rshunt=1e15"
+OPTIONS = ".option rshunt=1e15 klu"
 TRIP_DEVICES = {"gate_on_out": ("m22", "m24"), "drain_on_out": ("m18", "m19", "m20"),
                 "driven_by_qb": ("m18", "m20")}
 TRIP_QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol", "cjd")
 LATCH_NETS = ("out", "qb")
-WAVEFORMS = ("v(dif1)", "v(out1)", "v(dif2)", "v(out2)", "v(dif3)", "v(out3)", "v(split4)", "i(vs1)")
+WAVEFORMS = ("v(dif1)", "v(out1)", "v(dif2)", "v(out2)", "v(split4)", "i(vs1)")
+THRESHOLD_WAVEFORMS = ("v(x1.s)",)
 
 
 # Settings from the specification and the sizing
@@ -45,29 +50,30 @@ def bench_settings(spec):
             "slopes_mv_ns": slopes, "zcd_gain": spec.budgets["zcd_gain"]}
 
 
-def bench_params(text):
+def bench_params(text, bench=BENCH):
     """The bench's own .param values, which must all be on one line."""
     lines = [line for line in text.splitlines() if line.lower().startswith(".param")]
     if len(lines) != 1:
-        raise SpecError(f"{BENCH}: expected one .param line, found {len(lines)}")
+        raise SpecError(f"{bench}: expected one .param line, found {len(lines)}")
     found = {}
     for item in lines[0].split()[1:]:
         name, _, value = item.partition("=")
         if not value:
-            raise SpecError(f"{BENCH}: unreadable parameter {item!r}")
+            raise SpecError(f"{bench}: unreadable parameter {item!r}")
         found[name.lower()] = value
-    missing = [name for name in BENCH_PARAMS if name not in found]
+    missing = [name for name in BENCH_PARAMS[bench] if name not in found]
     if missing:
-        raise SpecError(f"{BENCH}: .param lacks {', '.join(missing)}")
+        raise SpecError(f"{bench}: .param lacks {', '.join(missing)}")
     return found
 
 
-def check_bench(text, settings):
+def check_bench(text, settings, bench=BENCH):
     """The bench's common mode, bias and slopes agree with the specification."""
-    found = bench_params(text)
+    found = bench_params(text, bench)
     drop = f"{{vdd-{settings['input_drop_v']:g}}}"
     expected = {"vcm": drop, "ibias": settings["bias_ua"] * 1e-6,
                 "slow": settings["slopes_mv_ns"][0] * 1e6, "fast": settings["slopes_mv_ns"][1] * 1e6}
+    expected = {name: value for name, value in expected.items() if name in BENCH_PARAMS[bench]}
     for name, value in expected.items():
         given = found[name]
         if isinstance(value, str):
@@ -75,7 +81,7 @@ def check_bench(text, settings):
         else:
             same = math.isclose(parse_value(given), value, rel_tol=1e-9)
         if not same:
-            raise SpecError(f"{BENCH}: {name} = {given} disagrees with spec/cfd.yaml ({value})")
+            raise SpecError(f"{bench}: {name} = {given} disagrees with spec/cfd.yaml ({value})")
     return found
 
 
@@ -330,29 +336,49 @@ def bench_deck(corner, netlist, settings, trip, waveforms=None, cell=None):
     """The comparator bench with the corner, the cell netlist, the regeneration case and, given
     the sizing, the crossing of each differential node.
 
-    waveforms, a file name and its vectors, adds a control block that writes them. The block
-    must quit, or ngspice in batch mode runs the transient a second time after it.
+    waveforms, a file name and its vectors, adds a control block that writes them.
     """
-    text = BENCH.read_text()
-    check_bench(text, settings)
-    lines = text.rstrip().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise SpecError(f"{BENCH}: does not end with .end")
-    control = []
-    if waveforms:
-        name, vectors = waveforms
-        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-                   f"wrdata {name} {' '.join(vectors)}", "quit", ".endc"]
     return "\n".join([
         corner_header(corner, f"{CELL} characterisation"),
         f".param trip={trip:.6g}",
         f".include {netlist}",
-        *lines[1:-1],
+        *bench_body(BENCH, settings),
         REGENERATION,
         *(stage_lines(cell) if cell else []),
-        *control,
+        *write_control(waveforms),
         ".end",
     ])
+
+
+def threshold_deck(corner, netlist, settings, waveforms=None):
+    """The DC transfer of the set threshold with the corner and the cell netlist."""
+    return "\n".join([
+        corner_header(corner, f"{CELL} set threshold"),
+        f".include {netlist}",
+        *bench_body(THRESHOLD_BENCH, settings),
+        *write_control(waveforms),
+        ".end",
+    ])
+
+
+def bench_body(bench, settings):
+    """A bench's lines between its title and .end, its stimulus checked first."""
+    text = bench.read_text()
+    check_bench(text, settings, bench)
+    lines = text.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SpecError(f"{bench}: does not end with .end")
+    return lines[1:-1]
+
+
+def write_control(waveforms):
+    """A control block that writes the named vectors. It must quit, or ngspice in batch mode
+    runs the analysis a second time after it."""
+    if not waveforms:
+        return []
+    name, vectors = waveforms
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+            f"wrdata {name} {' '.join(vectors)}", "quit", ".endc"]
 
 
 # Hand calculation
@@ -380,8 +406,9 @@ def hand_tau(values, wiring, kinds):
 
 # Waveform measures
 
-def read_waveforms(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_waveforms(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, under the
+    name of its scale (time, or v-sweep for a DC transfer)."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -391,8 +418,8 @@ def read_waveforms(path, names):
     if len(rows) < 3:
         raise SpecError(f"{path}: expected a header and at least two rows")
     header = rows[0]
-    if header[0] != "time":
-        raise SpecError(f"{path}: the header does not start with time")
+    if header[0] != scale:
+        raise SpecError(f"{path}: the header does not start with {scale}")
     missing = [name for name in names if name not in header]
     if missing:
         raise SpecError(f"{path}: no column {', '.join(missing)}")
@@ -410,11 +437,11 @@ def read_waveforms(path, names):
         if not all(math.isfinite(value) for value in values):
             raise SpecError(f"{path}: line {number}: a value is not finite")
         if columns[0] and values[0] <= columns[0][-1]:
-            raise SpecError(f"{path}: line {number}: time does not increase")
+            raise SpecError(f"{path}: line {number}: {scale} does not increase")
         for column, value in zip(columns, values):
             column.append(value)
     table = dict(zip(header, columns))
-    return {name: table[name] for name in ("time", *names)}
+    return {name: table[name] for name in (scale, *names)}
 
 
 def _check_trace(times, values):
@@ -494,8 +521,8 @@ def run_bench(corner, netlist, settings, trip, folder, waveforms=None, cell=None
     if cell:
         lags = [f"t_{name}_{speed}" for name in stage_names(cell) for speed in ("slow", "fast")]
     result = spice.run(deck, Path(folder) / "bench", name="comparator",
-                       figures=(*FIGURES, "t_zero_slow", "t_zero_fast", *lags))
-    figures = {name: result.figures[name] for name in FIGURES}
+                       figures=(*DELAY_FIGURES, "t_zero_slow", "t_zero_fast", *lags))
+    figures = {name: result.figures[name] for name in DELAY_FIGURES}
     if cell:
         for name in stage_names(cell):
             slow = result.figures[f"t_{name}_slow"] - result.figures["t_zero_slow"]
@@ -504,10 +531,18 @@ def run_bench(corner, netlist, settings, trip, folder, waveforms=None, cell=None
     return figures
 
 
+def run_threshold(corner, netlist, settings, folder, waveforms=None):
+    deck = threshold_deck(corner, netlist, settings, waveforms)
+    result = spice.run(deck, Path(folder) / "threshold", name="comparator_threshold",
+                       figures=("set_threshold_mv",))
+    return result.figures["set_threshold_mv"]
+
+
 def characterise_corner(corner, netlist, schematic, settings, kinds, wiring, folder, cell=None):
     values = run_trip(corner, schematic, settings, kinds, folder)
     tau, capacitance, gain = hand_tau(values, wiring / 2, kinds)
     figures = run_bench(corner, netlist, settings, values["v(out4)"], folder, cell=cell)
+    figures["set_threshold_mv"] = run_threshold(corner, netlist, settings, folder)
     figures["set_threshold_zcd_mv"] = figures["set_threshold_mv"] / settings["zcd_gain"]
     figures["trip_v"] = values["v(out4)"]
     figures["hand_tau_ps"] = tau * 1e12

@@ -202,12 +202,18 @@ def test_decks_take_the_corner_and_the_bench_its_own_stimulus(spec):
     corner = {"name": "x", "process": "ss", "res": "wcs", "cap": "wcs", "vdd": 3.0, "temp": 120}
     bench = characterise.bench_deck(corner, SCHEMATIC, settings, 1.25)
     assert ".param vdd=3\n" in bench and ".param trip=1.25" in bench
-    assert bench.count(".param vcm=") == 1 and ".option rshunt=1e15" in bench
+    assert bench.count(".param vcm=") == 1 and characterise.OPTIONS in bench
+    assert ".option" in characterise.OPTIONS and "klu" in characterise.OPTIONS.split()
     assert "x4 inp4 inn4 rst4 ibias4 out4 vdd4 0 cfd_comparator" in bench
     assert bench.rstrip().endswith(".end") and ".control" not in bench
 
     written = characterise.bench_deck(corner, SCHEMATIC, settings, 1.25, ("w.txt", ["v(a)", "i(vs1)"]))
     assert "run\nwrdata w.txt v(a) i(vs1)\nquit\n.endc\n.end" in written
+
+    threshold = characterise.threshold_deck(corner, SCHEMATIC, settings)
+    assert ".param vdd=3\n" in threshold and threshold.count(".param vcm=") == 1
+    assert characterise.OPTIONS in threshold and ".dc vd1 " in threshold
+    assert ".tran" not in threshold and threshold.rstrip().endswith(".end")
 
     trip = characterise.trip_deck(corner, SCHEMATIC, settings, KINDS)
     assert f".param vdd=3 vcm={3 - settings['input_drop_v']:g} ibias=" in trip
@@ -227,11 +233,24 @@ def test_stage_crossings_follow_the_chain():
 
 
 BENCH_TEXT = characterise.BENCH.read_text()
+THRESHOLD_TEXT = characterise.THRESHOLD_BENCH.read_text()
 
 
 def test_bench_stimulus_agrees_with_the_specification(spec):
     settings = characterise.bench_settings(spec)
-    assert characterise.check_bench(BENCH_TEXT, settings)["creep"] == "0.02e6"
+    assert characterise.check_bench(BENCH_TEXT, settings)["lead"] == "1.56n"
+    found = characterise.check_bench(THRESHOLD_TEXT, settings, characterise.THRESHOLD_BENCH)
+    assert set(found) == {"vcm", "ibias"}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"input_drop_v": 0.6}, "vcm"),
+    ({"bias_ua": 19.999}, "ibias"),
+])
+def test_threshold_bench_apart_from_the_specification_fails(spec, change, message):
+    settings = {**characterise.bench_settings(spec), **change}
+    with pytest.raises(SpecError, match=message):
+        characterise.check_bench(THRESHOLD_TEXT, settings, characterise.THRESHOLD_BENCH)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -250,7 +269,7 @@ def test_bench_stimulus_apart_from_the_specification_fails(spec, change, message
     ("* deck\n.end\n", "one .param line"),
     (".param vcm={vdd-0.5} ibias\n", "unreadable parameter"),
     (".param vcm={vdd-0.5} ibias=20u\n", "lacks slow"),
-    (".param vcm={vdd-0.5} ibias=20x slow=1 fast=1 creep=1 lead=1\n", "unreadable value"),
+    (".param vcm={vdd-0.5} ibias=20x slow=1 fast=1 lead=1\n", "unreadable value"),
 ])
 def test_missing_or_garbled_bench_parameters_fail(spec, text, message):
     with pytest.raises(SpecError, match=message):
@@ -338,6 +357,8 @@ def test_exponential_fit():
 def test_waveform_file_is_read_by_name():
     waves = read_waveforms(CASES / "waves.txt", ["v(b)"])
     assert waves == {"time": [0.0, 1e-9, 2e-9, 3e-9], "v(b)": [2.0, 1.0, 0.0, -1.0]}
+    with pytest.raises(SpecError, match="does not start with v-sweep"):
+        read_waveforms(CASES / "waves.txt", ["v(b)"], scale="v-sweep")
 
 
 @pytest.mark.parametrize("case, names, message", [
@@ -353,7 +374,7 @@ def test_missing_vector_or_garbled_waveforms_fail(case, names, message):
 
 # The bench at tt on the schematic, against its own waveforms and the sizing
 
-QUIESCENT = (12e-9, 19e-9)
+QUIESCENT = (4e-9, 9e-9)
 
 
 @pytest.fixture(scope="module")
@@ -369,7 +390,12 @@ def tt_bench(spec, tmp_path_factory):
     figures = characterise.run_bench(corner, SCHEMATIC, settings, trip, folder,
                                      ("waves.txt", characterise.WAVEFORMS), cell)
     waves = read_waveforms(folder / "bench" / "waves.txt", characterise.WAVEFORMS)
-    return {"figures": figures, "waves": waves, "vdd": corner["vdd"], "settings": settings, "cell": cell}
+    figures["set_threshold_mv"] = characterise.run_threshold(
+        corner, SCHEMATIC, settings, folder, ("transfer.txt", characterise.THRESHOLD_WAVEFORMS))
+    transfer = read_waveforms(folder / "threshold" / "transfer.txt", characterise.THRESHOLD_WAVEFORMS,
+                              scale="v-sweep")
+    return {"figures": figures, "waves": waves, "transfer": transfer, "vdd": corner["vdd"],
+            "settings": settings, "cell": cell}
 
 
 def delay_ns(waves, ramp, out, vdd):
@@ -388,10 +414,9 @@ def test_bench_delays(tt_bench):
 
 
 def test_bench_set_threshold(tt_bench):
-    waves, figures, vdd = tt_bench["waves"], tt_bench["figures"], tt_bench["vdd"]
-    when = crossing(waves["time"], waves["v(out3)"], vdd / 2, "rise")
-    threshold_mv = value_at(waves["time"], waves["v(dif3)"], when) * 1e3
-    assert figures["set_threshold_mv"] == pytest.approx(threshold_mv, rel=0.01)
+    transfer, figures, vdd = tt_bench["transfer"], tt_bench["figures"], tt_bench["vdd"]
+    threshold_mv = crossing(transfer["v-sweep"], transfer["v(x1.s)"], vdd / 2, "rise") * 1e3
+    assert figures["set_threshold_mv"] == pytest.approx(threshold_mv, abs=1e-4)
 
 
 def test_bench_regeneration(tt_bench):
