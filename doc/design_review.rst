@@ -5,9 +5,10 @@ The CFD channel times each pulse with a bistable latch that an arming discrimina
 the start of the pulse and resets after it, and that sets at the zero crossing of d(t). The first
 table lists the eight findings of *Design review of the CFD plan*, the second lists three cases
 that a second review of the plan found by reading, with no simulation, and the third lists the
-six findings of the review of the first comparator and of the revised plan. Each row names the section
-of *Epitas architecture* that carries the fix and the bench, test or run that covers it or will
-cover it.
+six findings of the review of the first comparator and of the revised plan. The fourth lists the
+six findings of the third review, which covers the comparator as built, the release of the latch
+and the simulation budget. Each row names the section of *Epitas architecture* that carries the
+fix and the bench, test or run that covers it or will cover it.
 
 Findings of the design review
 -----------------------------
@@ -93,8 +94,9 @@ Findings of the design review
      - minor
      - 100 CPU minutes and a 25 minute serial path come to 62.5 minutes on 2 cores, over the
        60 minute limit.
-     - CI is held to 80 CPU minutes and 15 minutes of serial path, and each issue reports both
-       (*Sign-off and CI*).
+     - CI is held to 100 CPU minutes and 10 minutes of serial path, which come to 55 minutes on
+       2 cores, and each issue reports both (*Sign-off and CI*). The review's first fix of 80 and
+       15 minutes was replaced by these figures when the plan was revised.
      - CI timing
      - reported in each closing note
    * - 8
@@ -200,17 +202,18 @@ commit that closes the preamplifier-chain issue, as listed in *cfd_comparator*.
      - At most 5 fF of wiring on each chain node, the chain extracted as soon as it is drawn, and
        mirrored local routing (*Layout*).
      - comparator bench after RC extraction; chain wiring from ``signoff extract``
-     - spread met; the 5 fF of wiring is missed (12 to 16 fF a node) and listed under
-       epitas:cell:cfd_comparator. The spread grows far less than 13 ps per fF
+     - spread met after extraction with 12 to 16 fF on each node, because the spread grows far
+       less than 13 ps per fF. The 5 fF wiring limit is withdrawn by finding 18
    * - 14
      - The level-sensitive latch sets at release, not at the crossing
      - serious
      - At idle d(t) is zero, so the decision is high at random. On a 1 V pulse the arming fires
        81 ps in, before the lobe has passed the comparator's delay, and a latch released at once
        sets several ns early.
-     - The release waits for more than the comparator's fast delay plus a margin; early pulses
-       are counted by the rearm bench and held at zero by the rearm_early row (*The CFD
-       channel*).
+     - The plan no longer waits for a release delay. A switched idle current holds the
+       comparator low while the channel is idle and is removed at the arming (finding 22). Early
+       pulses are counted by the rearm bench and held at zero by the rearm_early row (*The CFD
+       channel*, *Idle state and release*).
      - rearm bench (rearm_early)
      - not built yet
    * - 15
@@ -240,3 +243,102 @@ commit that closes the preamplifier-chain issue, as listed in *cfd_comparator*.
      - *cfd_comparator*, section *Decision stage*, with both variants run on the schematic
      - done
 
+Third review of the comparator, the release and the simulation budget
+----------------------------------------------------------------------
+
+The comparator was signed off with its preamplifier chain at a delay spread of 126 to 143 ps after
+RC extraction, and one figure of the previous review turned out wrong (finding 18). The plan was
+then revised around the comparator's absolute delay and a simulation budget, and findings 19 to 23
+come from a reading of the revised plan against the requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 8 30 30 15 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - The extraction allowance of finding 13 was wrong
+     - minor
+     - The chain's 81 fF of wiring added 47 ps to the spread at tt, under 1 ps per fF rather than
+       13 ps per fF on each node. Five drawn layouts all stayed above 5 fF a node, and the spread
+       met its row anyway.
+     - The 5 fF limit is withdrawn and the spread itself is the target, with 230 ps of the walk
+       as the comparator's share (*Timing model*).
+     - comparator bench in ``signoff run`` at every corner (stretch row
+       comparator_delay_spread)
+     - done. The spread after RC extraction is 126 to 143 ps at the three corners, and
+       comparator_delay_spread now allows at most 230 ps. The pending row of the comparator cell
+       is dropped
+   * - 19
+     - The noisy benches did not fit in CI
+     - blocking
+     - On the schematic comparator a 1.5 us run with a 1 ns trrandom source took 7.9 s, and
+       extraction multiplied the comparator bench's cost by 8.7 under the default solver. The
+       rearm bench came to at least 98 CPU minutes over its 43 runs and the 20 us baseline to
+       915 s a run, about 230 CPU minutes in all against a budget of 100.
+     - Every bench runs under ``.option klu``, takes its step and length from a reference run and
+       applies noise only in the windows that decide. The baseline row is counted on the arming
+       discriminator and the latch, jitter is taken from copies, and each bench's measured CPU is
+       held against the budget before it lands (*Benches*, *Simulation budget*).
+     - the bench cost table, CI CPU in each closing note
+     - in part. Under ``.option klu`` the extracted comparator bench gives the same delays to
+       0.06 ps and the same set threshold to six digits at all three corners, for 62 s of CPU a
+       corner against 219 s with the default solver. Split into a 20 ns delay window at a 20 ps
+       step and a DC transfer for the set threshold, it takes about 5.5 s a corner at tt. The
+       rearm, baseline and jitter benches are not built yet
+   * - 20
+     - rearm_early could not see an early release
+     - serious
+     - At ss_hot, with the baseline 1 mV high and a release delay of 3.5 ns, the latch sets on
+       the idle decision at about 3.7 ns. That is only 0.6 ns ahead of the crossing at 4.34 ns,
+       so a count of pulses more than 1 ns ahead of the crossing stays at 0 while the true edge
+       is due at 8.5 ns.
+     - A pulse counts as early when ``out`` rises less than the comparator's fastest delay less
+       1 ns after the crossing, which is 2.44 ns with the comparator as built. The row's limit
+       stays at 0 (*Budgets*, *Benches*).
+     - rearm bench (rearm_early)
+     - the locked row's text now carries this definition, and the rearm bench is not built yet
+   * - 21
+     - The baseline tolerance cost walk that no budget held
+     - serious
+     - At DC d = (1 - f)(in - vref), so a baseline 1 mV high acts as a 0.25 mV ZCD offset. A
+       100 mV pulse then crosses 185 ps early and a 1 V pulse 19 ps early, which is 167 ps of
+       walk, and the walk bench ran only at vref.
+     - The tolerance is narrowed to +-0.5 mV, which costs 84 ps and has its own line in the walk
+       budget. The walk bench runs the 0.1 and 1 V pulses at both ends of it (*The CFD channel*,
+       *Timing model*, *Benches*).
+     - walk bench
+     - fix in the plan, walk bench not built yet
+   * - 22
+     - The release window was narrower than stated
+     - serious
+     - With each pulse paired with its own lobe and arming, a baseline 0.5 mV low and a +3 sigma
+       arming sample, the release delay must lie between about 4.2 and 6.1 ns (+-13 %). At
+       ff_cold a 100 mV pulse at 35 ns rise arms at 1.39 ns, and with a 6.3 ns delay it is
+       released at 8.2 ns, after its true edge at 8.0 ns.
+     - A switched current of about 12 uA, worth about 5 mV at the ZCD input, holds the
+       comparator low while idle and is removed at the arming. The lobe then keeps the
+       comparator low until the crossing, so no release delay is needed (*Idle state and
+       release*). A schematic probe with an ideal CFD difference ahead of the comparator gave
+       128 ps of comparator walk with the current and 132 ps without. With 140 uV rms of seeded
+       noise on a 100 mV pulse the free comparator fired 2.84 ns ahead of the crossing, while the
+       held one timed it as before.
+     - walk and rearm benches (charge injection and kickback of the removal), rearm_early
+     - fix in the plan. The idle current and the walk and rearm benches are not built yet
+   * - 23
+     - The dead time and the rearm run were misquoted
+     - minor
+     - The arming resets at 3.5 mV, not 5 mV, which is 387 ns after a 1 V pulse and up to 448 to
+       627 ns in a -3 sigma sample at a raised baseline. The last 100 mV pulse of a 1.5 us run
+       resets after the run ends, so its tail is never tested.
+     - The dead times are restated for the +-0.5 mV tolerance (387 to 600 ns after a 1 V pulse).
+       The rearm bench places pulses at 0, 500 and 1000 ns and runs to 1.36 us (*Idle state and
+       release*, *Benches*).
+     - rearm bench, datasheet
+     - fix in the plan, rearm bench and datasheet not built yet
