@@ -717,6 +717,49 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
     return levels
 
 
+@dataclass
+class _Frame:
+    """Edges of the p+ ring, the n-well and the n+ ring inside it, in nm. The bottom and top
+    edges follow once the rows are stacked."""
+    has_pmos: bool
+    boundary: int               # first PMOS row, where the n-well starts
+    axis: int
+    ring_right: int
+    well_left: int
+    well_right: int
+    nring_left: int
+    nring_right: int
+    ring_left: int = 0
+    well_bottom: int = None
+    nring_bottom: int = None
+    nring_top: int = None
+    well_top: int = None
+    ring_top: int = None
+
+    @property
+    def ring_x(self):
+        return (RING // 2, self.ring_right - RING // 2)
+
+    @property
+    def nring_x(self):
+        return (self.nring_left + RING // 2, self.nring_right - RING // 2)
+
+
+@dataclass
+class _Routing:
+    """Stubs of every channel, channel k lying below row k, and what the channels share."""
+    terms: list                 # (net, x, from_below) of each channel
+    inside_well: list
+    pairs: list
+    switching: set
+    partner: dict
+    channels_of: dict
+    risers: dict = field(default_factory=dict)     # net: x
+    taken: list = field(default_factory=list)      # (x, lowest, highest channel) of each riser
+    ties: dict = field(default_factory=dict)       # (channel, net): x of the ring side
+    jogs: dict = field(default_factory=dict)       # channel: {net: x}
+
+
 def plan(name, cell):
     check_cell(name, cell)
     devices = devices_of(cell)
@@ -726,8 +769,29 @@ def plan(name, cell):
     switching = set(cell.get("switching", []))
     result = Plan(name=name, ports=list(cell["ports"]), devices=devices, rows=rows)
 
-    # The top NMOS row and the PMOS row above it face each other, so that the nets between
-    # them meet in one channel
+    boundary = _face_rows(cell, rows)
+    frame = _columns(name, rows, boundary, pairs, has_pmos)
+    result.axis = frame.axis
+    routing = _routing(rows, frame, pairs, switching)
+    _risers(name, routing, frame)
+    tracks, top_edge, edge = _rows_and_channels(name, rows, frame, routing, result.strips)
+    _rings(result, frame, rows, top_edge, edge)
+
+    track_of = {(track.channel, track.net, track.upper): track for track in tracks}
+    _stubs(result, rows, track_of)
+    _track_vias_and_ties(name, result, tracks, routing, frame)
+    _metal4(result, tracks, track_of, routing)
+    result.tracks = tracks
+    _labels(result, tracks, frame)
+    return result
+
+
+def _face_rows(cell, rows):
+    """Index of the first PMOS row, or None.
+
+    The top NMOS row and the PMOS row above it face each other, so that the nets between them
+    meet in one channel.
+    """
     boundary = next((index for index, (_, members) in enumerate(rows) if members[0].pmos), None)
     if boundary:
         for device in rows[boundary - 1][1]:
@@ -738,8 +802,11 @@ def plan(name, cell):
         if row in cell.get("gates_up", []):
             for device in members:
                 device.gate_up = True
+    return boundary
 
-    # Columns: every row hangs on one axis
+
+def _columns(name, rows, boundary, pairs, has_pmos):
+    """Every row hangs on one axis. Returns the x edges of the rings and the well."""
     extents = [_place_row(name, members) for _, members in rows]
     if boundary:
         _stack(rows[boundary - 1][1], rows[boundary][1])
@@ -763,11 +830,10 @@ def plan(name, cell):
             shift = _snap(max(0, (left + right - row_left - row_right) / 2) - left + row_left)
             right = max(right, row_right + shift)
         shifts.append(shift)
-    ring_left = 0
+
     well_left = RING + WELL_TO_TAP + WELL_MARGIN
     nring_left = well_left + WELL_TO_TAP
-    x_start = nring_left + RING + DEVICE_TO_RING
-    axis = x_start + left
+    axis = nring_left + RING + DEVICE_TO_RING + left
     for (_, members), shift in zip(rows, shifts):
         for device in members:
             device.x += axis + shift
@@ -775,47 +841,53 @@ def plan(name, cell):
     nring_right = x_end + DEVICE_TO_RING + RING
     well_right = nring_right + WELL_TO_TAP
     ring_right = well_right + WELL_MARGIN + RING if has_pmos else x_end + DEVICE_TO_RING + RING
-    result.axis = axis
-    nring_x = (nring_left + RING // 2, nring_right - RING // 2)
-    ring_x = (RING // 2, ring_right - RING // 2)
+    return _Frame(has_pmos=has_pmos, boundary=boundary, axis=axis, ring_right=ring_right,
+                  well_left=well_left, well_right=well_right,
+                  nring_left=nring_left, nring_right=nring_right)
 
-    # Stubs into each channel; channel k lies below row k
+
+def _routing(rows, frame, pairs, switching):
+    """Stubs into each channel, and the channels that each net reaches."""
     count = len(rows)
-    channel_terms = []
+    terms = []
     for index in range(count + 1):
-        terms = []
+        channel = []
         if index > 0:
-            terms += _terminals(rows[index - 1][1], below=True)
+            channel += _terminals(rows[index - 1][1], below=True)
         if index < count:
-            terms += _terminals(rows[index][1], below=False)
-        channel_terms.append(terms)
-    inside_well = [has_pmos and boundary is not None and index >= boundary
-                   for index in range(count + 1)]
-
-    # Risers on metal4 join the tracks of a net in several channels. The halves of a
-    # differential pair get mirrored risers.
+            channel += _terminals(rows[index][1], below=False)
+        terms.append(channel)
     channels_of = {}
-    for index, terms in enumerate(channel_terms):
-        for net, _, _ in terms:
+    for index, channel in enumerate(terms):
+        for net, _, _ in channel:
             channels_of.setdefault(net, set()).add(index)
-    risers = {}
-    taken = []
+    partner = {}
+    for first, second in pairs:
+        partner[first], partner[second] = second, first
+    inside_well = [frame.has_pmos and frame.boundary is not None and index >= frame.boundary
+                   for index in range(count + 1)]
+    return _Routing(terms=terms, inside_well=inside_well, pairs=pairs, switching=switching,
+                    partner=partner, channels_of=channels_of)
+
+
+def _risers(name, routing, frame):
+    """Metal4 risers join the tracks of a net in several channels. The halves of a differential
+    pair get mirrored risers."""
+    channels_of, inside_well, partner = routing.channels_of, routing.inside_well, routing.partner
+    axis = frame.axis
 
     def riser_free(x, low, high):
         return all(abs(x - other) >= 2 * RISER or high < other_low or other_high < low
-                   for other, other_low, other_high in taken)
+                   for other, other_low, other_high in routing.taken)
 
     def points(net):
-        return sorted(x for terms in channel_terms for other, x, _ in terms if other == net)
+        return sorted(x for terms in routing.terms for other, x, _ in terms if other == net)
 
     riser_nets = [net for net, found in channels_of.items()
                   if len(found) > 1 and net != GROUND
                   and not (net == SUPPLY and all(inside_well[index] for index in found))]
-    partner = {}
-    for first, second in pairs:
-        partner[first], partner[second] = second, first
     for net in riser_nets:
-        if net in risers:
+        if net in routing.risers:
             continue
         found = channels_of[net]
         low, high = min(found), max(found)
@@ -830,172 +902,210 @@ def plan(name, cell):
         chosen = _metal4_slot(start, axis, mate is not None, lambda x: riser_free(x, low, high))
         if chosen:
             for one, x in zip((net, mate), chosen):
-                risers[one] = x
-                taken.append((x, low, high))
+                routing.risers[one] = x
+                routing.taken.append((x, low, high))
         else:
             raise LayoutError(f"{name}: no room for the riser of {net}")
     for net in riser_nets:
-        if net == SUPPLY and has_pmos and not any(inside_well[index] for index in channels_of[net]):
+        if net == SUPPLY and frame.has_pmos \
+                and not any(inside_well[index] for index in channels_of[net]):
             raise LayoutError(f"{name}: {SUPPLY} reaches no channel inside the n-well ring")
 
-    # Track spans in each channel. Where the stubs of two nets from the rows below and above
-    # cross, one net is split into a lower track for the stubs from below and an upper track for
-    # those from above, joined by a jog on metal4.
-    def lands_upper(net, index, split):
-        """A riser lands on the upper part of a split net when it comes only from above."""
-        return split and not min(channels_of[net]) < index
 
-    def spans_of(index, split):
-        terms = [(net + UPPER if net in split and not from_below else net, x, from_below)
-                 for net, x, from_below in channel_terms[index]]
-        found = {}
-        for net, x, _ in terms:
-            found.setdefault(net, []).append(x)
-        jogs = {}
-        busy = [(x, low, high) for x, low, high in taken if low <= index <= high]
-        for net in sorted(split, key=lambda item: (item not in partner, item)):
-            if net in jogs:
-                continue
-            low_xs, high_xs = found[net], found[net + UPPER]
-            start = _snap((max(min(low_xs), min(high_xs)) + min(max(low_xs), max(high_xs))) / 2)
-            mate = partner.get(net) if partner.get(net) in split else None
-            chosen = _metal4_slot(start, axis, mate is not None,
-                                  lambda x: all(abs(x - other) >= 2 * RISER for other, _, _ in busy))
-            if not chosen:
-                raise LayoutError(f"{name}: channel {index}: no room for the jog of {net}")
-            jogs[net] = chosen[0]
-            busy.append((chosen[0], index, index))
-            if mate is not None:
-                jogs[mate] = chosen[1]
-                busy.append((chosen[1], index, index))
-        for net, x in jogs.items():
-            found[net].append(x)
-            found[net + UPPER].append(x)
-        for net in list(found):
-            real = net.rstrip(UPPER)
-            xs = found[net]
-            if real in risers and (net != real) == lands_upper(real, index, real in split):
-                xs.append(risers[real])
-            sides = ring_x if real == GROUND else nring_x if real == SUPPLY and inside_well[index] \
-                else None
-            if sides and (index, real) not in ties:
-                middle = sum(xs) / len(xs)
-                ties[(index, real)] = min(sides, key=lambda side: abs(side - middle))
-            if sides and net == real:
-                xs.append(ties[(index, real)])
-        spans = {net: (min(xs) - VIA_REACH, max(max(xs) + VIA_REACH, min(xs) - VIA_REACH + MIN_TRACK))
-                 for net, xs in found.items()}
-        for first, second in channel_pairs(split):
-            if first in spans and second in spans:
-                left = min(spans[first][0], _mirror(axis, spans[second])[0])
-                right = max(spans[first][1], _mirror(axis, spans[second])[1])
-                spans[first] = (left, right)
-                spans[second] = _mirror(axis, (left, right))
-        return terms, spans, jogs
-
-    def channel_pairs(split):
-        return pairs + [(first + UPPER, second + UPPER) for first, second in pairs
-                        if first in split and second in split]
-
-    ties = {}
-    jogs_of = {}
-
-    # Rows and channels, bottom to top
-    well_bottom = nring_bottom = None
+def _rows_and_channels(name, rows, frame, routing, strips):
+    """Tracks of each channel and the row above it, bottom to top, with tap strips where a row
+    would lie out of reach of the ring. Returns the tracks, the top of the last channel and the
+    top of the last row."""
     last_tap = RING
-    sides = (RING, ring_right - RING)
-    strip_ends = (ring_left, ring_right)
+    sides = (RING, frame.ring_right - RING)
+    strip_ends = (frame.ring_left, frame.ring_right)
     edge, clear = RING, RING_CLEARANCE
     tracks = []
-    for index in range(count + 1):
-        members = rows[index][1] if index < count else []
-        if index == boundary and has_pmos:
-            well_bottom = edge + WELL_TO_NMOS
-            nring_bottom = well_bottom + WELL_TO_TAP
-            last_tap = nring_bottom + RING
-            sides = (nring_left + RING, nring_right - RING)
-            strip_ends = (nring_left, nring_right)
+    for index in range(len(rows) + 1):
+        members = rows[index][1] if index < len(rows) else []
+        well_starts = index == frame.boundary and frame.has_pmos
+        if well_starts:
+            frame.well_bottom = edge + WELL_TO_NMOS
+            frame.nring_bottom = frame.well_bottom + WELL_TO_TAP
+            last_tap = frame.nring_bottom + RING
+            sides = (frame.nring_left + RING, frame.nring_right - RING)
+            strip_ends = (frame.nring_left, frame.nring_right)
         base = edge + clear
-        diffused = [device for device in members if not device.resistor]
-        if diffused and _side_reach(diffused, *sides) > TIE_REACH:
-            nets = {net for net, _, _ in channel_terms[index]}
-            lowest = base + (len(nets) + 1) * PITCH
-            if lowest - last_tap > TIE_REACH:
-                if index == boundary:
-                    raise LayoutError(f"{name}: row {rows[index][0]} needs a tap strip below it, "
-                                      f"where the n-well starts")
-                kind = "n" if members[0].pmos else "p"
-                result.strips.append((kind, strip_ends[0], base, strip_ends[1], base + RING))
-                last_tap = base + RING
-                base = last_tap + RING_CLEARANCE
-        split = set()
-        while True:
-            terms, spans, jogs = spans_of(index, split)
-            top_net = SUPPLY if index == boundary and SUPPLY in spans else None
-            try:
-                levels = _assign(name, index, spans, terms, channel_pairs(split),
-                                 switching | {net + UPPER for net in switching}, top_net)
-                break
-            except _Crossing as crossing:
-                both = [net for net in crossing.nets if net in spans and net + UPPER not in spans
-                        and any(not below for other, _, below in terms if other == net)
-                        and any(below for other, _, below in terms if other == net)]
-                if not both:
-                    raise LayoutError(f"{name}: channel {index}: the stubs of "
-                                      f"{', '.join(crossing.nets)} cross and none can be split")
-                split.add(both[0])
-                if both[0] in partner:
-                    split.add(partner[both[0]])
-        jogs_of[index] = jogs
-        level_y = {}
-        for level in sorted(set(levels.values())):
-            level_y[level] = base + level * PITCH
-        if top_net is not None:
-            level = levels[top_net]
-            if list(levels.values()).count(level) == 1:
-                level_y[level] = max(level_y[level], nring_bottom + RING // 2)
-        for net, level in levels.items():
-            span = spans[net]
-            tracks.append(Track(net.rstrip(UPPER), level_y[level], left=span[0], right=span[1],
-                                channel=index, level=level, upper=net.endswith(UPPER)))
-        last = max(level_y.values(), default=base - PITCH)
+        if _needs_strip(members, routing.terms[index], sides, base, last_tap):
+            if index == frame.boundary:
+                raise LayoutError(f"{name}: row {rows[index][0]} needs a tap strip below it, "
+                                  f"where the n-well starts")
+            kind = "n" if members[0].pmos else "p"
+            strips.append((kind, strip_ends[0], base, strip_ends[1], base + RING))
+            last_tap = base + RING
+            base = last_tap + RING_CLEARANCE
+        channel = _channel_tracks(name, index, base, routing, frame)
+        tracks += channel
+        last = max((track.y for track in channel), default=base - PITCH)
         if not members:
-            top_edge = last + RING_CLEARANCE if levels else edge + clear
-            break
-        facing_down = not members[0].gate_up or members[0].columns_down
-        bottom = last + (GATE_CLEARANCE if facing_down else DRAIN_CLEARANCE)
-        if index == boundary and has_pmos:
-            inner = nring_bottom + RING
-            for device in members:
-                bottom = max(bottom, inner + DEVICE_TO_RING - (device.below - device.finger // 2),
-                             inner + RING_CLEARANCE)
-        if not levels:
-            bottom = max(edge + CHANNEL_GAP, bottom)
+            top_edge = last + RING_CLEARANCE if channel else edge + clear
+            return tracks, top_edge, edge
+        inner = frame.nring_bottom + RING if well_starts else None
+        edge, clear = _stack_row(members, last, edge, bool(channel), inner)
+
+
+def _needs_strip(members, terms, sides, base, last_tap):
+    """A row needs a tap strip below it when one of its devices lies beyond TIE_REACH of the
+    ring's sides and the channel below would part it from the last tap by as much."""
+    diffused = [device for device in members if not device.resistor]
+    if not diffused or _side_reach(diffused, *sides) <= TIE_REACH:
+        return False
+    nets = {net for net, _, _ in terms}
+    return base + (len(nets) + 1) * PITCH - last_tap > TIE_REACH
+
+
+def _stack_row(members, last, edge, tracked, inner=None):
+    """y of a row above its channel, whose highest track lies at last. Returns the row's top
+    and the clearance its stubs need above it. inner is the top of the n+ ring under a row
+    that starts the n-well."""
+    facing_down = not members[0].gate_up or members[0].columns_down
+    bottom = last + (GATE_CLEARANCE if facing_down else DRAIN_CLEARANCE)
+    if inner is not None:
         for device in members:
-            device.y = bottom + device.below
-        edge = bottom + max(device.core_height for device in members)
-        clear = GATE_CLEARANCE if members[0].gate_up else DRAIN_CLEARANCE
-        if members[0].columns_down and not members[0].gate_up:
-            clear = RING_CLEARANCE
-    if has_pmos:
-        last_row = rows[-1][1]
-        diffusion_top = max(device.y + device.finger // 2 for device in last_row)
-        nring_top = max(top_edge, diffusion_top + DEVICE_TO_RING, edge + RING_CLEARANCE) + RING
-        well_top = nring_top + WELL_TO_TAP
-        ring_top = well_top + WELL_MARGIN + RING
+            bottom = max(bottom, inner + DEVICE_TO_RING - (device.below - device.finger // 2),
+                         inner + RING_CLEARANCE)
+    if not tracked:
+        bottom = max(edge + CHANNEL_GAP, bottom)
+    for device in members:
+        device.y = bottom + device.below
+    edge = bottom + max(device.core_height for device in members)
+    clear = GATE_CLEARANCE if members[0].gate_up else DRAIN_CLEARANCE
+    if members[0].columns_down and not members[0].gate_up:
+        clear = RING_CLEARANCE
+    return edge, clear
+
+
+def _channel_tracks(name, index, base, routing, frame):
+    """Tracks of one channel, from base up.
+
+    Where the stubs of two nets from the rows below and above cross, one net is split into a
+    lower track for the stubs from below and an upper track for those from above, joined by a
+    jog on metal4.
+    """
+    split = set()
+    while True:
+        terms, spans, jogs = _spans(name, index, split, routing, frame)
+        top_net = SUPPLY if index == frame.boundary and SUPPLY in spans else None
+        try:
+            levels = _assign(name, index, spans, terms, _channel_pairs(routing.pairs, split),
+                             routing.switching | {net + UPPER for net in routing.switching},
+                             top_net)
+            break
+        except _Crossing as crossing:
+            both = [net for net in crossing.nets if net in spans and net + UPPER not in spans
+                    and any(not below for other, _, below in terms if other == net)
+                    and any(below for other, _, below in terms if other == net)]
+            if not both:
+                raise LayoutError(f"{name}: channel {index}: the stubs of "
+                                  f"{', '.join(crossing.nets)} cross and none can be split")
+            split.add(both[0])
+            if both[0] in routing.partner:
+                split.add(routing.partner[both[0]])
+    routing.jogs[index] = jogs
+
+    level_y = {level: base + level * PITCH for level in sorted(set(levels.values()))}
+    if top_net is not None:
+        level = levels[top_net]
+        if list(levels.values()).count(level) == 1:
+            level_y[level] = max(level_y[level], frame.nring_bottom + RING // 2)
+    return [Track(net.rstrip(UPPER), level_y[level], left=spans[net][0], right=spans[net][1],
+                  channel=index, level=level, upper=net.endswith(UPPER))
+            for net, level in levels.items()]
+
+
+def _spans(name, index, split, routing, frame):
+    """Terminals, track spans and jogs of one channel, with the nets in split cut in two."""
+    terms = [(net + UPPER if net in split and not from_below else net, x, from_below)
+             for net, x, from_below in routing.terms[index]]
+    found = {}
+    for net, x, _ in terms:
+        found.setdefault(net, []).append(x)
+    jogs = _jogs(name, index, split, found, routing, frame.axis)
+    for net, x in jogs.items():
+        found[net].append(x)
+        found[net + UPPER].append(x)
+    for net in list(found):
+        real = net.rstrip(UPPER)
+        xs = found[net]
+        if real in routing.risers and \
+                (net != real) == _lands_upper(routing.channels_of, real, index, real in split):
+            xs.append(routing.risers[real])
+        sides = frame.ring_x if real == GROUND else \
+            frame.nring_x if real == SUPPLY and routing.inside_well[index] else None
+        if sides and (index, real) not in routing.ties:
+            middle = sum(xs) / len(xs)
+            routing.ties[(index, real)] = min(sides, key=lambda side: abs(side - middle))
+        if sides and net == real:
+            xs.append(routing.ties[(index, real)])
+    spans = {net: (min(xs) - VIA_REACH, max(max(xs) + VIA_REACH, min(xs) - VIA_REACH + MIN_TRACK))
+             for net, xs in found.items()}
+    for first, second in _channel_pairs(routing.pairs, split):
+        if first in spans and second in spans:
+            left = min(spans[first][0], _mirror(frame.axis, spans[second])[0])
+            right = max(spans[first][1], _mirror(frame.axis, spans[second])[1])
+            spans[first] = (left, right)
+            spans[second] = _mirror(frame.axis, (left, right))
+    return terms, spans, jogs
+
+
+def _jogs(name, index, split, found, routing, axis):
+    """x of the metal4 jog of every split net, clear of the risers that pass the channel. The
+    halves of a differential pair get mirrored jogs."""
+    jogs = {}
+    busy = [(x, low, high) for x, low, high in routing.taken if low <= index <= high]
+    for net in sorted(split, key=lambda item: (item not in routing.partner, item)):
+        if net in jogs:
+            continue
+        low_xs, high_xs = found[net], found[net + UPPER]
+        start = _snap((max(min(low_xs), min(high_xs)) + min(max(low_xs), max(high_xs))) / 2)
+        mate = routing.partner.get(net) if routing.partner.get(net) in split else None
+        chosen = _metal4_slot(start, axis, mate is not None,
+                              lambda x: all(abs(x - other) >= 2 * RISER for other, _, _ in busy))
+        if not chosen:
+            raise LayoutError(f"{name}: channel {index}: no room for the jog of {net}")
+        jogs[net] = chosen[0]
+        busy.append((chosen[0], index, index))
+        if mate is not None:
+            jogs[mate] = chosen[1]
+            busy.append((chosen[1], index, index))
+    return jogs
+
+
+def _channel_pairs(pairs, split):
+    return pairs + [(first + UPPER, second + UPPER) for first, second in pairs
+                    if first in split and second in split]
+
+
+def _lands_upper(channels_of, net, index, split):
+    """A riser lands on the upper part of a split net when it comes only from above."""
+    return split and not min(channels_of[net]) < index
+
+
+def _rings(result, frame, rows, top_edge, edge):
+    if frame.has_pmos:
+        diffusion_top = max(device.y + device.finger // 2 for device in rows[-1][1])
+        frame.nring_top = max(top_edge, diffusion_top + DEVICE_TO_RING,
+                              edge + RING_CLEARANCE) + RING
+        frame.well_top = frame.nring_top + WELL_TO_TAP
+        frame.ring_top = frame.well_top + WELL_MARGIN + RING
     else:
-        ring_top = max(top_edge, edge + RING_CLEARANCE) + RING
+        frame.ring_top = max(top_edge, edge + RING_CLEARANCE) + RING
 
-    # Rings and well
-    result.rings.append(("p", ring_left, 0, ring_right, ring_top))
-    result.box = (ring_left, 0, ring_right, ring_top)
-    if has_pmos:
-        result.wells.append((well_left, well_bottom, well_right, well_top))
-        result.rings.append(("n", nring_left, nring_bottom, nring_right, nring_top))
+    result.rings.append(("p", frame.ring_left, 0, frame.ring_right, frame.ring_top))
+    result.box = (frame.ring_left, 0, frame.ring_right, frame.ring_top)
+    if frame.has_pmos:
+        result.wells.append((frame.well_left, frame.well_bottom, frame.well_right, frame.well_top))
+        result.rings.append(("n", frame.nring_left, frame.nring_bottom,
+                             frame.nring_right, frame.nring_top))
 
-    # Stubs from the devices to the tracks
-    track_of = {(track.channel, track.net, track.upper): track for track in tracks}
 
+def _stubs(result, rows, track_of):
+    """Metal2 stubs from the devices to the tracks."""
     def landing(channel, net, from_below):
         return track_of.get((channel, net, not from_below)) or track_of[(channel, net, False)]
 
@@ -1031,44 +1141,51 @@ def plan(name, cell):
                     result.stubs.append((x, end - WIRE, track.y + VIA_REACH))
                 track.points.append(x)
 
-    # Track vias, risers and ring ties
+
+def _track_vias_and_ties(name, result, tracks, routing, frame):
     for track in tracks:
         vias, bars = _track_vias(track.points)
         result.track_vias.extend((x, track.y) for x in vias)
         result.bars.extend((left, right, track.y) for left, right in bars)
-        tie = ties.get((track.channel, track.net))
+        tie = routing.ties.get((track.channel, track.net))
         if tie is None or track.upper:
             continue
-        if track.net == SUPPLY and not nring_bottom + RING // 2 <= track.y <= nring_top - RING // 2:
+        if track.net == SUPPLY and \
+                not frame.nring_bottom + RING // 2 <= track.y <= frame.nring_top - RING // 2:
             raise LayoutError(f"{name}: {SUPPLY} track at {track.y / 1000:g} um misses "
                               f"the n-well ring")
         result.stacks.append((tie, track.y))
-    for net, x in risers.items():
+
+
+def _metal4(result, tracks, track_of, routing):
+    """Risers and jogs, with a via at every track they join."""
+    for net, x in routing.risers.items():
         levels = [track.y for track in tracks if track.net == net and track.upper ==
-                  lands_upper(net, track.channel, (track.channel, net, True) in track_of)]
+                  _lands_upper(routing.channels_of, net, track.channel,
+                               (track.channel, net, True) in track_of)]
         result.riser_vias.extend((x, y) for y in levels)
         result.risers.append((net, x, min(levels) - VIA_REACH, max(levels) + VIA_REACH))
-    for index, jogs in jogs_of.items():
+    for index, jogs in routing.jogs.items():
         for net, x in jogs.items():
             levels = [track_of[(index, net, False)].y, track_of[(index, net, True)].y]
             result.riser_vias.extend((x, y) for y in levels)
             result.risers.append((net, x, min(levels) - VIA_REACH, max(levels) + VIA_REACH))
-    result.tracks = tracks
 
-    # Port labels on metal
+
+def _labels(result, tracks, frame):
+    """Port labels on metal."""
     for index, port in enumerate(result.ports, start=1):
         if port == GROUND:
             box = (RING + 2 * PITCH, 0, RING + 4 * PITCH, RING)
             result.labels.append((port, index, "m1", box))
-        elif port == SUPPLY and has_pmos:
-            box = (nring_left + RING + PITCH, nring_bottom,
-                   nring_left + RING + 3 * PITCH, nring_bottom + RING)
+        elif port == SUPPLY and frame.has_pmos:
+            box = (frame.nring_left + RING + PITCH, frame.nring_bottom,
+                   frame.nring_left + RING + 3 * PITCH, frame.nring_bottom + RING)
             result.labels.append((port, index, "m1", box))
         else:
             track = next(track for track in tracks if track.net == port)
             box = (track.left, track.y - TRACK // 2, track.left + TRACK, track.y + TRACK // 2)
             result.labels.append((port, index, "m3", box))
-    return result
 
 
 def _track_vias(points):
