@@ -790,7 +790,8 @@ def _face_rows(cell, rows):
     """Index of the first PMOS row, or None.
 
     The top NMOS row and the PMOS row above it face each other, so that the nets between them
-    meet in one channel.
+    meet in one channel. In a cell of PMOS only the first PMOS row is row 0 and has no row to
+    face, which is why the check below is on a true index rather than on None.
     """
     boundary = next((index for index, (_, members) in enumerate(rows) if members[0].pmos), None)
     if boundary:

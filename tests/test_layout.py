@@ -181,10 +181,11 @@ def test_missing_device_key_fails():
         layout.placement(cell)
 
 
-def wide_rows(cell, count, per_row=30):
-    """count rows of wide NMOS dummies under the cell's own rows."""
+def wide_rows(cell, count, per_row=30, model="sg13_hv_nmos"):
+    """count rows of wide dummies under the cell's own rows."""
     rows = [f"wide{row}" for row in range(count)]
-    cell["devices"] += [device(f"mw{row}{index}", "sg13_hv_nmos", "vss", "vss", "vss", 10, 0.5, 1,
+    rail = "vss" if model == "sg13_hv_nmos" else "vdd"
+    cell["devices"] += [device(f"mw{row}{index}", model, rail, rail, rail, 10, 0.5, 1,
                                f"wide{row}", "dummy") for row in range(count) for index in range(per_row)]
     cell["rows"] = rows + cell["rows"]
     return cell
@@ -741,3 +742,80 @@ def test_magic_refuses_a_unit_of_another_size(tmp_path, height):
     assert result.returncode != 0
     assert "device r1: drawn box" in result.stderr
 
+
+
+# A cell of PMOS only
+
+FOLLOWER = ROOT / "tests" / "cases" / "pmos_follower.json"
+
+
+def follower(rows=1):
+    cell = copy.deepcopy(layout.load_cells(FOLLOWER)["pmos_follower"])
+    if rows == 2:
+        entry(cell, "mb")["row"] = "bias"
+        cell["rows"] = ["pmos", "bias"]
+    return cell
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_pmos_only_cell_sits_in_one_well_inside_both_rings(rows):
+    plan = layout.plan("pmos_follower", follower(rows))
+    (_, *ring), (_, *nring) = plan.rings
+    [well] = plan.wells
+    gaps = (well[0] - ring[0], well[1] - ring[1], ring[2] - well[2], ring[3] - well[3])
+    assert min(gaps) >= layout.RING + layout.WELL_TO_TAP, gaps
+    assert (nring[0] - well[0], nring[1] - well[1], well[2] - nring[2], well[3] - nring[3]) == \
+        (layout.WELL_TO_TAP,) * 4
+    inside = layout.RING + layout.DEVICE_TO_RING
+    for device in plan.devices:
+        left, bottom, right, top = device.diffusion()
+        assert nring[0] + inside <= left and right <= nring[2] - inside
+        assert nring[1] + inside <= bottom and top <= nring[3] - inside
+        # no NMOS row to face, so no row turns
+        assert not device.gate_up and not device.columns_down
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_pmos_only_cell_ties_vdd_to_the_n_ring_and_vss_to_the_p_ring(rows):
+    plan = layout.plan("pmos_follower", follower(rows))
+    half = layout.RING // 2
+    for net, (_, x1, y1, x2, y2) in zip(("vss", "vdd"), plan.rings):
+        tracks = [track for track in plan.tracks if track.net == net]
+        assert tracks, f"no {net} track"
+        for track in tracks:
+            assert y1 + half <= track.y <= y2 - half
+            assert (x1 + half, track.y) in plan.stacks or (x2 - half, track.y) in plan.stacks
+        label = next(label for label in plan.labels if label[0] == net)
+        assert label[2] == "m1" and label[3][1] == y1 and label[3][3] == y1 + layout.RING
+
+
+def test_tall_pmos_only_cell_gets_n_tap_strips_across_the_n_ring():
+    plan = layout.plan("tall", wide_rows(follower(), 3, model="sg13_hv_pmos"))
+    nring = plan.rings[1]
+    assert plan.strips, "no tap strip in a cell of three wide rows"
+    for kind, x1, y1, x2, y2 in plan.strips:
+        assert (kind, x1, x2) == ("n", nring[1], nring[3])
+        for device in plan.devices:
+            assert y2 < device.y - device.below or device.y + device.above < y1
+
+
+def test_narrow_pmos_only_cell_gets_no_tap_strip_however_tall():
+    plan = layout.plan("narrow", wide_rows(follower(), 8, per_row=2, model="sg13_hv_pmos"))
+    assert plan.strips == []
+
+
+def test_follower_with_its_bulk_on_its_source_fails():
+    cell = follower()
+    entry(cell, "mf")["b"] = "out"
+    with pytest.raises(LayoutError, match="bulk out must be vdd"):
+        layout.plan("pmos_follower", cell)
+
+
+@pytest.mark.magic
+def test_magic_draws_the_pmos_only_cell(tmp_path):
+    gds = tmp_path / "pmos_follower.gds"
+    script = tmp_path / "pmos_follower.tcl"
+    script.write_text(layout.render("pmos_follower", follower(), gds))
+    result = magic(script)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert gds.exists() and b"pmos_follower" in gds.read_bytes()
