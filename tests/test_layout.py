@@ -819,3 +819,25 @@ def test_magic_draws_the_pmos_only_cell(tmp_path):
     result = magic(script)
     assert result.returncode == 0, result.stderr[-2000:]
     assert gds.exists() and b"pmos_follower" in gds.read_bytes()
+
+
+# A pair whose one half also runs to a wide device at the side
+
+@pytest.mark.xfail(strict=True, reason="listed miss under epitas:cell:cfd_diffamp: the mirrored "
+                   "span of the other half runs out through the p+ ring")
+def test_mirrored_span_stays_inside_the_ring():
+    devices = [unit("d1", "vss", "vss", "vss", "dummy", match="pair"),
+               unit("ma", "outp", "inp", "t", "a", match="pair"),
+               unit("mb", "outn", "inn", "t", "b", match="pair"),
+               unit("d2", "vss", "vss", "vss", "dummy", match="pair"),
+               unit("mt", "t", "bias", "vss", None, match=None, w=16, ng=4),
+               unit("mx", "outn", "bias", "vss", None, match=None)]
+    cell = group_cell(devices)
+    cell["ports"] = ["inp", "inn", "outp", "outn", "bias", "vss"]
+    cell["differential"] = [["outp", "outn"]]
+    cell["switching"] = []
+    plan = layout.plan("pair_row", cell)
+    inside = (plan.box[0] + layout.RING, plan.box[2] - layout.RING)
+    for track in plan.tracks:
+        if track.net != "vss":
+            assert inside[0] <= track.left and track.right <= inside[1], track
