@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from epitas import gmid
-from epitas.sizing.common import fingers, vgs_for_gm_id, width_for
+from epitas.sizing.common import copy_width, diode_vgs, fingers, vgs_for_gm_id, width_for
 from epitas.spec import SpecError
 
 VGS = np.round(np.arange(0.0, 2.0001, 0.05), 9)
@@ -18,12 +18,13 @@ HIGH_FIRST = ([0.0, 0.6, 0.9, 1.2, 2.0], [5.0, 25.0, 10.0, 20.0, 2.0])
 HIGH_SECOND = ([0.0, 0.6, 0.9, 1.2, 2.0], [5.0, 20.0, 10.0, 25.0, 2.0])
 
 
-def synthetic(tmp_path, shape=SINGLE, narrow=0.4, drop=(), name="nmos_tt.npz"):
-    """A table with gm/ID from shape and ids per um going as exp(narrow / W) over the finger."""
+def synthetic(tmp_path, shape=SINGLE, narrow=0.4, drop=(), name="nmos_tt.npz", slope=0.0):
+    """A table with gm/ID from shape and ids per um going as exp(narrow / W) over the finger
+    and as 1 + slope VDS over the drain voltage."""
     axes = {"width": np.array([2.0, 8.0]), "length": np.array([LENGTH, 1.0]), "vgs": VGS,
-            "vds": np.array([0.05, 1.0, 2.0]), "vsb": np.array([0.0, 1.0])}
-    width, _, vgs, _, _ = np.meshgrid(*(axes[name] for name in gmid.AXES), indexing="ij")
-    ids = 1e-6 * np.exp(2.0 * vgs + narrow / width)
+            "vds": np.array([0.05, 0.8, 1.0, 2.0]), "vsb": np.array([0.0, 1.0])}
+    width, _, vgs, vds, _ = np.meshgrid(*(axes[name] for name in gmid.AXES), indexing="ij")
+    ids = 1e-6 * np.exp(2.0 * vgs + narrow / width) * (1.0 + slope * vds)
     values = {quantity: np.ones(ids.shape) for quantity in gmid.QUANTITIES}
     values["ids"] = ids
     values["gm"] = np.interp(vgs, *shape) * ids
@@ -229,3 +230,76 @@ def test_sizing_helpers_do_not_round_with_bankers_rule():
     # 3.25 and 3.75 um both lie halfway between grid points and both round up
     assert [fingers(width, 4.0)[0] for width in (3.25, 3.75)] == [3.5, 4.0]
     assert math.isclose(fingers(2.75, 4.0)[0], 3.0)
+
+
+# Mirror copies
+
+def diode_current(table, vgs=0.8, width=4.0):
+    return table.lookup("ids", LENGTH, vgs, vgs, width=width)
+
+
+def test_diode_vgs_has_vds_equal_to_vgs(tmp_path):
+    table = synthetic(tmp_path, slope=0.25)
+    vgs = diode_vgs(table, diode_current(table), 4.0, LENGTH, 1)
+    assert vgs == pytest.approx(0.8, abs=1e-6)
+
+
+def test_diode_current_past_the_table_fails(single):
+    with pytest.raises(SpecError, match="is outside the table"):
+        diode_vgs(single, 1.0, 4.0, LENGTH, 1)
+
+
+def test_copy_at_a_higher_vds_is_drawn_narrower(tmp_path):
+    # From the diode's 0.8 V to the copy's 2 V the current per um grows by 1.5 / 1.2, so twice
+    # the diode's current takes 6.4 um at the 4 um finger, two fingers of 3 um once rounded
+    table = synthetic(tmp_path, slope=0.25)
+    current = 2 * diode_current(table)
+    assert copy_width(table, current, 0.8, LENGTH, 4.0, vds=2.0) == (6.0, 2)
+    assert copy_width(table, current, 0.8, LENGTH, 4.0, vds=0.8) == (8.0, 2)
+
+
+def test_copy_without_channel_length_modulation_keeps_the_ratio(single):
+    current = 2 * diode_current(single)
+    assert copy_width(single, current, 0.8, LENGTH, 4.0, vds=2.0) == (8.0, 2)
+
+
+@pytest.mark.parametrize("finger_um", [4.0, 3.5])
+def test_copy_flipping_between_two_fingers_takes_the_closer_current(tmp_path, finger_um):
+    # The table of the gm/ID flip above: the copy flips between 3 and 3.5 um in either order,
+    # and 3 um carries the nearer current
+    table = synthetic(tmp_path, narrow=-3.0)
+    vgs = vgs_for_gm_id(table, 10.0, LENGTH, 4.0, vds=1.0)
+    current = 2.7 * per_um(table, vgs, 4.0)
+    errors = {width: abs(table.lookup("ids", LENGTH, vgs, 1.0, width=width) / current - 1)
+              for width in (3.0, 3.5)}
+    assert errors[3.0] < errors[3.5]
+    assert copy_width(table, current, vgs, LENGTH, finger_um, vds=1.0) == (3.0, 1)
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), None])
+@pytest.mark.parametrize("name", ["current", "VGS", "VDS"])
+def test_garbled_copy_input_fails(single, name, value):
+    arguments = {"current": 1e-5, "vgs": 0.8, "vds": 2.0}
+    arguments[{"current": "current", "VGS": "vgs", "VDS": "vds"}[name]] = value
+    with pytest.raises(SpecError, match=f"{name} must be a positive number"):
+        copy_width(single, arguments["current"], arguments["vgs"], LENGTH, 4.0,
+                   vds=arguments["vds"])
+
+
+@pytest.mark.parametrize("vgs, vds", [(2.01, 1.0), (0.8, 2.01)])
+def test_copy_past_the_table_fails(single, vgs, vds):
+    with pytest.raises(SpecError, match="is outside the table"):
+        copy_width(single, 1e-5, vgs, LENGTH, 4.0, vds=vds)
+
+
+class Flipping:
+    """A table whose diode VGS swings between two values with the drain voltage."""
+
+    def vgs_for_current(self, current, width, length, vds, fingers=1):
+        return 1.5 if vds < 1.2 else 0.9
+
+
+def test_diode_vgs_that_does_not_settle_fails():
+    with pytest.raises(SpecError, match="does not settle in 20 steps"):
+        diode_vgs(Flipping(), 1e-5, 4.0, LENGTH, 1)

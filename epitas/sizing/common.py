@@ -11,6 +11,7 @@ GRID_UM = 0.5
 MIN_FINGER_UM = 2.0
 VGS_STEP = 0.005
 SETTLE_STEPS = 20
+SETTLED_V = 1e-7
 
 
 def positive(name, value):
@@ -61,26 +62,64 @@ def vgs_for_gm_id(table, gm_id, length, finger_width, vds=None, vsb=0.0):
 
 
 def width_for(table, current, gm_id, length, finger_um, vds=None, vsb=0.0):
-    """Width (um), finger count and VGS of a device that carries current (A) at gm/ID.
+    """Width (um), finger count and VGS of a device that carries current (A) at gm/ID."""
+    current = positive("current", current)
+
+    def point(finger):
+        vgs = vgs_for_gm_id(table, gm_id, length, finger, vds, vsb)
+        drain = vgs if vds is None else vds
+        return vgs, table.lookup("ids", length, vgs, drain, vsb, width=finger) / finger
+
+    return settled(current, length, finger_um, point, max)
+
+
+def copy_width(table, current, vgs, length, finger_um, vds, vsb=0.0):
+    """Width (um) and finger count of a mirror copy that carries current (A) at its diode's VGS
+    and at its own VDS."""
+    current = positive("current", current)
+    vgs = positive("VGS", vgs)
+    vds = positive("VDS", vds)
+
+    def point(finger):
+        return vgs, table.lookup("ids", length, vgs, vds, vsb, width=finger) / finger
+
+    def closest(candidates):
+        return min(candidates, key=lambda candidate: abs(table.lookup(
+            "ids", length, vgs, vds, vsb, width=candidate[0], fingers=candidate[1]) / current - 1))
+
+    return settled(current, length, finger_um, point, closest)[:2]
+
+
+def diode_vgs(table, current, width, length, count):
+    """VGS of a diode-connected device carrying current (A), where VDS = VGS."""
+    vgs = 1.0
+    for _ in range(SETTLE_STEPS):
+        last, vgs = vgs, table.vgs_for_current(current, width, length, vgs, fingers=count)
+        if abs(vgs - last) < SETTLED_V:
+            return vgs
+    raise SpecError(f"the VGS of a diode of {width:g} um at {current * 1e6:g} uA does not "
+                    f"settle in {SETTLE_STEPS} steps")
+
+
+def settled(current, length, finger_um, point, pick):
+    """Width, finger count and VGS, where point(finger) gives VGS and the current per um.
 
     The current per um depends on the finger width, so the width is sized again at the finger
     that the last sizing gave until the finger stays put. Near a rounding step the finger can
-    flip between two widths, and then the wider one is taken, which holds gm/ID at or below the
-    target.
+    flip between widths, and then pick chooses among them. A gm/ID sizing takes the widest,
+    which holds gm/ID at or below the target, and a mirror copy the one whose current comes
+    closest to its own.
     """
-    current = positive("current", current)
     finger = check_finger(finger_um)
     results = []
     for _ in range(SETTLE_STEPS):
-        vgs = vgs_for_gm_id(table, gm_id, length, finger, vds, vsb)
-        drain = vgs if vds is None else vds
-        per_um = table.lookup("ids", length, vgs, drain, vsb, width=finger) / finger
+        vgs, per_um = point(finger)
         result = fingers(current / per_um, finger_um)
         if result[0] / result[1] == finger:
             return (*result, vgs)
         if result in results:
-            width, count = max(results[results.index(result):])
-            return width, count, vgs_for_gm_id(table, gm_id, length, width / count, vds, vsb)
+            width, count = pick(results[results.index(result):])
+            return width, count, point(width / count)[0]
         results.append(result)
         finger = result[0] / result[1]
     raise SpecError(f"the finger width does not settle in {SETTLE_STEPS} steps "
