@@ -4,7 +4,8 @@ buffer, inverter and reset latch."""
 from ..kit import rppd_length, rppd_resistance
 from ..spec import SpecError
 from . import chain as preamplifier
-from .common import device, dummy, fingers, resistor, vgs_for_gm_id, width_for
+from .common import (copy_width, device, diode_vgs, dummy, fingers, resistor, vgs_for_gm_id,
+                     width_for)
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
 ROWS = ["nbias", "chain", "loads", "pair", "nlatch", "pmos"]
@@ -73,13 +74,6 @@ def pair_point(table, current, width, count, length, gate, drain):
     return vgs, vsb, drain - vsb
 
 
-def diode_vgs(table, current, width, length, count):
-    vgs = 1.0
-    for _ in range(SETTLE):
-        vgs = table.vgs_for_current(current, width, length, vgs, fingers=count)
-    return vgs
-
-
 def saturated(spec, corner, name, vds, need):
     if vds < need + SATURATION_MARGIN_V:
         raise SpecError(f"{spec.path}: cells.cfd_comparator: the {name} leaves saturation at "
@@ -138,29 +132,18 @@ def size(spec, tables, corner, sheets, extremes=()):
                         f"whole number, so that both ends of a load reach the drains")
     devices = []
 
-    # bias diode in the middle, the tails of the PMOS-loaded pair and the chain nested around it
-    bias_width, bias_fingers, bias_vgs = width_for(nmos, bias, cell["bias_gm_id"],
-                                                   cell["bias_length_um"], finger * 2)
+    # bias diode; its copies, the tails, are drawn once the chain gives their VDS
     bias_length = cell["bias_length_um"]
-    bias_finger = round(bias_width / bias_fingers, 3)
+    bias_width, bias_fingers, _ = width_for(nmos, bias, cell["bias_gm_id"], bias_length,
+                                            finger * 2)
+    bias_vgs = diode_vgs(nmos, bias, bias_width, bias_length, bias_fingers)
     ratio = int(cell["tail_ratio"])
     if ratio != cell["tail_ratio"] or ratio < 2 or ratio % 2:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.tail_ratio: must be an even whole number")
     tails = [("m0", "tail", ratio, "preamplifier")]
     tails += [(f"mt{index}", f"t{index}", int(stage["tail_ratio"]), f"stage{index}")
               for index, stage in enumerate(stages, 1)]
-    devices.append(dummy("md3", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
-    devices.append(device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width, bias_length,
-                          bias_fingers, "nbias", "bias", current=bias, match="bias",
-                          side="centre"))
-    for name, net, count, block in tails:
-        half = count // 2
-        for letter in "ab":
-            devices.append(device(f"{name}{letter}", "nmos", net, "ibias", "vss", "vss",
-                                  round(bias_width * half, 3), bias_length, bias_fingers * half,
-                                  "nbias", block, group=name, current=bias * half,
-                                  match="bias", side=letter))
-    devices.append(dummy("md4", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
+    tail_vds = {}
 
     # chain: stage k's a device takes the a net before it and drives its own a net, so the
     # signal inverts at every stage
@@ -199,6 +182,7 @@ def size(spec, tables, corner, sheets, extremes=()):
             need = nmos.lookup("vdss", length, vgs, max(vds, MIN_VDS), vsb, width=unit_width,
                                fingers=unit_fingers)
             saturated(spec, corner, f"stage {index} pair with a load of {load:.0f} ohm", vds, need)
+        tail_vds[f"mt{index}"] = vsb
         load = resistor_count * rppd_resistance(resistor_width, unit_length, sheet, corner["temp"])
         chain.append({"side": side_current, "units": units, "unit_width": unit_width,
                       "unit_fingers": unit_fingers, "unit_length": unit_length})
@@ -222,14 +206,6 @@ def size(spec, tables, corner, sheets, extremes=()):
                           "gm_ms": round(gm * 1e3, 4), "vgs_v": round(vgs, 4),
                           "output_common_mode_v": round(drain_cm, 4)})
         gate_nets = outputs
-    finger_of = units_row[0]["w"] / units_row[0]["ng"]
-    devices.append(dummy("md13", "nmos", round(finger_of, 3), length, "chain", "stage1", "chain"))
-    devices += units_row
-    devices.append(dummy("md14", "nmos", round(finger_of, 3), length, "chain", "stage1", "chain"))
-    unit_length = chain[0]["unit_length"]
-    devices.append(dummy("rd1", "resistor", resistor_width, unit_length, "loads", "stage1", "loads"))
-    devices += loads_row
-    devices.append(dummy("rd2", "resistor", resistor_width, unit_length, "loads", "stage1", "loads"))
 
     # PMOS-loaded pair behind the chain; an odd chain leaves its positive net on b
     positive, negative = (gate_nets[1], gate_nets[0]) if len(stages) % 2 else gate_nets
@@ -243,6 +219,35 @@ def size(spec, tables, corner, sheets, extremes=()):
     pair_vds = max(0.1, (vdd - load_vsg) - vsb)
     pair_width, _, pair_vgs = width_for(nmos, unit_current, cell["pair_gm_id"], length,
                                         finger * 2, vds=pair_vds, vsb=vsb)
+    tail_vds["m0"] = drain_cm - pair_vgs
+
+    # bias diode in the middle, the tails of the PMOS-loaded pair and the chain nested around it
+    bias_finger = round(bias_width / bias_fingers, 3)
+    devices.append(dummy("md3", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
+    devices.append(device("mb", "nmos", "ibias", "ibias", "vss", "vss", bias_width, bias_length,
+                          bias_fingers, "nbias", "bias", current=bias, match="bias",
+                          side="centre"))
+    for name, net, count, block in tails:
+        half = count // 2
+        tail_width, tail_fingers = copy_width(nmos, bias * half, bias_vgs, bias_length,
+                                              finger * 2, vds=tail_vds[name])
+        for letter in "ab":
+            devices.append(device(f"{name}{letter}", "nmos", net, "ibias", "vss", "vss",
+                                  tail_width, bias_length, tail_fingers, "nbias", block,
+                                  group=name, current=bias * half, match="bias", side=letter))
+    devices.append(dummy("md4", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
+
+    # chain pairs and their loads
+    finger_of = units_row[0]["w"] / units_row[0]["ng"]
+    devices.append(dummy("md13", "nmos", round(finger_of, 3), length, "chain", "stage1", "chain"))
+    devices += units_row
+    devices.append(dummy("md14", "nmos", round(finger_of, 3), length, "chain", "stage1", "chain"))
+    unit_length = chain[0]["unit_length"]
+    devices.append(dummy("rd1", "resistor", resistor_width, unit_length, "loads", "stage1", "loads"))
+    devices += loads_row
+    devices.append(dummy("rd2", "resistor", resistor_width, unit_length, "loads", "stage1", "loads"))
+
+    # PMOS-loaded pair
     devices.append(dummy("md1", "nmos", pair_width, length, "pair", "preamplifier", "input"))
     for index in range(units):
         letter = "abcdefgh"[index]
@@ -267,13 +272,43 @@ def size(spec, tables, corner, sheets, extremes=()):
         raise SpecError(f"{spec.path}: cells.cfd_comparator.decision_ratio: {decision:g} is drawn "
                         f"as {cross_width:g} over {diode_width:g} um, "
                         f"{cross_width / diode_width:.3f}; widen the diodes (decision_gm_id)")
-    buffer_width, buffer_fingers = fingers(diode_width * cell["buffer_ratio"], finger)
-    buffer_current = diode_current * buffer_width / diode_width
+
+    # copies of the diode loads into the decision stage at the VDS that its diodes leave them.
+    # The grid leaves a copy a few percent off side, so the decision stage and the buffer are
+    # designed for what the drawn copy carries.
+    load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
+    load_finger = round(load_width / load_fingers, 3)
+    load_vsg_drawn = diode_vgs(pmos, side, load_width, length, load_fingers)
+    decision_vgs = diode_vgs(nmos, diode_current, diode_width, length, diode_fingers)
+    copied_width, copied_fingers = copy_width(pmos, side, load_vsg_drawn, length, finger,
+                                              vds=vdd - decision_vgs)
+    for _ in range(SETTLE):
+        copied = pmos.lookup("ids", length, load_vsg_drawn, vdd - decision_vgs,
+                             width=copied_width, fingers=copied_fingers)
+        cross_current = copied * cross_width / (diode_width + cross_width)
+        diode_current = copied - cross_current
+        decision_vgs = diode_vgs(nmos, diode_current, diode_width, length, diode_fingers)
+
+    # buffer pair at the VDS that the mirror's VSG leaves it, and the mirror sized for what the
+    # drawn pair carries
+    def mirror_for(current):
+        width, count, _ = width_for(pmos, current, cell["load_gm_id"], length, finger)
+        return width, count, diode_vgs(pmos, current, width, length, count)
+
+    buffer_current = diode_current * cell["buffer_ratio"]
+    mirror_width, mirror_fingers, mirror_vsg = mirror_for(buffer_current)
+    buffer_width, buffer_fingers = copy_width(nmos, buffer_current, decision_vgs, length, finger,
+                                              vds=vdd - mirror_vsg)
+    for _ in range(SETTLE):
+        buffer_current = nmos.lookup("ids", length, decision_vgs, vdd - mirror_vsg,
+                                     width=buffer_width, fingers=buffer_fingers)
+        mirror_width, mirror_fingers, mirror_vsg = mirror_for(buffer_current)
+
     decision_finger = round(buffer_width / buffer_fingers, 3)
     devices += [
         dummy("md5", "nmos", decision_finger, length, "nlatch", "decision", "decision"),
-        device("m9", "nmos", "xa", "xb", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="a"),
-        device("m10", "nmos", "xb", "xa", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=side - diode_current, match="decision", side="b"),
+        device("m9", "nmos", "xa", "xb", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=cross_current, match="decision", side="a"),
+        device("m10", "nmos", "xb", "xa", "vss", "vss", cross_width, length, cross_fingers, "nlatch", "decision", current=cross_current, match="decision", side="b"),
         device("m7", "nmos", "xa", "xa", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="a"),
         device("m8", "nmos", "xb", "xb", "vss", "vss", diode_width, length, diode_fingers, "nlatch", "decision", current=diode_current, match="decision", side="b"),
         dummy("md6", "nmos", decision_finger, length, "nlatch", "decision", "decision"),
@@ -285,18 +320,15 @@ def size(spec, tables, corner, sheets, extremes=()):
 
     # diode loads and their copies into the decision stage, then the buffer mirror in a group
     # of its own, so that no switching drain sits beside one half of the loads
-    load_width, load_fingers, _ = width_for(pmos, side, cell["load_gm_id"], length, finger)
-    load_finger = round(load_width / load_fingers, 3)
     devices.append(dummy("md7", "pmos", load_finger, length, "pmos", "preamplifier", "loads"))
-    for name, drain, gate, block, side_name in (
-            ("m3", "pa", "pa", "preamplifier", "a"), ("m4", "pb", "pb", "preamplifier", "b"),
-            ("m5", "xa", "pa", "decision", "a"), ("m6", "xb", "pb", "decision", "b")):
-        devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", load_width, length,
-                              load_fingers, "pmos", block, current=side, match="loads",
-                              side=side_name))
+    for name, drain, gate, block, side_name, width, count, current in (
+            ("m3", "pa", "pa", "preamplifier", "a", load_width, load_fingers, side),
+            ("m4", "pb", "pb", "preamplifier", "b", load_width, load_fingers, side),
+            ("m5", "xa", "pa", "decision", "a", copied_width, copied_fingers, copied),
+            ("m6", "xb", "pb", "decision", "b", copied_width, copied_fingers, copied)):
+        devices.append(device(name, "pmos", drain, gate, "vdd", "vdd", width, length, count,
+                              "pmos", block, current=current, match="loads", side=side_name))
     devices.append(dummy("md8", "pmos", load_finger, length, "pmos", "decision", "loads"))
-    mirror_width, mirror_fingers, _ = width_for(pmos, buffer_current, cell["load_gm_id"],
-                                                length, finger)
     mirror_finger = round(mirror_width / mirror_fingers, 3)
     devices += [
         dummy("md9", "pmos", mirror_finger, length, "pmos", "buffer", "mirror"),
