@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .checks import relative_error
 from .gmid import Table, TableError
 from .kit import MOS
 from .netlist import render
@@ -13,6 +14,7 @@ from .spec import SpecError
 
 QUANTITIES = ("gm", "gds", "sid", "ids")
 INSTANCE = "xdut"
+CURRENT_TOLERANCE = 0.05    # simulated drain current against the designed one
 
 # Bias solve by Newton steps on the analog nets
 DIFFERENCE_V = 1e-5
@@ -299,9 +301,44 @@ def predict(name, cell, tables, voltages):
     return cell
 
 
+# Designed currents
+
+def current_misses(name, cell, devices, tolerance=CURRENT_TOLERANCE):
+    """Analog devices whose simulated ids lies more than tolerance from the designed current, as
+    name -> relative error; a device missing from the simulation is a miss."""
+    misses = {}
+    for item in cell["devices"]:
+        if not analog(item):
+            continue
+        designed = item["current_ua"]
+        if (isinstance(designed, bool) or not isinstance(designed, (int, float))
+                or not math.isfinite(designed) or designed <= 0):
+            raise OperatingPointError(f"{name}: {item['name']} has a designed current of "
+                                      f"{designed!r} uA")
+        try:
+            simulated = float(devices[item["name"]]["ids"])
+        except (KeyError, TypeError, ValueError):
+            misses[item["name"]] = math.inf
+            continue
+        error = relative_error(simulated * 1e6, designed)
+        if not error <= tolerance:
+            misses[item["name"]] = error
+    return misses
+
+
+def check_currents(name, cell, devices):
+    misses = current_misses(name, cell, devices)
+    if misses:
+        raise OperatingPointError(f"{name}: op current off the designed one by more than "
+                                  f"{CURRENT_TOLERANCE:.0%}: " + ", ".join(
+                                      f"{device} {error:.1%}" for device, error in misses.items()))
+
+
 def run(name, cell, spec, build):
-    """Simulate one sized cell at its operating-point corner and store the predictions in it."""
+    """Simulate one sized cell at its operating-point corner, hold every designed current to the
+    simulated one and store the predictions in the cell."""
     corner = corner_of(spec, name, cell)
     tables = {kind: Table.load(build, kind, corner["name"]) for kind in MOS}
-    voltages, _ = simulate(name, cell, corner, Path(build) / "sizing" / f"op_{name}")
+    voltages, devices = simulate(name, cell, corner, Path(build) / "sizing" / f"op_{name}")
+    check_currents(name, cell, devices)
     return predict(name, cell, tables, voltages)

@@ -12,6 +12,7 @@ from epitas import operating_point as op
 from epitas import spec as specification
 from epitas.checks import prediction_misses
 from epitas.gmid import Table
+from epitas.sizing.common import copy_width, diode_vgs
 from epitas.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -286,3 +287,107 @@ def test_resistors_are_read_without_probes():
     assert not op.mos(cell["devices"][2]) and not op.tied(cell["devices"][2])
     voltages, devices = op.read(mirror_output(), cell, "mirror")
     assert set(voltages) == {"ref", "out", "vss"} and set(devices) == {"m1", "m2"}
+
+
+# Designed currents
+
+def test_designed_currents_within_tolerance(simulated):
+    for name, cell in sized_cells().items():
+        misses = op.current_misses(name, cell, simulated[name])
+        assert not misses, f"{name}: " + ", ".join(
+            f"{device} off by {error:.1%}" for device, error in misses.items())
+
+
+def with_copy_current(ids):
+    """The mirror's op output with m2 (designed for 40 uA) carrying ids (A)."""
+    return mirror_output().replace("xm2.nsg13_hv_nmos[ids] = 4.1480597124e-05",
+                                   f"xm2.nsg13_hv_nmos[ids] = {ids:.10e}")
+
+
+def test_mirror_within_tolerance():
+    cell = mirror()
+    _, devices = op.read(mirror_output(), cell, "mirror")
+    assert op.current_misses("mirror", cell, devices) == {}
+
+
+@pytest.mark.parametrize("factor", [0.9501, 1.0499])
+def test_current_just_inside_the_tolerance_passes(factor):
+    cell = mirror()
+    _, devices = op.read(with_copy_current(40e-6 * factor), cell, "mirror")
+    assert op.current_misses("mirror", cell, devices) == {}
+    op.check_currents("mirror", cell, devices)
+
+
+@pytest.mark.parametrize("factor", [0.9499, 1.0501])
+def test_current_just_past_the_tolerance_fails(factor):
+    cell = mirror()
+    _, devices = op.read(with_copy_current(40e-6 * factor), cell, "mirror")
+    assert op.current_misses("mirror", cell, devices) == {"m2": pytest.approx(0.0501, rel=1e-6)}
+    with pytest.raises(op.OperatingPointError, match=r"more than 5%: m2 5.0%"):
+        op.check_currents("mirror", cell, devices)
+
+
+def test_current_in_the_wrong_direction_fails():
+    cell = mirror()
+    _, devices = op.read(with_copy_current(-40e-6), cell, "mirror")
+    assert op.current_misses("mirror", cell, devices) == {"m2": 2.0}
+
+
+@pytest.mark.parametrize("devices", [
+    {"m1": {"ids": 20e-6}},
+    {"m1": {"ids": 20e-6}, "m2": {}},
+    {"m1": {"ids": 20e-6}, "m2": {"ids": "41u"}},
+    {"m1": {"ids": 20e-6}, "m2": None},
+])
+def test_missing_or_garbled_simulated_current_fails(devices):
+    assert op.current_misses("mirror", mirror(), devices) == {"m2": float("inf")}
+    with pytest.raises(op.OperatingPointError, match="m2 inf%"):
+        op.check_currents("mirror", mirror(), devices)
+
+
+@pytest.mark.parametrize("designed", ["forty", 0.0, -40.0, float("nan"), True])
+def test_garbled_designed_current_fails(designed):
+    cell = mirror()
+    cell["devices"][1]["current_ua"] = designed
+    _, devices = op.read(mirror_output(), mirror(), "mirror")
+    with pytest.raises(op.OperatingPointError, match="m2 has a designed current of"):
+        op.current_misses("mirror", cell, devices)
+
+
+def test_run_stops_on_a_current_miss(monkeypatch):
+    spec = specification.load(ROOT / "spec" / "cfd.yaml")
+    cell = mirror()
+    monkeypatch.setattr(op, "simulate", lambda name, cell, corner, folder: op.read(
+        with_copy_current(42.1e-6), cell, name))
+    with pytest.raises(op.OperatingPointError, match="mirror: op current .* m2 5.2%"):
+        op.run("mirror", cell, spec, ROOT / "build")
+
+
+# A mirror copy at a higher VDS than its diode
+
+def plain(name, cell, source=None):
+    """The mirror cases as a bare subcircuit; only the comparator has a netlist template."""
+    lines = [f".subckt {name} {' '.join(cell['ports'])}"]
+    lines += [f"x{item['name']} {item['d']} {item['g']} {item['s']} {item['b']} {item['model']} "
+              f"w={item['w']:g}u l={item['l']:g}u ng={item['ng']}" for item in cell["devices"]]
+    return "\n".join([*lines, f".ends {name}", ""])
+
+
+def test_copy_sized_at_its_own_vds(tables, monkeypatch, tmp_path):
+    # The case draws the copy at twice the diode's width, which leaves out the 2 V more of VDS
+    monkeypatch.setattr(op, "render", plain)
+    spec = specification.load(ROOT / "spec" / "cfd.yaml")
+    cell = json.loads((CASES / "mirror_vds.json").read_text())
+    corner = op.corner_of(spec, "mirror", cell)
+    _, ratioed = op.simulate("mirror", cell, corner, tmp_path / "ratio")
+    assert op.current_misses("mirror", cell, ratioed).keys() == {"m2"}
+
+    diode, copy = cell["devices"]
+    vgs = diode_vgs(tables["nmos"], diode["current_ua"] * 1e-6, diode["w"], diode["l"],
+                    diode["ng"])
+    width, count = copy_width(tables["nmos"], copy["current_ua"] * 1e-6, vgs, copy["l"], 4.0,
+                              vds=cell["operating_point"]["ports"]["out"]["v"])
+    assert width < copy["w"]
+    copy.update(w=width, ng=count)
+    _, sized = op.simulate("mirror", cell, corner, tmp_path / "sized")
+    assert op.current_misses("mirror", cell, sized) == {}
