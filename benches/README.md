@@ -1,0 +1,89 @@
+# Benches
+
+Every bench is an ngspice deck that `signoff run signoff/cfd.toml` simulates on the RC-extracted
+cell at each corner. All of them run under `.option klu` (set once in `[spice]` of
+`signoff/cfd.toml`), because KLU suits the many small nodes of an extracted RC network. Each
+bench takes its step and length from a reference run at tt with a 2 ps step (or, for a DC
+transfer, a 0.05 uV step), and the table keeps the measured CPU of one run beside the figures it
+prints.
+
+CI is held to 100 minutes of summed CPU and 10 minutes of serial path (*Epitas architecture*,
+section *Simulation budget*), and the extracted benches take most of it. A bench that would break
+that envelope is redesigned before it lands.
+
+| Bench | Deck | Cell | Analysis | Runs in CI | CPU per run, extracted (s) | CPU per run, schematic (s) | Prints |
+|---|---|---|---|---|---|---|---|
+| comparator | `comparator.sp` | cfd_comparator | two copies, 20 ns at a 20 ps step | 3 | 4.1 / 4.2 / 4.2 | 1.6 | delay_slow_ns, delay_fast_ns, delay_spread_ps, supply_ua |
+| comparator_threshold | `comparator_threshold.sp` | cfd_comparator | DC transfer, -1 to +1 mV at 10 uV | 3 | 0.7 / 0.8 / 1.2 | 0.4 | set_threshold_mv |
+
+CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
+decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
+work (extraction, LVS, the deck set-up) comes on top and is part of the CI figure in each closing
+note.
+
+## Choice of step and window
+
+The comparator bench used to hold three copies for 120 ns at a 10 ps step, only so that a creep of
+0.02 mV/ns could reach the set threshold. It took 219 s of CPU a corner on the extracted cell with
+the default solver and 62 s with KLU. It is now two benches.
+
+The delay copies are released at 2 ns and their ramps cross zero at 11.56 ns, so 20 ns leaves
+twice the slowest delay after the crossing. On the extracted cell at tt (after the mirror copies
+were resized):
+
+| Step | delay_slow_ns | delay_fast_ns | delay_spread_ps | CPU (s) |
+|---|---|---|---|---|
+| 2 ps (reference) | 4.00869 | 3.87382 | 134.875 | 31.6 |
+| 20 ps (kept) | 4.00910 | 3.87433 | 134.771 | 4.1 |
+
+The tolerance was 2 ps on each delay and 3 ps on the spread. Before the resizing, on the same
+window, 10 ps and 20 ps gave the delays within 0.1 and 0.4 ps of the reference, and 50 ps missed
+by 3.1 ps. The new deck (20 ns, 20 ps) against the old one (120 ns, 10 ps), both under KLU, moved
+the spread by 0.06, 0.07 and 0.09 ps at tt, ss_hot and ff_cold.
+
+The set threshold comes from a DC transfer with the latch released, read where the inverter output
+`s` crosses vdd/2. At tt a 10 uV step gives 0.0164 mV against 0.0168 mV with a 0.05 uV step, inside
+the tolerance of 0.02 mV. A 50 uV step missed the reference by 0.014 mV and was not taken.
+
+The old creep figure held the creep's lag. Three creeps from -0.1 mV on the extracted cell at tt,
+before the resizing, gave 0.1815, 0.0618 and 0.0212 mV at 0.02, 0.005 and 0.00125 mV/ns. The lag
+falls as the rate to the power 0.78, and a fit of that form puts the zero-rate threshold at
+0.0003 mV, against 0.0043 mV from the DC transfer of the same netlist (0.0027 mV at a 0.05 uV
+step). The 0.19 mV that the old bench printed was almost all lag.
+
+## KLU against the default solver
+
+The old comparator bench (three copies, 120 ns, 10 ps step) on the extracted cell, before the
+mirror copies were resized, run by `signoff sim` with and without `klu`:
+
+| Corner | Solver | delay_slow_ns | delay_fast_ns | delay_spread_ps | set_threshold_mv | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | default | 3.86632 | 3.72546 | 140.854 | 0.187864 | |
+| tt | KLU | 3.86629 | 3.72543 | 140.863 | 0.187864 | |
+| ss_hot | default | 4.30851 | 4.18283 | 125.679 | 0.223919 | |
+| ss_hot | KLU | 4.30849 | 4.18281 | 125.679 | 0.223919 | |
+| ff_cold | default | 3.58574 | 3.44278 | 142.960 | 0.182735 | |
+| ff_cold | KLU | 3.58568 | 3.44272 | 142.960 | 0.182735 | |
+| all three | default | | | | | 656 |
+| all three | KLU | | | | | 186 |
+
+The CPU is the user time of the whole `signoff sim` command over the three corners, about 219 s
+and 62 s a corner.
+
+On the new delay bench at tt the default solver takes 12.7 s and KLU 4.1 s, with the spread
+0.01 ps apart.
+
+## Cost of what is to come
+
+| Run | Schematic (s) | Extracted (s) | Factor |
+|---|---|---|---|
+| comparator bench as split, tt, KLU | 1.62 | 4.11 | 2.5 |
+| old comparator bench (three copies, 120 ns), tt, KLU | 19.7 | 62 | 3.1 |
+| 1.5 us, one comparator, quiet input, 1 ns step | 1.08 | 2.79 | 2.6 |
+| 1.5 us, one comparator, seeded trrandom of 0.7 mV at a 1 ns step through a 250 MHz pole | 6.64 | 16.9 | 2.5 |
+
+The noisy run costs about six times the quiet one, so noise belongs only in the windows that
+decide. The last two rows ran the comparator with its latch released and a differential input of
+`trrandom(2 1n 0 0.7m)` behind a 637 ohm and 1 pF pole, at tt under KLU, before the mirror copies
+were resized. The plan's estimates used a factor of 2.9 from extraction and 7.9 s for the noisy
+schematic run; these runs give 2.5 to 3.1 and 6.6 s.
