@@ -16,8 +16,10 @@ On a fresh machine two commands do all the set-up:
     make check    # the test command: the build above, pytest, and signoff run signoff/cfd.toml
 
 `make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
-runs the comparator's own bench at the three corners on the extracted cell, with the per-node
-spread and the hand calculation; `signoff run` runs the same bench as two stretch rows. `make picture`
+runs the comparator's own benches (delays, and the set threshold from a DC transfer) at the three
+corners on the extracted cell, with the per-node spread and the hand calculation; `signoff run`
+judges the same benches as two stretch rows. `benches/README.md` gives each bench's step, window
+and CPU. `make picture`
 renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colours.
 
 | Step | Command | Output |
@@ -27,7 +29,7 @@ renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colo
 | netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
 | GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds` |
-| comparator bench | `epitas characterise [--schematic]` | a table of figures at the three corners |
+| comparator benches | `epitas characterise [--schematic]` | a table of figures at the three corners |
 | pair balance | `epitas balance [--netlist FILE] [--json]` | a table of both halves of every differential pair, from `signoff extract` |
 
 The design inputs are in `spec/cfd.yaml`. The limits are never retyped there: they are read from the

@@ -53,8 +53,18 @@ The chain's currents follow from the probe on the schematic that the review reco
 100 uA), with two changes found while sizing. Stages 2 and 3 take 120 uA at a gain of 4, because
 their lower load resistance shortens the recovery of the later stages, which dominate. The
 PMOS-loaded pair takes 40 uA instead of 80, which made the stages behind the chain slower than the
-chain's spread and took about 85 ps off the schematic spread at tt. The supply stays at 490 uA, under
-the 600 uA of the comparator budget.
+chain's spread and took about 85 ps off the schematic spread at tt. The supply is 456 uA at tt,
+under the 600 uA of the comparator budget.
+
+Every mirror copy is sized at its own VDS. The diode sets the gate voltage at its current, and the
+copy's width is then found from the tables at that gate voltage and at the drain voltage that the
+copy will see (the tails at the sources of their pairs, m5 and m6 at vdd less the decision diodes'
+VGS, m11 and m12 at vdd less the buffer mirror's VSG). Sized at the diode's VDS, as before, the
+copies carried 5 to 20 % more than designed, because of channel-length modulation at their higher
+VDS. Where the 0.5 um grid cannot draw the exact width (m5 and m6 would need 2.41 um), the stages
+behind the copy are designed for what the drawn copy carries. `epitas size` runs an `op` at tt
+and stops if any designed branch current misses it by more than 5 %. Every one now lands within
+1 %.
 
 The table below gives each node's lag behind the input's zero crossing on the slow ramp less its lag
 on the fast one, in ps, so each row is the spread accumulated up to that node. It comes from `epitas
@@ -63,12 +73,12 @@ pair and the decision stage and falls again at the buffer.
 
 | Node | Schematic tt | ss_hot | ff_cold | Extracted tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| c1a / c1b | 18.5 | 14.1 | 19.2 | 23.4 | 12.7 | 26.0 |
-| c2a / c2b | 68.6 | 53.0 | 68.9 | 129.5 | 97.7 | 130.1 |
-| c3a / c3b | 128.3 | 101.9 | 125.1 | 188.6 | 158.2 | 183.9 |
-| pa / pb | 125.5 | 51.7 | 129.1 | 199.6 | 105.9 | 197.9 |
-| xa / xb | 130.3 | 115.9 | 127.5 | 190.5 | 167.8 | 189.6 |
-| ob | 93.8 | 106.4 | 93.4 | 142.5 | 130.8 | 142.5 |
+| c1a / c1b | 19.0 | 14.3 | 19.7 | 23.8 | 12.8 | 26.3 |
+| c2a / c2b | 66.4 | 52.0 | 66.7 | 126.9 | 95.7 | 127.4 |
+| c3a / c3b | 126.3 | 98.0 | 124.5 | 186.8 | 155.4 | 182.0 |
+| pa / pb | 113.3 | 38.2 | 126.3 | 185.9 | 88.0 | 196.7 |
+| xa / xb | 122.6 | 106.8 | 127.3 | 181.3 | 158.8 | 191.1 |
+| ob | 90.6 | 105.8 | 97.6 | 135.0 | 124.9 | 146.3 |
 
 ## Decision stage
 
@@ -119,7 +129,7 @@ share. These figures were computed for stage-1 units of 4 x 5.5 um a side; the u
 The picture is rendered from the GDS by `make picture` (`layout/picture.py`, KLayout with the kit's
 layer colours).
 
-The cell is 46.1 x 73.2 um (3440 um^2 in `signoff run`) and has six rows, from the bottom: the bias
+The cell is 46.7 x 73.2 um (3417 um^2 in `signoff run`) and has six rows, from the bottom: the bias
 mirror with every tail, the chain's pairs, the chain's loads, the PMOS-loaded pair, the decision
 stage with the buffer pair and the NMOS logic, and every PMOS in one n-well. A p+ tap strip runs
 across the cell under the loads, because the loads row would otherwise lie more than 20 um from a
@@ -156,20 +166,22 @@ LVS merges series rppd units, so they are left out.
 | c1a / c1b | 15.72 / 13.70 | 1.74 / 1.66 | 0 |
 | c2a / c2b | 11.61 / 12.02 | 1.49 / 1.51 | 0 |
 | c3a / c3b | 13.67 / 14.62 | 3.33 / 3.78 | 0 |
-| pa / pb | 6.33 / 6.71 | 1.27 / 0.72 | 0 |
-| xa / xb | 12.73 / 12.45 | 4.45 / 5.22 | ob 0.74 / 0.04, m 0.14 / 0.55 |
+| pa / pb | 6.30 / 6.67 | 1.25 / 0.71 | 0 |
+| xa / xb | 12.19 / 11.91 | 4.13 / 4.89 | ob 0.73 / 0.04, m 0.14 / 0.53 |
 
 The buffer couples to one half of the decision stage through its own devices: the drain stub of
 m12 (`ob`) runs beside its gate stub (`xa`), and that of m11 (`m`) beside its gate stub (`xb`). The
-worst difference is now 0.71 fF, to `ob`, against 0.48 fF before the decision diodes were resized.
+worst difference is 0.70 fF, to `ob`, against 0.48 fF before the decision diodes were resized.
 
 ### Wiring of the chain
 
-The plan asks for at most 5 fF of wiring on each chain node, because it expected 13 ps of spread
-for every fF on each node. The layout misses that by about three times, and the spread still meets
-its rows with room: the chain's nodes carry about 80 fF in all and the extracted spread at tt is
-47 ps above the schematic one, under 1 ps per fF. The attempts, each built, extracted with
-`signoff extract` and measured with `net_capacitance`, in fF:
+The first plan asked for at most 5 fF of wiring on each chain node, because it expected 13 ps of
+spread for every fF on each node. Five layouts missed that by about three times, and the spread
+still met its row with room. The chain's nodes carry about 80 fF in all, and the extracted spread
+at tt lies 47 ps above the schematic one, under 1 ps per fF. The 5 fF target is therefore
+withdrawn, and the spread itself, held by the stretch row comparator_delay_spread after RC
+extraction at every corner, is the target. The attempts, each built, extracted with `signoff
+extract` and measured with `net_capacitance`, in fF:
 
 | Attempt | Change | c1a / c1b | c2a / c2b | c3a / c3b | pa / pb |
 |---|---|---|---|---|---|
@@ -181,50 +193,62 @@ its rows with room: the chain's nodes carry about 80 fF in all and the extracted
 
 The largest part of c1a is its coupling to the stage's own source net `t1` (5.4 fF in attempt 1),
 which runs beside the drains in the devices and through the channel. The rest is the channel
-itself: about fifteen tracks share it, so each stub crosses several levels. A channel with fewer
-nets, for instance the tails on their own level below the chain row, is the next thing to try.
-Attempt 5 leaves 2.0 fF of difference between c1a and c1b, which delays both halves alike on a
-differential ramp to first order.
+itself: about fifteen tracks share it, so each stub crosses several levels. Attempt 5 leaves
+2.0 fF of difference between c1a and c1b, which delays both halves alike on a differential ramp
+to first order.
 
 ## Characterisation
 
-The comparator bench (`benches/comparator.sp`) is a `[[bench]]` of `signoff/cfd.toml`. `signoff
-run` simulates it on the RC-extracted cell at every corner and judges two stretch rows:
-comparator_delay_spread (at most 250 ps) and comparator_set_threshold (within +-0.5 mV). The bench
-sets its own common mode (vdd - 0.5 V), bias (20 uA) and slopes, and a test holds them equal to
-`input_drop_v`, `bias_ua` and `slopes_mv_ns` of the specification. It has three copies of the cell.
-Two get differential ramps at 6.75 and 67.5 mV/ns, each starting 1.56 ns times its slope below zero,
-which is where the CFD's lobe sits. The third gets a creep of 0.02 mV/ns from -0.6 mV for the set
-threshold. The creep adds its slope times the delay, about 0.06 mV, which is left in the figure.
-Delays run from the ramp's zero crossing to `out` at vdd/2.
+Two benches of `signoff/cfd.toml` hold the comparator's own targets, and `signoff run` simulates
+both on the RC-extracted cell at every corner, under `.option klu`. They judge two stretch rows:
+comparator_delay_spread (at most 230 ps, the comparator's share of the walk) and
+comparator_set_threshold (within +-0.5 mV). Each bench sets its own common mode (vdd - 0.5 V) and
+bias (20 uA), and a test holds them and the slopes equal to `input_drop_v`, `bias_ua` and
+`slopes_mv_ns` of the specification.
+
+The delay bench (`benches/comparator.sp`) has two copies of the cell, released at 2 ns. They get
+differential ramps at 6.75 and 67.5 mV/ns, each starting 1.56 ns times its slope below zero, which
+is where the CFD's lobe sits, and crossing zero at 11.56 ns. Delays run from the ramp's zero
+crossing to `out` at vdd/2, and the run ends at 20 ns with a 20 ps step. The threshold bench
+(`benches/comparator_threshold.sp`) sweeps the differential input of one released copy from -1 to
++1 mV in 10 uV steps and reads the input at which the inverter output `s` crosses vdd/2. The
+latch itself is bistable while `s` is low, so the DC transfer is read ahead of it. The earlier
+bench found the threshold with a creep of 0.02 mV/ns, and its 0.19 mV was almost all the creep's
+lag. The step, the window and the comparison with the creep are given with the CPU of each run in
+`benches/README.md`.
 
 | Figure | Target | Extracted tt | ss_hot | ff_cold | Schematic tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| delay at 6.75 mV/ns (ns) | | 3.87 | 4.31 | 3.59 | 2.76 | 3.06 | 2.60 |
-| delay at 67.5 mV/ns (ns) | | 3.73 | 4.18 | 3.44 | 2.67 | 2.96 | 2.51 |
-| delay spread (ps) | 250 at tt, 300 elsewhere | 141 | 126 | 143 | 94 | 105 | 95 |
-| set threshold at the input (mV) | +-0.5 | 0.19 | 0.22 | 0.18 | 0.23 | 0.26 | 0.23 |
-| same, at the ZCD input (mV) | +-0.1 | 0.04 | 0.04 | 0.04 | 0.05 | 0.05 | 0.05 |
-| quiescent supply current (uA) | 600 at tt | 489 | 474 | 506 | 490 | 475 | 507 |
-| chain wiring, largest node (fF) | 5 | 15.7 | same | same | | | |
+| delay at 6.75 mV/ns (ns) | | 4.01 | 4.47 | 3.72 | 2.88 | 3.21 | 2.72 |
+| delay at 67.5 mV/ns (ns) | | 3.87 | 4.35 | 3.57 | 2.79 | 3.10 | 2.62 |
+| delay spread (ps) | 230 | 134.8 | 121.3 | 147.6 | 92.3 | 106.3 | 100.6 |
+| set threshold at the input (mV) | +-0.5 | 0.016 | 0.015 | 0.033 | 0.091 | 0.094 | 0.106 |
+| same, at the ZCD input (mV) | +-0.1 | 0.003 | 0.003 | 0.007 | 0.018 | 0.019 | 0.021 |
+| quiescent supply current (uA) | 600 at tt | 456 | 441 | 473 | 457 | 442 | 475 |
 
 The extracted columns come from `signoff run signoff/cfd.toml` (the spec check's comparator runs)
-and the schematic columns from `epitas characterise --schematic`, both at the commit that closes
-the preamplifier-chain issue. The op of the extracted cell at ff_cold stops on a singular matrix at
-a link between two rppd units unless ngspice adds a shunt to ground at every node, so
-`signoff/cfd.toml` and `epitas characterise` set `rshunt=1e15`. That value moves the tt delays by
-under 3 ps, while 1e12 moved them by 60 ps.
+and the schematic columns from `epitas characterise --schematic`, both at the commit that sized
+the mirror copies at their own VDS. That change lowered the tails' currents by about 6 % to their
+designed values and the supply by 33 uA, and it raised every delay by about 0.14 ns. The spread
+moved by -6, -4 and +5 ps at tt, ss_hot and ff_cold. The fastest delay of the comparator as built is
+now 3.57 ns (ff_cold, 67.5 mV/ns), against the 3.44 ns that *Epitas architecture* quotes.
 
-`make characterise` runs the same bench on the extracted netlist, adds the reset latch's
+The op of the extracted cell at ff_cold stops on a singular matrix at a link between two rppd
+units unless ngspice adds a shunt to ground at every node, so `signoff/cfd.toml` and `epitas
+characterise` set `rshunt=1e15`. That value moves the tt delays by under 3 ps, while 1e12 moved
+them by 60 ps.
+
+`make characterise` runs the same benches on the extracted netlist, adds the reset latch's
 regeneration case and the per-node crossings above, and compares the regeneration with a hand
-calculation. Its delays, spread, threshold and supply agree with the `signoff run` figures to the
-digits shown. The regeneration target of the reset latch is withdrawn, because the latch switches
-on a rail-to-rail edge after the inverter and adds a constant delay and no walk.
+calculation. The regeneration copy shares the delay bench's transient, which moves the spread by
+up to 0.2 ps against the `signoff run` figures. The regeneration target of the reset latch is
+withdrawn, because the latch switches on a rail-to-rail edge after the inverter and adds a
+constant delay and no walk.
 
 | Figure | Extracted tt | ss_hot | ff_cold | Schematic tt |
 |---|---|---|---|---|
-| regeneration time constant, simulated (ps) | 62.4 | 98.5 | 46.5 | 43.1 |
-| regeneration time constant, hand calculation (ps) | 48.4 | 76.2 | 35.8 | 28.9 |
+| regeneration time constant, simulated (ps) | 60.5 | 95.5 | 44.7 | 42.5 |
+| regeneration time constant, hand calculation (ps) | 47.4 | 74.7 | 35.1 | 28.9 |
 
 The regeneration time constant is fitted to the growth of q - qb from 20 to 200 mV. The hand
 calculation takes the reset latch at its trip point (both nodes tied in an `op`) and divides the
@@ -239,11 +263,8 @@ current also against the branch currents that the sizing predicts, the chain's l
 
 ## Open points
 
-- The chain nodes carry 12 to 16 fF of wiring against the 5 fF of the plan (five attempts above).
-  The spread rows are met anyway, so this stays in the comparator's pending row as a layout target.
-- The buffer's coupling to the decision stage is now 0.71 fF of difference (`ob` to `xa` and `xb`),
+- The buffer's coupling to the decision stage is 0.70 fF of difference (`ob` to `xa` and `xb`),
   over the 0.5 fF that the first layout reached.
-- The set threshold, 0.18 to 0.22 mV at the input and 0.04 mV at the ZCD input, meets the
+- The set threshold, 0.015 to 0.033 mV at the input and under 0.01 mV at the ZCD input, meets the
   comparator's target. The zcd_offset row needs the difference amplifier, which is not built yet.
-- The mirror copies carry more than the sizing asks, because it sizes each copy at its diode's
-  current and leaves out channel-length modulation at the copy's higher VDS.
+- The comparator's idle current, which holds it low while `rst` is high, is not built yet.
