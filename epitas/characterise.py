@@ -25,7 +25,7 @@ DELAY_FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "regenerat
                  "supply_ua")
 BENCH_PARAMS = {BENCH: ("vcm", "ibias", "slow", "fast", "lead"),
                 THRESHOLD_BENCH: ("vcm", "ibias")}
-# ngspice stops on a singular matrix in the extracted cell at ff_cold without it, as in signoff/cfd.toml
+# as signoff/cfd.toml runs the benches; KLU needs the shunt to converge on the extracted cell
 OPTIONS = ".option rshunt=1e15 klu"
 TRIP_DEVICES = {"gate_on_out": ("m22", "m24"), "drain_on_out": ("m18", "m19", "m20"),
                 "driven_by_qb": ("m18", "m20")}

@@ -233,11 +233,6 @@ designed values and the supply by 33 uA, and it raised every delay by about 0.14
 moved by -6, -4 and +5 ps at tt, ss_hot and ff_cold. The fastest delay of the comparator as built is
 now 3.57 ns (ff_cold, 67.5 mV/ns), against the 3.44 ns that *Epitas architecture* quotes.
 
-The op of the extracted cell at ff_cold stops on a singular matrix at a link between two rppd
-units unless ngspice adds a shunt to ground at every node, so `signoff/cfd.toml` and `epitas
-characterise` set `rshunt=1e15`. That value moves the tt delays by under 3 ps, while 1e12 moved
-them by 60 ps.
-
 `make characterise` runs the same benches on the extracted netlist, adds the reset latch's
 regeneration case and the per-node crossings above, and compares the regeneration with a hand
 calculation. The regeneration copy shares the delay bench's transient, which moves the spread by
@@ -261,6 +256,50 @@ gate-drain overlap and the series resistance of the PMOS stack. The test suite r
 at tt on the schematic and measures each figure again from the waveforms of that run, and the supply
 current also against the branch currents that the sizing predicts, the chain's loads included.
 
+## A node held by leakage
+
+Both `signoff/cfd.toml` and `epitas characterise` set `rshunt=1e15`, because KLU does not
+converge on the extracted cell without a shunt on the kit models' internal nodes. Without it the
+op at ff_cold fails gmin and source stepping, and the tt transient stops on "timestep too small".
+The default solver converges at every corner without one. The singular-matrix message that KLU
+prints names a different node from run to run (an rppd link, a piece of `xb`, a PSP internal
+node), so it points at where the factorisation stopped and not at a weak node.
+
+The shunt moves the delays because of `pa`. At the bench's DC start the input sits at -1.56 ns
+times the slope, and the chain sends the whole 40 uA tail of the PMOS-loaded pair to `pb`. The
+diode m3 then carries about 0.2 pA at tt and a few fA at ff_cold, and `pa` rests where leakage
+puts it, 56 mV below vdd at tt. Any shunt competes with that current. Runs with explicit 1e12 ohm
+resistors on halves of the node list found `pa` alone (its pieces in each copy) and the internal
+nodes of the devices on it. 1e15 against 1e16 ohm moves the fast delay by 2.1 ps at tt and
+9.9 ps at ff_cold, and `tests/test_shunt.py` holds this as a listed miss.
+
+The real channel has the same weakness. While the idle current holds the chain, `pa` drifts
+towards vdd on leakage, so the comparator's delay would depend on how long ago it last switched.
+A small bleed from `pa` and `pb` to vss fixes the level. As a probe, ideal current sources were
+added inside a copy of the extracted netlist, under KLU with `rshunt=1e15`:
+
+| Bleed from pa and pb | Spread tt (ps) | ss_hot (ps) | ff_cold (ps) | Fast delay, 1e15 against 1e16 at tt (ps) |
+|---|---|---|---|---|
+| none | 134.8 | 121.3 | 147.6 | 2.1 |
+| 20 nA | 182.7 | | 172.7 | 0.0 |
+| 100 nA | 188.0 | | 176.6 | 0.0 |
+| 300 nA | 192.5 | | 180.3 | 0.0 |
+| 500 nA | 195.0 | 238.9 | 182.2 | |
+| 1 uA | 198.4 | | 185.1 | 0.0 |
+
+Any bleed makes the figures independent of the shunt, and it raises the spread by about 50 ps,
+to 239 ps at ss_hot with 500 nA, past the 230 ps row. The spread of 121 to 148 ps in the table
+above is therefore flattered by the starved diode. A bleed drawn in silicon (a long NMOS copy of
+the bias) and the spread it costs go with the comparator's idle current, which holds the chain in
+the same state while the channel is idle.
+
+The extracted netlist also holds 14 floating pieces named `net_X_30_93`, one for each rppd unit
+of the loads row (the two dummies included). Each is the unit's PolyRes body, named by its lower
+left corner at y = 30.93 um. Magic extracts the body as a node of its own, and the kit's rppd
+subcircuit has only its two heads and the substrate as terminals, so the body keeps only its
+capacitors (about 1.2 fF to vss). The model already carries that capacitance, and nothing in the
+layout is open, so the pieces are left as they are.
+
 ## Open points
 
 - The buffer's coupling to the decision stage is 0.70 fF of difference (`ob` to `xa` and `xb`),
@@ -268,3 +307,5 @@ current also against the branch currents that the sizing predicts, the chain's l
 - The set threshold, 0.015 to 0.033 mV at the input and under 0.01 mV at the ZCD input, meets the
   comparator's target. The zcd_offset row needs the difference amplifier, which is not built yet.
 - The comparator's idle current, which holds it low while `rst` is high, is not built yet.
+- `pa` rests on leakage at the bench's DC start, which sets the delays by a few ps and flatters
+  the spread by about 50 ps (*A node held by leakage* above).
