@@ -287,7 +287,7 @@ added inside a copy of the extracted netlist, under KLU with `rshunt=1e15`:
 | 500 nA | 195.0 | 238.9 | 182.2 | |
 | 1 uA | 198.4 | | 185.1 | 0.0 |
 
-Any bleed makes the figures independent of the shunt, and it raises the spread by 35 to 105 ps,
+Any bleed makes the figures independent of the shunt, and it raises the spread by 25 to 118 ps,
 to 214 ps at ss_hot with only 20 nA and to 239 ps with 500 nA, past the 230 ps row. The spread of 121 to 148 ps in the table
 above is therefore flattered by the starved diode. A bleed drawn in silicon (a long NMOS copy of
 the bias) and the spread it costs go with the comparator's idle current, which holds the chain in
@@ -308,4 +308,4 @@ layout is open, so the pieces are left as they are.
   comparator's target. The zcd_offset row needs the difference amplifier, which is not built yet.
 - The comparator's idle current, which holds it low while `rst` is high, is not built yet.
 - `pa` rests on leakage at the bench's DC start, which sets the delays by a few ps and flatters
-  the spread by 35 to 105 ps (*A node held by leakage* above).
+  the spread by 25 to 118 ps (*A node held by leakage* above).
