@@ -241,8 +241,9 @@ def extracted_netlist():
 
 # Decks
 
-def corner_header(corner, title, settings=None):
-    """Models, temperature and vdd; the common mode and bias too, for a deck that has none."""
+def corner_header(corner, title, settings=None, options=OPTIONS):
+    """Models, options, temperature and vdd; the common mode and bias too, for a deck that has
+    none."""
     vdd = corner["vdd"]
     params = f".param vdd={vdd:.6g}"
     if settings is not None:
@@ -251,7 +252,7 @@ def corner_header(corner, title, settings=None):
     return "\n".join([
         f"* {title}",
         spice.corner_libs(corner["process"], corner["res"], corner["cap"]),
-        OPTIONS,
+        options,
         f".temp {corner['temp']}",
         params,
     ])

@@ -276,6 +276,13 @@ def test_missing_or_garbled_bench_parameters_fail(spec, text, message):
         characterise.check_bench(text, characterise.bench_settings(spec))
 
 
+def test_bench_without_end_fails(spec, monkeypatch):
+    bench = CASES / "bench_no_end.sp"
+    monkeypatch.setitem(characterise.BENCH_PARAMS, bench, ("vcm", "ibias"))
+    with pytest.raises(SpecError, match="does not end with .end"):
+        characterise.bench_body(bench, characterise.bench_settings(spec))
+
+
 def test_command_errors_reach_the_user(tmp_path, capsys):
     assert cli.main(["--spec", str(CASES / "nothing.yaml"), "characterise"]) == 2
     assert capsys.readouterr().err.startswith("epitas: ")

@@ -8,27 +8,20 @@ from epitas import characterise, spice
 from epitas import spec as specification
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps")
 LIMIT_PS = 1.0
 SHUNTS = (1e15, 1e16)
 TO_PS = {"ns": 1e3, "ps": 1.0}
 
 
-def shunt_deck(bench, corner, netlist, rshunt):
-    """The bench as signoff runs it at one corner, under KLU and the given rshunt."""
-    lines = bench.rstrip().splitlines()
-    if len(lines) < 3 or lines[-1].strip().lower() != ".end":
-        raise ValueError("the bench needs a title line, a body and .end")
-    params = "".join(f" {name}={value}" for name, value in corner["params"].items())
+def shunt_deck(corner, netlist, settings, rshunt):
+    """The delay bench at one corner, under KLU and the given rshunt."""
+    options = f".option klu rshunt={rshunt:g}"
     return "\n".join([
-        f"* {characterise.CELL} bench at {corner['name']}, rshunt={rshunt:g}",
-        spice.corner_libs(corner["process"], corner["res"], corner["cap"]),
-        f".option klu rshunt={rshunt:g}",
-        f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g}{params}",
+        characterise.corner_header(corner, f"{characterise.CELL} bench, rshunt={rshunt:g}",
+                                   options=options),
         f".include {netlist}",
-        *lines[1:-1],
+        *characterise.bench_body(characterise.BENCH, settings),
         ".end",
     ])
 
@@ -98,38 +91,35 @@ def test_missing_or_garbled_figures_fail(first, second, names, message):
 
 # Deck
 
-TT = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "vdd": 3.3, "temp": 27.0,
-      "params": {"vref": 0.5}}
+TT = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "vdd": 3.3, "temp": 27.0}
 
 
-def test_deck_holds_the_corner_the_solver_and_the_whole_bench():
-    bench = characterise.BENCH.read_text()
-    deck = shunt_deck(bench, TT, "cell.spice", 1e16)
+@pytest.fixture(scope="module")
+def settings():
+    return characterise.bench_settings(specification.load(ROOT / "spec" / "cfd.yaml"))
+
+
+def test_deck_holds_the_corner_the_solver_and_the_whole_bench(settings):
+    deck = shunt_deck(TT, "cell.spice", settings, 1e16)
     assert ".option klu rshunt=1e+16\n" in deck
     assert ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ" in deck
-    assert ".temp 27\n.param vdd=3.3 vref=0.5\n.include cell.spice\n" in deck
-    body = bench.rstrip().splitlines()[1:-1]
+    assert ".temp 27.0\n.param vdd=3.3\n.include cell.spice\n" in deck
+    body = characterise.BENCH.read_text().rstrip().splitlines()[1:-1]
     assert "\n".join(body) in deck
     assert deck.count("\n.end") == 1 and deck.endswith(".end")
-
-
-def test_bench_without_end_fails():
-    with pytest.raises(ValueError, match=r"\.end"):
-        shunt_deck((CASES / "bench_no_end.sp").read_text(), TT, "cell.spice", 1e15)
 
 
 # Extracted comparator at tt
 
 @pytest.fixture(scope="module")
-def shunted_runs(tmp_path_factory):
+def shunted_runs(settings, tmp_path_factory):
     netlist = characterise.extracted_netlist()
     limits = specification.load_limits(ROOT / "signoff" / "cfd.limits.toml")
     corner = next(corner for corner in specification.corners(limits) if corner["name"] == "tt")
-    bench = characterise.BENCH.read_text()
     folder = tmp_path_factory.mktemp("shunt")
 
     def run(rshunt):
-        deck = shunt_deck(bench, corner, netlist, rshunt)
+        deck = shunt_deck(corner, netlist, settings, rshunt)
         return spice.run(deck, folder / f"{rshunt:g}", name="comparator", figures=FIGURES).figures
 
     with ThreadPoolExecutor(max_workers=len(SHUNTS)) as pool:
