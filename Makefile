@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 EPITAS := $(PY) -m epitas.cli
 SPEC ?= spec/cfd.yaml
-CELLS := cfd_comparator
+CELLS := cfd_comparator cfd_follower cfd_attenuator cfd_filter
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the Python that has the klayout module
 PYTHON_EXE ?= python3
@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHON_EXE
 
-.PHONY: all venv gmid size netlist cells layout gds picture test signoff check characterise clean
+.PHONY: all venv gmid size netlist cells layout gds picture test signoff check characterise crossing clean
 
 all: gds
 
@@ -65,6 +65,10 @@ signoff: gds
 
 characterise: gds
 	$(EPITAS) --spec $(SPEC) characterise
+
+# no prerequisites: the crossing_formula_swap fault runs it in a copy whose tables are built
+crossing:
+	$(EPITAS) --spec $(SPEC) crossing
 
 check: test signoff
 

@@ -29,6 +29,8 @@ def build_parser():
     characterise.add_argument("--schematic", action="store_true",
                               help="the netlist in cells/, not the extracted cell")
 
+    commands.add_parser("crossing", help="linear-ramp crossing of the sized network at every corner")
+
     balance = commands.add_parser("balance", help="capacitance of both halves of each differential pair")
     balance.add_argument("--netlist", default=None,
                          help="extracted netlist (default build/extracted/cfd_comparator.spice)")
@@ -56,6 +58,9 @@ def main(argv=None):
         elif args.command == "characterise":
             from . import characterise
             characterise.main(args)
+        elif args.command == "crossing":
+            from . import crossing
+            crossing.main(args)
         elif args.command == "balance":
             from . import balance
             balance.main(args)

@@ -16,7 +16,9 @@ from .spec import SpecError, corners as limit_corners, load_limits
 from .spice import SpiceError, corner_libs, run
 
 # PSP reports these as magnitudes for both polarities. sfl is the flicker noise density at 1 Hz.
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss", "sid", "sfl")
+# cgg, cgs and cgd are intrinsic; cgdol is the gate-drain overlap, which PSP keeps apart and which
+# sets a source follower's input capacitance.
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgdol", "vth", "vdss", "sid", "sfl")
 PER_WIDTH = frozenset(QUANTITIES) - {"vth", "vdss"}
 
 # Current, gds and noise span decades and cgg goes as L, so these are interpolated as logarithms

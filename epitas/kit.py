@@ -68,3 +68,42 @@ def rppd_length(resistance, width, sheet):
     if body <= 0:
         raise ValueError(f"{resistance:g} ohm is below the heads of a {width:g} um rppd")
     return body * (width + RPPD_WIDTH_GAIN_UM) / sheet
+
+
+# cap_cmim, after the kit's cap_cmim subcircuit and cmim_core card (capacitors_mod.lib):
+# C = carea w l + CJSW 2 (w + l) with w and l in um, and TC1, TC2 from 27 C
+CMIM = "cap_cmim"
+CMIM_PERIMETER_F_UM = 40e-18
+CMIM_TC1 = 3.6e-6
+CMIM_TC2 = 2e-9
+CMIM_TNOM = 27.0
+CMIM_SIDE_UM = (2.0, 30.0)         # least and greatest side that the kit's Magic generator draws
+CAREA = re.compile(r"^\s*\.param\s+cap_carea\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def cmim_area(cap, corner_lib):
+    """Area capacitance (F/um^2) of cap_cmim in one section (typ, bcs, wcs) of cornerCAP.lib."""
+    section = None
+    for line in Path(corner_lib).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".lib":
+            section = fields[1].lower()
+            continue
+        match = CAREA.match(line)
+        if match and section == f"cap_{cap}":
+            value = 1.0
+            try:
+                for factor in match.group(1).split("*"):
+                    value *= float(factor)
+            except ValueError:
+                raise ValueError(f"{corner_lib}: cap_carea {match.group(1)!r} in section "
+                                 f"cap_{cap} is not a product of numbers") from None
+            return value
+    raise ValueError(f"{corner_lib}: no cap_carea in section cap_{cap}")
+
+
+def cmim_capacitance(width, length, area, temp=CMIM_TNOM):
+    """Capacitance (F) of one cap_cmim unit, width and length in um."""
+    rise = temp - CMIM_TNOM
+    plate = area * width * length + CMIM_PERIMETER_F_UM * 2 * (width + length)
+    return plate * (1 + CMIM_TC1 * rise + CMIM_TC2 * rise * rise)

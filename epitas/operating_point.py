@@ -66,7 +66,9 @@ def mos(item):
 
 
 def terminals(item):
-    return "dgsb" if mos(item) else ("p", "n", "b")
+    if mos(item):
+        return "dgsb"
+    return ("p", "n", "b") if "b" in item else ("p", "n")
 
 
 def nets(cell):
@@ -208,7 +210,7 @@ def solved_nets(name, cell, fixed):
                     unknown.append(net)
     for item in cell["devices"]:
         for terminal in "ds" if mos(item) else ():
-            if item[terminal] in unknown and not analog(item):
+            if item[terminal] in unknown and not analog(item) and not tied(item):
                 raise OperatingPointError(f"{name}: {item['name']} has its {terminal} on the "
                                           f"analog net {item[terminal]} but no designed current")
     return unknown

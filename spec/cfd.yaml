@@ -35,3 +35,23 @@ cells:
     bias_length_um: 1.0
     input_drop_v: 0.5        # input common mode sits this far below vdd
     slopes_mv_ns: [6.75, 67.5]
+  cfd_follower:
+    current_ua: 150          # into the follower from its current source
+    bias_ua: 25              # current drawn out of the ibias pin
+    gm_id: 10
+    length_um: 0.5
+    source_gm_id: 12         # current source, for headroom at the pulse peak
+    source_length_um: 0.5
+    finger_um: 8
+  cfd_attenuator:
+    total_kohm: 5
+    max_units: 20
+    resistor_width_um: 2
+    least_length_um: 0.5
+  cfd_filter:
+    capacitor_pf: 2          # kT/C of the filter node
+    capacitor_units: 2
+    resistor_units: 1
+    resistor_width_um: 2
+    least_length_um: 0.5
+    longest_length_um: 50

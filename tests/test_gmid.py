@@ -440,7 +440,7 @@ def with_nan(plots):
     (lambda plots: plots[:1], "1 plots, expected 2"),
     (renamed, "plot 2 saves @n.xw0.nsg13_hv_nmos\\[gds\\] where .*\\[gm\\] belongs"),
     (lambda plots: [(names[:-1], values[:, :-1]) for names, values in plots],
-     "plot 1 saves 25 vectors, expected 26"),
+     "plot 1 saves 27 vectors, expected 28"),
     (lambda plots: [(names, values[:2]) for names, values in plots], "plot 1 has 2 points"),
     (drain_moved, "v\\(d\\) does not follow"),
     (with_nan, "not finite"),

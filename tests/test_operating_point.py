@@ -29,9 +29,11 @@ AT_REST = {("cfd_comparator", name): "vds" for name in
 AT_REST[("cfd_comparator", "m18")] = "vgs"
 
 def sized_cells():
+    """The sized cells that hold transistors; the passive cells have no operating point."""
     if not SIZING.exists():
         pytest.fail(f"{SIZING} is missing: run make size first")
-    return json.loads(SIZING.read_text())["cells"]
+    return {name: cell for name, cell in json.loads(SIZING.read_text())["cells"].items()
+            if any(op.mos(item) for item in cell["devices"])}
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +52,7 @@ def tables():
 
 
 def device_cases():
-    cells = json.loads(SIZING.read_text())["cells"] if SIZING.exists() else {}
+    cells = sized_cells() if SIZING.exists() else {}
     cases = []
     for name, cell in cells.items():
         for item in cell["devices"]:

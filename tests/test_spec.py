@@ -129,8 +129,8 @@ def test_cell_lookup(tmp_path):
     spec = load(path)
     with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_delay_line: unknown cell"):
         spec.cell("cfd_delay_line")
-    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_filter: missing"):
-        spec.cell("cfd_filter")
+    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_bias: missing"):
+        spec.cell("cfd_bias")
 
 
 # Types

@@ -8,11 +8,14 @@ from .. import spec as specification
 from .. import spice
 from ..gmid import Table
 from ..kit import rppd_sheet
-from . import comparator
+from . import attenuator, comparator, follower
+from . import filter as lowpass
 
-# size(spec, tables, corner, sheets, extremes) of each module returns the cell's ports, rows and devices, and under
-# operating_point the corner and a source for each port to bias for op
-CELLS = {"cfd_comparator": comparator}
+# size(spec, tables, corner, sheets, extremes, sized) of each module returns the cell's ports, rows and
+# devices, and for a cell with transistors under operating_point the corner and a source for each
+# port to bias for op. sized holds the cells sized before it, in this order.
+CELLS = {"cfd_comparator": comparator, "cfd_follower": follower, "cfd_attenuator": attenuator,
+         "cfd_filter": lowpass}
 
 
 def size_all(spec, build_dir):
@@ -25,8 +28,10 @@ def size_all(spec, build_dir):
     except (OSError, ValueError) as error:
         raise specification.SpecError(f"rppd sheet resistance: {error}") from None
     (corner, tables), extremes = every[0], every[1:]
-    return {name: module.size(spec, tables, corner, sheets, extremes)
-            for name, module in CELLS.items()}
+    cells = {}
+    for name, module in CELLS.items():
+        cells[name] = module.size(spec, tables, corner, sheets, extremes, sized=cells)
+    return cells
 
 
 def main(args):
@@ -34,6 +39,8 @@ def main(args):
     build = Path(args.build)
     cells = size_all(spec, build)
     for name, cell in cells.items():
+        if not any(operating_point.mos(item) for item in cell["devices"]):
+            continue
         operating_point.run(name, cell, spec, build)
         finish = getattr(CELLS[name], "after_operating_point", None)
         if finish:

@@ -112,7 +112,7 @@ def check_saturation(spec, cell, plan, corner, tables, sheet):
     saturated(spec, corner, "PMOS-loaded pair", vds, need)
 
 
-def size(spec, tables, corner, sheets, extremes=()):
+def size(spec, tables, corner, sheets, extremes=(), sized=None):
     """sheets maps a corner's res setting to rppd ohm/sq; extremes are (corner, tables) to check."""
     cell = spec.cell("cfd_comparator")
     nmos, pmos = tables["nmos"], tables["pmos"]
