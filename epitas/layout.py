@@ -54,6 +54,7 @@ WELL_TO_TAP = 620           # n-well past its n+ ring, and p+ ring past the n-we
 WELL_MARGIN = 800
 DEVICE_TO_RING = 1000
 WELL_TO_NMOS = 1000         # n-well to an NMOS row's top (NW.d1 asks 0.62 um)
+WELL_SPACE = 1800           # n-wells on different nets (NW.b1)
 TIE_REACH = 19500           # diffusion to its nearest tap, under the 20 um of LU.a and LU.b
 RISER = 300                 # metal4 risers between channels
 STUB_CLEAR = 420            # metal2 stubs from opposite rows closer than this (0.2 um wires, 0.21 um apart) must not overlap
@@ -104,6 +105,7 @@ def check_cell(name, cell):
         raise LayoutError(f"{name}: rows must be a list of distinct names")
     names = set()
     polarity = {}
+    bulks = {}
     for device in cell["devices"]:
         label = f"{name}: device {device.get('name', '?')}"
         resistor = device.get("model") == RESISTOR
@@ -129,10 +131,16 @@ def check_cell(name, cell):
         if polarity.setdefault(device["row"], kind) != kind:
             raise LayoutError(f"{label}: row {device['row']!r} mixes "
                               f"{KIND_NAMES[polarity[device['row']]]} and {KIND_NAMES[kind]}")
-        bulk = SUPPLY if kind == "pmos" else GROUND
-        if device["b"] != bulk:
-            raise LayoutError(f"{label}: bulk {device['b']} must be {bulk}, "
-                              f"the cell has one substrate and one n-well")
+        if kind != "pmos" and device["b"] != GROUND:
+            raise LayoutError(f"{label}: bulk {device['b']} must be {GROUND}, "
+                              f"the cell has one substrate")
+        if kind == "pmos":
+            if device["b"] == GROUND:
+                raise LayoutError(f"{label}: bulk {GROUND} would put its n-well on the substrate")
+            if bulks.setdefault(device["row"], device["b"]) != device["b"]:
+                raise LayoutError(f"{label}: row {device['row']!r} mixes bulk nets "
+                                  f"{bulks[device['row']]} and {device['b']}, "
+                                  f"but a row of PMOS sits in one n-well")
         if resistor:
             resistor_size(device, label)
             if device.get("side") == "dummy" and (device["p"], device["n"]) != (GROUND, GROUND):
@@ -170,8 +178,12 @@ def check_cell(name, cell):
         if not isinstance(pair, (list, tuple)) or len(pair) != 2:
             raise LayoutError(f"{name}: differential pair {pair!r} must name two nets")
     nets = {device[key] for device in cell["devices"] for key in "dgspn" if key in device}
+    for row, bulk in bulks.items():
+        if bulk not in nets and bulk not in cell["ports"]:
+            raise LayoutError(f"{name}: bulk {bulk} of row {row!r} is neither a port "
+                              f"nor a net of a device")
     for port in cell["ports"]:
-        if port not in nets and not (port == SUPPLY and "pmos" in kinds):
+        if port not in nets and port not in bulks.values():
             raise LayoutError(f"{name}: port {port} reaches no device")
 
 
@@ -419,7 +431,7 @@ class Plan:
     stacks: list = field(default_factory=list)      # (x, y)
     strips: list = field(default_factory=list)      # tap strips (kind, x1, y1, x2, y2)
     rings: list = field(default_factory=list)       # (kind, x1, y1, x2, y2)
-    wells: list = field(default_factory=list)
+    wells: list = field(default_factory=list)       # (x1, y1, x2, y2, net), as the n+ rings
     labels: list = field(default_factory=list)      # (net, index, layer, box)
     box: tuple = (0, 0, 0, 0)
 
@@ -583,7 +595,7 @@ def _cycle(after, waiting):
     return seen[seen.index(net):]
 
 
-def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
+def _assign(name, index, spans, terminals, pairs, switching, top_net=None, bottom_net=None):
     """Levels of the tracks in one channel, lowest first.
 
     A stub from the row below and a stub from the row above that come closer than STUB_CLEAR
@@ -610,6 +622,9 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
             partner[first], partner[second] = second, first
     if top_net in after:
         after[top_net] |= set(nets) - {top_net}
+    if bottom_net in after:
+        for net in set(nets) - {bottom_net}:
+            after[net].add(bottom_net)
 
     def kind(net):
         return 0 if net in partner else 2 if net in switching else 1
@@ -718,11 +733,24 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None):
 
 
 @dataclass
+class _Well:
+    """An n-well over a run of PMOS rows on one bulk net, with its n+ ring, in nm. Channels
+    first to last + 1 lie inside the ring."""
+    net: str
+    first: int
+    last: int
+    bottom: int = None
+    ring_bottom: int = None
+    ring_top: int = None
+    top: int = None
+
+
+@dataclass
 class _Frame:
-    """Edges of the p+ ring, the n-well and the n+ ring inside it, in nm. The bottom and top
-    edges follow once the rows are stacked."""
+    """Edges of the p+ ring, the n-wells and the n+ ring inside each, in nm. Every well spans
+    the same x. The bottom and top edges follow once the rows are stacked."""
     has_pmos: bool
-    boundary: int               # first PMOS row, where the n-well starts
+    boundary: int               # first PMOS row, where the first n-well starts
     axis: int
     ring_right: int
     well_left: int
@@ -730,11 +758,8 @@ class _Frame:
     nring_left: int
     nring_right: int
     ring_left: int = 0
-    well_bottom: int = None
-    nring_bottom: int = None
-    nring_top: int = None
-    well_top: int = None
     ring_top: int = None
+    wells: list = field(default_factory=list)
 
     @property
     def ring_x(self):
@@ -749,7 +774,7 @@ class _Frame:
 class _Routing:
     """Stubs of every channel, channel k lying below row k, and what the channels share."""
     terms: list                 # (net, x, from_below) of each channel
-    inside_well: list
+    ring_of: list               # {net: well} of the n+ rings each channel can tie to
     pairs: list
     switching: set
     partner: dict
@@ -771,6 +796,7 @@ def plan(name, cell):
 
     boundary = _face_rows(cell, rows)
     frame = _columns(name, rows, boundary, pairs, has_pmos)
+    frame.wells = _wells(rows)
     result.axis = frame.axis
     routing = _routing(rows, frame, pairs, switching)
     _risers(name, routing, frame)
@@ -847,6 +873,20 @@ def _columns(name, rows, boundary, pairs, has_pmos):
                   nring_left=nring_left, nring_right=nring_right)
 
 
+def _wells(rows):
+    """One n-well for each run of PMOS rows on one bulk net, bottom to top."""
+    wells = []
+    for index, (_, members) in enumerate(rows):
+        if not members[0].pmos:
+            continue
+        net = members[0].nets["b"]
+        if wells and wells[-1].net == net and wells[-1].last == index - 1:
+            wells[-1].last = index
+        else:
+            wells.append(_Well(net=net, first=index, last=index))
+    return wells
+
+
 def _routing(rows, frame, pairs, switching):
     """Stubs into each channel, and the channels that each net reaches."""
     count = len(rows)
@@ -865,16 +905,18 @@ def _routing(rows, frame, pairs, switching):
     partner = {}
     for first, second in pairs:
         partner[first], partner[second] = second, first
-    inside_well = [frame.has_pmos and frame.boundary is not None and index >= frame.boundary
-                   for index in range(count + 1)]
-    return _Routing(terms=terms, inside_well=inside_well, pairs=pairs, switching=switching,
+    ring_of = [{} for _ in range(count + 1)]
+    for well in frame.wells:
+        for index in range(well.first, well.last + 2):
+            ring_of[index][well.net] = well
+    return _Routing(terms=terms, ring_of=ring_of, pairs=pairs, switching=switching,
                     partner=partner, channels_of=channels_of)
 
 
 def _risers(name, routing, frame):
     """Metal4 risers join the tracks of a net in several channels. The halves of a differential
     pair get mirrored risers."""
-    channels_of, inside_well, partner = routing.channels_of, routing.inside_well, routing.partner
+    channels_of, ring_of, partner = routing.channels_of, routing.ring_of, routing.partner
     axis = frame.axis
 
     def riser_free(x, low, high):
@@ -884,9 +926,15 @@ def _risers(name, routing, frame):
     def points(net):
         return sorted(x for terms in routing.terms for other, x, _ in terms if other == net)
 
+    # vdd tracks that all tie to one n+ ring need no riser, but a signal on a well's net gets
+    # its own, rather than running through the ring
+    def one_ring(net, found):
+        rings = [ring_of[index].get(net) for index in found]
+        return rings[0] is not None and all(ring is rings[0] for ring in rings)
+
     riser_nets = [net for net, found in channels_of.items()
                   if len(found) > 1 and net != GROUND
-                  and not (net == SUPPLY and all(inside_well[index] for index in found))]
+                  and not (net == SUPPLY and one_ring(net, found))]
     for net in riser_nets:
         if net in routing.risers:
             continue
@@ -907,16 +955,21 @@ def _risers(name, routing, frame):
                 routing.taken.append((x, low, high))
         else:
             raise LayoutError(f"{name}: no room for the riser of {net}")
-    for net in riser_nets:
-        if net == SUPPLY and frame.has_pmos \
-                and not any(inside_well[index] for index in channels_of[net]):
-            raise LayoutError(f"{name}: {SUPPLY} reaches no channel inside the n-well ring")
+    for well in frame.wells:
+        if well.net in channels_of and not any(ring_of[index].get(well.net) is well
+                                               for index in channels_of[well.net]):
+            raise LayoutError(f"{name}: {well.net} reaches no channel inside its n-well ring")
 
 
 def _rows_and_channels(name, rows, frame, routing, strips):
     """Tracks of each channel and the row above it, bottom to top, with tap strips where a row
     would lie out of reach of the ring. Returns the tracks, the top of the last channel and the
-    top of the last row."""
+    top of the last row.
+
+    Where one n-well ends and the next starts, the channel between them holds the top of the
+    lower n+ ring, a p+ strip and the bottom of the upper n+ ring, under its tracks. The lower
+    ring's net takes the lowest track and the upper ring's net the highest, to reach them.
+    """
     last_tap = RING
     sides = (RING, frame.ring_right - RING)
     strip_ends = (frame.ring_left, frame.ring_right)
@@ -924,16 +977,23 @@ def _rows_and_channels(name, rows, frame, routing, strips):
     tracks = []
     for index in range(len(rows) + 1):
         members = rows[index][1] if index < len(rows) else []
-        well_starts = index == frame.boundary and frame.has_pmos
-        if well_starts:
-            frame.well_bottom = edge + WELL_TO_NMOS
-            frame.nring_bottom = frame.well_bottom + WELL_TO_TAP
-            last_tap = frame.nring_bottom + RING
+        well = next((well for well in frame.wells if well.first == index), None)
+        if well:
+            lower = next((other for other in frame.wells if other.last == index - 1), None)
+            if lower:
+                _close_well(lower, rows[index - 1][1], edge)
+                strip = lower.top + WELL_TO_TAP
+                strips.append(("p", frame.ring_left, strip, frame.ring_right, strip + RING))
+                well.bottom = max(strip + RING + WELL_TO_TAP, lower.top + WELL_SPACE)
+            else:
+                well.bottom = edge + WELL_TO_NMOS
+            well.ring_bottom = well.bottom + WELL_TO_TAP
+            last_tap = well.ring_bottom + RING
             sides = (frame.nring_left + RING, frame.nring_right - RING)
             strip_ends = (frame.nring_left, frame.nring_right)
         base = edge + clear
         if _needs_strip(members, routing.terms[index], sides, base, last_tap):
-            if index == frame.boundary:
+            if well:
                 raise LayoutError(f"{name}: row {rows[index][0]} needs a tap strip below it, "
                                   f"where the n-well starts")
             kind = "n" if members[0].pmos else "p"
@@ -946,8 +1006,16 @@ def _rows_and_channels(name, rows, frame, routing, strips):
         if not members:
             top_edge = last + RING_CLEARANCE if channel else edge + clear
             return tracks, top_edge, edge
-        inner = frame.nring_bottom + RING if well_starts else None
+        inner = well.ring_bottom + RING if well else None
         edge, clear = _stack_row(members, last, edge, bool(channel), inner)
+
+
+def _close_well(well, members, edge, top_edge=0):
+    """Top of a well's n+ ring and n-well over its last row, whose top is at edge, and over
+    the tracks up to top_edge."""
+    diffusion_top = max(device.y + device.finger // 2 for device in members)
+    well.ring_top = max(top_edge, diffusion_top + DEVICE_TO_RING, edge + RING_CLEARANCE) + RING
+    well.top = well.ring_top + WELL_TO_TAP
 
 
 def _needs_strip(members, terms, sides, base, last_tap):
@@ -988,14 +1056,17 @@ def _channel_tracks(name, index, base, routing, frame):
     lower track for the stubs from below and an upper track for those from above, joined by a
     jog on metal4.
     """
+    starting = next((well for well in frame.wells if well.first == index), None)
+    ending = next((well for well in frame.wells if well.last + 1 == index), None)
     split = set()
     while True:
         terms, spans, jogs = _spans(name, index, split, routing, frame)
-        top_net = SUPPLY if index == frame.boundary and SUPPLY in spans else None
+        top_net = starting.net if starting and starting.net in spans else None
+        bottom_net = ending.net if starting and ending and ending.net in spans else None
         try:
             levels = _assign(name, index, spans, terms, _channel_pairs(routing.pairs, split),
                              routing.switching | {net + UPPER for net in routing.switching},
-                             top_net)
+                             top_net, bottom_net)
             break
         except _Crossing as crossing:
             both = [net for net in crossing.nets if net in spans and net + UPPER not in spans
@@ -1013,7 +1084,7 @@ def _channel_tracks(name, index, base, routing, frame):
     if top_net is not None:
         level = levels[top_net]
         if list(levels.values()).count(level) == 1:
-            level_y[level] = max(level_y[level], frame.nring_bottom + RING // 2)
+            level_y[level] = max(level_y[level], starting.ring_bottom + RING // 2)
     return [Track(net.rstrip(UPPER), level_y[level], left=spans[net][0], right=spans[net][1],
                   channel=index, level=level, upper=net.endswith(UPPER))
             for net, level in levels.items()]
@@ -1037,7 +1108,7 @@ def _spans(name, index, split, routing, frame):
                 (net != real) == _lands_upper(routing.channels_of, real, index, real in split):
             xs.append(routing.risers[real])
         sides = frame.ring_x if real == GROUND else \
-            frame.nring_x if real == SUPPLY and routing.inside_well[index] else None
+            frame.nring_x if real in routing.ring_of[index] else None
         if sides and (index, real) not in routing.ties:
             middle = sum(xs) / len(xs)
             routing.ties[(index, real)] = min(sides, key=lambda side: abs(side - middle))
@@ -1089,20 +1160,18 @@ def _lands_upper(channels_of, net, index, split):
 
 def _rings(result, frame, rows, top_edge, edge):
     if frame.has_pmos:
-        diffusion_top = max(device.y + device.finger // 2 for device in rows[-1][1])
-        frame.nring_top = max(top_edge, diffusion_top + DEVICE_TO_RING,
-                              edge + RING_CLEARANCE) + RING
-        frame.well_top = frame.nring_top + WELL_TO_TAP
-        frame.ring_top = frame.well_top + WELL_MARGIN + RING
+        top = frame.wells[-1]
+        _close_well(top, rows[-1][1], edge, top_edge)
+        frame.ring_top = top.top + WELL_MARGIN + RING
     else:
         frame.ring_top = max(top_edge, edge + RING_CLEARANCE) + RING
 
     result.rings.append(("p", frame.ring_left, 0, frame.ring_right, frame.ring_top))
     result.box = (frame.ring_left, 0, frame.ring_right, frame.ring_top)
-    if frame.has_pmos:
-        result.wells.append((frame.well_left, frame.well_bottom, frame.well_right, frame.well_top))
-        result.rings.append(("n", frame.nring_left, frame.nring_bottom,
-                             frame.nring_right, frame.nring_top))
+    for well in frame.wells:
+        result.wells.append((frame.well_left, well.bottom, frame.well_right, well.top, well.net))
+        result.rings.append(("n", frame.nring_left, well.ring_bottom,
+                             frame.nring_right, well.ring_top))
 
 
 def _stubs(result, rows, track_of):
@@ -1151,10 +1220,10 @@ def _track_vias_and_ties(name, result, tracks, routing, frame):
         tie = routing.ties.get((track.channel, track.net))
         if tie is None or track.upper:
             continue
-        if track.net == SUPPLY and \
-                not frame.nring_bottom + RING // 2 <= track.y <= frame.nring_top - RING // 2:
-            raise LayoutError(f"{name}: {SUPPLY} track at {track.y / 1000:g} um misses "
-                              f"the n-well ring")
+        well = routing.ring_of[track.channel].get(track.net)
+        if well and not well.ring_bottom + RING // 2 <= track.y <= well.ring_top - RING // 2:
+            raise LayoutError(f"{name}: {track.net} track at {track.y / 1000:g} um misses "
+                              f"its n-well ring")
         result.stacks.append((tie, track.y))
 
 
@@ -1174,14 +1243,18 @@ def _metal4(result, tracks, track_of, routing):
 
 
 def _labels(result, tracks, frame):
-    """Port labels on metal."""
+    """Port labels on metal. vdd, and a well's net that runs on no track, go on their n+ ring."""
+    rings = {}
+    for well in frame.wells:
+        rings.setdefault(well.net, well)
     for index, port in enumerate(result.ports, start=1):
         if port == GROUND:
             box = (RING + 2 * PITCH, 0, RING + 4 * PITCH, RING)
             result.labels.append((port, index, "m1", box))
-        elif port == SUPPLY and frame.has_pmos:
-            box = (frame.nring_left + RING + PITCH, frame.nring_bottom,
-                   frame.nring_left + RING + 3 * PITCH, frame.nring_bottom + RING)
+        elif port in rings and (port == SUPPLY or all(track.net != port for track in tracks)):
+            well = rings[port]
+            box = (frame.nring_left + RING + PITCH, well.ring_bottom,
+                   frame.nring_left + RING + 3 * PITCH, well.ring_bottom + RING)
             result.labels.append((port, index, "m1", box))
         else:
             track = next(track for track in tracks if track.net == port)

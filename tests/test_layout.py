@@ -1,4 +1,5 @@
 import copy
+import hashlib
 import json
 import os
 import shutil
@@ -804,10 +805,18 @@ def test_narrow_pmos_only_cell_gets_no_tap_strip_however_tall():
     assert plan.strips == []
 
 
-def test_follower_with_its_bulk_on_its_source_fails():
+def test_follower_with_its_bulk_on_its_source_gets_its_own_well():
+    cell = follower(rows=2)
+    entry(cell, "mf")["b"] = "out"
+    plan = layout.plan("pmos_follower", cell)
+    assert [well[4] for well in plan.wells] == ["out", "vdd"]
+    assert [ring[0] for ring in plan.rings] == ["p", "n", "n"]
+
+
+def test_follower_with_its_bulk_on_its_source_in_the_row_of_its_load_fails():
     cell = follower()
     entry(cell, "mf")["b"] = "out"
-    with pytest.raises(LayoutError, match="bulk out must be vdd"):
+    with pytest.raises(LayoutError, match="row 'pmos' mixes bulk nets out and vdd"):
         layout.plan("pmos_follower", cell)
 
 
@@ -819,6 +828,201 @@ def test_magic_draws_the_pmos_only_cell(tmp_path):
     result = magic(script)
     assert result.returncode == 0, result.stderr[-2000:]
     assert gds.exists() and b"pmos_follower" in gds.read_bytes()
+
+
+# A follower in its own n-well
+
+WELL_CASE = ROOT / "tests" / "cases" / "follower_well.json"
+ORDERS = [["source", "follower"], ["follower", "source"]]
+
+
+def follower_well(rows=None):
+    cell = copy.deepcopy(layout.load_cells(WELL_CASE)["cfd_follower"])
+    if rows:
+        cell["rows"] = rows
+    return cell
+
+
+def n_ring(plan, net):
+    """The n+ ring of the well on net. The n+ rings follow the p+ ring in the order of the wells."""
+    nets = [well[4] for well in plan.wells]
+    assert nets.count(net) == 1, nets
+    return plan.rings[1 + nets.index(net)]
+
+
+@pytest.mark.parametrize("rows", ORDERS)
+def test_follower_well_lies_apart_from_the_vdd_well(rows):
+    plan = layout.plan("cfd_follower", follower_well(rows))
+    assert sorted(well[4] for well in plan.wells) == ["out", "vdd"]
+    lower, upper = sorted(plan.wells, key=lambda well: well[1])
+    assert upper[1] - lower[3] >= layout.WELL_SPACE
+
+    # a p+ strip across the cell between them, clear of both
+    [strip] = plan.strips
+    ring = plan.rings[0]
+    assert (strip[0], strip[1], strip[3]) == ("p", ring[1], ring[3])
+    assert strip[2] - lower[3] >= layout.WELL_TO_TAP and upper[1] - strip[4] >= layout.WELL_TO_TAP
+
+
+def test_wells_keep_the_rule_spacing_when_the_strip_would_allow_less(monkeypatch):
+    monkeypatch.setattr(layout, "WELL_TO_TAP", 300)
+    plan = layout.plan("cfd_follower", follower_well())
+    lower, upper = sorted(plan.wells, key=lambda well: well[1])
+    assert upper[1] - lower[3] == layout.WELL_SPACE
+
+
+@pytest.mark.parametrize("rows", ORDERS)
+def test_every_device_sits_inside_the_ring_of_its_bulk(rows):
+    plan = layout.plan("cfd_follower", follower_well(rows))
+    inside = layout.RING + layout.DEVICE_TO_RING
+    for device in plan.devices:
+        _, x1, y1, x2, y2 = n_ring(plan, device.nets["b"])
+        left, bottom, right, top = device.diffusion()
+        assert x1 + inside <= left and right <= x2 - inside
+        assert y1 + inside <= bottom and top <= y2 - inside
+
+
+@pytest.mark.parametrize("rows", ORDERS)
+def test_each_n_ring_ties_to_its_own_net_only(rows):
+    plan = layout.plan("cfd_follower", follower_well(rows))
+    half = layout.RING // 2
+    for net in ("out", "vdd"):
+        _, x1, y1, x2, y2 = n_ring(plan, net)
+        ties = [(x, y) for x, y in plan.stacks if x in (x1 + half, x2 - half) and y1 <= y <= y2]
+        assert ties, f"nothing ties the {net} ring"
+        for x, y in ties:
+            assert y1 + half <= y <= y2 - half
+            tracks = {track.net for track in plan.tracks
+                      if track.y == y and track.left <= x <= track.right}
+            assert tracks == {net}, (net, x, y)
+
+
+@pytest.mark.parametrize("rows", ORDERS)
+def test_out_runs_on_its_own_riser_and_vdd_on_the_ring(rows):
+    plan = layout.plan("cfd_follower", follower_well(rows))
+    risers = [net for net, _, _, _ in plan.risers]
+    assert risers.count("out") == 1 and "vdd" not in risers
+    labels = {net: layer for net, _, layer, _ in plan.labels}
+    assert labels == {"in": "m3", "out": "m3", "ibias": "m3", "vdd": "m1", "vss": "m1"}
+    box = next(box for net, _, _, box in plan.labels if net == "vdd")
+    ring = n_ring(plan, "vdd")
+    assert (box[1], box[3]) == (ring[2], ring[2] + layout.RING)
+
+
+def test_mirror_copies_nest_around_the_diode():
+    cell = follower_well()
+    assert order(cell, "source") == ["md1", "ms5", "ms3", "ms1", "mb", "ms2", "ms4", "ms6", "md2"]
+    assert order(cell, "follower") == ["md3", "mf", "md4"]
+    places = layout.placement(cell)
+    for first, second in (("ms1", "ms2"), ("ms3", "ms4"), ("ms5", "ms6"), ("md1", "md2")):
+        assert places[first]["x"] + places[second]["x"] == pytest.approx(2 * places["mb"]["x"])
+    assert places["mf"]["x"] == places["mb"]["x"]
+
+
+def test_well_net_on_a_port_alone_is_labelled_on_its_ring():
+    cell = follower_well()
+    for item in cell["devices"]:
+        if item["row"] == "follower":
+            item["b"] = "nwell"
+    cell["ports"].append("nwell")
+    plan = layout.plan("cfd_follower", cell)
+    label = next(label for label in plan.labels if label[0] == "nwell")
+    ring = n_ring(plan, "nwell")
+    assert label[2] == "m1" and (label[3][1], label[3][3]) == (ring[2], ring[2] + layout.RING)
+
+
+def test_well_net_inside_the_cell_needs_no_port():
+    cell = follower_well()
+    cell["ports"].remove("out")
+    assert [well[4] for well in layout.plan("cfd_follower", cell).wells] == ["vdd", "out"]
+
+
+@pytest.mark.parametrize("first, second", [("out", "vdd"), ("vdd", "out")])
+def test_pmos_row_of_two_bulk_nets_fails(first, second):
+    cell = follower_well()
+    for item in cell["devices"]:
+        if item["row"] == "follower":
+            item["b"] = first
+    entry(cell, "md4")["b"] = second
+    with pytest.raises(LayoutError, match=f"row 'follower' mixes bulk nets {first} and {second}"):
+        layout.plan("cfd_follower", cell)
+
+
+@pytest.mark.parametrize("bulk, message", [
+    ("nowhere", "bulk nowhere of row 'follower' is neither a port nor a net of a device"),
+    (None, "bulk None of row 'follower' is neither a port nor a net of a device"),
+    ("vss", "bulk vss would put its n-well on the substrate"),
+])
+def test_bad_well_net_fails(bulk, message):
+    cell = follower_well()
+    for item in cell["devices"]:
+        if item["row"] == "follower":
+            item["b"] = bulk
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("cfd_follower", cell)
+
+
+def test_follower_without_a_bulk_fails():
+    cell = follower_well()
+    del entry(cell, "mf")["b"]
+    with pytest.raises(LayoutError, match="device mf: missing 'b'"):
+        layout.plan("cfd_follower", cell)
+
+
+def test_well_net_out_of_reach_of_its_ring_fails():
+    devices = [device("mn0", "sg13_hv_nmos", "nb", "x", "vss", 2, 0.5, 1, "n0"),
+               device("mn1", "sg13_hv_nmos", "x", "x", "vss", 2, 0.5, 1, "n1"),
+               device("mp", "sg13_hv_pmos", "x", "x", "vdd", 2, 0.5, 1, "p")]
+    devices[2]["b"] = "nb"
+    cell = {"ports": ["x", "vdd", "vss"], "rows": ["n0", "n1", "p"], "devices": devices}
+    with pytest.raises(LayoutError, match="nb reaches no channel inside its n-well ring"):
+        layout.plan("sunk", cell)
+    devices[2]["s"] = "nb"
+    cell["ports"].remove("vdd")
+    plan = layout.plan("sunk", cell)
+    assert [well[4] for well in plan.wells] == ["nb"]
+    assert "nb" in [net for net, _, _, _ in plan.risers]
+
+
+# Digests of the plans of these cells before a well could sit on a signal net. A change here
+# moves a cell that is drawn already.
+PLANS = {"comparator": "c5909455f8850e1a", "stage": "bdd5add609dbd824",
+         "follower": "8618a208ef310c6e", "follower2": "7807181e350bdcff",
+         "stage_pmos": "be6d6e866a3cd785", "tall": "ed95f2f53aafe884",
+         "wide": "544d7c12df155afd"}
+
+
+def plan_digest(plan):
+    parts = [
+        [(item.name, item.x, item.y, item.orient, item.gate_up, item.columns_down)
+         for item in plan.devices],
+        [(track.net, track.y, track.left, track.right, track.channel, track.level, track.upper,
+          sorted(track.points)) for track in plan.tracks],
+        plan.stubs, plan.gate_vias, plan.track_vias, plan.bars, plan.riser_vias, plan.risers,
+        plan.stacks, plan.strips, plan.rings, [tuple(well[:4]) for well in plan.wells],
+        plan.labels, plan.box]
+    return hashlib.sha256(repr(parts).encode()).hexdigest()[:16]
+
+
+@pytest.mark.parametrize("name", PLANS)
+def test_cells_of_one_well_plan_as_before(name):
+    cells = {"comparator": comparator, "stage": stage, "follower": follower,
+             "follower2": lambda: follower(2),
+             "stage_pmos": lambda: with_pmos(stage(), ["nbias", "loads", "stage", "pmos"]),
+             "tall": lambda: wide_rows(follower(), 3, model="sg13_hv_pmos"),
+             "wide": lambda: wide_rows(comparator(), 5)}
+    assert plan_digest(layout.plan(name, cells[name]())) == PLANS[name]
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("rows", ORDERS)
+def test_magic_draws_the_follower_in_two_wells(tmp_path, rows):
+    gds = tmp_path / "cfd_follower.gds"
+    script = tmp_path / "cfd_follower.tcl"
+    script.write_text(layout.render("cfd_follower", follower_well(rows), gds))
+    result = magic(script)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert gds.exists() and b"cfd_follower" in gds.read_bytes()
 
 
 # A pair whose one half also runs to a wide device at the side
