@@ -30,6 +30,7 @@ def build_parser():
                               help="the netlist in cells/, not the extracted cell")
 
     commands.add_parser("crossing", help="linear-ramp crossing of the sized network at every corner")
+    commands.add_parser("network", help="figures of the network bench, run after it by signoff")
 
     balance = commands.add_parser("balance", help="capacitance of both halves of each differential pair")
     balance.add_argument("--netlist", default=None,
@@ -61,6 +62,9 @@ def main(argv=None):
         elif args.command == "crossing":
             from . import crossing
             crossing.main(args)
+        elif args.command == "network":
+            from . import network
+            network.main(args)
         elif args.command == "balance":
             from . import balance
             balance.main(args)
