@@ -17,10 +17,13 @@ GROUND = "vss"
 SUPPLY = "vdd"
 DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "ng", "row", "group")
 RESISTOR_KEYS = ("name", "model", "p", "n", "b", "w", "l", "row", "group")
+CAPACITOR_KEYS = ("name", "model", "p", "n", "w", "l", "row", "group")
 MOS_TERMINALS = ("d", "g", "s", "ng")
 SIDES = ("a", "b", "centre", "dummy")
 RESISTOR = "rppd"
-KIND_NAMES = {"nmos": "NMOS", "pmos": "PMOS", "resistor": "rppd units"}
+CAPACITOR = "cap_cmim"
+KIND_NAMES = {"nmos": "NMOS", "pmos": "PMOS", "resistor": "rppd units",
+              "capacitor": "cap_cmim units"}
 
 # Device drawing of the kit generator, in nm
 COLUMN_EXTRA = 380          # contact column pitch is L plus this
@@ -36,6 +39,12 @@ MIN_FINGER = 300
 HEAD = 430                  # poly of each head past the end of the body
 HEAD_PAD = 240              # body end to the centre of the metal2 pad on a head
 MIN_BODY = 500              # least w and l the generator draws
+
+# MIM drawing of the kit generator (cap_cmim), in nm
+PLATE_SURROUND = 600        # Metal5 bottom plate past the MIM (MIM.c)
+TOP_INSET = 200             # TopMetal1 top plate inside the MIM
+MIN_PLATE = 2000            # least w and l the generator draws
+MAX_PLATE = 30000           # and the most
 
 # Our own drawing rules, in nm
 DEVICE_GAP = 600
@@ -60,6 +69,9 @@ RISER = 300                 # metal4 risers between channels
 STUB_CLEAR = 420            # metal2 stubs from opposite rows closer than this (0.2 um wires, 0.21 um apart) must not overlap
 VIA_PITCH = 420             # via2 cuts of 0.2 um, 0.22 um apart (V2.b)
 END_GAP = 600               # two tracks end to end on one level
+CAP_GAP = 600               # bottom plates of neighbouring units, over 10 um wide (M5.f)
+CAP_CLEARANCE = 1000        # bottom plate to the nearest track, whose lead pads on Metal5 keep 0.6 um from it
+LEAD = 1640                 # TopMetal1 lead of a top plate (TM1.a)
 UPPER = "^"                 # suffix of the upper part of a split net
 
 
@@ -109,7 +121,9 @@ def check_cell(name, cell):
     for device in cell["devices"]:
         label = f"{name}: device {device.get('name', '?')}"
         resistor = device.get("model") == RESISTOR
-        for key in RESISTOR_KEYS if resistor else DEVICE_KEYS:
+        capacitor = device.get("model") == CAPACITOR
+        keys = RESISTOR_KEYS if resistor else CAPACITOR_KEYS if capacitor else DEVICE_KEYS
+        for key in keys:
             if key not in device:
                 raise LayoutError(f"{label}: missing '{key}'")
         if device["name"] in names:
@@ -120,18 +134,23 @@ def check_cell(name, cell):
             extra = [key for key in MOS_TERMINALS if key in device]
             if extra:
                 raise LayoutError(f"{label}: an rppd unit has p and n, not {', '.join(extra)}")
+        elif capacitor:
+            kind = "capacitor"
+            extra = [key for key in (*MOS_TERMINALS, "b") if key in device]
+            if extra:
+                raise LayoutError(f"{label}: a cap_cmim unit has p and n, not {', '.join(extra)}")
         else:
             mos = BY_MODEL.get(device["model"])
             if mos is None:
                 raise LayoutError(f"{label}: unknown model {device['model']!r}, "
-                                  f"expected one of {', '.join([*BY_MODEL, RESISTOR])}")
+                                  f"expected one of {', '.join([*BY_MODEL, RESISTOR, CAPACITOR])}")
             kind = mos.kind
         if device["row"] not in rows:
             raise LayoutError(f"{label}: row {device['row']!r} is not in rows")
         if polarity.setdefault(device["row"], kind) != kind:
             raise LayoutError(f"{label}: row {device['row']!r} mixes "
                               f"{KIND_NAMES[polarity[device['row']]]} and {KIND_NAMES[kind]}")
-        if kind != "pmos" and device["b"] != GROUND:
+        if kind not in ("pmos", "capacitor") and device["b"] != GROUND:
             raise LayoutError(f"{label}: bulk {device['b']} must be {GROUND}, "
                               f"the cell has one substrate")
         if kind == "pmos":
@@ -145,6 +164,8 @@ def check_cell(name, cell):
             resistor_size(device, label)
             if device.get("side") == "dummy" and (device["p"], device["n"]) != (GROUND, GROUND):
                 raise LayoutError(f"{label}: a dummy unit must have p and n on {GROUND}")
+        elif capacitor:
+            plate_size(device, label)
         else:
             finger_width(device, label)
             length(device, label)
@@ -162,7 +183,10 @@ def check_cell(name, cell):
         if "resistor" in kinds[first:]:
             raise LayoutError(f"{name}: rows of rppd units must lie below the PMOS rows, "
                               f"outside the n-well")
-        if first > 0 and kinds[first - 1] == "resistor":
+        if "capacitor" in kinds[first:]:
+            raise LayoutError(f"{name}: rows of cap_cmim units must lie below the PMOS rows, "
+                              f"outside the n-well")
+        if first > 0 and kinds[first - 1] in ("resistor", "capacitor"):
             raise LayoutError(f"{name}: row {rows[first - 1]!r} under the PMOS must hold NMOS, "
                               f"whose gates meet the PMOS in one channel")
     gates_up = cell.get("gates_up", [])
@@ -239,6 +263,30 @@ def resistor_size(device, label=""):
     return tuple(size)
 
 
+def plate_size(device, label=""):
+    """MIM width and length of a cap_cmim unit in nm, on the 10 nm grid and within what the
+    kit's generator draws."""
+    size = []
+    for key in "wl":
+        try:
+            value = float(device[key])
+        except (TypeError, ValueError):
+            raise LayoutError(f"{label}: {key} must be a number") from None
+        if not math.isfinite(value):
+            raise LayoutError(f"{label}: {key} must be a number")
+        if value < MIN_PLATE / 1000 - 1e-9:
+            raise LayoutError(f"{label}: cap_cmim {key} = {value:g} um is under "
+                              f"{MIN_PLATE / 1000:g} um")
+        if value > MAX_PLATE / 1000 + 1e-9:
+            raise LayoutError(f"{label}: cap_cmim {key} = {value:g} um is over "
+                              f"{MAX_PLATE / 1000:g} um, the most the kit's generator draws")
+        drawn = int(round(value * 100)) * 10
+        if abs(drawn - value * 1000) > 1e-6:
+            raise LayoutError(f"{label}: cap_cmim {key} = {value:g} um is off the 10 nm grid")
+        size.append(drawn)
+    return tuple(size)
+
+
 # Device geometry
 
 @dataclass
@@ -260,6 +308,7 @@ class Device:
     columns_down: bool = False  # source and drain stubs leave downwards
 
     resistor = False
+    capacitor = False
     gap = DEVICE_GAP
 
     @property
@@ -336,10 +385,12 @@ class Device:
 
 class Resistor(Device):
     """A straight rppd unit with its body vertical and centred on (x, y), p at the top head and n
-    at the bottom one. finger holds the body's width. It has no diffusion, gate or columns."""
+    at the bottom one, or the other way round when turned. finger holds the body's width. It has
+    no diffusion, gate or columns."""
 
     resistor = True
     gap = RESISTOR_GAP
+    turned = False
 
     @property
     def pmos(self):
@@ -371,7 +422,51 @@ class Resistor(Device):
         return self.y + offset if up else self.y - offset
 
     def terminals(self, up):
-        return [(self.nets["p" if up else "n"], self.x)]
+        return [(self.nets["p" if up != self.turned else "n"], self.x)]
+
+
+class Capacitor(Device):
+    """A cap_cmim unit centred on (x, y). finger and length hold the MIM's w and l. The top
+    plate (p) sends its lead up and the bottom plate (n) down, or the other way round when
+    turned. toward is the side of the cell's axis, where the top plate's lead leaves."""
+
+    capacitor = True
+    gap = CAP_GAP
+    turned = False
+    toward = 0
+
+    @property
+    def pmos(self):
+        return False
+
+    @property
+    def width(self):
+        return self.finger
+
+    @property
+    def core_width(self):
+        return self.finger + 2 * PLATE_SURROUND
+
+    @property
+    def below(self):
+        return self.length // 2 + PLATE_SURROUND
+
+    @property
+    def above(self):
+        return self.length // 2 + PLATE_SURROUND
+
+    def instance_box(self):
+        half = self.core_width // 2
+        return (self.x - half, self.y - self.below, self.x + half, self.y + self.above)
+
+    def plate(self, up):
+        return "top" if up != self.turned else "bottom"
+
+    def terminals(self, up):
+        if self.plate(up) == "bottom":
+            return [(self.nets["n"], self.x)]
+        reach = max(0, self.finger // 2 - TOP_INSET - LEAD // 2)
+        return [(self.nets["p"], self.x + self.toward * reach)]
 
 
 def _side_reach(members, left, right):
@@ -389,6 +484,13 @@ def devices_of(cell):
                 name=item["name"], model=item["model"],
                 nets={key: item[key] for key in "pnb"},
                 finger=width, length=body, fingers=1, row=item["row"], group=item["group"],
+                match=item.get("match"), side=item.get("side")))
+            continue
+        if item["model"] == CAPACITOR:
+            width, plate = plate_size(item, item["name"])
+            result.append(Capacitor(
+                name=item["name"], model=item["model"], nets={key: item[key] for key in "pn"},
+                finger=width, length=plate, fingers=1, row=item["row"], group=item["group"],
                 match=item.get("match"), side=item.get("side")))
             continue
         result.append(Device(
@@ -429,6 +531,7 @@ class Plan:
     riser_vias: list = field(default_factory=list)  # (x, y)
     risers: list = field(default_factory=list)      # (net, x, y1, y2)
     stacks: list = field(default_factory=list)      # (x, y)
+    leads: list = field(default_factory=list)       # (plate, x, track y, plate centre y)
     strips: list = field(default_factory=list)      # tap strips (kind, x1, y1, x2, y2)
     rings: list = field(default_factory=list)       # (kind, x1, y1, x2, y2)
     wells: list = field(default_factory=list)       # (x1, y1, x2, y2, net), as the n+ rings
@@ -798,6 +901,7 @@ def plan(name, cell):
     frame = _columns(name, rows, boundary, pairs, has_pmos)
     frame.wells = _wells(rows)
     result.axis = frame.axis
+    _face_capacitors(rows, frame.axis)
     routing = _routing(rows, frame, pairs, switching)
     _risers(name, routing, frame)
     tracks, top_edge, edge = _rows_and_channels(name, rows, frame, routing, result.strips)
@@ -830,6 +934,29 @@ def _face_rows(cell, rows):
             for device in members:
                 device.gate_up = True
     return boundary
+
+
+def _face_capacitors(rows, axis):
+    """A row of cap_cmim units next to a row of rppd units turns its top plates towards it, and
+    a unit there with one end on a top-plate net turns that end towards the caps, so that the
+    two meet in the channel between the rows. A top plate's lead leaves from its side nearest
+    the axis, which keeps the net short."""
+    for index, (_, members) in enumerate(rows):
+        if not members[0].capacitor:
+            continue
+        for device in members:
+            device.toward = (device.x < axis) - (device.x > axis)
+        plates = {device.nets["p"] for device in members}
+        below = rows[index - 1][1] if index > 0 else []
+        above = rows[index + 1][1] if index + 1 < len(rows) else []
+        if below and below[0].resistor:
+            for device in members:
+                device.turned = True
+            for unit in below:
+                unit.turned = unit.nets["n"] in plates and unit.nets["p"] not in plates
+        elif above and above[0].resistor:
+            for unit in above:
+                unit.turned = unit.nets["p"] in plates and unit.nets["n"] not in plates
 
 
 def _columns(name, rows, boundary, pairs, has_pmos):
@@ -909,8 +1036,16 @@ def _routing(rows, frame, pairs, switching):
     for well in frame.wells:
         for index in range(well.first, well.last + 2):
             ring_of[index][well.net] = well
-    return _Routing(terms=terms, ring_of=ring_of, pairs=pairs, switching=switching,
-                    partner=partner, channels_of=channels_of)
+    routing = _Routing(terms=terms, ring_of=ring_of, pairs=pairs, switching=switching,
+                       partner=partner, channels_of=channels_of)
+
+    # plate leads hold their metal4 pads, which risers and jogs must clear
+    for index, (_, members) in enumerate(rows):
+        for device in members:
+            if device.capacitor:
+                for up, channel in ((True, index + 1), (False, index)):
+                    routing.taken += [(x, channel, channel) for _, x in device.terminals(up)]
+    return routing
 
 
 def _risers(name, routing, frame):
@@ -1021,7 +1156,7 @@ def _close_well(well, members, edge, top_edge=0):
 def _needs_strip(members, terms, sides, base, last_tap):
     """A row needs a tap strip below it when one of its devices lies beyond TIE_REACH of the
     ring's sides and the channel below would part it from the last tap by as much."""
-    diffused = [device for device in members if not device.resistor]
+    diffused = [device for device in members if not (device.resistor or device.capacitor)]
     if not diffused or _side_reach(diffused, *sides) <= TIE_REACH:
         return False
     nets = {net for net, _, _ in terms}
@@ -1034,6 +1169,8 @@ def _stack_row(members, last, edge, tracked, inner=None):
     that starts the n-well."""
     facing_down = not members[0].gate_up or members[0].columns_down
     bottom = last + (GATE_CLEARANCE if facing_down else DRAIN_CLEARANCE)
+    if members[0].capacitor:
+        bottom = last + CAP_CLEARANCE
     if inner is not None:
         for device in members:
             bottom = max(bottom, inner + DEVICE_TO_RING - (device.below - device.finger // 2),
@@ -1046,6 +1183,8 @@ def _stack_row(members, last, edge, tracked, inner=None):
     clear = GATE_CLEARANCE if members[0].gate_up else DRAIN_CLEARANCE
     if members[0].columns_down and not members[0].gate_up:
         clear = RING_CLEARANCE
+    if members[0].capacitor:
+        clear = CAP_CLEARANCE
     return edge, clear
 
 
@@ -1175,12 +1314,18 @@ def _rings(result, frame, rows, top_edge, edge):
 
 
 def _stubs(result, rows, track_of):
-    """Metal2 stubs from the devices to the tracks."""
+    """Metal2 stubs from the devices to the tracks, and the leads of MIM plates."""
     def landing(channel, net, from_below):
         return track_of.get((channel, net, not from_below)) or track_of[(channel, net, False)]
 
     for index, (_, members) in enumerate(rows):
         for device in members:
+            if device.capacitor:
+                for up in (True, False):
+                    for net, x in device.terminals(up):
+                        track = landing(index + 1 if up else index, net, up)
+                        result.leads.append((device.plate(up), x, track.y, device.y))
+                continue
             if device.resistor:
                 for up in (True, False):
                     for net, x in device.terminals(up):

@@ -107,6 +107,27 @@ proc epitas::resistor {name x y width height {body_width 0.5} {body_length 2.0}}
     epitas::land $name $x $y $width $height
 }
 
+# Kit MIM capacitor
+#
+# Draws one cap_cmim unit from the kit's generator: the MIM, the TopMetal1
+# top plate over its contacts and the Metal5 bottom plate, which is the box.
+# It must keep the generator's default of no guard ring, because 'guard 1'
+# turns the unit into a cap_rfcmim.
+proc epitas::capacitor {name x y width height {plate_width 2.0} {plate_length 2.0}} {
+    set parameters [sg13g2::cap_cmim_defaults]
+    dict set parameters w $plate_width
+    dict set parameters l $plate_length
+    dict set parameters nx 1
+    dict set parameters ny 1
+    dict set parameters upcontact 0
+    dict set parameters doports 0
+
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim $name {*}$parameters
+    select cell $name
+    epitas::land $name $x $y $width $height
+}
+
 # Moves the selected instance so that its box starts at (x, y), then
 # compares the box with the one the placement assumed, because every route
 # is computed from that model.
@@ -149,6 +170,7 @@ proc epitas::via {cut x y {direction vertical}} {
         via1 {set lower m1; set upper m2; set lower_across 0.105}
         via2 {set lower m2; set upper m3; set lower_across 0.1}
         via3 {set lower m3; set upper m4; set lower_across 0.1}
+        via4 {set lower m4; set upper m5; set lower_across 0.1}
         default {epitas::fail "no via $cut"}
     }
     epitas::via_pad $lower $x $y $direction $lower_across 0.15
@@ -162,6 +184,29 @@ proc epitas::via_stack {x y} {
     epitas::rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     epitas::via via1 $x $y vertical
     epitas::via via2 $x $y vertical
+}
+
+# Lead from a plate of a cap_cmim to the metal3 track at (x, y), running
+# to the plate's centre height (to). A top plate's lead is TopMetal1 down to a
+# TopVia1 on a Metal5 pad; a bottom plate's is a Metal5 tab. Via4 and via3
+# stacked under it reach the track.
+proc epitas::plate_lead {plate x y to} {
+    set away [expr {$to > $y ? -1 : 1}]
+    switch -- $plate {
+        top {
+            epitas::rect m6 [expr {$x - 0.82}] [expr {min($to, $y + $away * 0.82)}] \
+                [expr {$x + 0.82}] [expr {max($to, $y + $away * 0.82)}]
+            epitas::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        }
+        bottom {
+            epitas::rect m5 [expr {$x - 0.31}] [expr {min($to, $y + $away * 0.31)}] \
+                [expr {$x + 0.31}] [expr {max($to, $y + $away * 0.31)}]
+        }
+        default {epitas::fail "plate $plate is not top or bottom"}
+    }
+    epitas::rect m4 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    epitas::via via4 $x $y
+    epitas::via via3 $x $y
 }
 
 # Gate contact of a kit device: a metal1 landing on the gate contact

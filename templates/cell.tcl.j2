@@ -10,6 +10,8 @@ if {[catch {
 {% set box = device.instance_box() %}
 {% if device.resistor %}
     epitas::resistor {{ device.name }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ um(device.width) }} {{ um(device.length) }}
+{% elif device.capacitor %}
+    epitas::capacitor {{ device.name }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ um(device.width) }} {{ um(device.length) }}
 {% else %}
     epitas::device {{ device.name }} {{ device.model }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2] - box[0]) }} {{ um(box[3] - box[1]) }} {{ device.orient }} {{ um(device.finger) }} {{ um(device.length) }} {{ device.fingers }} {{ "top" if device.gate_up else "bottom" }}
 {% endif %}
@@ -63,6 +65,13 @@ if {[catch {
     epitas::via_stack {{ um(x) }} {{ um(y) }}
 {% endfor %}
 
+{% if plan.leads %}
+    # Plate leads
+{% for plate, x, y, to in plan.leads %}
+    epitas::plate_lead {{ plate }} {{ um(x) }} {{ um(y) }} {{ um(to) }}
+{% endfor %}
+
+{% endif %}
     # Ports
 {% for net, index, layer, box in plan.labels %}
     epitas::port_label {{ net }} {{ index }} {{ layer }} {{ um(box[0]) }} {{ um(box[1]) }} {{ um(box[2]) }} {{ um(box[3]) }}

@@ -1,0 +1,265 @@
+import copy
+import hashlib
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from epitas import layout
+from epitas.layout import LayoutError
+
+from test_layout import comparator, follower, magic, stage
+
+ROOT = Path(__file__).resolve().parents[1]
+FILTER = ROOT / "tests" / "cases" / "filter_cmim.json"
+
+
+def filter_cell():
+    return copy.deepcopy(layout.load_cells(FILTER)["cfd_filter"])
+
+
+def entry(cell, name):
+    return next(item for item in cell["devices"] if item["name"] == name)
+
+
+def with_caps(count, side=25.8):
+    cell = filter_cell()
+    template = entry(cell, "cf1")
+    cell["devices"] = [item for item in cell["devices"] if item["model"] != "cap_cmim"]
+    cell["devices"] += [{**template, "name": f"cf{index}", "w": side, "l": side}
+                        for index in range(1, count + 1)]
+    return cell
+
+
+def caps_of(plan):
+    return [device for device in plan.devices if device.capacitor]
+
+
+def lead_tracks(plan, device):
+    """The track each lead of a unit lands on, by plate."""
+    found = {}
+    for plate, x, y, to in plan.leads:
+        if to != device.y or not device.x - device.core_width // 2 < x < device.x + device.core_width // 2:
+            continue
+        net = device.nets["p" if plate == "top" else "n"]
+        found[plate] = next(track for track in plan.tracks if track.net == net and track.y == y
+                            and track.left <= x - layout.VIA_REACH and x + layout.VIA_REACH <= track.right)
+    return found
+
+
+# Placement
+
+def test_filter_places_its_caps_above_the_units_inside_the_ring():
+    plan = layout.plan("cfd_filter", filter_cell())
+    units = [device for device in plan.devices if device.resistor]
+    caps = caps_of(plan)
+    assert [device.name for device in caps] == ["cf1", "cf2"]
+    assert min(device.instance_box()[1] for device in caps) > \
+        max(device.instance_box()[3] for device in units)
+    inside = layout.RING + layout.DEVICE_TO_RING
+    for device in plan.devices:
+        left, bottom, right, top = device.instance_box()
+        assert plan.box[0] + inside <= left and right <= plan.box[2] - inside
+        assert plan.box[1] + layout.RING < bottom and top < plan.box[3] - layout.RING
+    first, second = (device.instance_box() for device in caps)
+    assert second[0] - first[2] == layout.CAP_GAP
+    assert (first[2] - first[0], first[3] - first[1]) == (27000, 27000)
+
+
+def test_filter_plates_land_on_flt_and_vref():
+    plan = layout.plan("cfd_filter", filter_cell())
+    for device in caps_of(plan):
+        tracks = lead_tracks(plan, device)
+        assert tracks["top"].net == "flt" and tracks["bottom"].net == "vref"
+    plates = sorted((plate, x) for plate, x, _, _ in plan.leads)
+    assert [plate for plate, _ in plates] == ["bottom", "bottom", "top", "top"]
+
+
+def test_filter_node_meets_the_top_plates_in_one_channel_between_the_rows():
+    plan = layout.plan("cfd_filter", filter_cell())
+    resistor = next(device for device in plan.devices if device.name == "rf")
+    assert resistor.turned
+    assert not any(device.turned for device in plan.devices if device.name in ("rd1", "rd2"))
+    assert all(device.turned for device in caps_of(plan))
+    [track] = [track for track in plan.tracks if track.net == "flt"]
+    assert track.channel == 1
+    assert "flt" not in {net for net, _, _, _ in plan.risers}
+    stub = next(stub for stub in plan.stubs if stub[0] == resistor.x and stub[1] == resistor.head(True))
+    assert stub[2] == track.y + layout.VIA_REACH
+    # the top-plate leads leave from the plates' sides nearest the resistor
+    xs = sorted(x for plate, x, _, _ in plan.leads if plate == "top")
+    assert xs[0] < resistor.x < xs[1]
+    assert track.right - track.left < 5000
+
+
+def test_caps_under_the_units_send_their_top_plates_up():
+    cell = filter_cell()
+    cell["rows"] = ["caps", "units"]
+    plan = layout.plan("cfd_filter", cell)
+    assert not any(device.turned for device in plan.devices)
+    [track] = [track for track in plan.tracks if track.net == "flt"]
+    assert track.channel == 1
+    for device in caps_of(plan):
+        assert lead_tracks(plan, device)["top"] is track
+
+
+@pytest.mark.parametrize("count, side", [(1, 25.8), (2, 25.8), (4, 18.2)])
+def test_one_two_or_four_units_are_wired(count, side):
+    plan = layout.plan("cfd_filter", with_caps(count, side))
+    caps = caps_of(plan)
+    assert len(caps) == count and len(plan.leads) == 2 * count
+    for device in caps:
+        tracks = lead_tracks(plan, device)
+        assert (tracks["top"].net, tracks["bottom"].net) == ("flt", "vref")
+    for plate, x, _, _ in plan.leads:
+        if plate == "top":
+            device = min(caps, key=lambda unit: abs(unit.x - x))
+            assert abs(x - plan.axis) <= abs(device.x - plan.axis)
+
+
+def test_smallest_and_largest_units_pass():
+    assert layout.plan("cfd_filter", with_caps(2, 2.0)).leads
+    assert layout.plan("cfd_filter", with_caps(2, 30.0)).leads
+
+
+def test_risers_clear_the_plate_leads():
+    cell = filter_cell()
+    cell["devices"].insert(3, {**entry(cell, "rf"), "name": "rx", "p": "vref", "n": "x"})
+    plan = layout.plan("cfd_filter", cell)
+    [riser] = [item for item in plan.risers if item[0] == "vref"]
+    for _, x, y, _ in plan.leads:
+        if riser[2] <= y <= riser[3]:
+            assert abs(riser[1] - x) >= 2 * layout.RISER
+
+
+# Errors
+
+@pytest.mark.parametrize("change, message", [
+    (lambda item: item.update(w=30.01), "w = 30.01 um is over 30 um"),
+    (lambda item: item.update(l=30.01), "l = 30.01 um is over 30 um"),
+    (lambda item: item.update(w=1.99), "w = 1.99 um is under 2 um"),
+    (lambda item: item.update(l=1.99), "l = 1.99 um is under 2 um"),
+    (lambda item: item.update(l=25.805), "l = 25.805 um is off the 10 nm grid"),
+    (lambda item: item.update(w="wide"), "w must be a number"),
+    (lambda item: item.update(l=float("nan")), "l must be a number"),
+    (lambda item: item.pop("p"), "missing 'p'"),
+    (lambda item: item.pop("n"), "missing 'n'"),
+    (lambda item: item.pop("w"), "missing 'w'"),
+    (lambda item: item.pop("l"), "missing 'l'"),
+    (lambda item: item.pop("row"), "missing 'row'"),
+    (lambda item: item.update(b="vss"), "a cap_cmim unit has p and n, not b"),
+    (lambda item: item.update(g="flt"), "a cap_cmim unit has p and n, not g"),
+    (lambda item: item.update(row="attic"), "not in rows"),
+])
+def test_broken_capacitor_fails(change, message):
+    cell = filter_cell()
+    change(entry(cell, "cf2"))
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("cfd_filter", cell)
+
+
+@pytest.mark.parametrize("first", ["unit", "cap"])
+def test_row_of_units_and_caps_fails_in_either_order(first):
+    cell = filter_cell()
+    cap = entry(cell, "cf1")
+    cell["devices"].remove(cap)
+    cap["row"] = "units"
+    if first == "cap":
+        cell["devices"].insert(0, cap)
+        message = "row 'units' mixes cap_cmim units and rppd units"
+    else:
+        cell["devices"].append(cap)
+        message = "row 'units' mixes rppd units and cap_cmim units"
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("cfd_filter", cell)
+
+
+def pmos_filter(rows):
+    cell = filter_cell()
+    cell["devices"] += [
+        {"name": "mn", "model": "sg13_hv_nmos", "d": "flt", "g": "in", "s": "vss", "b": "vss",
+         "w": 2, "l": 0.5, "ng": 1, "row": "nmos", "group": "mn"},
+        {"name": "mp", "model": "sg13_hv_pmos", "d": "flt", "g": "in", "s": "vdd", "b": "vdd",
+         "w": 2, "l": 0.5, "ng": 1, "row": "pmos", "group": "mp"}]
+    cell["rows"] = rows
+    return cell
+
+
+def test_caps_under_an_nmos_row_plan():
+    assert layout.plan("cfd_filter", pmos_filter(["units", "caps", "nmos", "pmos"])).wells
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["units", "nmos", "pmos", "caps"], "rows of cap_cmim units must lie below the PMOS rows"),
+    (["units", "nmos", "caps", "pmos"], "'caps' under the PMOS must hold NMOS"),
+])
+def test_caps_in_or_next_to_the_well_fail(rows, message):
+    with pytest.raises(LayoutError, match=message):
+        layout.plan("cfd_filter", pmos_filter(rows))
+
+
+# Cells without caps
+
+# Digests of each script as drawn before cap_cmim rows were added. A change here is a change of
+# that cell's layout, which must be deliberate.
+UNCHANGED = {
+    "cfd_comparator": (comparator, "d940268c24123097c98739ae27275f314bf2d250bf7b1a0d194fb55fef06326b"),
+    "rppd_stage": (stage, "cb40fdabcb21d9a33516e7c757761376db4639c113782ab853b47607df5a1d59"),
+    "pmos_follower": (follower, "bd71efc85ab1843a87175b1ee02a8297f6dc679dbd7d9ebea1c0f93777a5af3f"),
+}
+
+
+@pytest.mark.parametrize("name", list(UNCHANGED))
+def test_cells_without_caps_draw_as_before(name, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    make, digest = UNCHANGED[name]
+    cell = make()
+    assert not layout.plan(name, cell).leads
+    text = layout.render(name, cell, ROOT / "build" / "gds" / f"{name}.gds")
+    assert hashlib.sha256(text.encode()).hexdigest() == digest
+
+
+# Magic
+
+@pytest.mark.magic
+def test_magic_draws_the_filter(tmp_path):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE is not set: it names the Python that has the klayout module"
+    gds = tmp_path / "cfd_filter.gds"
+    script = tmp_path / "cfd_filter.tcl"
+    script.write_text(layout.render("cfd_filter", filter_cell(), gds))
+    result = magic(script)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert b"cap_cmim" in gds.read_bytes()
+    added = subprocess.run([python, str(ROOT / "layout" / "extblock.py"), str(gds)],
+                           capture_output=True, text=True)
+    assert added.returncode == 0, added.stderr
+    assert "EXTBlock added in 1 rppd cells" in added.stdout
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("width", [27.0 - 0.01, 27.0 + 0.01])
+def test_magic_refuses_a_capacitor_of_another_size(tmp_path, width):
+    assert shutil.which("magic"), "Magic is not on PATH"
+    script = tmp_path / "unit.tcl"
+    script.write_text(f"source {layout.LIBRARY}\n"
+                      "epitas::start unit\n"
+                      f"epitas::capacitor c1 0 0 {width:.3f} 27.000 25.8 25.8\n"
+                      "quit -noprompt\n")
+    result = magic(script)
+    assert result.returncode != 0
+    assert "device c1: drawn box" in result.stderr
+
+
+@pytest.mark.magic
+def test_magic_refuses_a_lead_to_no_plate(tmp_path):
+    script = tmp_path / "lead.tcl"
+    script.write_text(f"source {layout.LIBRARY}\n"
+                      "epitas::start lead\n"
+                      "epitas::plate_lead middle 0 0 10\n"
+                      "quit -noprompt\n")
+    result = magic(script)
+    assert result.returncode != 0
+    assert "plate middle is not top or bottom" in result.stderr
