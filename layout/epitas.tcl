@@ -196,7 +196,8 @@ proc epitas::plate_lead {plate x y to} {
         top {
             epitas::rect m6 [expr {$x - 0.82}] [expr {min($to, $y + $away * 0.82)}] \
                 [expr {$x + 0.82}] [expr {max($to, $y + $away * 0.82)}]
-            epitas::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            epitas::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] \
+                [expr {$x + 0.31}] [expr {$y + 0.31}]
         }
         bottom {
             epitas::rect m5 [expr {$x - 0.31}] [expr {min($to, $y + $away * 0.31)}] \

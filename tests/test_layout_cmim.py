@@ -41,11 +41,13 @@ def lead_tracks(plan, device):
     """The track each lead of a unit lands on, by plate."""
     found = {}
     for plate, x, y, to in plan.leads:
-        if to != device.y or not device.x - device.core_width // 2 < x < device.x + device.core_width // 2:
+        half = device.core_width // 2
+        if to != device.y or not device.x - half < x < device.x + half:
             continue
         net = device.nets["p" if plate == "top" else "n"]
-        found[plate] = next(track for track in plan.tracks if track.net == net and track.y == y
-                            and track.left <= x - layout.VIA_REACH and x + layout.VIA_REACH <= track.right)
+        found[plate] = next(
+            track for track in plan.tracks if track.net == net and track.y == y
+            and track.left <= x - layout.VIA_REACH and x + layout.VIA_REACH <= track.right)
     return found
 
 
@@ -86,7 +88,8 @@ def test_filter_node_meets_the_top_plates_in_one_channel_between_the_rows():
     [track] = [track for track in plan.tracks if track.net == "flt"]
     assert track.channel == 1
     assert "flt" not in {net for net, _, _, _ in plan.risers}
-    stub = next(stub for stub in plan.stubs if stub[0] == resistor.x and stub[1] == resistor.head(True))
+    stub = next(stub for stub in plan.stubs
+                if stub[0] == resistor.x and stub[1] == resistor.head(True))
     assert stub[2] == track.y + layout.VIA_REACH
     # the top-plate leads leave from the plates' sides nearest the resistor
     xs = sorted(x for plate, x, _, _ in plan.leads if plate == "top")
@@ -205,9 +208,11 @@ def test_caps_in_or_next_to_the_well_fail(rows, message):
 # Digests of each script as drawn before cap_cmim rows were added. A change here is a change of
 # that cell's layout, which must be deliberate.
 UNCHANGED = {
-    "cfd_comparator": (comparator, "d940268c24123097c98739ae27275f314bf2d250bf7b1a0d194fb55fef06326b"),
+    "cfd_comparator":
+        (comparator, "d940268c24123097c98739ae27275f314bf2d250bf7b1a0d194fb55fef06326b"),
     "rppd_stage": (stage, "cb40fdabcb21d9a33516e7c757761376db4639c113782ab853b47607df5a1d59"),
-    "pmos_follower": (follower, "bd71efc85ab1843a87175b1ee02a8297f6dc679dbd7d9ebea1c0f93777a5af3f"),
+    "pmos_follower":
+        (follower, "bd71efc85ab1843a87175b1ee02a8297f6dc679dbd7d9ebea1c0f93777a5af3f"),
 }
 
 
