@@ -47,7 +47,7 @@ ibf4 bf4 0 {ibias}
 cla4 oa4 0 {cload}
 clf4 of4 0 {cload}
 
-.tran 20p 12n
+.tran 50p 9n
 
 * crossing from the ramp's start, in ns
 .meas tran tin1 when v(flt1)=v(att1) rise=1 td=1.5n

@@ -42,18 +42,26 @@ RPPD_TNOM = 27.0
 SHEET = re.compile(r"^\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)\s*$", re.IGNORECASE)
 
 
-def rppd_sheet(res, corner_lib):
-    """Sheet resistance (ohm/sq) of rppd in one section (typ, bcs, wcs) of the kit's cornerRES.lib."""
-    section = None
+def section_param(corner_lib, section, pattern):
+    """The text of the parameter that pattern matches inside one .lib section, or None."""
+    current = None
     for line in Path(corner_lib).read_text().splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".lib":
-            section = fields[1].lower()
+            current = fields[1].lower()
             continue
-        match = SHEET.match(line)
-        if match and section == f"res_{res}":
-            return float(match.group(1))
-    raise ValueError(f"{corner_lib}: no rsh_rppd in section res_{res}")
+        match = pattern.match(line)
+        if match and current == section:
+            return match.group(1)
+    return None
+
+
+def rppd_sheet(res, corner_lib):
+    """Sheet resistance (ohm/sq) of rppd in one section (typ, bcs, wcs) of the kit's cornerRES.lib."""
+    value = section_param(corner_lib, f"res_{res}", SHEET)
+    if value is None:
+        raise ValueError(f"{corner_lib}: no rsh_rppd in section res_{res}")
+    return float(value)
 
 
 def rppd_resistance(width, length, sheet, temp=RPPD_TNOM):
@@ -83,23 +91,17 @@ CAREA = re.compile(r"^\s*\.param\s+cap_carea\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 def cmim_area(cap, corner_lib):
     """Area capacitance (F/um^2) of cap_cmim in one section (typ, bcs, wcs) of cornerCAP.lib."""
-    section = None
-    for line in Path(corner_lib).read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".lib":
-            section = fields[1].lower()
-            continue
-        match = CAREA.match(line)
-        if match and section == f"cap_{cap}":
-            value = 1.0
-            try:
-                for factor in match.group(1).split("*"):
-                    value *= float(factor)
-            except ValueError:
-                raise ValueError(f"{corner_lib}: cap_carea {match.group(1)!r} in section "
-                                 f"cap_{cap} is not a product of numbers") from None
-            return value
-    raise ValueError(f"{corner_lib}: no cap_carea in section cap_{cap}")
+    text = section_param(corner_lib, f"cap_{cap}", CAREA)
+    if text is None:
+        raise ValueError(f"{corner_lib}: no cap_carea in section cap_{cap}")
+    value = 1.0
+    try:
+        for factor in text.split("*"):
+            value *= float(factor)
+    except ValueError:
+        raise ValueError(f"{corner_lib}: cap_carea {text!r} in section cap_{cap} is not a "
+                         f"product of numbers") from None
+    return value
 
 
 def cmim_capacitance(width, length, area, temp=CMIM_TNOM):

@@ -5,8 +5,9 @@ Epitas sizes, draws and signs off timing front ends on IHP SG13G2 with the 3.3 V
 netlists, Magic Tcl layout scripts and GDS come out. The first block is the non-delay-line constant
 fraction discriminator (CFD) of "Design and Characterization of a Monolithic Non-delay Line Constant
 Fraction Discriminator for In-house Nuclear Physics Experiments with CPDA at VECC" (section "Design
-of Monolithic CFD Circuit"). Its first signed-off cell is the comparator, `cfd_comparator`
-(`doc/comparator.md`).
+of Monolithic CFD Circuit"). The cells drawn so far are the comparator, `cfd_comparator`
+(`doc/comparator.md`), and the attenuator, filter and source follower in front of the
+zero-crossing detector, `cfd_attenuator`, `cfd_filter` and `cfd_follower` (`doc/network.md`).
 
 ## Use
 
@@ -18,9 +19,10 @@ On a fresh machine two commands do all the set-up:
 `make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
 runs the comparator's own benches (delays, and the set threshold from a DC transfer) at the three
 corners on the extracted cell, with the per-node spread and the hand calculation; `signoff run`
-judges the same benches as two stretch rows. `benches/README.md` gives each bench's step, window
-and CPU. `make picture`
-renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colours.
+judges the same benches as two stretch rows. `make crossing` times the crossing of a linear ramp on
+the sized network at every corner against tau/(1-f), which pytest also runs. `benches/README.md`
+gives each bench's step, window and CPU. `make picture` renders each cell's GDS to
+`doc/<cell>.png` with KLayout in the kit's layer colours.
 
 | Step | Command | Output |
 |---|---|---|
@@ -30,6 +32,8 @@ renders each cell's GDS to `doc/<cell>.png` with KLayout in the kit's layer colo
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
 | GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds` |
 | comparator benches | `epitas characterise [--schematic]` | a table of figures at the three corners |
+| crossing test | `epitas crossing` | the linear-ramp crossings against tau/(1-f), for f = 0.65, 0.75 and 0.85 |
+| network figures | `epitas network` | run by `signoff` after the network bench: crossing errors at the run's corner |
 | pair balance | `epitas balance [--netlist FILE] [--json]` | a table of both halves of every differential pair, from `signoff extract` |
 
 The design inputs are in `spec/cfd.yaml`. The limits are never retyped there: they are read from the
