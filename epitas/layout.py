@@ -39,6 +39,7 @@ MIN_FINGER = 300
 HEAD = 430                  # poly of each head past the end of the body
 HEAD_PAD = 240              # body end to the centre of the metal2 pad on a head
 MIN_BODY = 500              # least w and l the generator draws
+HEAD_METAL1 = 40            # the metal1 of a head is this much narrower than the unit
 
 # MIM drawing of the kit generator (cap_cmim), in nm
 PLATE_SURROUND = 600        # Metal5 bottom plate past the MIM (MIM.c)
@@ -73,6 +74,19 @@ CAP_GAP = 600               # bottom plates of neighbouring units, over 10 um wi
 CAP_CLEARANCE = 1000        # bottom plate to the nearest track, whose lead pads on Metal5 keep 0.6 um from it
 LEAD = 1640                 # TopMetal1 lead of a top plate (TM1.a)
 UPPER = "^"                 # suffix of the upper part of a split net
+
+# Wide leads and tracks of cells with cap_cmim units, in nm
+WIDE_LEAD = 2940            # plate leads: three TopVia1 columns inside TopMetal1 (TV1.d)
+WIDE_TRACK = 1500           # metal3 tracks of the plate nets: two TopVia1 rows over them (TV1.c)
+WIDE_STUB = 200             # an rppd head's metal2 to a wide track is this much narrower than it
+CUT = 190                   # via2 to via4 cut (Vn.a)
+CUT_PITCH = 410             # cuts 0.22 um apart (Vn.b)
+CUT_END = 50                # metal past an array of cuts on every side (Vn.c1)
+MAX_ROWS = 3                # an array of more than three rows and columns asks 0.29 um (Vn.b1)
+TOP_CUT = 420               # TopVia1 (TV1.a), 0.42 um apart (TV1.b)
+TOP_PITCH = 840
+TOP_METAL5 = 100            # Metal5 past a TopVia1 (TV1.c)
+TOP_METAL6 = 420            # TopMetal1 past a TopVia1 (TV1.d)
 
 
 class LayoutError(SpecError):
@@ -462,11 +476,67 @@ class Capacitor(Device):
     def plate(self, up):
         return "top" if up != self.turned else "bottom"
 
+    def lead_width(self, plate):
+        """Width of a plate's lead: WIDE_LEAD, narrowed to a small top plate but never under
+        TM1.a."""
+        if plate == "bottom":
+            return WIDE_LEAD
+        return max(LEAD, min(WIDE_LEAD, self.finger - 2 * TOP_INSET))
+
     def terminals(self, up):
-        if self.plate(up) == "bottom":
-            return [(self.nets["n"], self.x)]
-        reach = max(0, self.finger // 2 - TOP_INSET - LEAD // 2)
+        plate = self.plate(up)
+        width = self.lead_width(plate)
+        if plate == "bottom":
+            reach = max(0, self.core_width // 2 - width // 2)
+            return [(self.nets["n"], self.x + self.toward * reach)]
+        reach = max(0, self.finger // 2 - TOP_INSET - width // 2)
         return [(self.nets["p"], self.x + self.toward * reach)]
+
+
+@dataclass
+class Lead:
+    """Lead of a MIM plate from its track (centre y, height the track's width) to the plate's
+    centre height (to). cuts are the columns and rows of via4 and via3, top_cuts those of
+    TopVia1 on a top plate's lead."""
+    plate: str
+    x: int
+    y: int
+    to: int
+    width: int
+    height: int
+    top_cuts: tuple
+    cuts: tuple
+
+
+def cut_array(width, height, label=""):
+    """Columns and rows of via2, via3 or via4 cuts in a pad of width by height, in nm. The
+    rows stop at MAX_ROWS, so the cuts keep 0.22 um apart both ways."""
+    columns = (width - 2 * CUT_END - CUT) // CUT_PITCH + 1
+    rows = min(MAX_ROWS, (height - 2 * CUT_END - CUT) // CUT_PITCH + 1)
+    if columns < 1 or rows < 1:
+        raise LayoutError(f"{label}: no via cut fits in {width / 1000:g} x "
+                          f"{height / 1000:g} um")
+    return columns, rows
+
+
+def top_cut_array(width, height, label=""):
+    """Columns and rows of TopVia1 cuts in a TopMetal1 lead of width over a Metal5 pad of
+    height, in nm."""
+    columns = (width - 2 * TOP_METAL6 - TOP_CUT) // TOP_PITCH + 1
+    rows = (height - 2 * TOP_METAL5 - TOP_CUT) // TOP_PITCH + 1
+    if columns < 1 or rows < 1:
+        raise LayoutError(f"{label}: no TopVia1 fits in {width / 1000:g} x "
+                          f"{height / 1000:g} um")
+    return columns, rows
+
+
+def plate_lead(device, up, x, track):
+    plate = device.plate(up)
+    width = device.lead_width(plate)
+    label = f"{device.name}: {plate} plate lead"
+    top_cuts = top_cut_array(width, track.width, label) if plate == "top" else (0, 0)
+    return Lead(plate=plate, x=x, y=track.y, to=device.y, width=width, height=track.width,
+                top_cuts=top_cuts, cuts=cut_array(width, track.width, label))
 
 
 def _side_reach(members, left, right):
@@ -514,6 +584,16 @@ class Track:
     channel: int = 0
     level: int = 0
     upper: bool = False         # the part of a split net that the row above reaches
+    width: int = TRACK
+
+    @property
+    def wide(self):
+        return self.width != TRACK
+
+    @property
+    def top(self):
+        """Centre height of a plain track whose top edge is this track's."""
+        return self.y + (self.width - TRACK) // 2
 
 
 @dataclass
@@ -531,7 +611,10 @@ class Plan:
     riser_vias: list = field(default_factory=list)  # (x, y)
     risers: list = field(default_factory=list)      # (net, x, y1, y2)
     stacks: list = field(default_factory=list)      # (x, y)
-    leads: list = field(default_factory=list)       # (plate, x, track y, plate centre y)
+    leads: list = field(default_factory=list)       # Lead of every MIM plate
+    wide_stubs: list = field(default_factory=list)  # rppd heads to wide tracks (x, y1, y2, width)
+    via_arrays: list = field(default_factory=list)  # (cut, x, y, columns, rows)
+    head_rows: list = field(default_factory=list)   # second via1 rows (x, head y, row y, columns)
     strips: list = field(default_factory=list)      # tap strips (kind, x1, y1, x2, y2)
     rings: list = field(default_factory=list)       # (kind, x1, y1, x2, y2)
     wells: list = field(default_factory=list)       # (x1, y1, x2, y2, net), as the n+ rings
@@ -886,6 +969,20 @@ class _Routing:
     taken: list = field(default_factory=list)      # (x, lowest, highest channel) of each riser
     ties: dict = field(default_factory=dict)       # (channel, net): x of the ring side
     jogs: dict = field(default_factory=dict)       # channel: {net: x}
+    wide: set = field(default_factory=set)         # nets on WIDE_TRACK
+    pads: list = field(default_factory=list)       # (left, right, channel) of lead pads on metal4
+
+    def width(self, net):
+        return WIDE_TRACK if net.rstrip(UPPER) in self.wide else TRACK
+
+    def reach(self, net):
+        return WIDE_LEAD // 2 if net.rstrip(UPPER) in self.wide else VIA_REACH
+
+    def clear_of_pads(self, x, low, high):
+        """A metal4 riser at x, through channels low to high, keeps a riser's width from
+        every plate lead's pad."""
+        return all(x + RISER // 2 + RISER <= left or right <= x - RISER // 2 - RISER
+                   or not low <= channel <= high for left, right, channel in self.pads)
 
 
 def plan(name, cell):
@@ -939,8 +1036,8 @@ def _face_rows(cell, rows):
 def _face_capacitors(rows, axis):
     """A row of cap_cmim units next to a row of rppd units turns its top plates towards it, and
     a unit there with one end on a top-plate net turns that end towards the caps, so that the
-    two meet in the channel between the rows. A top plate's lead leaves from its side nearest
-    the axis, which keeps the net short."""
+    two meet in the channel between the rows. Both leads of a unit leave from its side nearest
+    the axis, which keeps the nets short."""
     for index, (_, members) in enumerate(rows):
         if not members[0].capacitor:
             continue
@@ -1044,8 +1141,21 @@ def _routing(rows, frame, pairs, switching):
         for device in members:
             if device.capacitor:
                 for up, channel in ((True, index + 1), (False, index)):
-                    routing.taken += [(x, channel, channel) for _, x in device.terminals(up)]
+                    half = device.lead_width(device.plate(up)) // 2
+                    routing.pads += [(x - half, x + half, channel)
+                                     for _, x in device.terminals(up)]
+    routing.wide = _wide_nets([device for _, members in rows for device in members])
     return routing
+
+
+def _wide_nets(devices):
+    """Nets of the MIM plates, and the far ends of rppd units on them, run on WIDE_TRACK."""
+    plates = {device.nets[key] for device in devices if device.capacitor for key in "pn"}
+    wide = set(plates)
+    for device in devices:
+        if device.resistor and {device.nets["p"], device.nets["n"]} & plates:
+            wide |= {device.nets["p"], device.nets["n"]} - {GROUND, SUPPLY}
+    return wide
 
 
 def _risers(name, routing, frame):
@@ -1056,7 +1166,8 @@ def _risers(name, routing, frame):
 
     def riser_free(x, low, high):
         return all(abs(x - other) >= 2 * RISER or high < other_low or other_high < low
-                   for other, other_low, other_high in routing.taken)
+                   for other, other_low, other_high in routing.taken) and \
+            routing.clear_of_pads(x, low, high)
 
     def points(net):
         return sorted(x for terms in routing.terms for other, x, _ in terms if other == net)
@@ -1137,7 +1248,7 @@ def _rows_and_channels(name, rows, frame, routing, strips):
             base = last_tap + RING_CLEARANCE
         channel = _channel_tracks(name, index, base, routing, frame)
         tracks += channel
-        last = max((track.y for track in channel), default=base - PITCH)
+        last = max((track.top for track in channel), default=base - PITCH)
         if not members:
             top_edge = last + RING_CLEARANCE if channel else edge + clear
             return tracks, top_edge, edge
@@ -1219,13 +1330,20 @@ def _channel_tracks(name, index, base, routing, frame):
                 split.add(routing.partner[both[0]])
     routing.jogs[index] = jogs
 
-    level_y = {level: base + level * PITCH for level in sorted(set(levels.values()))}
+    # a wide track pushes the levels above it up by its extra width
+    widths = {}
+    for net, level in levels.items():
+        widths[level] = max(widths.get(level, TRACK), routing.width(net))
+    level_y = {level: base + level * PITCH + (widths[level] - TRACK) // 2
+               + sum(widths[lower] - TRACK for lower in widths if lower < level)
+               for level in sorted(widths)}
     if top_net is not None:
         level = levels[top_net]
         if list(levels.values()).count(level) == 1:
             level_y[level] = max(level_y[level], starting.ring_bottom + RING // 2)
     return [Track(net.rstrip(UPPER), level_y[level], left=spans[net][0], right=spans[net][1],
-                  channel=index, level=level, upper=net.endswith(UPPER))
+                  channel=index, level=level, upper=net.endswith(UPPER),
+                  width=routing.width(net))
             for net, level in levels.items()]
 
 
@@ -1253,7 +1371,8 @@ def _spans(name, index, split, routing, frame):
             routing.ties[(index, real)] = min(sides, key=lambda side: abs(side - middle))
         if sides and net == real:
             xs.append(routing.ties[(index, real)])
-    spans = {net: (min(xs) - VIA_REACH, max(max(xs) + VIA_REACH, min(xs) - VIA_REACH + MIN_TRACK))
+    spans = {net: (min(xs) - routing.reach(net),
+                   max(max(xs) + routing.reach(net), min(xs) - routing.reach(net) + MIN_TRACK))
              for net, xs in found.items()}
     for first, second in _channel_pairs(routing.pairs, split):
         if first in spans and second in spans:
@@ -1276,7 +1395,8 @@ def _jogs(name, index, split, found, routing, axis):
         start = _snap((max(min(low_xs), min(high_xs)) + min(max(low_xs), max(high_xs))) / 2)
         mate = routing.partner.get(net) if routing.partner.get(net) in split else None
         chosen = _metal4_slot(start, axis, mate is not None,
-                              lambda x: all(abs(x - other) >= 2 * RISER for other, _, _ in busy))
+                              lambda x: all(abs(x - other) >= 2 * RISER for other, _, _ in busy)
+                              and routing.clear_of_pads(x, index, index))
         if not chosen:
             raise LayoutError(f"{name}: channel {index}: no room for the jog of {net}")
         jogs[net] = chosen[0]
@@ -1324,13 +1444,16 @@ def _stubs(result, rows, track_of):
                 for up in (True, False):
                     for net, x in device.terminals(up):
                         track = landing(index + 1 if up else index, net, up)
-                        result.leads.append((device.plate(up), x, track.y, device.y))
+                        result.leads.append(plate_lead(device, up, x, track))
                 continue
             if device.resistor:
                 for up in (True, False):
                     for net, x in device.terminals(up):
                         track = landing(index + 1 if up else index, net, up)
                         y = device.head(up)
+                        if track.wide:
+                            _wide_stub(result, device, x, y, track, up)
+                            continue
                         if up:
                             result.stubs.append((x, y, track.y + VIA_REACH))
                         else:
@@ -1355,6 +1478,19 @@ def _stubs(result, rows, track_of):
                 else:
                     result.stubs.append((x, end - WIRE, track.y + VIA_REACH))
                 track.points.append(x)
+
+
+def _wide_stub(result, device, x, y, track, up):
+    """An rppd head on a wide track: a second row of via1 beyond the generator's, metal2 nearly
+    as wide as the unit across the whole track, and an array of via2 cuts."""
+    label = f"{device.name}: head"
+    columns, _ = cut_array(device.finger - HEAD_METAL1, CUT + 2 * CUT_END, label)
+    result.head_rows.append((x, y, y + CUT_PITCH if up else y - CUT_PITCH, columns))
+    width = device.finger - WIDE_STUB
+    edge = track.y + track.width // 2 if up else track.y - track.width // 2
+    result.wide_stubs.append((x, min(y, edge), max(y, edge), width))
+    columns, rows = cut_array(width, track.width, label)
+    result.via_arrays.append(("via2", x, track.y, columns, rows))
 
 
 def _track_vias_and_ties(name, result, tracks, routing, frame):

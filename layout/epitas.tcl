@@ -186,28 +186,120 @@ proc epitas::via_stack {x y} {
     epitas::via via2 $x $y vertical
 }
 
-# Lead from a plate of a cap_cmim to the metal3 track at (x, y), running
-# to the plate's centre height (to). A top plate's lead is TopMetal1 down to a
-# TopVia1 on a Metal5 pad; a bottom plate's is a Metal5 tab. Via4 and via3
-# stacked under it reach the track.
-proc epitas::plate_lead {plate x y to} {
+# Arrays of cuts
+#
+# columns by rows of 0.19 um cuts of via1 to via4, 0.22 um apart and centred
+# at (x, y), with both metals 0.05 um past the outer cuts on every side. More
+# than three rows and columns would need 0.29 um between cuts (Vn.b1), so
+# such an array is refused.
+proc epitas::via_array {cut x y columns rows} {
+    switch -- $cut {
+        via1 {set lower m1; set upper m2}
+        via2 {set lower m2; set upper m3}
+        via3 {set lower m3; set upper m4}
+        via4 {set lower m4; set upper m5}
+        default {epitas::fail "no via $cut"}
+    }
+    if {![string is integer -strict $columns] || ![string is integer -strict $rows]
+            || $columns < 1 || $rows < 1} {
+        epitas::fail "$cut array of $columns by $rows cuts"
+    }
+    if {$columns > 3 && $rows > 3} {
+        epitas::fail "$cut array of $columns by $rows cuts needs 0.29 um between cuts (Vn.b1)"
+    }
+    set pitch 0.41
+    set half_width [expr {(0.19 + ($columns - 1) * $pitch) / 2.0 + 0.05}]
+    set half_height [expr {(0.19 + ($rows - 1) * $pitch) / 2.0 + 0.05}]
+    foreach layer [list $lower $upper] {
+        epitas::rect $layer {*}[epitas::around $x $y $half_width $half_height]
+    }
+    foreach {cx cy} [epitas::grid $x $y $columns $rows $pitch] {
+        epitas::rect $cut {*}[epitas::around $cx $cy 0.1 0.1]
+    }
+}
+
+# A second row of via1 on an rppd head whose own row is at y, centred at
+# row_y. Metal1 and metal2 span both rows, so that no notch is left between
+# the generator's metal and the new row's.
+proc epitas::head_row {x y row_y columns} {
+    set half [expr {(0.19 + ($columns - 1) * 0.41) / 2.0 + 0.05}]
+    set reach [expr {0.145 * ($row_y > $y ? 1 : -1)}]
+    foreach layer {m1 m2} {
+        epitas::rect $layer [format %.3f [expr {$x - $half}]] [expr {min($y, $row_y + $reach)}] \
+            [format %.3f [expr {$x + $half}]] [expr {max($y, $row_y + $reach)}]
+    }
+    epitas::via_array via1 $x $row_y $columns 1
+}
+
+# Box of half width and half height around (x, y), on the 1 nm grid
+proc epitas::around {x y half_width half_height} {
+    set box {}
+    foreach value [list [expr {$x - $half_width}] [expr {$y - $half_height}] \
+            [expr {$x + $half_width}] [expr {$y + $half_height}]] {
+        lappend box [format %.3f $value]
+    }
+    return $box
+}
+
+# Centres of columns by rows at the given pitch around (x, y)
+proc epitas::grid {x y columns rows pitch} {
+    set centres {}
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend centres [expr {$x + ($column - ($columns - 1) / 2.0) * $pitch}] \
+                [expr {$y + ($row - ($rows - 1) / 2.0) * $pitch}]
+        }
+    }
+    return $centres
+}
+
+# Lead from a plate of a cap_cmim to its metal3 track at (x, y), running to
+# the plate's centre height (to). The lead is width wide, and height is the
+# track's width, which the pads on the track fill. A top plate's lead is
+# TopMetal1 down to top_columns by top_rows TopVia1 on a Metal5 pad; a bottom
+# plate's is a Metal5 tab. Arrays of via4 and via3 under it reach the track.
+# The cuts must fit inside the lead, or the lead is refused.
+proc epitas::plate_lead {plate x y to width height top_columns top_rows columns rows} {
     set away [expr {$to > $y ? -1 : 1}]
+    set half [expr {$width / 2.0}]
+    set pad [expr {$height / 2.0}]
+    set span [expr {0.19 + ($columns - 1) * 0.41 + 0.1}]
+    set depth [expr {0.19 + ($rows - 1) * 0.41 + 0.1}]
+    if {$span > $width + 0.0005 || $depth > $height + 0.0005} {
+        epitas::fail "$plate plate lead: $columns by $rows cuts do not fit in\
+            $width by $height um"
+    }
     switch -- $plate {
         top {
-            epitas::rect m6 [expr {$x - 0.82}] [expr {min($to, $y + $away * 0.82)}] \
-                [expr {$x + 0.82}] [expr {max($to, $y + $away * 0.82)}]
-            epitas::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] \
-                [expr {$x + 0.31}] [expr {$y + 0.31}]
+            # TopVia1 0.42 um wide and apart, TopMetal1 0.42 um and Metal5 0.1 um past it
+            set cut_width [expr {0.42 + ($top_columns - 1) * 0.84}]
+            set cut_height [expr {0.42 + ($top_rows - 1) * 0.84}]
+            if {$top_columns < 1 || $top_rows < 1 || $cut_width + 0.84 > $width + 0.0005
+                    || $cut_height + 0.2 > $height + 0.0005} {
+                epitas::fail "top plate lead: $top_columns by $top_rows TopVia1 do not fit in\
+                    $width by $height um"
+            }
+            set end [expr {$y + $away * ($cut_height / 2.0 + 0.42)}]
+            epitas::rect m6 [expr {$x - $half}] [expr {min($to, $end)}] \
+                [expr {$x + $half}] [expr {max($to, $end)}]
+            epitas::rect m5 {*}[epitas::around $x $y $half $pad]
+            foreach {cx cy} [epitas::grid $x $y $top_columns $top_rows 0.84] {
+                epitas::rect via5 {*}[epitas::around $cx $cy 0.31 0.31]
+            }
         }
         bottom {
-            epitas::rect m5 [expr {$x - 0.31}] [expr {min($to, $y + $away * 0.31)}] \
-                [expr {$x + 0.31}] [expr {max($to, $y + $away * 0.31)}]
+            if {$top_columns != 0 || $top_rows != 0} {
+                epitas::fail "bottom plate lead: a Metal5 tab takes no TopVia1"
+            }
+            set end [expr {$y + $away * $pad}]
+            epitas::rect m5 [expr {$x - $half}] [expr {min($to, $end)}] \
+                [expr {$x + $half}] [expr {max($to, $end)}]
         }
         default {epitas::fail "plate $plate is not top or bottom"}
     }
-    epitas::rect m4 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-    epitas::via via4 $x $y
-    epitas::via via3 $x $y
+    epitas::rect m4 {*}[epitas::around $x $y $half $pad]
+    epitas::via_array via4 $x $y $columns $rows
+    epitas::via_array via3 $x $y $columns $rows
 }
 
 # Gate contact of a kit device: a metal1 landing on the gate contact

@@ -40,10 +40,13 @@ if {[catch {
 {% for x1, x2, y in plan.bars %}
     epitas::wire m2 {{ um(x1) }} {{ um(y) }} {{ um(x2) }} {{ um(y) }} 0.3
 {% endfor %}
+{% for x, y1, y2, width in plan.wide_stubs %}
+    epitas::wire m2 {{ um(x) }} {{ um(y1) }} {{ um(x) }} {{ um(y2) }} {{ um(width) }}
+{% endfor %}
 
     # Tracks on metal3
 {% for track in plan.tracks %}
-    epitas::wire m3 {{ um(track.left) }} {{ um(track.y) }} {{ um(track.right) }} {{ um(track.y) }} 0.3 ;# {{ track.net }}
+    epitas::wire m3 {{ um(track.left) }} {{ um(track.y) }} {{ um(track.right) }} {{ um(track.y) }} {{ um(track.width) if track.wide else "0.3" }} ;# {{ track.net }}
 {% endfor %}
 
     # Risers and jogs on metal4
@@ -59,6 +62,12 @@ if {[catch {
 {% for x, y in plan.riser_vias %}
     epitas::via via3 {{ um(x) }} {{ um(y) }}
 {% endfor %}
+{% for cut, x, y, columns, rows in plan.via_arrays %}
+    epitas::via_array {{ cut }} {{ um(x) }} {{ um(y) }} {{ columns }} {{ rows }}
+{% endfor %}
+{% for x, y, row, columns in plan.head_rows %}
+    epitas::head_row {{ um(x) }} {{ um(y) }} {{ um(row) }} {{ columns }}
+{% endfor %}
 
     # Ring ties
 {% for x, y in plan.stacks %}
@@ -67,8 +76,8 @@ if {[catch {
 
 {% if plan.leads %}
     # Plate leads
-{% for plate, x, y, to in plan.leads %}
-    epitas::plate_lead {{ plate }} {{ um(x) }} {{ um(y) }} {{ um(to) }}
+{% for lead in plan.leads %}
+    epitas::plate_lead {{ lead.plate }} {{ um(lead.x) }} {{ um(lead.y) }} {{ um(lead.to) }} {{ um(lead.width) }} {{ um(lead.height) }} {{ lead.top_cuts|join(" ") }} {{ lead.cuts|join(" ") }}
 {% endfor %}
 
 {% endif %}

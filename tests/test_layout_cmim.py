@@ -40,14 +40,14 @@ def caps_of(plan):
 def lead_tracks(plan, device):
     """The track each lead of a unit lands on, by plate."""
     found = {}
-    for plate, x, y, to in plan.leads:
+    for lead in plan.leads:
         half = device.core_width // 2
-        if to != device.y or not device.x - half < x < device.x + half:
+        if lead.to != device.y or not device.x - half < lead.x < device.x + half:
             continue
-        net = device.nets["p" if plate == "top" else "n"]
-        found[plate] = next(
-            track for track in plan.tracks if track.net == net and track.y == y
-            and track.left <= x - layout.VIA_REACH and x + layout.VIA_REACH <= track.right)
+        net = device.nets["p" if lead.plate == "top" else "n"]
+        found[lead.plate] = next(
+            track for track in plan.tracks if track.net == net and track.y == lead.y
+            and track.left <= lead.x - lead.width // 2 and lead.x + lead.width // 2 <= track.right)
     return found
 
 
@@ -75,7 +75,7 @@ def test_filter_plates_land_on_flt_and_vref():
     for device in caps_of(plan):
         tracks = lead_tracks(plan, device)
         assert tracks["top"].net == "flt" and tracks["bottom"].net == "vref"
-    plates = sorted((plate, x) for plate, x, _, _ in plan.leads)
+    plates = sorted((lead.plate, lead.x) for lead in plan.leads)
     assert [plate for plate, _ in plates] == ["bottom", "bottom", "top", "top"]
 
 
@@ -88,13 +88,13 @@ def test_filter_node_meets_the_top_plates_in_one_channel_between_the_rows():
     [track] = [track for track in plan.tracks if track.net == "flt"]
     assert track.channel == 1
     assert "flt" not in {net for net, _, _, _ in plan.risers}
-    stub = next(stub for stub in plan.stubs
+    stub = next(stub for stub in plan.wide_stubs
                 if stub[0] == resistor.x and stub[1] == resistor.head(True))
-    assert stub[2] == track.y + layout.VIA_REACH
+    assert stub[2] == track.y + track.width // 2
     # the top-plate leads leave from the plates' sides nearest the resistor
-    xs = sorted(x for plate, x, _, _ in plan.leads if plate == "top")
+    xs = sorted(lead.x for lead in plan.leads if lead.plate == "top")
     assert xs[0] < resistor.x < xs[1]
-    assert track.right - track.left < 5000
+    assert track.right - track.left < 2 * layout.WIDE_LEAD + 3000
 
 
 def test_caps_under_the_units_send_their_top_plates_up():
@@ -116,10 +116,9 @@ def test_one_two_or_four_units_are_wired(count, side):
     for device in caps:
         tracks = lead_tracks(plan, device)
         assert (tracks["top"].net, tracks["bottom"].net) == ("flt", "vref")
-    for plate, x, _, _ in plan.leads:
-        if plate == "top":
-            device = min(caps, key=lambda unit: abs(unit.x - x))
-            assert abs(x - plan.axis) <= abs(device.x - plan.axis)
+    for lead in plan.leads:
+        device = min(caps, key=lambda unit: abs(unit.x - lead.x))
+        assert abs(lead.x - plan.axis) <= abs(device.x - plan.axis)
 
 
 def test_smallest_and_largest_units_pass():
@@ -132,9 +131,82 @@ def test_risers_clear_the_plate_leads():
     cell["devices"].insert(3, {**entry(cell, "rf"), "name": "rx", "p": "vref", "n": "x"})
     plan = layout.plan("cfd_filter", cell)
     [riser] = [item for item in plan.risers if item[0] == "vref"]
-    for _, x, y, _ in plan.leads:
-        if riser[2] <= y <= riser[3]:
-            assert abs(riser[1] - x) >= 2 * layout.RISER
+    for lead in plan.leads:
+        if riser[2] <= lead.y <= riser[3]:
+            clear = lead.width // 2 + layout.RISER // 2 + layout.RISER
+            assert abs(riser[1] - lead.x) >= clear
+
+
+# Wide leads and tracks
+
+def test_filter_leads_carry_arrays_of_cuts():
+    plan = layout.plan("cfd_filter", filter_cell())
+    for lead in plan.leads:
+        assert (lead.width, lead.height) == (layout.WIDE_LEAD, layout.WIDE_TRACK)
+        assert lead.cuts == (7, 3)
+        assert lead.top_cuts == ((3, 2) if lead.plate == "top" else (0, 0))
+    resistor = next(device for device in plan.devices if device.name == "rf")
+    arrays = sorted(plan.via_arrays)
+    assert [(cut, x, columns, rows) for cut, x, _, columns, rows in arrays] == \
+        [("via2", resistor.x, 4, 3)] * 2
+    assert sorted(y for _, _, y, _, _ in arrays) == \
+        sorted(track.y for track in plan.tracks if track.net in ("in", "flt"))
+    assert sorted(plan.head_rows) == [
+        (resistor.x, resistor.head(False), resistor.head(False) - layout.CUT_PITCH, 5),
+        (resistor.x, resistor.head(True), resistor.head(True) + layout.CUT_PITCH, 5)]
+    assert all(width == 1800 for _, _, _, width in plan.wide_stubs)
+
+
+def test_filter_nets_run_on_wide_tracks():
+    plan = layout.plan("cfd_filter", filter_cell())
+    widths = {(track.net, track.channel): track.width for track in plan.tracks}
+    assert widths == {("vss", 0): layout.TRACK, ("in", 0): layout.WIDE_TRACK,
+                      ("vss", 1): layout.TRACK, ("flt", 1): layout.WIDE_TRACK,
+                      ("vref", 2): layout.WIDE_TRACK}
+    tracks = {(track.net, track.channel): track for track in plan.tracks}
+    for net, channel in (("in", 0), ("flt", 1)):
+        track, below = tracks[(net, channel)], tracks[("vss", channel)]
+        assert (track.y - track.width // 2) - (below.y + below.width // 2) == \
+            layout.PITCH - layout.TRACK
+
+
+def test_small_units_get_narrow_top_leads():
+    plan = layout.plan("cfd_filter", with_caps(2, 2.0))
+    for lead in plan.leads:
+        if lead.plate == "top":
+            assert (lead.width, lead.top_cuts, lead.cuts) == (layout.LEAD, (1, 2), (4, 3))
+        else:
+            assert (lead.width, lead.cuts) == (layout.WIDE_LEAD, (7, 3))
+
+
+@pytest.mark.parametrize("width, height, cuts", [
+    (2750, 1110, (7, 3)),
+    (2740, 1100, (6, 2)),
+    (2750, 5000, (7, 3)),
+    (290, 290, (1, 1)),
+])
+def test_cut_array_fills_its_pad(width, height, cuts):
+    assert layout.cut_array(width, height) == cuts
+
+
+@pytest.mark.parametrize("width, height, cuts", [
+    (2940, 1460, (3, 2)),
+    (2930, 1450, (2, 1)),
+    (1260, 620, (1, 1)),
+])
+def test_top_cut_array_fills_its_lead(width, height, cuts):
+    assert layout.top_cut_array(width, height) == cuts
+
+
+@pytest.mark.parametrize("array, width, height", [
+    (layout.cut_array, 280, 1500),
+    (layout.cut_array, 1500, 280),
+    (layout.top_cut_array, 1250, 1500),
+    (layout.top_cut_array, 2940, 610),
+])
+def test_pad_too_small_for_one_cut_fails(array, width, height):
+    with pytest.raises(LayoutError, match="fits in"):
+        array(width, height, "lead")
 
 
 # Errors
@@ -243,6 +315,30 @@ def test_magic_draws_the_filter(tmp_path):
     assert added.returncode == 0, added.stderr
     assert "EXTBlock added in 1 rppd cells" in added.stdout
 
+    # every cut of the plan's arrays lands in the GDS as one cut
+    counted = subprocess.run([python, "-c", COUNT_CUTS, str(gds)], capture_output=True, text=True)
+    assert counted.returncode == 0, counted.stderr
+    cuts = dict(line.split() for line in counted.stdout.split("\n") if line)
+    plan = layout.plan("cfd_filter", filter_cell())
+    leads = sum(lead.cuts[0] * lead.cuts[1] for lead in plan.leads)
+    assert int(cuts["via4"]) == int(cuts["via3"]) == leads
+    assert int(cuts["topvia1"]) == sum(lead.top_cuts[0] * lead.top_cuts[1] for lead in plan.leads)
+    heads = sum(columns * rows for _, _, _, columns, rows in plan.via_arrays)
+    assert int(cuts["via2"]) == heads + len(plan.track_vias) + len(plan.stacks)
+
+
+COUNT_CUTS = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+for name, number in (("via2", 29), ("via3", 49), ("via4", 66), ("topvia1", 125)):
+    index = layout.find_layer(number, 0)
+    region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    print(name, region.merged().count())
+"""
+
 
 @pytest.mark.magic
 @pytest.mark.parametrize("width", [27.0 - 0.01, 27.0 + 0.01])
@@ -259,11 +355,31 @@ def test_magic_refuses_a_capacitor_of_another_size(tmp_path, width):
 
 
 @pytest.mark.magic
+@pytest.mark.parametrize("call, message", [
+    ("plate_lead top 0 0 10 2.94 1.5 4 2 7 3", "4 by 2 TopVia1 do not fit in 2.94 by 1.5 um"),
+    ("plate_lead top 0 0 10 2.94 1.5 3 3 7 3", "3 by 3 TopVia1 do not fit in 2.94 by 1.5 um"),
+    ("plate_lead bottom 0 0 10 2.94 1.5 0 0 8 3", "8 by 3 cuts do not fit in 2.94 by 1.5 um"),
+    ("plate_lead bottom 0 0 10 2.94 1.5 1 1 7 3", "a Metal5 tab takes no TopVia1"),
+    ("via_array via3 0 0 4 4", "needs 0.29 um between cuts"),
+    ("via_array via3 0 0 two 3", "via3 array of two by 3 cuts"),
+])
+def test_magic_refuses_a_lead_or_array_that_does_not_fit(tmp_path, call, message):
+    script = tmp_path / "lead.tcl"
+    script.write_text(f"source {layout.LIBRARY}\n"
+                      "epitas::start lead\n"
+                      f"epitas::{call}\n"
+                      "quit -noprompt\n")
+    result = magic(script)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+@pytest.mark.magic
 def test_magic_refuses_a_lead_to_no_plate(tmp_path):
     script = tmp_path / "lead.tcl"
     script.write_text(f"source {layout.LIBRARY}\n"
                       "epitas::start lead\n"
-                      "epitas::plate_lead middle 0 0 10\n"
+                      "epitas::plate_lead middle 0 0 10 2.94 1.5 3 2 7 3\n"
                       "quit -noprompt\n")
     result = magic(script)
     assert result.returncode != 0
