@@ -15,6 +15,7 @@ that envelope is redesigned before it lands.
 |---|---|---|---|---|---|---|---|
 | comparator | `comparator.sp` | cfd_comparator | two copies, 20 ns at a 20 ps step | 3 | 4.1 / 4.2 / 4.2 | 1.6 | delay_slow_ns, delay_fast_ns, delay_spread_ps, supply_ua |
 | comparator_threshold | `comparator_threshold.sp` | cfd_comparator | DC transfer, -1 to +1 mV at 10 uV | 3 | 0.7 / 0.8 / 1.2 | 0.4 | set_threshold_mv |
+| network | `network.sp` | cfd_attenuator, cfd_filter, two cfd_follower | four ramps, 9 ns at a 50 ps step | 3 | 2.4 / 2.1 / 3.7 | 0.8 | crossings at the follower inputs and outputs; `epitas network` adds in_error_pct, out_error_pct, in_spread_pct |
 
 CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
 decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
@@ -50,6 +51,20 @@ before the resizing, gave 0.1815, 0.0618 and 0.0212 mV at 0.02, 0.005 and 0.0012
 falls as the rate to the power 0.78, and a fit of that form puts the zero-rate threshold at
 0.0003 mV, against 0.0043 mV from the DC transfer of the same netlist (0.0027 mV at a 0.05 uV
 step). The 0.19 mV that the old bench printed was almost all lag.
+
+The network bench's ramps start at 1 ns and cross about 4 ns later at tt (5 ns at ss_hot), and
+the follower outputs 0.2 ns after that, so 9 ns leaves room at every corner. On the extracted
+cells at tt:
+
+| Step | in_t25_a100_ns | out_t25_a1000_ns | CPU (s) |
+|---|---|---|---|
+| 2 ps (reference) | 4.03213 | 4.25320 | 39.2 |
+| 50 ps (kept) | 4.03218 | 4.25324 | 2.4 |
+
+Every crossing lies within 0.06 ps of the reference. On the earlier filter layout, 20 and 100 ps
+gave 0.01 and 0.2 ps. `epitas crossing`, which pytest runs on the schematic cells, holds twelve
+copies of the network at each corner and took 2.5 s a corner at its 20 ps step, within 0.1 ps of a
+2 ps step.
 
 ## KLU against the default solver
 

@@ -111,14 +111,30 @@ The `network` bench of `signoff/cfd.toml` drives the drawn and RC-extracted atte
 and two followers with the four ramps at f = 0.75, and `epitas network` compares its crossings
 with the same prediction at the run's corner. The three rows are our own stretch rows.
 
-EXTRACTED
+| Corner | tau/(1-f) (ns) | Inputs (ns) | Error | Outputs (ns) | Error | Input spread |
+|---|---|---|---|---|---|---|
+| tt | 3.9996 | 4.032 to 4.033 | +0.8 % | 4.243 to 4.253 | +6.3 % | 0.010 % |
+| ss_hot | 4.8835 | 4.900 to 4.901 | +0.4 % | 5.164 to 5.177 | +6.0 % | 0.010 % |
+| ff_cold | 3.2387 | 3.289 to 3.289 | +1.6 % | 3.467 to 3.475 | +7.3 % | 0.011 % |
+
+The rows allow 10 % either way and a spread of 2 %, so all three are met (`signoff run
+signoff/cfd.toml` at the merge of the filter's wide leads). Extraction moves the input crossing
+by 0.12 ns at tt, and the filter's rppd heads give most of it. The filter was first drawn with
+single cuts on its plate leads and 0.3 um tracks. That added 14 to 26 ohm in front of each plate
+and head and put the crossing 0.19 ns late with the filter alone extracted (the outputs then
+missed the row at ff_cold by 11.1 %). A series resistance to a plate leaves the delay at `flt`
+almost unchanged, but one in the rppd path adds about 8 ps per ohm. The leads now have arrays of
+cuts and the tracks of `in`, `flt` and `vref` are 1.5 um wide, which leaves 4.3 and 4.9 ohm at the
+two heads, most of it inside the generator's head (one row of six poly contacts). With the filter
+alone extracted the crossing is 3.971 ns against 3.912 ns on the schematic.
 
 ## Layout
 
 Each cell sits inside a p+ ring tied to vss. The attenuator's units stand in one row (dummy, b,
 b, a, b, dummy), and the series links run on metal3 tracks above and below the row. The filter
-places its rppd unit and dummies in a row under the two capacitors, and the top plates reach `flt`
-through short leads in the channel between the rows. The follower has two n-wells: the current
+places its rppd unit and dummies in a row under the two capacitors. Each plate leaves from the
+side nearest the cell's axis through a wide lead with arrays of cuts (3 x 2 TopVia1, 7 x 3 Via4
+and Via3) onto 1.5 um tracks in the channel between the rows, so `flt` stays short. The follower has two n-wells: the current
 source's, tied to vdd, holds the six copies nested around the diode with a dummy at each end, and
 the follower's own, tied to `out`, holds mf between two dummies. A p+ strip tied to vss runs
 between the wells, which lie 1.84 um apart (NW.b1 asks 1.8 um).
@@ -126,7 +142,7 @@ between the wells, which lie 1.84 um apart (NW.b1 asks 1.8 um).
 | Cell | Area (um^2) | Wiring (fF) |
 |---|---|---|
 | cfd_attenuator | 370.3 | 25.7 |
-| cfd_filter | FILTER_AREA | FILTER_WIRING |
+| cfd_filter | 2558.0 | 35.6 |
 | cfd_follower | 1668.1 | 154.7 |
 
 ![cfd_attenuator](cfd_attenuator.png)
