@@ -48,3 +48,31 @@ def test_input_capacitance_within_ten_percent(design, measured):
 
 def test_gain_within_half_a_percent(design, measured):
     assert measured["gain"] == pytest.approx(design["gain"], abs=0.005)
+
+
+@pytest.mark.parametrize("swing", [0.0, 1.0])
+def test_source_headroom_at_ss_hot_against_op(tmp_path, design, swing):
+    # ngspice op at ss_hot, 3.0 V and vref = 0.6 V, with the input at rest or at vref + 1 V
+    corner = design["corners"][1]
+    assert corner["corner"] == "ss_hot"
+    deck = "\n".join([
+        "* follower current source headroom",
+        spice.corner_libs("ss", "wcs", "wcs"),
+        ".temp 120",
+        f".include {ROOT / 'cells' / 'cfd_follower.spice'}",
+        "vdd vdd 0 3.0",
+        f"vin in 0 {corner['vref_v'] + swing}",
+        f"ibias ibias 0 {design['bias_ua']}u",
+        "xdut in out ibias vdd 0 cfd_follower",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let headroom = 3.0 - v(out) - @n.xdut.xms1.nsg13_hv_pmos[vdss]",
+        "print headroom",
+        ".endc",
+        ".end",
+        "",
+    ])
+    result = spice.run(deck, tmp_path, name="op", figures=("headroom",))
+    expected = corner["peak_headroom_v"] if swing else corner["source_headroom_v"]
+    assert result.figures["headroom"] == pytest.approx(expected, abs=0.05)

@@ -71,7 +71,8 @@ peak, at every corner with that corner's vref.
 | ff_cold | 0.4 | 1.138 | 164.3 | 1.82 | 0.9916 | 33.4 | 2.33 | 1.34 |
 
 The headroom is VSD less vdss of the current source, from the tables (`epitas size`, design
-record in `build/sizing/cfd.json`). Each follower draws 185 uA with its diode. The operating-point
+record in `build/sizing/cfd.json`). An ngspice op of the cell at ss_hot gives 1.495 V at rest and
+0.505 V at vref + 1 V (`tests/test_follower.py`). Each follower draws 185 uA with its diode. The operating-point
 test holds the tables' gm, gds and sid of every follower device to 15 % of ngspice `op`.
 
 ## Crossing time
