@@ -158,6 +158,7 @@ The n-well of the follower spans the cell's width like the vdd well, so its junc
 substrate loads `out` more than mf needs. A well fitted to mf's row would about halve it, and
 its ring ties would then sit under the stub columns of the wider mirror row.
 
-The kit's DRC deck did not report two n-wells on different nets placed 0.96 um apart in a probe
-layout, so the 1.8 um spacing between the follower's wells is held only by the planner and its
-test (`tests/test_layout.py`).
+The drc of `signoff` reported no violation for a probe of the follower drawn from a copy of the
+planner with its two n-wells 0.96 um apart and no p+ strip between them, although NW.b1 asks
+1.8 um between wells on different nets. The spacing is therefore held only by the planner and its
+tests (`tests/test_layout.py`), and the pending row `epitas:tool:nwell_spacing` keeps it open.
