@@ -1,9 +1,6 @@
-"""Crossing-time test: a linear ramp on the sized attenuator, filter and followers at every
-corner, against tau / (1 - f) with tau computed for the corner."""
+"""Linear-ramp crossing of the sized network at every corner, against tau / (1 - f)."""
 
 import copy
-import itertools
-import math
 from pathlib import Path
 
 from . import spice
@@ -99,7 +96,7 @@ def cells_bias(cells):
     return cells["cfd_follower"]["design"]["bias_ua"]
 
 
-def predictions(spec, networks, corner, table, sheet, area):
+def predictions(networks, corner, table, sheet, area):
     """tau / (1 - f) for each fraction, with tau and f of the network at the corner."""
     result = {}
     for fraction, cells in networks.items():
@@ -128,7 +125,7 @@ def measure(spec, build, folder):
     for corner in spec.corners:
         result = spice.run(deck(corner, networks), Path(folder) / corner["name"],
                            name="crossing")
-        predicted = predictions(spec, networks, corner, tables[corner["name"]]["pmos"],
+        predicted = predictions(networks, corner, tables[corner["name"]]["pmos"],
                                 sheets[corner["res"]], areas[corner["cap"]])
         rows += read(corner["name"], result.stdout, predicted,
                      f"crossing at {corner['name']} in {result.folder}")

@@ -51,7 +51,7 @@ def prediction(spec, corner_name, build):
     area = lowpass.areas(spec)[corner["cap"]]
     table = Table.load(build, "pmos", corner["name"])
     fraction = cells["cfd_attenuator"]["design"]["fraction"]
-    return predictions(spec, {fraction: cells}, corner, table, sheet, area)[fraction]["predicted_ns"]
+    return predictions({fraction: cells}, corner, table, sheet, area)[fraction]["predicted_ns"]
 
 
 def main(args):

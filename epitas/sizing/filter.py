@@ -2,7 +2,8 @@
 
 import math
 
-from ..kit import CMIM, CMIM_SIDE_UM, cmim_area, cmim_capacitance, rppd_length, rppd_resistance
+from ..kit import (CMIM, CMIM_PERIMETER_F_UM, CMIM_SIDE_UM, cmim_area, cmim_capacitance,
+                   rppd_length, rppd_resistance)
 from ..spec import SpecError
 from .. import spice
 from . import attenuator, follower
@@ -33,7 +34,7 @@ def unit_side(capacitance, units, area):
     """Side (um) of a square unit so that units of them give the capacitance (F)."""
     each = capacitance / units
     # area s^2 + 4 CJSW s = C
-    perimeter = 4 * 40e-18
+    perimeter = 4 * CMIM_PERIMETER_F_UM
     side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * each)) / (2 * area)
     return round(round(side / GRID_UM) * GRID_UM, 3)
 

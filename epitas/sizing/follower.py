@@ -113,11 +113,11 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
     source = {"w": unit_w, "l": cell["source_length_um"], "ng": unit_n}
 
     # follower at the copies' current, which moves with their VSD
+    plan = {"bias_ua": cell["bias_ua"], "ratio": ratio, "source": source}
+    vsg_diode = _diode(pmos, bias, source)
     out = vref + 0.8
     for _ in range(SETTLE):
-        plan = {"bias_ua": cell["bias_ua"], "ratio": ratio, "source": source}
         vsd = vdd - out
-        vsg_diode = _diode(pmos, bias, source)
         current = ratio * float(pmos.lookup("ids", source["l"], vsg_diode, vsd, 0.0,
                                             width=unit_w, fingers=unit_n))
         width, count, vsg = width_for(pmos, current, cell["gm_id"], cell["length_um"],
