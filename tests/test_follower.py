@@ -1,4 +1,4 @@
-"""The follower's input capacitance and gain from the tables against an AC run of the cell."""
+"""The follower's input capacitance, gain and source headroom from the tables against ngspice runs of the cell."""
 
 import json
 from pathlib import Path
@@ -15,28 +15,36 @@ def design():
     return json.loads((ROOT / "build" / "sizing" / "cfd.json").read_text())["cells"]["cfd_follower"]["design"]
 
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory, design):
-    deck = "\n".join([
-        "* follower input capacitance and gain",
-        spice.corner_libs("tt", "typ", "typ"),
-        ".temp 27",
+def deck(title, corner, vdd, vin, bias_ua, analysis):
+    """The sized follower from cells/ at one corner, its input at vin, and the analysis lines."""
+    process, res, cap, temp = corner
+    return "\n".join([
+        f"* {title}",
+        spice.corner_libs(process, res, cap),
+        f".temp {temp}",
         f".include {ROOT / 'cells' / 'cfd_follower.spice'}",
-        "vdd vdd 0 3.3",
-        f"vin in 0 dc {design['vref_v']} ac 1",
-        f"ibias ibias 0 {design['bias_ua']}u",
+        f"vdd vdd 0 {vdd}",
+        f"vin in 0 {vin}",
+        f"ibias ibias 0 {bias_ua}u",
         "xdut in out ibias vdd 0 cfd_follower",
         ".control",
         "set num_threads=1",
-        "ac lin 1 10meg 10meg",
-        "let capacitance = -imag(i(vin)) / (2 * pi * 10e6)",
-        "let gain = vm(out)",
-        "print capacitance gain",
+        *analysis,
         ".endc",
         ".end",
         "",
     ])
-    result = spice.run(deck, tmp_path_factory.mktemp("follower"), name="ac",
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory, design):
+    text = deck("follower input capacitance and gain", ("tt", "typ", "typ", 27), 3.3,
+                f"dc {design['vref_v']} ac 1", design["bias_ua"],
+                ["ac lin 1 10meg 10meg",
+                 "let capacitance = -imag(i(vin)) / (2 * pi * 10e6)",
+                 "let gain = vm(out)",
+                 "print capacitance gain"])
+    result = spice.run(text, tmp_path_factory.mktemp("follower"), name="ac",
                        figures=("capacitance", "gain"))
     return result.figures
 
@@ -55,24 +63,11 @@ def test_source_headroom_at_ss_hot_against_op(tmp_path, design, swing):
     # ngspice op at ss_hot, 3.0 V and vref = 0.6 V, with the input at rest or at vref + 1 V
     corner = design["corners"][1]
     assert corner["corner"] == "ss_hot"
-    deck = "\n".join([
-        "* follower current source headroom",
-        spice.corner_libs("ss", "wcs", "wcs"),
-        ".temp 120",
-        f".include {ROOT / 'cells' / 'cfd_follower.spice'}",
-        "vdd vdd 0 3.0",
-        f"vin in 0 {corner['vref_v'] + swing}",
-        f"ibias ibias 0 {design['bias_ua']}u",
-        "xdut in out ibias vdd 0 cfd_follower",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let headroom = 3.0 - v(out) - @n.xdut.xms1.nsg13_hv_pmos[vdss]",
-        "print headroom",
-        ".endc",
-        ".end",
-        "",
-    ])
-    result = spice.run(deck, tmp_path, name="op", figures=("headroom",))
+    text = deck("follower current source headroom", ("ss", "wcs", "wcs", 120), 3.0,
+                corner["vref_v"] + swing, design["bias_ua"],
+                ["op",
+                 "let headroom = 3.0 - v(out) - @n.xdut.xms1.nsg13_hv_pmos[vdss]",
+                 "print headroom"])
+    result = spice.run(text, tmp_path, name="op", figures=("headroom",))
     expected = corner["peak_headroom_v"] if swing else corner["source_headroom_v"]
     assert result.figures["headroom"] == pytest.approx(expected, abs=0.05)
