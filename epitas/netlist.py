@@ -14,7 +14,7 @@ def number(value):
 def render(name, cell, source="build/sizing/cfd.json"):
     template = templates.environment().get_template(f"{name}.spice.j2")
     blocks = []
-    for item in cell["devices"]:
+    for item in cell.get("devices", []):
         if item["block"] not in blocks:
             blocks.append(item["block"])
     return template.render(name=name, cell=cell, blocks=blocks, source=source, number=number)

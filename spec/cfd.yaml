@@ -43,6 +43,19 @@ cells:
     source_gm_id: 12         # current source, for headroom at the pulse peak
     source_length_um: 0.5
     finger_um: 8
+  cfd_diffamp:
+    bias_ua: 25              # current into the ibias pin
+    bias_gm_id: 14           # tail diode, for a low vdss
+    bias_length_um: 0.5
+    tail_ratio: 16           # tail current over the bias current
+    gain: 5
+    pair_units: 2            # unit devices a side
+    length_um: 1.0
+    finger_um: 8
+    resistor_width_um: 2
+    resistor_units: 2        # series rppd units in each load
+    common_mode_low_v: 1.1   # lowest input common mode, vref 0.4 V with a fast PMOS follower
+    peak_above_vref_v: 2.1   # follower output at a 1 V pulse peak
   cfd_attenuator:
     total_kohm: 5
     max_units: 20

@@ -8,14 +8,15 @@ from .. import spec as specification
 from .. import spice
 from ..gmid import Table
 from ..kit import rppd_sheet
-from . import attenuator, comparator, follower
+from . import attenuator, comparator, diffamp, follower, zcd
 from . import filter as lowpass
 
 # size(spec, tables, corner, sheets, extremes, sized) of each module returns the cell's ports, rows and
 # devices, and for a cell with transistors under operating_point the corner and a source for each
-# port to bias for op. sized holds the cells sized before it, in this order.
-CELLS = {"cfd_comparator": comparator, "cfd_follower": follower, "cfd_attenuator": attenuator,
-         "cfd_filter": lowpass}
+# port to bias for op. sized holds the cells sized before it, in this order. A cell made of other
+# cells lists instances in place of devices.
+CELLS = {"cfd_comparator": comparator, "cfd_follower": follower, "cfd_diffamp": diffamp,
+         "cfd_attenuator": attenuator, "cfd_filter": lowpass, "cfd_zcd": zcd}
 
 
 def size_all(spec, build_dir):
@@ -39,12 +40,16 @@ def main(args):
     build = Path(args.build)
     cells = size_all(spec, build)
     for name, cell in cells.items():
-        if not any(operating_point.mos(item) for item in cell["devices"]):
+        if not any(operating_point.mos(item) for item in cell.get("devices", [])):
             continue
         operating_point.run(name, cell, spec, build)
         finish = getattr(CELLS[name], "after_operating_point", None)
         if finish:
             finish(spec, cell)
+    for name, cell in cells.items():
+        finish = getattr(CELLS[name], "after_cells", None)
+        if finish:
+            finish(spec, cell, cells)
     out = build / "sizing" / "cfd.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cells": cells}, indent=1) + "\n")
