@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHON_EXE
 
-.PHONY: all venv gmid size netlist cells layout gds picture test signoff check characterise crossing clean
+.PHONY: all venv gmid size netlist cells layout gds picture test check-layout signoff check characterise crossing clean
 
 all: gds
 
@@ -70,7 +70,11 @@ characterise: gds
 crossing:
 	$(EPITAS) --spec $(SPEC) crossing
 
-check: test signoff
+# no prerequisites: the guard_ring_gap fault runs it in a copy right after make gds
+check-layout:
+	$(PYTHON_EXE) rules/layout_rules.py rules/cfd.toml $(CELLS:%=build/gds/%.gds)
+
+check: test check-layout signoff
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ zero-crossing detector, `cfd_attenuator`, `cfd_filter` and `cfd_follower` (`doc/
 On a fresh machine two commands do all the set-up:
 
     make          # virtual environment, gm/ID tables, sizing, netlists, layout and GDS for spec/cfd.yaml
-    make check    # the test command: the build above, pytest, and signoff run signoff/cfd.toml
+    make check    # the test command: the build above, pytest, make check-layout and signoff run signoff/cfd.toml
 
 `make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
 runs the comparator's own benches (delays, and the set threshold from a DC transfer) at the three
@@ -24,6 +24,13 @@ the sized network at every corner against tau/(1-f), which pytest also runs. `be
 gives each bench's step, window and CPU. `make picture` renders each cell's GDS to
 `doc/<cell>.png` with KLayout in the kit's layer colours.
 
+`make check-layout` runs our own layout rules on the built GDS, as `rules/cfd.toml` lists them for
+each cell. The comparator's p+ guard ring must be closed around every gate (the tap strip across
+the middle may be cut, the outer ring not). The gates of its input pair, inp and inn, must share
+one centroid within the tolerance set there, in x and in y, with a dummy gate on vss or vdd at each
+end of their row. Every cell that `make gds` builds must be listed there, with no checks if none
+apply.
+
 | Step | Command | Output |
 |---|---|---|
 | gm/ID tables | `epitas gmid` | `build/gmid/{nmos,pmos}_<corner>.npz` |
@@ -31,6 +38,7 @@ gives each bench's step, window and CPU. `make picture` renders each cell's GDS 
 | netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
 | GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds` |
+| layout rules | `make check-layout` (`rules/layout_rules.py rules/cfd.toml` on every GDS) | a line for each check, and exit 1 on a failure |
 | comparator benches | `epitas characterise [--schematic]` | a table of figures at the three corners |
 | crossing test | `epitas crossing` | the linear-ramp crossings against tau/(1-f), for f = 0.65, 0.75 and 0.85 |
 | network figures | `epitas network` | run by `signoff` after the network bench: crossing errors at the run's corner |
