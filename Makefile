@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 EPITAS := $(PY) -m epitas.cli
 SPEC ?= spec/cfd.yaml
-CELLS := cfd_comparator cfd_follower cfd_diffamp cfd_attenuator cfd_filter
+CELLS := cfd_comparator cfd_follower cfd_diffamp cfd_attenuator cfd_filter cfd_zcd
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the Python that has the klayout module
 PYTHON_EXE ?= python3

@@ -116,7 +116,8 @@ def load_cells(path):
     if not isinstance(data, dict) or not data:
         raise LayoutError(f"{path}: expected a mapping of cells")
     for name, cell in data.items():
-        check_cell(name, cell)
+        if "instances" not in cell:
+            check_cell(name, cell)
     return data
 
 
@@ -1612,6 +1613,8 @@ def render(name, cell, gds, source="build/sizing/cfd.json"):
 
 
 def main(args):
+    from . import compose
+
     build = Path(args.build)
     source = build / "sizing" / "cfd.json"
     cells = load_cells(source)
@@ -1620,6 +1623,10 @@ def main(args):
     for name, cell in cells.items():
         script = out / f"{name}.tcl"
         gds = build / "gds" / f"{name}.gds"
-        script.write_text(render(name, cell, gds, source=str(source)))
-        width, height = area(cell, name)
+        if "instances" in cell:
+            script.write_text(compose.render(name, cell, cells, gds, source=str(source)))
+            width, height = compose.area(name, cell, cells)
+        else:
+            script.write_text(render(name, cell, gds, source=str(source)))
+            width, height = area(cell, name)
         print(f"layout: {script} ({width:.2f} x {height:.2f} um)")

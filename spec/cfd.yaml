@@ -49,7 +49,7 @@ cells:
     bias_length_um: 0.5
     tail_ratio: 16           # tail current over the bias current
     gain: 5
-    pair_units: 2            # unit devices a side
+    pair_units: 4            # unit devices a side
     length_um: 1.0
     finger_um: 8
     resistor_width_um: 2
