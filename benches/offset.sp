@@ -17,32 +17,32 @@ en inn 0 vol='v(cm) - v(dif)/2'
 x1 inp inn rst ba bc out vdd 0 cfd_zcd
 cl out 0 10f
 
-* The inverter output s crosses vdd/2 where the comparator switches. Three sweeps close in on
-* that point, each at a fiftieth of the step before it, so the threshold is read to 0.4 uV from
-* about 180 points. A comparator that never switches in the first sweep reads as the end of
-* the range on the side that it stays on.
+* KLU fails the first op of a few mismatch samples at ff_cold (sample 37, singular matrix at the
+* comparator's t1), and a gmin of 1e-10 S brings them in with the offset of the default solver.
+.option gmin=1e-10
+
+* The inverter output s crosses vdd/2 where the comparator switches. A 0.25 mV sweep brackets
+* that point and a 5 uV sweep over the bracket reads it. Both sweep downwards, so the released
+* latch is set from the first point on and never regenerates inside a sweep; upward sweeps that
+* flipped it took up to three times as long. A comparator that never switches in the first
+* sweep reads as the end of the range on the side that it stays on.
 .control
-dc vd -20m 20m 1m
+dc vd 20m -20m -0.25m
 let half = v(vdd)[0] / 2
 let switching = v(x1.xcmp.s)
 let last = length(switching) - 1
-if switching[0] > half
-  let zcd_offset_mv = -20
+if switching[0] < half
+  let zcd_offset_mv = 20
 else
-  if switching[last] < half
-    let zcd_offset_mv = 20
+  if switching[last] > half
+    let zcd_offset_mv = -20
   else
-    meas dc coarse when v(x1.xcmp.s)=$&half rise=1
-    let low = coarse - 1m
-    let high = coarse + 1m
-    dc vd $&low $&high 20u
+    meas dc coarse when v(x1.xcmp.s)=$&half fall=1
+    let low = floor(coarse / 0.25m) * 0.25m
+    let high = low + 0.25m
+    dc vd $&high $&low -5u
     let half = v(vdd)[0] / 2
-    meas dc medium when v(x1.xcmp.s)=$&half rise=1
-    let low = medium - 20u
-    let high = medium + 20u
-    dc vd $&low $&high 0.4u
-    let half = v(vdd)[0] / 2
-    meas dc v_offset when v(x1.xcmp.s)=$&half rise=1
+    meas dc v_offset when v(x1.xcmp.s)=$&half fall=1
     let zcd_offset_mv = v_offset * 1e3
   end
 end

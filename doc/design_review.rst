@@ -35,7 +35,10 @@ Findings of the design review
        7.1 nV/rtHz with a 5 kohm attenuator and more follower and pair gm (*Timing model*,
        *Budgets*).
      - walk and jitter benches, jitter prediction test
-     - not built yet
+     - the zcd_bandwidth stretch row holds 335 to 427 MHz after extraction at the three corners
+       (*Zero-crossing detector* in doc/zcd.md), but through the comparator's chain the extracted
+       ZCD gives 140 to 181 MHz; the walk and jitter benches and the jitter prediction test are
+       not built yet
    * - 2
      - Pulse shaper timed the wrong edge
      - blocking
@@ -66,7 +69,10 @@ Findings of the design review
        planted half-width device is the one that raises the set threshold (*Benches*,
        *Sign-off and CI*).
      - the six ``[[fault]]`` entries
-     - not built yet, and the finite-figure rule applies to each bench to come
+     - four of the six faults are built and caught (crossing_formula_swap, cmim_terminal_open,
+       guard_ring_gap, comparator_half_width_offset), and the offset bench reads a ZCD that never
+       switches as the end of its range; the walk fault and delay_chain_two_stages come with the
+       walk bench and the pulse shaper
    * - 5
      - Headroom window 0.1 V short and baseline range never simulated
      - serious
@@ -77,7 +83,9 @@ Findings of the design review
        amplifier's input range starts at 1.1 V or lower, and the crossing study includes sf at
        vref = 0.4 V (*Specification and corners*).
      - every row at the three corners, crossing study
-     - not built yet
+     - every bench takes vref from its corner; the follower sizing checks the source headroom at
+       the pulse peak and the difference amplifier sizing its range down to 1.1 V at the three
+       corners (doc/network.md, doc/zcd.md); the crossing study is not run yet
    * - 6
      - Noise-driven rows changed from run to run
      - serious

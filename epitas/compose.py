@@ -123,6 +123,14 @@ def compose(name, cell, cells):
     shared = [net for net in entries if len(entries[net]) > 1]
     riser_x = {net: -(FIRST_RISER + index * PITCH) for index, net in enumerate(shared)}
     outer = -(FIRST_RISER + len(shared) * PITCH + LABEL)
+
+    # The two nets of a differential pair reach out to the farther of their two risers, so that
+    # both are wired alike and each passes under the other's riser once.
+    reach_of = dict(riser_x)
+    for pair in cell.get("differential", []):
+        if all(net in riser_x for net in pair):
+            for net in pair:
+                reach_of[net] = min(riser_x[other] for other in pair)
     right = width + FIRST_RISER
     for net, places in entries.items():
         port = net in result.ports
@@ -142,7 +150,7 @@ def compose(name, cell, cells):
                 result.jumpers.append(Jumper(net, level, start, right + LABEL))
                 box = (right, level - TRACK // 2, right + LABEL, level + TRACK // 2)
             else:
-                reach = riser_x.get(net, outer)
+                reach = reach_of.get(net, outer)
                 left = outer if port and not levels else reach
                 result.jumpers.append(Jumper(net, level, left, x + track.left + TRACK // 2))
                 box = (outer, level - TRACK // 2, outer + LABEL, level + TRACK // 2)

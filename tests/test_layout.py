@@ -1027,7 +1027,7 @@ def test_magic_draws_the_follower_in_two_wells(tmp_path, rows):
 
 # A pair whose one half also runs to a wide device at the side
 
-@pytest.mark.xfail(strict=True, reason="listed miss under epitas:cell:cfd_diffamp: the mirrored "
+@pytest.mark.xfail(strict=True, reason="listed miss under epitas:cell:cfd_arming: the mirrored "
                    "span of the other half runs out through the p+ ring")
 def test_mirrored_span_stays_inside_the_ring():
     devices = [unit("d1", "vss", "vss", "vss", "dummy", match="pair"),

@@ -244,3 +244,17 @@ def offset(cell):
 
 def after_operating_point(spec, cell):
     cell["design"]["offset"] = {name: round(value, 4) for name, value in offset(cell).items()}
+
+
+def plan_of(cell):
+    """The sizes that point() needs, from a sized cell."""
+    devices = {item["name"]: item for item in cell["devices"]}
+    pairs = [item for item in cell["devices"] if item.get("group") == "m1"]
+    loads = [item for item in cell["devices"] if item.get("group") == "routp"]
+    bias, tail, unit = devices["mb"], devices["mta"], pairs[0]
+    return {"bias": {"current": cell["design"]["bias_ua"] * 1e-6, "w": bias["w"], "l": bias["l"],
+                     "ng": bias["ng"]},
+            "tail": {"w": tail["w"], "l": tail["l"], "ng": tail["ng"]},
+            "pair": {"w": unit["w"], "l": unit["l"], "ng": unit["ng"]},
+            "pair_units": len(pairs), "side": cell["design"]["tail_ua"] * 0.5e-6,
+            "units": len(loads), "resistor_w": loads[0]["w"], "resistor_l": loads[0]["l"]}

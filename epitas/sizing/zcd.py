@@ -21,7 +21,8 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         if len(cell["ports"]) != len(instance["nets"]):
             raise SpecError(f"cfd_zcd: {instance['name']} joins {len(instance['nets'])} nets to "
                             f"the {len(cell['ports'])} ports of {instance['cell']}")
-    return {"ports": PORTS, "instances": [dict(item) for item in INSTANCES], "design": {}}
+    return {"ports": PORTS, "instances": [dict(item) for item in INSTANCES],
+            "differential": [["dp", "dn"]], "design": {}}
 
 
 def after_cells(spec, cell, cells):

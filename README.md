@@ -6,8 +6,10 @@ netlists, Magic Tcl layout scripts and GDS come out. The first block is the non-
 fraction discriminator (CFD) of "Design and Characterization of a Monolithic Non-delay Line Constant
 Fraction Discriminator for In-house Nuclear Physics Experiments with CPDA at VECC" (section "Design
 of Monolithic CFD Circuit"). The cells drawn so far are the comparator, `cfd_comparator`
-(`doc/comparator.md`), and the attenuator, filter and source follower in front of the
-zero-crossing detector, `cfd_attenuator`, `cfd_filter` and `cfd_follower` (`doc/network.md`).
+(`doc/comparator.md`), the attenuator, filter and source follower in front of the zero-crossing
+detector, `cfd_attenuator`, `cfd_filter` and `cfd_follower` (`doc/network.md`), and the
+zero-crossing detector itself, `cfd_zcd`, which holds the difference amplifier `cfd_diffamp` and the
+comparator (`doc/zcd.md`).
 
 ## Use
 
@@ -25,18 +27,19 @@ gives each bench's step, window and CPU. `make picture` renders each cell's GDS 
 `doc/<cell>.png` with KLayout in the kit's layer colours.
 
 `make check-layout` runs our own layout rules on the built GDS, as `rules/cfd.toml` lists them for
-each cell. The comparator's p+ guard ring must be closed around every gate (the tap strip across
-the middle may be cut, the outer ring not). The gates of its input pair, inp and inn, must share
-one centroid within the tolerance set there, in x and in y, with a dummy gate on vss or vdd at each
-end of their row. Every cell that `make gds` builds must be listed there, with no checks if none
-apply.
+each cell. The p+ guard ring of the comparator and of the difference amplifier must be closed
+around every gate (the comparator's tap strip across the middle may be cut, the outer ring not).
+The gates of each input pair, inp and inn, must share one centroid within the tolerance set
+there, in x and in y, with a dummy gate on vss or vdd at each end of their row. The rules find
+the cells inside `cfd_zcd` too. Every cell that `make gds` builds must be listed there, with no
+checks if none apply.
 
 | Step | Command | Output |
 |---|---|---|
 | gm/ID tables | `epitas gmid` | `build/gmid/{nmos,pmos}_<corner>.npz` |
 | sizing | `epitas size` | `build/sizing/cfd.json` |
 | netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
-| layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic) |
+| layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic); a cell of cells such as `cfd_zcd` places the GDS of its cells and wires them in a channel at their side |
 | GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds` |
 | layout rules | `make check-layout` (`rules/layout_rules.py rules/cfd.toml` on every GDS) | a line for each check, and exit 1 on a failure |
 | comparator benches | `epitas characterise [--schematic]` | a table of figures at the three corners |

@@ -16,6 +16,9 @@ that envelope is redesigned before it lands.
 | comparator | `comparator.sp` | cfd_comparator | two copies, 20 ns at a 20 ps step | 3 | 4.1 / 4.2 / 4.2 | 1.6 | delay_slow_ns, delay_fast_ns, delay_spread_ps, supply_ua |
 | comparator_threshold | `comparator_threshold.sp` | cfd_comparator | DC transfer, -1 to +1 mV at 10 uV | 3 | 0.7 / 0.8 / 1.2 | 0.4 | set_threshold_mv |
 | network | `network.sp` | cfd_attenuator, cfd_filter, two cfd_follower | four ramps, 9 ns at a 50 ps step | 3 | 2.4 / 2.1 / 3.7 | 0.8 | crossings at the follower inputs and outputs; `epitas network` adds in_error_pct, out_error_pct, in_spread_pct |
+| offset | `offset.sp` | cfd_zcd, cfd_follower | two DC sweeps, 0.25 mV over +-20 mV, then 5 uV over the bracket | 3 + 3 x 40 | 3.6 / 3.2 / 4.1, and 4.5 mean over the 123 runs | 1.1 | zcd_offset_mv |
+| zcd | `zcd.sp` | cfd_zcd, cfd_follower | two copies, 20 ns at a 20 ps step | 3 | 14.3 / 13.5 / 14.4 | 2.1 | delay_slow_ns, delay_fast_ns, delay_spread_ps and the difference amplifier's part |
+| zcd_bandwidth | `zcd_bandwidth.sp` | cfd_zcd, cfd_follower | AC, 40 points a decade, 1 MHz to 10 GHz | 3 | 1.7 / 1.7 / 1.8 | 0.4 | bandwidth_mhz, chain_bandwidth_mhz, diffamp_gain |
 
 CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
 decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
@@ -65,6 +68,39 @@ Every crossing lies within 0.06 ps of the reference. On the earlier filter layou
 gave 0.01 and 0.2 ps. `epitas crossing`, which pytest runs on the schematic cells, holds twelve
 copies of the network at each corner and took 2.5 s a corner at its 20 ps step, within 0.1 ps of a
 2 ps step.
+
+The ZCD's delay bench keeps the comparator bench's window and step. On the extracted ZCD at tt:
+
+| Step | delay_slow_ns | delay_fast_ns | delay_spread_ps | CPU (s) |
+|---|---|---|---|---|
+| 2 ps (reference) | 4.55967 | 4.43730 | 122.371 | 131 |
+| 10 ps | 4.55986 | 4.43736 | 122.500 | 39 |
+| 20 ps (kept) | 4.56025 | 4.43776 | 122.489 | 14.3 |
+| 50 ps | 4.56197 | 4.44073 | 121.244 | 13.9 |
+
+20 ps keeps each delay within 0.6 ps and the spread within 0.12 ps. 50 ps moves the fast delay by
+3.4 ps, over the 2 ps tolerance, and costs as much under the shared load of that run. The
+bandwidth bench at 40 points a decade reads 366.95 MHz at tt against 366.86 MHz at 400 points.
+
+## Offset search
+
+The offset rows take 123 runs of the offset bench in CI, so its cost counts most. The plan asks at
+most 5 s of CPU a run under KLU, the figure that the plan's simulation budget takes. Four forms were run over the same 123 extracted decks (four
+runs at a time on the eight cores, which puts 10 to 30 % on each run's CPU against a run alone):
+
+| Form | Reads to | CPU per run, mean / median / most (s) | What it changed |
+|---|---|---|---|
+| 1 mV, 20 uV and 0.4 uV, upwards | 0.4 uV | 5.0 at tt alone | three sweeps, three cold ops |
+| 1 mV, then 20 uV over the bracket, upwards | 10 uV | 4.0 / 3.8 / 11.0 | one sweep less; some ff_cold samples fall into gmin stepping where a 1 mV step crosses the switching point |
+| 0.25 mV, then 5 uV over the bracket, upwards | 0.5 uV | 4.5 / 4.3 / 11.7 | no gmin stepping inside the first sweep; a few tt and ss_hot samples slow where the released latch regenerates inside the fine sweep |
+| 0.25 mV, then 5 uV over the bracket, downwards (kept) | 0.5 uV | 4.5 / 4.2 / 12.5 | the latch is set from the first point on and never regenerates; the slow runs left are ff_cold samples whose cold ops need gmin stepping at the comparator's stage-1 tail |
+
+Run alone, the kept form takes 3.6, 3.2 and 4.1 s at tt, ss_hot and ff_cold. One run in five is
+still over 5 s, and these are mismatch samples whose first op of a sweep reports a singular matrix
+at the comparator's `t1` and goes through dynamic gmin stepping (1 to 2 s each). The default solver
+converges them without it but takes about 60 s a run. The downward sweeps read the threshold with
+the latch set, and at ff_cold sample 34 that differs from the upward reading by 11 uV. The 123 runs
+take 9.3 CPU minutes, inside the plan's 10.
 
 ## KLU against the default solver
 
