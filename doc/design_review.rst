@@ -35,7 +35,7 @@ Findings of the design review
        7.1 nV/rtHz with a 5 kohm attenuator and more follower and pair gm (*Timing model*,
        *Budgets*).
      - walk and jitter benches, jitter prediction test
-     - the zcd_bandwidth stretch row holds 335 to 427 MHz after extraction at the three corners
+     - the zcd_bandwidth stretch row holds 334 to 426 MHz after extraction at the three corners
        (*Zero-crossing detector* in doc/zcd.md), but through the comparator's chain the extracted
        ZCD gives 140 to 181 MHz; the walk and jitter benches and the jitter prediction test are
        not built yet

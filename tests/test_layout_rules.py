@@ -8,8 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "rules" / "layout_rules.py"
 CONFIG = ROOT / "rules" / "cfd.toml"
 LAYOUT = ROOT / "tests" / "cases" / "pair_ring_gds.py"
-CELLS = ("cfd_comparator", "cfd_follower", "cfd_attenuator", "cfd_filter")
-TOLERANCE = tomllib.loads(CONFIG.read_text())["centroid_tolerance_um"]
+RULES = tomllib.loads(CONFIG.read_text())
+CELLS = tuple(RULES["cell"])
+TOLERANCE = RULES["centroid_tolerance_um"]
 
 PAIR_RING = f"""centroid_tolerance_um = {TOLERANCE}
 
@@ -70,6 +71,9 @@ def test_built_cells_pass(python):
     assert "cfd_comparator: guard ring closed" in result.stdout
     assert "cfd_comparator: pair inp/inn: centroids" in result.stdout
     assert "cfd_comparator: pair inp/inn: dummies at both ends" in result.stdout
+    assert "cfd_diffamp.gds: cfd_diffamp: pair inp/inn: centroids" in result.stdout
+    assert "cfd_zcd.gds: cfd_comparator: guard ring closed" in result.stdout
+    assert "cfd_zcd.gds: cfd_diffamp: pair inp/inn: dummies at both ends" in result.stdout
 
 
 @pytest.mark.parametrize("side, outside", [("left", 6), ("right", 6), ("bottom", 6), ("top", 1)])

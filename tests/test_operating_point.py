@@ -33,7 +33,7 @@ def sized_cells():
     if not SIZING.exists():
         pytest.fail(f"{SIZING} is missing: run make size first")
     return {name: cell for name, cell in json.loads(SIZING.read_text())["cells"].items()
-            if any(op.mos(item) for item in cell["devices"])}
+            if any(op.mos(item) for item in cell.get("devices", []))}
 
 
 @pytest.fixture(scope="module")

@@ -7,6 +7,7 @@ import pytest
 
 from epitas import spec as specification
 from epitas import spice
+from epitas.sizing import zcd
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -108,3 +109,25 @@ def test_slow_ramp_of_the_released_latch_agrees(tmp_path, intrinsic):
     ramp = spice.run(deck(body, "slow ramp"), tmp_path, name="ramp",
                      figures=("ramp_offset_mv",)).figures["ramp_offset_mv"]
     assert ramp == pytest.approx(intrinsic, abs=0.05)
+
+
+def test_bench_without_the_zcd_fails(tmp_path):
+    text = deck(OFFSET).replace(f".include {ROOT / 'cells' / 'cfd_zcd.spice'}\n", "")
+    assert "cfd_zcd.spice" not in text
+    with pytest.raises(spice.SpiceError):
+        spice.run(text, tmp_path, name="offset", figures=("zcd_offset_mv",))
+
+
+# Predicted offset of the ZCD
+
+def test_predicted_offset_adds_the_comparator_over_the_gain(spec):
+    cells = {"cfd_diffamp": {"design": {"gain": 5.0, "offset": {"offset_mv": 0.9}}},
+             "cfd_comparator": {"design": {"offset": {"offset_mv_comparator": 6.0}}}}
+    cell = {"design": {}}
+    zcd.after_cells(spec, cell, cells)
+    assert cell["design"]["offset_mv_comparator_referred"] == pytest.approx(1.2)
+    assert cell["design"]["offset_mv"] == pytest.approx(1.5)
+
+    del cells["cfd_comparator"]["design"]["offset"]
+    with pytest.raises(specification.SpecError, match="not predicted yet"):
+        zcd.after_cells(spec, cell, cells)

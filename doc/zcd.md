@@ -65,6 +65,10 @@ points). An AC run of the committed netlist at tt gives a gain within 3 % of the
 (`tests/test_diffamp.py`), and ngspice `op` holds every device's gm, gds and sid within 15 % of
 the prediction (`tests/test_operating_point.py`).
 
+The extracted figures below come from `signoff run signoff/cfd.toml` on the RC-extracted cells,
+the schematic ones from `signoff sim signoff/cfd.toml BENCH --schematic`, and the sizing figures
+from `epitas size`, all at the commit that brought this document.
+
 ## Bandwidth
 
 The `zcd_bandwidth` bench runs an AC analysis of `cfd_zcd` at the common mode of the crossing,
@@ -76,9 +80,9 @@ comparator's chain to `c3a - c3b`, which is part of the comparator's own delay a
 
 | Corner | gain | bandwidth, schematic (MHz) | bandwidth, extracted (MHz) | through the chain, schematic / extracted (MHz) |
 |---|---|---|---|---|
-| tt | 5.09 / 5.15 | 544 | 367 | 231 / 150 |
-| ss_hot | 4.83 / 4.88 | 501 | 335 | 217 / 140 |
-| ff_cold | 4.93 / 4.96 | 612 | 427 | 251 / 181 |
+| tt | 5.09 / 5.15 | 544 | 366 | 231 / 150 |
+| ss_hot | 4.83 / 4.88 | 501 | 334 | 217 / 140 |
+| ff_cold | 4.93 / 4.96 | 612 | 426 | 251 / 181 |
 
 Extraction takes a third of the bandwidth, through the 258 fF of wiring in the difference
 amplifier and the comparator's input. The row holds with 34 % of margin at ss_hot.
@@ -185,7 +189,7 @@ CPU is the user time of one ngspice run (one thread) on the extracted cells, fro
 | zcd | 3 | 14.3 / 13.5 / 14.4 | 2.1 / 2.2 / 2.2 |
 | zcd_bandwidth | 3 | 1.7 / 1.7 / 1.8 | 0.4 / 0.3 / 0.6 |
 
-The offset bench is over the 5 s a run that the issue sets in one run out of five, mostly
+The offset bench is over the 5 s a run that the simulation budget takes in one run out of five, mostly
 mismatch samples whose first op falls into gmin stepping at the comparator's stage-1 tail
 (benches/README.md). The 123 runs take 9.3 CPU minutes, inside the 10 minutes of the plan's
 budget.
