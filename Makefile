@@ -4,6 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 EPITAS := $(PY) -m epitas.cli
 SPEC ?= spec/cfd.yaml
+JOBS ?= $(shell nproc)
 CELLS := cfd_comparator cfd_follower cfd_diffamp cfd_attenuator cfd_filter cfd_zcd
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the Python that has the klayout module
@@ -14,7 +15,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHON_EXE
 
-.PHONY: all venv gmid size netlist cells layout gds picture test check-layout signoff check characterise crossing clean
+.PHONY: all venv gmid size netlist cells layout gds picture test check-layout signoff check characterise crossing clean FORCE
 
 all: gds
 
@@ -26,11 +27,19 @@ $(VENV)/.installed: pyproject.toml
 
 gmid: build/gmid/.built
 build/gmid/.built: $(VENV)/.installed epitas/gmid.py signoff/cfd.limits.toml
-	$(EPITAS) --spec $(SPEC) gmid
+	$(EPITAS) --spec $(SPEC) gmid --jobs $(JOBS)
 	touch $@
 
+# The stamp names the spec file and its content. It is rewritten only when either differs from
+# the last sizing, so a change of SPEC redoes the sizing whatever the files' dates.
+build/sizing/spec.stamp: FORCE
+	@mkdir -p $(@D)
+	@hash=$$(sha256sum $(SPEC)) || exit 1; \
+	  echo "$(abspath $(SPEC)) $${hash%% *}" > $@.new; \
+	  if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
 size: build/sizing/cfd.json
-build/sizing/cfd.json: build/gmid/.built $(SPEC) $(wildcard epitas/sizing/*.py) epitas/operating_point.py $(wildcard templates/*.spice.j2)
+build/sizing/cfd.json: build/gmid/.built build/sizing/spec.stamp $(wildcard epitas/sizing/*.py) epitas/operating_point.py $(wildcard templates/*.spice.j2)
 	$(EPITAS) --spec $(SPEC) size
 
 # build/cells is what signoff compares with the committed cells/
@@ -47,8 +56,11 @@ layout: build/sizing/cfd.json
 gds: netlist layout
 	mkdir -p build/gds
 	for cell in $(CELLS); do \
+	  rm -f build/gds/$$cell.gds; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) build/layout/$$cell.tcl < /dev/null > build/layout/$$cell.magic.log 2>&1 \
 	    || { tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
+	  ! grep -iw error build/layout/$$cell.magic.log \
+	    || { echo "magic reported an error for $$cell (build/layout/$$cell.magic.log)"; exit 1; }; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; tail -n 30 build/layout/$$cell.magic.log; exit 1; }; \
 	  $(PYTHON_EXE) layout/extblock.py build/gds/$$cell.gds || exit 1; \
 	done
@@ -64,7 +76,7 @@ signoff: gds
 	signoff run signoff/cfd.toml
 
 characterise: gds
-	$(EPITAS) --spec $(SPEC) characterise
+	$(EPITAS) --spec $(SPEC) characterise --jobs $(JOBS)
 
 # no prerequisites: the crossing_formula_swap fault runs it in a copy whose tables are built
 crossing:

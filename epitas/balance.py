@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from . import sizing_file
 from .characterise import CELL, coupling, net_capacitance, sized_cell
 from .spec import SpecError
 
@@ -129,7 +130,8 @@ def as_markdown(result, netlist, merged=()):
 
 def main(args):
     build = Path(args.build)
-    sizing = build / "sizing" / "cfd.json"
+    sizing_file.check(build, args.spec)
+    sizing = sizing_file.path(build)
     pairs, switching, merged = balance_nets(sized_cell(sizing), str(sizing))
     netlist = Path(args.netlist) if args.netlist else build / "extracted" / f"{CELL}.spice"
     result = balance(read_netlist(netlist), pairs, switching)

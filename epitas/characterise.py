@@ -8,8 +8,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import sizing_file, spice
 from . import spec as specification
-from . import spice
 from .kit import MOS
 from .spec import SpecError
 
@@ -556,7 +556,8 @@ def main(args):
     spec = specification.load(args.spec)
     settings = bench_settings(spec)
     build = Path(args.build)
-    sizing = build / "sizing" / "cfd.json"
+    sizing_file.check(build, args.spec)
+    sizing = sizing_file.path(build)
     cell = sized_cell(sizing)
     kinds = device_kinds(cell, str(sizing))
 
@@ -569,7 +570,8 @@ def main(args):
         wiring = sum(net_capacitance(text, net) for net in LATCH_NETS)
 
     out = build / "characterise" / view
-    with ThreadPoolExecutor(max_workers=len(spec.corners)) as pool:
+    jobs = getattr(args, "jobs", None) or len(spec.corners)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         jobs = {corner["name"]: pool.submit(characterise_corner, corner, netlist, SCHEMATIC, settings,
                                             kinds, wiring, out / corner["name"], cell)
                 for corner in spec.corners}

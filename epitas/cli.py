@@ -5,37 +5,63 @@ import sys
 
 from . import __version__
 
+DESCRIPTION = "Size, draw and characterise the CFD channel on IHP SG13G2 from a YAML specification."
+SPEC = "spec/cfd.yaml"
+BUILD = "build"
+
+
+def common(parser, default):
+    """--spec and --build, taken before or after the command. After it, the option's default is
+    left out so that a value given before the command stands."""
+    value = (lambda name: name) if default else (lambda name: argparse.SUPPRESS)
+    parser.add_argument("--spec", default=value(SPEC),
+                        help=f"design specification (default: {SPEC})")
+    parser.add_argument("--build", default=value(BUILD),
+                        help=f"build folder (default: {BUILD})")
+
 
 def build_parser():
-    parser = argparse.ArgumentParser(prog="epitas", description=__doc__)
+    parser = argparse.ArgumentParser(prog="epitas", description=DESCRIPTION)
     parser.add_argument("--version", action="version", version=__version__)
-    parser.add_argument("--spec", default="spec/cfd.yaml", help="design specification")
-    parser.add_argument("--build", default="build", help="build folder")
-    commands = parser.add_subparsers(dest="command", required=True)
+    common(parser, default=True)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
 
-    gmid = commands.add_parser("gmid", help="gm/ID tables of the hv devices at every corner")
-    gmid.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
-    gmid.add_argument("--corner", action="append", help="only these corners")
+    def command(name, text):
+        sub = commands.add_parser(name, help=text, description=text)
+        common(sub, default=False)
+        return sub
 
-    commands.add_parser("size", help="size every cell from the tables")
+    gmid = command("gmid", "gm/ID tables of the hv devices at every corner")
+    gmid.add_argument("--jobs", type=int, default=None,
+                      help="parallel ngspice runs (default: one a core)")
+    gmid.add_argument("--corner", action="append",
+                      help="only this corner, repeated for more (default: every corner)")
 
-    netlist = commands.add_parser("netlist", help="render the sized cells to SPICE")
-    netlist.add_argument("--out", default="cells", help="netlist folder")
+    command("size", "size every cell from the tables")
 
-    layout = commands.add_parser("layout", help="write the Magic Tcl layout scripts")
-    layout.add_argument("--out", default=None, help="script folder (default build/layout)")
+    netlist = command("netlist", "render the sized cells to SPICE")
+    netlist.add_argument("--out", default=None,
+                         help="netlist folder (default: cells under the build folder)")
 
-    characterise = commands.add_parser("characterise", help="run the comparator bench at every corner")
+    layout = command("layout", "write the Magic Tcl layout scripts")
+    layout.add_argument("--out", default=None,
+                        help="script folder (default: layout under the build folder)")
+
+    characterise = command("characterise", "run the comparator bench at every corner")
     characterise.add_argument("--schematic", action="store_true",
-                              help="the netlist in cells/, not the extracted cell")
+                              help="the netlist in cells/, not the extracted cell (default: extracted)")
+    characterise.add_argument("--jobs", type=int, default=None,
+                              help="parallel ngspice runs (default: one a corner)")
 
-    commands.add_parser("crossing", help="linear-ramp crossing of the sized network at every corner")
-    commands.add_parser("network", help="figures of the network bench, run after it by signoff")
+    command("crossing", "linear-ramp crossing of the sized network at every corner")
+    command("network", "figures of the network bench, run after it by signoff")
 
-    balance = commands.add_parser("balance", help="capacitance of both halves of each differential pair")
+    balance = command("balance", "capacitance of both halves of each differential pair")
     balance.add_argument("--netlist", default=None,
-                         help="extracted netlist (default build/extracted/cfd_comparator.spice)")
-    balance.add_argument("--json", action="store_true", help="JSON instead of Markdown tables")
+                         help="extracted netlist (default: extracted/cfd_comparator.spice under "
+                              "the build folder)")
+    balance.add_argument("--json", action="store_true",
+                         help="JSON instead of Markdown tables (default: Markdown)")
     return parser
 
 

@@ -1,10 +1,9 @@
 """SPICE netlists of the sized cells, one file a cell."""
 
-import json
 from pathlib import Path
 
-from . import templates
-from .spec import SpecError
+from . import sizing_file, templates
+from .spec import load
 
 
 def number(value):
@@ -20,19 +19,10 @@ def render(name, cell, source="build/sizing/cfd.json"):
     return template.render(name=name, cell=cell, blocks=blocks, source=source, number=number)
 
 
-def load_sizing(build):
-    path = Path(build) / "sizing" / "cfd.json"
-    if not path.exists():
-        raise SpecError(f"{path}: no sizing yet, run 'epitas size' first")
-    try:
-        return json.loads(path.read_text())["cells"]
-    except (json.JSONDecodeError, KeyError) as error:
-        raise SpecError(f"{path}: unreadable sizing ({error})") from None
-
-
 def main(args):
-    cells = load_sizing(args.build)
-    out = Path(args.out)
+    load(args.spec)
+    cells = sizing_file.load(args.build, args.spec)
+    out = Path(args.out) if args.out else Path(args.build) / "cells"
     out.mkdir(parents=True, exist_ok=True)
     for name, cell in cells.items():
         (out / f"{name}.spice").write_text(render(name, cell))

@@ -1,11 +1,10 @@
 """Figures of the network bench against tau / (1 - f) at the run's corner."""
 
-import json
 import os
 import sys
 from pathlib import Path
 
-from . import spice
+from . import sizing_file, spice
 from .crossing import predictions
 from .gmid import Table
 from .kit import rppd_sheet
@@ -43,10 +42,7 @@ def prediction(spec, corner_name, build):
     corner = next((item for item in spec.corners if item["name"] == corner_name), None)
     if corner is None:
         raise SpecError(f"network: {corner_name!r} is not a corner of {spec.limits_path}")
-    sizing = Path(build) / "sizing" / "cfd.json"
-    if not sizing.exists():
-        raise SpecError(f"{sizing}: no sizing yet, run 'epitas size' first")
-    cells = json.loads(sizing.read_text())["cells"]
+    cells = sizing_file.load(build, spec.path)
     sheet = rppd_sheet(corner["res"], spice.model_dir() / "cornerRES.lib")
     area = lowpass.areas(spec)[corner["cap"]]
     table = Table.load(build, "pmos", corner["name"])

@@ -1,8 +1,9 @@
 # {{ plan.name }}: written by 'epitas layout' from {{ source }}
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> this.tcl
-source {{ library }}
-
+# The library is sourced inside the catch: Magic exits 0 when a script it was given fails.
 if {[catch {
+    source {{ library }}
+
     epitas::start {{ plan.name }}
 
     # Devices

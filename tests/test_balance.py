@@ -6,12 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from epitas import cli, layout
+from epitas import cli, layout, sizing_file
 from epitas.balance import as_json, as_markdown, balance, balance_nets, read_netlist
 from epitas.characterise import coupling, net_capacitance
 from epitas.spec import SpecError
 
 CASES = Path(__file__).parent / "cases"
+SPEC = Path(__file__).resolve().parents[1] / "spec" / "cfd.yaml"
 PAIRS = [("pa", "pb"), ("xa", "xb")]
 SWITCHING = ["out", "m"]
 
@@ -183,30 +184,29 @@ def test_json_in_femtofarads():
 
 
 def sizing(build, cell):
-    (build / "sizing").mkdir(parents=True, exist_ok=True)
-    (build / "sizing" / "cfd.json").write_text(json.dumps({"cells": {"cfd_comparator": cell}}))
+    sizing_file.write(build, {"cfd_comparator": cell}, SPEC)
 
 
 def test_command_prints_tables_or_json(tmp_path, capsys):
     sizing(tmp_path, {"differential": [["pa", "pb"], ["xa", "xb"]], "switching": ["out", "m"]})
     netlist = str(CASES / "pairs_rc.spice")
-    assert cli.main(["--build", str(tmp_path), "balance", "--netlist", netlist]) == 0
+    assert cli.main(["--spec", str(SPEC), "--build", str(tmp_path), "balance", "--netlist", netlist]) == 0
     printed = capsys.readouterr().out
     assert "| xa / xb | xa | xb | xa - xb |" in printed and "| to m | 1.00 | 2.50 | -1.50 |" in printed
-    assert cli.main(["--build", str(tmp_path), "balance", "--netlist", netlist, "--json"]) == 0
+    assert cli.main(["--spec", str(SPEC), "--build", str(tmp_path), "balance", "--netlist", netlist, "--json"]) == 0
     assert json.loads(capsys.readouterr().out)["worst"]["net"] == "out"
 
 
 def test_command_errors_reach_the_user(tmp_path, capsys):
-    assert cli.main(["--build", str(tmp_path), "balance"]) == 2
+    assert cli.main(["--spec", str(SPEC), "--build", str(tmp_path), "balance"]) == 2
     assert "no sizing" in capsys.readouterr().err
 
     sizing(tmp_path, {"differential": [["pa", "pb"]]})
-    assert cli.main(["--build", str(tmp_path), "balance"]) == 2
+    assert cli.main(["--spec", str(SPEC), "--build", str(tmp_path), "balance"]) == 2
     assert "switching: missing" in capsys.readouterr().err
 
     sizing(tmp_path, {"differential": [["pa", "pb"]], "switching": ["out"]})
-    assert cli.main(["--build", str(tmp_path), "balance"]) == 2
+    assert cli.main(["--spec", str(SPEC), "--build", str(tmp_path), "balance"]) == 2
     assert "no extracted netlist, run signoff extract" in capsys.readouterr().err
 
 

@@ -1,9 +1,8 @@
 """Sizing of every cell from the gm/ID tables."""
 
-import json
 from pathlib import Path
 
-from .. import operating_point
+from .. import operating_point, sizing_file
 from .. import spec as specification
 from .. import spice
 from ..gmid import Table
@@ -50,7 +49,5 @@ def main(args):
         finish = getattr(CELLS[name], "after_cells", None)
         if finish:
             finish(spec, cell, cells)
-    out = build / "sizing" / "cfd.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"cells": cells}, indent=1) + "\n")
+    out = sizing_file.write(build, cells, spec.path)
     print(f"size: {', '.join(cells)} -> {out}")
