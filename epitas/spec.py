@@ -15,9 +15,10 @@ CELLS = (
 )
 
 SECTIONS = ("kit", "limits", "devices", "channel", "budgets", "cells")
-CHANNEL = ("fraction", "tau_ns", "vref_v", "vref_range_v", "arming_threshold_mv", "rise_ns", "amplitude_v")
-BUDGETS = ("supply_current_ua", "comparator_ua", "zcd_gain")
+CHANNEL = ("fraction", "tau_ns", "vref_range_v", "rise_ns", "amplitude_v")
+BUDGETS = ("zcd_gain",)
 
+MOS_LENGTHS = ("length_um", "bias_length_um", "source_length_um")   # held to devices.min_length_um
 FRACTION = (0.65, 0.9)
 VREF_V = (0.4, 0.6)
 MIN_LENGTH_UM = 0.5
@@ -98,7 +99,7 @@ def load(path="spec/cfd.yaml"):
     devices = _devices(path, data["devices"])
     channel = _channel(path, data["channel"])
     budgets = _budgets(path, data["budgets"])
-    cells = _cells(path, data["cells"])
+    cells = _cells(path, data["cells"], devices["min_length_um"])
 
     # A relative limits path is taken from the working folder, like every other path of the command.
     limits_path = Path(_text(path, "limits", data["limits"]))
@@ -186,12 +187,7 @@ def _channel(path, value):
     _number(path, "channel.fraction", table["fraction"], low=FRACTION[0], high=FRACTION[1])
     _number(path, "channel.tau_ns", table["tau_ns"], positive=True)
 
-    low, high = _range(path, "channel.vref_range_v", table["vref_range_v"], low=VREF_V[0], high=VREF_V[1])
-    vref = _number(path, "channel.vref_v", table["vref_v"])
-    if not low <= vref <= high:
-        _fail(path, "channel.vref_v", f"{vref} is outside vref_range_v [{low}, {high}]")
-
-    _number(path, "channel.arming_threshold_mv", table["arming_threshold_mv"], positive=True)
+    _range(path, "channel.vref_range_v", table["vref_range_v"], low=VREF_V[0], high=VREF_V[1])
     _range(path, "channel.rise_ns", table["rise_ns"], positive=True)
     _range(path, "channel.amplitude_v", table["amplitude_v"], positive=True)
     return table
@@ -199,15 +195,13 @@ def _channel(path, value):
 
 def _budgets(path, value):
     table = _mapping(path, "budgets", value)
-    for key in BUDGETS:
-        if key not in table:
-            _fail(path, f"budgets.{key}", "missing")
+    _keys(path, "budgets", table, BUDGETS)
     for key, item in table.items():
         _number(path, f"budgets.{key}", item, positive=True)
     return table
 
 
-def _cells(path, value):
+def _cells(path, value, least_length):
     table = _mapping(path, "cells", value)
     for name, settings in table.items():
         if name not in CELLS:
@@ -218,19 +212,21 @@ def _cells(path, value):
             if isinstance(item, list):
                 if not item:
                     _fail(path, where, "expected a number or a list of numbers, got an empty list")
-                for index, element in enumerate(item):
-                    _number(path, f"{where}[{index}]", element)
+                values = [_number(path, f"{where}[{index}]", element)
+                          for index, element in enumerate(item)]
             else:
-                _number(path, where, item)
+                values = [_number(path, where, item)]
+            if key in MOS_LENGTHS and min(values) < least_length:
+                _fail(path, where, f"{min(values):g} is below devices.min_length_um {least_length:g}")
     return table
 
 
 def _check_vref(path, limits_path, corner_list, channel):
-    """Each bench takes vref from its corner, so the sizing range must cover every corner's vref."""
+    """Each corner sets the baseline vref of its benches and sizing, and the range must cover it."""
     low, high = channel["vref_range_v"]
     for corner in corner_list:
         if "vref" not in corner["params"]:
-            continue
+            _fail(path, f"limits: {limits_path}: corner {corner['name']}: params.vref", "missing")
         vref = _number(path, f"limits: {limits_path}: corner {corner['name']}: params.vref",
                        corner["params"]["vref"])
         if not low <= vref <= high:

@@ -225,8 +225,7 @@ def shipped():
 @pytest.mark.parametrize("section, key, value, message", [
     ("channel", "fraction", 0.649, "channel.fraction: 0.649 is below 0.65"),
     ("channel", "fraction", 0.901, "channel.fraction: 0.901 is above 0.9"),
-    ("channel", "vref_v", 0.39, "channel.vref_v: 0.39 is outside vref_range_v"),
-    ("channel", "vref_v", 0.61, "channel.vref_v: 0.61 is outside vref_range_v"),
+    ("channel", "vref_range_v", [0.45, 0.6], "channel.vref_range_v: [0.45, 0.6] leaves out vref 0.4"),
     ("channel", "tau_ns", 0.1, "channel.tau_ns: 0.1 ns is out of reach"),
 ])
 def test_size_refuses_bad_input_and_writes_nothing(tmp_path, section, key, value, message):
@@ -235,6 +234,16 @@ def test_size_refuses_bad_input_and_writes_nothing(tmp_path, section, key, value
     result, written = run_size(tmp_path, data)
     assert result.returncode == 2, result.stdout + result.stderr
     assert message in result.stderr, result.stderr
+    assert not written.exists()
+
+
+def test_size_names_the_file_and_key_of_a_fraction_of_no_unit_ratio(tmp_path):
+    data = shipped()
+    data["channel"]["fraction"] = 0.72
+    result, written = run_size(tmp_path, data)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert (f"{tmp_path / 'cfd.yaml'}: channel.fraction: 0.72 is no ratio of whole units up to 20 "
+            f"(nearest 13/18), with cells.cfd_attenuator.max_units 20") in result.stderr, result.stderr
     assert not written.exists()
 
 

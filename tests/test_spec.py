@@ -45,7 +45,7 @@ def test_shipped_spec_loads(monkeypatch):
     assert [corner["name"] for corner in spec.corners] == ["tt", "ss_hot", "ff_cold"]
     assert spec.channel["fraction"] == 0.75
     assert spec.devices["min_length_um"] >= 0.5
-    assert spec.budgets["supply_current_ua"] == 2000
+    assert spec.budgets == {"zcd_gain": 5}
     assert spec.cell("cfd_comparator")["slopes_mv_ns"] == [6.75, 67.5]
     assert spec.corners[1] == {"name": "ss_hot", "process": "ss", "vdd": 3.0, "temp": 120.0,
                                "res": "wcs", "cap": "wcs", "params": {"vref": 0.6}}
@@ -98,9 +98,8 @@ def test_binary_file(tmp_path):
     (None, "kit"), (None, "limits"), (None, "devices"), (None, "channel"), (None, "budgets"), (None, "cells"),
     ("devices", "nmos"), ("devices", "pmos"), ("devices", "resistor"), ("devices", "capacitor"),
     ("devices", "min_length_um"),
-    ("channel", "fraction"), ("channel", "tau_ns"), ("channel", "vref_v"), ("channel", "vref_range_v"),
-    ("channel", "arming_threshold_mv"), ("channel", "rise_ns"), ("channel", "amplitude_v"),
-    ("budgets", "supply_current_ua"), ("budgets", "comparator_ua"),
+    ("channel", "fraction"), ("channel", "tau_ns"), ("channel", "vref_range_v"),
+    ("channel", "rise_ns"), ("channel", "amplitude_v"),
     ("budgets", "zcd_gain"),
 ])
 def test_missing_key(tmp_path, section, key):
@@ -110,7 +109,12 @@ def test_missing_key(tmp_path, section, key):
     refused(write(tmp_path, data), f": {name}: missing")
 
 
-@pytest.mark.parametrize("section, key", [(None, "colour"), ("channel", "fracton"), ("devices", "bjt")])
+# Keys read by nothing are refused, among them those of earlier specifications
+@pytest.mark.parametrize("section, key", [
+    (None, "colour"), ("channel", "fracton"), ("devices", "bjt"), ("budgets", "spare_ua"),
+    ("channel", "vref_v"), ("channel", "arming_threshold_mv"), ("budgets", "supply_current_ua"),
+    ("budgets", "comparator_ua"),
+])
 def test_unknown_key(tmp_path, section, key):
     data = shipped()
     (data[section] if section else data)[key] = 1
@@ -178,7 +182,7 @@ def test_fraction_limits(tmp_path, fraction, good):
         refused(path, ": channel.fraction: ")
 
 
-@pytest.mark.parametrize("length, good", [(0.49, False), (0.5, True), (2.0, True)])
+@pytest.mark.parametrize("length, good", [(0.49, False), (0.5, True)])
 def test_min_length_limit(tmp_path, length, good):
     data = shipped()
     data["devices"]["min_length_um"] = length
@@ -189,17 +193,49 @@ def test_min_length_limit(tmp_path, length, good):
         refused(path, ": devices.min_length_um: 0.49 is below 0.5")
 
 
+def long_devices(data):
+    """Every transistor length of the shipped cells at 1 um."""
+    for settings in data["cells"].values():
+        for key in ("length_um", "bias_length_um", "source_length_um"):
+            if key in settings:
+                settings[key] = 1.0
+    return data
+
+
+@pytest.mark.parametrize("key", ["length_um", "bias_length_um"])
+@pytest.mark.parametrize("least, good", [(0.5, True), (0.51, False)])
+def test_cell_lengths_keep_to_the_least_length(tmp_path, key, least, good):
+    data = long_devices(shipped())
+    data["devices"]["min_length_um"] = least
+    data["cells"]["cfd_comparator"][key] = 0.5
+    path = write(tmp_path, data)
+    if good:
+        assert load(path).cell("cfd_comparator")[key] == 0.5
+    else:
+        refused(path, f": cells.cfd_comparator.{key}: 0.5 is below devices.min_length_um 0.51")
+
+
+def test_list_of_lengths_keeps_to_the_least_length(tmp_path):
+    data = shipped()
+    data["cells"]["cfd_follower"]["source_length_um"] = [1.0, 0.45]
+    refused(write(tmp_path, data), ": cells.cfd_follower.source_length_um: 0.45 is below")
+
+
+def test_resistor_lengths_are_not_transistor_lengths(tmp_path):
+    data = long_devices(shipped())
+    data["devices"]["min_length_um"] = 1.0
+    assert load(write(tmp_path, data)).cell("cfd_attenuator")["least_length_um"] == 0.5
+
+
 @pytest.mark.parametrize("section, key, value, fragment", [
     ("channel", "tau_ns", 0, "channel.tau_ns: 0 must be above 0"),
     ("channel", "tau_ns", -1.0, "channel.tau_ns: -1.0 must be above 0"),
     ("channel", "vref_range_v", [0.39, 0.6], "channel.vref_range_v[0]: 0.39 is below 0.4"),
     ("channel", "vref_range_v", [0.4, 0.601], "channel.vref_range_v[1]: 0.601 is above 0.6"),
     ("channel", "vref_range_v", [0.6, 0.4], "channel.vref_range_v: low end 0.6 is above high end 0.4"),
-    ("channel", "arming_threshold_mv", 0, "channel.arming_threshold_mv: 0 must be above 0"),
     ("channel", "rise_ns", [35, 25], "channel.rise_ns: low end 35 is above high end 25"),
     ("channel", "amplitude_v", [0, 1.0], "channel.amplitude_v[0]: 0 must be above 0"),
-    ("budgets", "comparator_ua", -500, "budgets.comparator_ua: -500 must be above 0"),
-    ("budgets", "spare_ua", 0, "budgets.spare_ua: 0 must be above 0"),
+    ("budgets", "zcd_gain", -5, "budgets.zcd_gain: -5 must be above 0"),
 ])
 def test_out_of_range(tmp_path, section, key, value, fragment):
     data = shipped()
@@ -209,10 +245,9 @@ def test_out_of_range(tmp_path, section, key, value, fragment):
 
 @pytest.mark.parametrize("section, key, value", [
     ("channel", "tau_ns", 0.001),
-    ("channel", "arming_threshold_mv", 0.1),
     ("channel", "rise_ns", [30, 30]),
     ("channel", "vref_range_v", [0.4, 0.6]),
-    ("budgets", "spare_ua", 1),
+    ("budgets", "zcd_gain", 0.5),
 ])
 def test_in_range(tmp_path, section, key, value):
     data = shipped()
@@ -220,15 +255,18 @@ def test_in_range(tmp_path, section, key, value):
     assert getattr(load(write(tmp_path, data)), section)[key] == value
 
 
-@pytest.mark.parametrize("vref, good", [(0.399, False), (0.4, True), (0.6, True), (0.601, False)])
-def test_vref_within_range(tmp_path, vref, good):
+def test_each_corner_takes_the_locked_vref(tmp_path):
+    spec = load(write(tmp_path, shipped()))
+    assert [corner["params"]["vref"] for corner in spec.corners] == [0.5, 0.6, 0.4]
+
+
+def test_corner_without_vref_is_refused(tmp_path):
+    limits = LIMITS.read_text().replace("params = {vref = 0.6}", "")
+    assert limits != LIMITS.read_text()
+    (tmp_path / "limits.toml").write_text(limits)
     data = shipped()
-    data["channel"]["vref_v"] = vref
-    path = write(tmp_path, data)
-    if good:
-        assert load(path).channel["vref_v"] == vref
-    else:
-        refused(path, f": channel.vref_v: {vref} is outside vref_range_v [0.4, 0.6]")
+    data["limits"] = str(tmp_path / "limits.toml")
+    refused(write(tmp_path, data), "corner ss_hot: params.vref: missing")
 
 
 @pytest.mark.parametrize("vref_range, corner", [([0.45, 0.6], "ff_cold"), ([0.4, 0.55], "ss_hot")])

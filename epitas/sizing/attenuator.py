@@ -17,7 +17,7 @@ def unit_counts(fraction, largest):
         below = round(fraction * count)
         if 0 < below < count and abs(below / count - fraction) < 1e-9:
             return count - below, below
-    raise SpecError(f"fraction {fraction:g} is no ratio of whole units up to {int(largest)} "
+    raise SpecError(f"{fraction:g} is no ratio of whole units up to {int(largest)} "
                     f"(nearest {Fraction(fraction).limit_denominator(int(largest))})")
 
 
@@ -40,7 +40,11 @@ def chain(upper, lower):
 def size(spec, tables, corner, sheets, extremes=(), sized=None):
     cell = spec.cell("cfd_attenuator")
     fraction = spec.channel["fraction"]
-    upper, lower = unit_counts(fraction, cell["max_units"])
+    try:
+        upper, lower = unit_counts(fraction, cell["max_units"])
+    except SpecError as error:
+        raise SpecError(f"{spec.path}: channel.fraction: {error}, "
+                        f"with cells.cfd_attenuator.max_units {cell['max_units']:g}") from None
     count = upper + lower
     width = cell["resistor_width_um"]
     sheet = sheets[corner["res"]]

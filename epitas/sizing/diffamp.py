@@ -88,7 +88,7 @@ def check(spec, plan, corner, table, sheet, rest):
     """Pair and tail saturated at rest with a margin, and still saturated with the inputs at the
     range's low end and at the pulse peak (vref + peak_above_vref_v)."""
     cell = spec.cell("cfd_diffamp")
-    vref = corner["params"].get("vref", spec.channel["vref_v"])
+    vref = corner["params"]["vref"]
     result = {"corner": corner["name"]}
     for name, gate in (("low", min(cell["common_mode_low_v"], rest)), ("rest", rest),
                        ("peak", vref + cell["peak_above_vref_v"])):

@@ -62,7 +62,7 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
     tau = spec.channel["tau_ns"] * 1e-9
     sheet = sheets[corner["res"]]
     area = areas(spec)[corner["cap"]]
-    vref = corner["params"].get("vref", spec.channel["vref_v"])
+    vref = corner["params"]["vref"]
     units = int(cell["capacitor_units"])
     count = int(cell["resistor_units"])
     width = cell["resistor_width_um"]

@@ -79,7 +79,7 @@ def _diode(table, current, item):
 def check(spec, plan, corner, table, swing):
     """Both devices in saturation at rest, and the current source still in saturation with
     the input at vref + swing, at one corner and its vref."""
-    vref = corner["params"].get("vref", spec.channel["vref_v"])
+    vref = corner["params"]["vref"]
     rest = operating(table, plan, corner["vdd"], vref)
     peak = operating(table, plan, corner["vdd"], vref, swing)
     for name, vsd, need, margin in (
@@ -103,7 +103,7 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
     cell, ratio = settings(spec)
     pmos = tables["pmos"]
     vdd = corner["vdd"]
-    vref = corner["params"].get("vref", spec.channel["vref_v"])
+    vref = corner["params"]["vref"]
     bias = cell["bias_ua"] * 1e-6
     swing = max(spec.channel["amplitude_v"])
 
