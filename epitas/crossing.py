@@ -1,6 +1,7 @@
 """Linear-ramp crossing of the sized network at every corner, against tau / (1 - f)."""
 
 import copy
+import re
 from pathlib import Path
 
 from . import spice
@@ -19,15 +20,31 @@ TOLERANCE = 0.10            # crossing against its prediction
 SPREAD = 0.02               # crossings over A and tr, over their mean
 START_NS = 1.0
 STEP_NS = 0.02              # within 0.1 ps of a 2 ps step at tt
-LENGTH_NS = 12.0
+# The transient follows the latest prediction at the corner and runs half as long again, so an
+# output crossing at the 10 % limit still lands inside it with the follower delay on top. A later
+# one is reported as no crossing and fails. Each measure opens at a quarter of its own prediction,
+# after the first steps of the ramp where d sits close to zero.
+WINDOW = 1.5
+OPENING = 0.25
 OUTPUT_LOAD_FF = 100        # stand-in for the difference amplifier's gate
 CELLS = ("cfd_follower", "cfd_attenuator", "cfd_filter")
 MODULES = {"cfd_follower": follower, "cfd_attenuator": attenuator, "cfd_filter": lowpass}
 FAILURE = "crossing off its prediction"
+NO_CROSSING = re.compile(r"^\s*nocrossing\s+(\S+)\s*$", re.MULTILINE)
 
 
 def label(fraction):
-    return f"f{round(fraction * 100):d}"
+    """f and the fraction's decimals, at least two of them (0.7 is f70, 0.725 is f725)."""
+    digits = f"{float(fraction):.15f}".rstrip("0").partition(".")[2]
+    return "f" + digits.ljust(2, "0")
+
+
+def fractions(spec):
+    """The fixed fractions and the spec's own, sorted, one per label."""
+    chosen = {label(fraction): fraction for fraction in FRACTIONS}
+    own = spec.channel["fraction"]
+    chosen[label(own)] = own
+    return tuple(sorted(chosen.values()))
 
 
 def sized_network(spec, fraction, tables, sheets):
@@ -43,8 +60,8 @@ def sized_network(spec, fraction, tables, sheets):
     return cells
 
 
-def cases():
-    return [(fraction, rise, amplitude) for fraction in FRACTIONS for rise in RISES_NS
+def cases(chosen=FRACTIONS):
+    return [(fraction, rise, amplitude) for fraction in chosen for rise in RISES_NS
             for amplitude in AMPLITUDES_V]
 
 
@@ -52,8 +69,17 @@ def case_name(fraction, rise, amplitude):
     return f"{label(fraction)}_t{rise}_a{round(amplitude * 1000):d}"
 
 
-def deck(corner, networks):
+def window(predicted):
+    """Opening of each fraction's measures and end of the transient, in ns of simulated time."""
+    latest = max(item["predicted_ns"] for item in predicted.values())
+    opening = {fraction: START_NS + OPENING * item["predicted_ns"]
+               for fraction, item in predicted.items()}
+    return opening, START_NS + WINDOW * latest
+
+
+def deck(corner, networks, predicted):
     """One transient with a copy of the network for every case."""
+    opening, end = window(predicted)
     vref = corner["params"]["vref"]
     lines = [f"* crossing time at {corner['name']}",
              spice.corner_libs(corner["process"], corner["res"], corner["cap"]),
@@ -67,12 +93,11 @@ def deck(corner, networks):
             lines.append(text.replace(f" {name} ", f" {name}_{label(fraction)} ")
                          .replace(f".ends {name}", f".ends {name}_{label(fraction)}").rstrip())
     measures = []
-    for fraction, rise, amplitude in cases():
+    for fraction, rise, amplitude in cases(list(networks)):
         case = case_name(fraction, rise, amplitude)
         suffix = label(fraction)
-        start, end = START_NS, START_NS + rise
         lines += [
-            f"v{case} in_{case} 0 pwl(0 {vref:.6g} {start}n {vref:.6g} {end}n "
+            f"v{case} in_{case} 0 pwl(0 {vref:.6g} {START_NS}n {vref:.6g} {START_NS + rise}n "
             f"{vref + amplitude:.6g})",
             f"xa{case} in_{case} att_{case} vref 0 cfd_attenuator_{suffix}",
             f"xf{case} in_{case} flt_{case} vref 0 cfd_filter_{suffix}",
@@ -84,12 +109,28 @@ def deck(corner, networks):
             f"clf{case} of_{case} 0 {OUTPUT_LOAD_FF}f",
         ]
         for where, plus, minus in (("in", "flt", "att"), ("out", "of", "oa")):
-            measures += [f"let d{where}_{case} = v({plus}_{case}) - v({minus}_{case})",
-                         f"meas tran {where}_{case} when d{where}_{case}=0 rise=1 "
-                         f"td={start + 0.5}n"]
-    lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {LENGTH_NS}n",
+            measures += guarded(f"{where}_{case}", f"v({plus}_{case}) - v({minus}_{case})",
+                                opening[fraction])
+    lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {end:.6g}n",
               *measures, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def guarded(name, difference, opening):
+    """A rising zero crossing of the difference after the opening, or a nocrossing line.
+
+    A when-measure that finds nothing makes ngspice print an error, which fails the whole run
+    without saying which case. The measure therefore runs only where d is below zero at the
+    opening and above it at the end of the transient.
+    """
+    return [f"let d{name} = {difference}",
+            f"meas tran open_{name} find d{name} at={opening:.6g}n",
+            f"let end_{name} = d{name}[length(d{name}) - 1]",
+            f"if open_{name} < 0 & end_{name} > 0",
+            f"meas tran {name} when d{name}=0 rise=1 td={opening:.6g}n",
+            "else",
+            f"echo nocrossing {name}",
+            "end"]
 
 
 def cells_bias(cells):
@@ -120,29 +161,43 @@ def measure(spec, build, folder):
     except (OSError, ValueError) as error:
         raise SpecError(f"rppd sheet resistance: {error}") from None
     areas = lowpass.areas(spec)
-    networks = {fraction: sized_network(spec, fraction, tables, sheets) for fraction in FRACTIONS}
+    networks = {fraction: sized_network(spec, fraction, tables, sheets)
+                for fraction in fractions(spec)}
     rows = []
     for corner in spec.corners:
-        result = spice.run(deck(corner, networks), Path(folder) / corner["name"],
-                           name="crossing")
         predicted = predictions(networks, corner, tables[corner["name"]]["pmos"],
                                 sheets[corner["res"]], areas[corner["cap"]])
+        result = spice.run(deck(corner, networks, predicted), Path(folder) / corner["name"],
+                           name="crossing")
         rows += read(corner["name"], result.stdout, predicted,
                      f"crossing at {corner['name']} in {result.folder}")
     return rows
 
 
 def read(corner, text, predicted, where):
-    """One row a case from the ngspice output: a missing or failed measure fails."""
-    names = [f"{side}_{case_name(*case)}" for case in cases() for side in ("in", "out")]
-    figures = spice.require(spice.parse_figures(text), names, text, where)
+    """One row a case from the ngspice output, for the fractions predicted.
+
+    A case the deck found no crossing for comes back as None and fails in misses; a missing,
+    failed or garbled measure fails here.
+    """
+    every = cases(list(predicted))
+    names = [f"{side}_{case_name(*case)}" for case in every for side in ("in", "out")]
+    found = spice.parse_figures(text)
+    absent = set(NO_CROSSING.findall(text)) & set(names)
+    both = sorted(name for name in absent if name in found)
+    if both:
+        raise spice.SpiceError(f"{where}: both a crossing and none for {', '.join(both)}")
+    figures = spice.require(found, [name for name in names if name not in absent], text, where)
+    opening, end = window(predicted)
     rows = []
-    for fraction, rise, amplitude in cases():
+    for fraction, rise, amplitude in every:
         case = case_name(fraction, rise, amplitude)
+        times = {side: None if f"{side}_{case}" in absent
+                 else figures[f"{side}_{case}"] * 1e9 - START_NS for side in ("in", "out")}
         rows.append({"corner": corner, "fraction": fraction, "rise_ns": rise,
                      "amplitude_v": amplitude, **predicted[fraction],
-                     "input_ns": figures[f"in_{case}"] * 1e9 - START_NS,
-                     "output_ns": figures[f"out_{case}"] * 1e9 - START_NS})
+                     "input_ns": times["in"], "output_ns": times["out"],
+                     "window_ns": (opening[fraction] - START_NS, end - START_NS)})
     return rows
 
 
@@ -153,17 +208,27 @@ def misses(rows, tolerance=TOLERANCE, spread=SPREAD):
         raise SpecError("crossing test: no cases")
     found = []
     for row in rows:
+        case = (f"{row['corner']} f = {row['fraction']:g} tr = {row['rise_ns']:g} ns "
+                f"A = {row['amplitude_v']:g} V")
         for where in ("input", "output"):
             value = row[f"{where}_ns"]
+            if value is None:
+                opening, end = row["window_ns"]
+                found.append(f"{case}: no {where} crossing from {opening:.3f} to {end:.3f} ns, "
+                             f"predicted {row['predicted_ns']:.3f} ns")
+                continue
             error = (value - row["predicted_ns"]) / row["predicted_ns"]
             if not abs(error) <= tolerance:
-                found.append(f"{row['corner']} f = {row['fraction']:g} tr = {row['rise_ns']:g} ns "
-                             f"A = {row['amplitude_v']:g} V: {where} {value:.3f} ns against "
+                found.append(f"{case}: {where} {value:.3f} ns against "
                              f"{row['predicted_ns']:.3f} ns ({error:+.1%})")
+
+    # a group with a case that did not cross has failed above
     groups = {}
     for row in rows:
         groups.setdefault((row["corner"], row["fraction"]), []).append(row["input_ns"])
     for (corner, fraction), values in groups.items():
+        if None in values:
+            continue
         mean = sum(values) / len(values)
         width = (max(values) - min(values)) / mean
         if not width < spread:
@@ -175,9 +240,11 @@ def table(rows):
     lines = ["| Corner | f | tr (ns) | A (V) | tau (ns) | Predicted (ns) | Input (ns) | Output (ns) |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
+        shown = ["none" if row[key] is None else f"{row[key]:.3f}"
+                 for key in ("input_ns", "output_ns")]
         lines.append(f"| {row['corner']} | {row['fraction']:g} | {row['rise_ns']:g} | "
                      f"{row['amplitude_v']:g} | {row['tau_ns']:.4f} | {row['predicted_ns']:.3f} | "
-                     f"{row['input_ns']:.3f} | {row['output_ns']:.3f} |")
+                     f"{shown[0]} | {shown[1]} |")
     return "\n".join(lines)
 
 

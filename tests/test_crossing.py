@@ -2,14 +2,20 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from epitas import crossing
+from epitas import crossing, spice
 from epitas import spec as specification
+from epitas.gmid import Table
+from epitas.sizing import filter as lowpass
+from epitas.sizing import size_all
 from epitas.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SHEETS = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 
 
 @pytest.fixture(scope="module")
@@ -127,20 +133,130 @@ def test_read_failed_or_garbled_measure_fails(value, message):
         crossing.read("tt", output(value=value), PREDICTED, "test")
 
 
+def tables(spec):
+    return {corner["name"]: {kind: Table.load(ROOT / "build", kind, corner["name"])
+                             for kind in ("nmos", "pmos")} for corner in spec.corners}
+
+
 def test_deck_holds_a_copy_for_every_case():
     spec = specification.load(ROOT / "spec" / "cfd.yaml")
-    from epitas.gmid import Table
-    tables = {corner["name"]: {kind: Table.load(ROOT / "build", kind, corner["name"])
-                               for kind in ("nmos", "pmos")} for corner in spec.corners}
-    networks = {0.75: crossing.sized_network(spec, 0.75, tables, {"typ": 260.0, "wcs": 286.0,
-                                                                  "bcs": 234.0})}
-    original = crossing.FRACTIONS
-    try:
-        crossing.FRACTIONS = (0.75,)
-        text = crossing.deck(spec.corners[0], networks)
-    finally:
-        crossing.FRACTIONS = original
+    networks = {0.75: crossing.sized_network(spec, 0.75, tables(spec), SHEETS)}
+    text = crossing.deck(spec.corners[0], networks, {0.75: {"predicted_ns": 4.0}})
     assert ".subckt cfd_filter_f75 in flt vref vss" in text
     assert "vf75_t35_a1000 in_f75_t35_a1000 0 pwl(0 0.5 1.0n 0.5 36.0n 1.5)" in text
     assert "let din_f75_t25_a100 = v(flt_f75_t25_a100) - v(att_f75_t25_a100)" in text
     assert math.isclose(crossing.STEP_NS, 0.02)
+    assert "tran 0.02n 7n" in text
+    assert "meas tran in_f75_t25_a100 when din_f75_t25_a100=0 rise=1 td=2n" in text
+    assert "echo nocrossing out_f75_t35_a1000" in text
+
+
+# Fractions, labels and the window
+
+def test_labels_keep_every_decimal():
+    assert [crossing.label(value) for value in (0.65, 0.7, 0.725, 0.72, 0.9)] == \
+        ["f65", "f70", "f725", "f72", "f90"]
+
+
+@pytest.mark.parametrize("own, expected", [(0.75, (0.65, 0.75, 0.85)),
+                                           (0.85, (0.65, 0.75, 0.85)),
+                                           (0.7, (0.65, 0.7, 0.75, 0.85)),
+                                           (0.725, (0.65, 0.725, 0.75, 0.85)),
+                                           (0.9, (0.65, 0.75, 0.85, 0.9))])
+def test_the_spec_fraction_joins_the_fixed_ones(own, expected):
+    chosen = crossing.fractions(SimpleNamespace(channel={"fraction": own}))
+    assert chosen == expected
+    assert len({crossing.label(value) for value in chosen}) == len(chosen)
+
+
+@pytest.mark.parametrize("order", [(0.65, 0.85), (0.85, 0.65)])
+def test_window_follows_the_latest_prediction_in_either_order(order):
+    latest = {0.65: 3.0, 0.85: 8.0}
+    opening, end = crossing.window({fraction: {"predicted_ns": latest[fraction]}
+                                    for fraction in order})
+    assert end == pytest.approx(crossing.START_NS + 1.5 * 8.0)
+    assert opening == pytest.approx({0.65: crossing.START_NS + 0.75, 0.85: crossing.START_NS + 2.0})
+
+
+# A case that does not cross
+
+def test_read_reports_a_case_without_a_crossing():
+    text = output(skip="in_f85_t35_a100") + "\nnocrossing in_f85_t35_a100"
+    rows = crossing.read("ss_hot", text, PREDICTED, "test")
+    late = next(row for row in rows if row["input_ns"] is None)
+    assert (late["fraction"], late["rise_ns"], late["amplitude_v"]) == (0.85, 35, 0.1)
+    assert late["output_ns"] == pytest.approx(4.0)
+    message = ("ss_hot f = 0.85 tr = 35 ns A = 0.1 V: no input crossing from 1.667 to 10.000 ns, "
+               "predicted 6.667 ns")
+    assert message in crossing.misses(rows)
+    assert message in crossing.misses([late])
+    assert "| none | 4.000 |" in crossing.table(rows)
+
+
+def test_read_crossing_and_none_for_one_case_fails():
+    text = output() + "\nnocrossing out_f65_t25_a100"
+    with pytest.raises(SpiceError, match="both a crossing and none for out_f65_t25_a100"):
+        crossing.read("tt", text, PREDICTED, "test")
+
+
+def test_read_garbled_no_crossing_line_fails():
+    text = output(skip="in_f75_t25_a100") + "\nnocrossing in_f75_t25_a100 at"
+    with pytest.raises(SpiceError, match="in_f75_t25_a100: missing"):
+        crossing.read("tt", text, PREDICTED, "test")
+
+
+def test_window_too_short_reports_the_late_fraction(tmp_path, monkeypatch):
+    spec = specification.load(ROOT / "spec" / "cfd.yaml")
+    every = tables(spec)
+    corner = spec.corners[0]
+    networks = {fraction: crossing.sized_network(spec, fraction, every, SHEETS)
+                for fraction in (0.65, 0.85)}
+    predicted = crossing.predictions(networks, corner, every["tt"]["pmos"], SHEETS["typ"],
+                                     lowpass.areas(spec)[corner["cap"]])
+
+    # 0.6 of 6.67 ns ends the run between the two fractions' crossings
+    monkeypatch.setattr(crossing, "WINDOW", 0.6)
+    result = spice.run(crossing.deck(corner, networks, predicted), tmp_path, name="crossing")
+    rows = crossing.read("tt", result.stdout, predicted, "test")
+    found = crossing.misses(rows)
+    assert all(row["input_ns"] is not None for row in rows if row["fraction"] == 0.65)
+    assert len(found) == 8
+    assert all(": no input crossing" in line or ": no output crossing" in line for line in found)
+    assert all(line.startswith("tt f = 0.85 ") and line.endswith("predicted 6.666 ns")
+               for line in found)
+
+
+# Two more specifications, sized and run whole
+
+INDEPENDENT = {"cfd_f70_tau15.yaml": (4.79, 4.99), "cfd_f80.yaml": (4.96, 5.17)}
+
+
+@pytest.fixture(scope="module", params=sorted(INDEPENDENT))
+def other(request, tmp_path_factory):
+    spec = specification.load(CASES / request.param)
+    cells = size_all(spec, ROOT / "build")
+    rows = crossing.measure(spec, ROOT / "build", tmp_path_factory.mktemp("crossing"))
+    return request.param, spec, cells, rows
+
+
+def test_other_spec_sizes_and_meets_every_prediction(other):
+    name, spec, cells, rows = other
+    assert cells["cfd_filter"]["design"]["tau_ns"] == spec.channel["tau_ns"]
+    assert cells["cfd_attenuator"]["design"]["fraction"] == spec.channel["fraction"]
+    assert len(rows) == 48
+    assert {row["corner"] for row in rows} == {corner["name"] for corner in spec.corners}
+    found = crossing.misses(rows)
+    assert not found, f"{name}: {crossing.FAILURE}: " + "; ".join(found)
+
+
+def test_other_spec_at_tt_against_an_independent_calculation(other):
+    # 2 % keeps apart the inputs and outputs, which lie 4 % apart
+    name, spec, cells, rows = other
+    own = [row for row in rows if row["corner"] == "tt"
+           and row["fraction"] == pytest.approx(spec.channel["fraction"], abs=1e-6)]
+    assert len(own) == 4
+    inputs, outputs = INDEPENDENT[name]
+    for row in own:
+        assert row["predicted_ns"] == pytest.approx(5.0, rel=0.002)
+        assert row["input_ns"] == pytest.approx(inputs, rel=0.02)
+        assert row["output_ns"] == pytest.approx(outputs, rel=0.02)

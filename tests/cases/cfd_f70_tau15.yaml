@@ -1,0 +1,70 @@
+# CFD design inputs (the limits are read from the locked file named below)
+kit: ihp-sg13g2
+limits: signoff/cfd.limits.toml
+
+devices: {nmos: sg13_hv_nmos, pmos: sg13_hv_pmos, resistor: rppd, capacitor: cap_cmim, min_length_um: 0.5}
+
+channel: {fraction: 0.7, tau_ns: 1.5, vref_v: 0.5, vref_range_v: [0.4, 0.6], arming_threshold_mv: 5,
+          rise_ns: [25, 35], amplitude_v: [0.1, 1.0]}
+
+budgets: {supply_current_ua: 2000, comparator_ua: 600, zcd_gain: 5}
+
+cells:
+  cfd_comparator:
+    bias_ua: 20              # current into the ibias pin
+    bias_gm_id: 8
+    chain_stages: 3          # rppd-loaded NMOS stages ahead of the PMOS-loaded pair
+    chain_tail_ratio: [4, 6, 6]
+    chain_gm_id: [14, 8, 8]
+    chain_gain: [5, 4, 4]
+    chain_units: [2, 1, 1]   # unit devices a side
+    resistor_width_um: 0.5
+    resistor_units: 2        # series rppd units in each load
+    tail_ratio: 2            # PMOS-loaded pair tail current over the bias current
+    pair_units: 2            # unit devices a side of the PMOS-loaded pair
+    pair_gm_id: 10
+    load_gm_id: 4            # PMOS diode loads of that pair
+    decision_gm_id: 12       # NMOS diodes of the decision stage
+    decision_ratio: 0.5      # cross-coupled over diode: loop gain 0.5, gain without hysteresis
+    buffer_ratio: 1.0        # output buffer mirror over decision diode
+    logic_width_um: 2        # NMOS width in the inverter and the reset latch
+    logic_pmos_ratio: 1.5
+    inverter_pmos_ratio: 2
+    finger_um: 4             # widest finger; analog devices are split into equal fingers
+    length_um: 0.5
+    bias_length_um: 1.0
+    input_drop_v: 0.5        # input common mode sits this far below vdd
+    slopes_mv_ns: [6.75, 67.5]
+  cfd_follower:
+    current_ua: 150          # into the follower from its current source
+    bias_ua: 25              # current drawn out of the ibias pin
+    gm_id: 10
+    length_um: 0.5
+    source_gm_id: 12         # current source, for headroom at the pulse peak
+    source_length_um: 0.5
+    finger_um: 8
+  cfd_diffamp:
+    bias_ua: 25              # current into the ibias pin
+    bias_gm_id: 14           # tail diode, for a low vdss
+    bias_length_um: 0.5
+    tail_ratio: 16           # tail current over the bias current
+    gain: 5
+    pair_units: 4            # unit devices a side
+    length_um: 1.0
+    finger_um: 8
+    resistor_width_um: 2
+    resistor_units: 2        # series rppd units in each load
+    common_mode_low_v: 1.1   # lowest input common mode, vref 0.4 V with a fast PMOS follower
+    peak_above_vref_v: 2.1   # follower output at a 1 V pulse peak
+  cfd_attenuator:
+    total_kohm: 5
+    max_units: 20
+    resistor_width_um: 2
+    least_length_um: 0.5
+  cfd_filter:
+    capacitor_pf: 2          # kT/C of the filter node
+    capacitor_units: 2
+    resistor_units: 1
+    resistor_width_um: 2
+    least_length_um: 0.5
+    longest_length_um: 50
