@@ -7,7 +7,8 @@ table lists the eight findings of *Design review of the CFD plan*, the second li
 that a second review of the plan found by reading, with no simulation, and the third lists the
 six findings of the review of the first comparator and of the revised plan. The fourth lists the
 six findings of the third review, which covers the comparator as built, the release of the latch
-and the simulation budget. Each row names the section of *Epitas architecture* that carries the
+and the simulation budget, and the fifth the five findings on the idle hold of the drawn channel.
+Each row names the section of *Epitas architecture* that carries the
 fix and the bench, test or run that covers it or will cover it.
 
 Findings of the design review
@@ -330,8 +331,8 @@ come from a reading of the revised plan against the requirements.
        arming sample, the release delay must lie between about 4.2 and 6.1 ns (+-13 %). At
        ff_cold a 100 mV pulse at 35 ns rise arms at 1.39 ns, and with a 6.3 ns delay it is
        released at 8.2 ns, after its true edge at 8.0 ns.
-     - A switched current of about 12 uA, worth about 5 mV at the ZCD input, holds the
-       comparator low while idle and is removed at the arming. The lobe then keeps the
+     - A switched current worth about 5 mV at the ZCD input holds the comparator low while idle
+       and is removed at the arming (finding 24 moved it after the chain). The lobe then keeps the
        comparator low until the crossing, so no release delay is needed (*Idle state and
        release*). A schematic probe with an ideal CFD difference ahead of the comparator gave
        128 ps of comparator walk with the current and 132 ps without. With 140 uV rms of seeded
@@ -350,3 +351,84 @@ come from a reading of the revised plan against the requirements.
        release*, *Benches*).
      - rearm bench, datasheet
      - fix in the plan, rearm bench and datasheet not built yet
+
+Fourth review: the idle hold on the drawn channel
+-------------------------------------------------
+
+An ideal arming and an ideal hold current were put on the RC-extracted attenuator, filter,
+followers and ZCD and driven with CR-RC pulses of 0.1 to 1 V. The hold at the first chain stage
+failed there, so the plan moved it after the chain (finding 24), and one sentence on the chain's
+bandwidth had two readings (finding 25). A reading of the revised plan with the same drawn cells
+gave findings 26 to 28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 8 30 30 15 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 24
+     - The idle current at the first chain stage cost walk at a slow arming
+     - serious
+     - With 12 uA drawn out of ``c1b`` and ``rst`` falling 3 ns after the input passes the
+       3 sigma arm level of 6.5 mV, the amplitude walk was 450, 354 and 677 ps at tt, ss_hot and
+       ff_cold against the 500 ps row, and the removal kicked back into ``dp`` and ``dn`` by up
+       to 150 ps. Without any hold two of four pulses at tt fired at the release.
+     - The hold moves after the chain. About 50 uA, more than the 40 uA tail, is drawn out of
+       ``pb`` of the PMOS-loaded pair, so it holds against any chain state, and the same case
+       gave 135, 179 and 130 ps. A bleed of tens of nA keeps ``pa`` off leakage while the chain
+       rests low (*Idle state and release*).
+     - walk bench on the drawn cells, ``tests/test_shunt.py`` on the comparator and walk benches
+     - fix in the plan. The hold, the bleed and the walk bench are not built yet, and the shunt
+       test is a listed miss under the comparator's pending row
+   * - 25
+     - The chain's bandwidth was read against the 250 MHz of the plan
+     - minor
+     - The plan asked 250 MHz of the linear stages up to the latch input. Through the
+       comparator's chain the extracted ZCD gives 140 to 181 MHz, which reads as a miss if the
+       decision stage is taken as the latch input.
+     - The 250 MHz belongs to the difference amplifier. Four poles that give 150 MHz together
+       keep 1.29 mV/ns against 1.35 with one pole at 250 MHz in the ideal channel model, and the
+       jitter bench judges the real slope (*Timing model*).
+     - zcd_bandwidth row, jitter bench
+     - zcd_bandwidth met at every corner after extraction (334 to 426 MHz, ``signoff run``);
+       jitter bench not built yet
+   * - 26
+     - Early releases in mismatch samples start at a smaller offset
+     - minor
+     - Extracted, ff_cold, 100 mV at 25 ns, arming at 5 mV plus 1 ns: the drawn lobe is about
+       1.6 mV deep. With +1.25 mV at the ZCD input ``out`` rises 2.28 ns after the crossing, an
+       early pulse, and with +1.0 mV 3.18 ns against 3.55 ns, which rearm_early does not count.
+       About a fifth of the samples are affected, not 8 %.
+     - The rearm bench also counts pulses whose delay falls more than 0.2 ns below the corner's
+       nominal delay. Both counts over the 40 samples go in the datasheet, and an offset trim of
+       the ZCD is left to a later release (*Budgets*).
+     - rearm bench, datasheet
+     - fix in the plan, rearm bench and datasheet not built yet
+   * - 27
+     - The hold costs about 140 uA, not 50
+     - minor
+     - At ss_hot with the chain on the lobe side and the hold on, ``m4`` carries 87.8 uA, ``m6``
+       copies 88.0 uA into ``xb`` (39.6 uA without the hold) and ``m11`` 75.0 uA (35.6 uA
+       without).
+     - The budget carries 140 uA for the hold, an idle total of about 1690 uA under 2 mA, and
+       the walk bench takes its quiescent figure with the hold on (*Budgets*).
+     - walk bench (supply_current)
+     - fix in the plan, walk bench not built yet
+   * - 28
+     - The walk budget used the ideal slope
+     - minor
+     - At ff_cold the baseline at +0.5 and -0.5 mV moves the 100 mV crossing at ``dp`` and ``dn``
+       by 225 ps and the 1 V crossing by 21 ps, so the drawn slope is 1.11 mV/ns, not 1.35. The
+       baseline line of the budget becomes 101 ps, a 0.1 mV offset 81 ps, and the table 512 ps.
+     - The budget lines use the drawn slope and the systematic offset of the ZCD is held to
+       0.05 mV, which brings the table to 472 ps (*Timing model*).
+     - our stretch row zcd_systematic_offset on the offset bench, walk bench at both baseline
+       ends
+     - zcd_systematic_offset met at every corner after extraction (the offset bench in
+       ``signoff run``, -0.022 to -0.013 mV); walk bench not built yet

@@ -14,8 +14,7 @@ from .spec import SpecError
 from .timing import crossing_time
 
 FRACTIONS = (0.65, 0.75, 0.85)
-RISES_NS = (25, 35)
-AMPLITUDES_V = (0.1, 1.0)
+RAMPS = ((25, 35), (0.1, 1.0))   # ends of the rise (ns) and amplitude (V) ranges of the channel
 TOLERANCE = 0.10            # crossing against its prediction
 SPREAD = 0.02               # crossings over A and tr, over their mean
 START_NS = 1.0
@@ -60,13 +59,19 @@ def sized_network(spec, fraction, tables, sheets):
     return cells
 
 
-def cases(chosen=FRACTIONS):
-    return [(fraction, rise, amplitude) for fraction in chosen for rise in RISES_NS
-            for amplitude in AMPLITUDES_V]
+def ramps(spec):
+    """Both ends of the spec's rise and amplitude ranges."""
+    return tuple(tuple(sorted(set(spec.channel[key]))) for key in ("rise_ns", "amplitude_v"))
+
+
+def cases(chosen=FRACTIONS, ends=RAMPS):
+    rises, amplitudes = ends
+    return [(fraction, rise, amplitude) for fraction in chosen for rise in rises
+            for amplitude in amplitudes]
 
 
 def case_name(fraction, rise, amplitude):
-    return f"{label(fraction)}_t{rise}_a{round(amplitude * 1000):d}"
+    return f"{label(fraction)}_t{rise:g}_a{round(amplitude * 1000):d}".replace(".", "p")
 
 
 def window(predicted):
@@ -77,7 +82,7 @@ def window(predicted):
     return opening, START_NS + WINDOW * latest
 
 
-def deck(corner, networks, predicted):
+def deck(corner, networks, predicted, ends=RAMPS):
     """One transient with a copy of the network for every case."""
     opening, end = window(predicted)
     vref = corner["params"]["vref"]
@@ -93,7 +98,7 @@ def deck(corner, networks, predicted):
             lines.append(text.replace(f" {name} ", f" {name}_{label(fraction)} ")
                          .replace(f".ends {name}", f".ends {name}_{label(fraction)}").rstrip())
     measures = []
-    for fraction, rise, amplitude in cases(list(networks)):
+    for fraction, rise, amplitude in cases(list(networks), ends):
         case = case_name(fraction, rise, amplitude)
         suffix = label(fraction)
         lines += [
@@ -163,24 +168,25 @@ def measure(spec, build, folder):
     areas = lowpass.areas(spec)
     networks = {fraction: sized_network(spec, fraction, tables, sheets)
                 for fraction in fractions(spec)}
+    ends = ramps(spec)
     rows = []
     for corner in spec.corners:
         predicted = predictions(networks, corner, tables[corner["name"]]["pmos"],
                                 sheets[corner["res"]], areas[corner["cap"]])
-        result = spice.run(deck(corner, networks, predicted), Path(folder) / corner["name"],
+        result = spice.run(deck(corner, networks, predicted, ends), Path(folder) / corner["name"],
                            name="crossing")
         rows += read(corner["name"], result.stdout, predicted,
-                     f"crossing at {corner['name']} in {result.folder}")
+                     f"crossing at {corner['name']} in {result.folder}", ends)
     return rows
 
 
-def read(corner, text, predicted, where):
+def read(corner, text, predicted, where, ends=RAMPS):
     """One row a case from the ngspice output, for the fractions predicted.
 
     A case the deck found no crossing for comes back as None and fails in misses; a missing,
     failed or garbled measure fails here.
     """
-    every = cases(list(predicted))
+    every = cases(list(predicted), ends)
     names = [f"{side}_{case_name(*case)}" for case in every for side in ("in", "out")]
     found = spice.parse_figures(text)
     absent = set(NO_CROSSING.findall(text)) & set(names)

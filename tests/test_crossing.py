@@ -133,6 +133,28 @@ def test_read_failed_or_garbled_measure_fails(value, message):
         crossing.read("tt", output(value=value), PREDICTED, "test")
 
 
+# Ramps from the spec
+
+def test_ramps_are_the_ends_of_the_spec_ranges(tmp_path):
+    spec = specification.load(ROOT / "spec" / "cfd.yaml")
+    assert crossing.ramps(spec) == crossing.RAMPS == ((25, 35), (0.1, 1.0))
+    spec.channel["rise_ns"], spec.channel["amplitude_v"] = [20, 27.5], [0.2, 0.2]
+    ends = crossing.ramps(spec)
+    assert ends == ((20, 27.5), (0.2,))
+    names = [crossing.case_name(*case) for case in crossing.cases((0.75,), ends)]
+    assert names == ["f75_t20_a200", "f75_t27p5_a200"]
+
+
+def test_read_takes_the_cases_of_other_ramps():
+    ends = ((20, 30), (0.5,))
+    text = "\n".join(f"{side}_{crossing.case_name(*case)} = 5.0e-09"
+                     for case in crossing.cases(crossing.FRACTIONS, ends) for side in ("in", "out"))
+    rows = crossing.read("tt", text, PREDICTED, "test", ends)
+    assert sorted({row["rise_ns"] for row in rows}) == [20, 30] and len(rows) == 6
+    with pytest.raises(SpiceError, match="in_f65_t25_a100: missing"):
+        crossing.read("tt", text, PREDICTED, "test")
+
+
 def tables(spec):
     return {corner["name"]: {kind: Table.load(ROOT / "build", kind, corner["name"])
                              for kind in ("nmos", "pmos")} for corner in spec.corners}

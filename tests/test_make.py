@@ -25,9 +25,10 @@ def project(tmp_path):
         else:
             shutil.copy2(source, tmp_path / name)
     (tmp_path / ".venv").symlink_to(ROOT / ".venv")
+    os.utime(tmp_path / "pyproject.toml", (OLD, OLD))
     shutil.copytree(ROOT / "build" / "gmid", tmp_path / "build" / "gmid",
                     copy_function=shutil.copy2)
-    # A checkout leaves the limits file newer than the tables, which would build them again.
+    # A checkout can leave the sources newer than the environment and the tables.
     (tmp_path / "build" / "gmid" / ".built").touch()
     variant = tmp_path / "spec" / "variant.yaml"
     variant.write_text((ROOT / "spec" / "cfd.yaml").read_text()
@@ -93,9 +94,10 @@ def test_missing_spec_stops_make(project):
 def test_error_in_the_tcl_library_stops_make_gds(project):
     library = project / "layout" / "epitas.tcl"
     library.write_text(library.read_text() + "\nnot_a_magic_command\n")
+    # a GDS from an earlier build must not stand in for the one that failed
     (project / "build" / "gds").mkdir(parents=True)
     stale = project / "build" / "gds" / "cfd_attenuator.gds"
-    stale.write_bytes(b"an older GDS")
+    shutil.copy(ROOT / "build" / "gds" / "cfd_attenuator.gds", stale)
     result = make(project, "gds", "CELLS=cfd_attenuator")
     assert result.returncode != 0, result.stdout[-2000:]
     assert "cfd_attenuator" in result.stdout + result.stderr

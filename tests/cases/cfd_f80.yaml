@@ -4,10 +4,10 @@ limits: signoff/cfd.limits.toml
 
 devices: {nmos: sg13_hv_nmos, pmos: sg13_hv_pmos, resistor: rppd, capacitor: cap_cmim, min_length_um: 0.5}
 
-channel: {fraction: 0.8, tau_ns: 1.0, vref_v: 0.5, vref_range_v: [0.4, 0.6], arming_threshold_mv: 5,
-          rise_ns: [25, 35], amplitude_v: [0.1, 1.0]}
+# each corner takes its vref from the locked limits, and vref_range_v must hold every one
+channel: {fraction: 0.8, tau_ns: 1.0, vref_range_v: [0.4, 0.6], rise_ns: [25, 35], amplitude_v: [0.1, 1.0]}
 
-budgets: {supply_current_ua: 2000, comparator_ua: 600, zcd_gain: 5}
+budgets: {zcd_gain: 5}
 
 cells:
   cfd_comparator:

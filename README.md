@@ -18,11 +18,14 @@ On a fresh machine two commands do all the set-up:
     make          # virtual environment, gm/ID tables, sizing, netlists, layout and GDS for spec/cfd.yaml
     make check    # the test command: the build above, pytest, make check-layout and signoff run signoff/cfd.toml
 
-`make cells` copies freshly built netlists into `cells/`, which is committed. `make characterise`
+`make cells` copies freshly built netlists into `cells/`, which is committed, and is the only step
+that writes there. `make characterise`
 runs the comparator's own benches (delays, and the set threshold from a DC transfer) at the three
 corners on the extracted cell, with the per-node spread and the hand calculation; `signoff run`
 judges the same benches as two stretch rows. `make crossing` times the crossing of a linear ramp on
-the sized network at every corner against tau/(1-f), which pytest also runs. `benches/README.md`
+the sized network at every corner against tau/(1-f), which pytest also runs. It sizes the network
+afresh for f = 0.65, 0.75 and 0.85 and for the spec's own fraction, and ramps it over both ends of
+the spec's `rise_ns` and `amplitude_v` ranges. Its window follows the latest predicted crossing. `benches/README.md`
 gives each bench's step, window and CPU. `make picture` renders each cell's GDS to
 `doc/<cell>.png` with KLayout in the kit's layer colours.
 
@@ -38,17 +41,38 @@ checks if none apply.
 |---|---|---|
 | gm/ID tables | `epitas gmid` | `build/gmid/{nmos,pmos}_<corner>.npz` |
 | sizing | `epitas size` | `build/sizing/cfd.json` |
-| netlists | `epitas netlist --out build/cells` | one `.spice` a cell |
+| netlists | `epitas netlist` | one `.spice` a cell in `build/cells` (`--out` for another folder) |
 | layout | `epitas layout` | `build/layout/<cell>.tcl` (Magic); a cell of cells such as `cfd_zcd` places the GDS of its cells and wires them in a channel at their side |
-| GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds` |
+| GDS | `make gds` (Magic, then `layout/extblock.py` adds the EXTBlock that Magic leaves off rppd) | `build/gds/<cell>.gds`; make stops on any error in the Magic log, and the old GDS is removed first |
 | layout rules | `make check-layout` (`rules/layout_rules.py rules/cfd.toml` on every GDS) | a line for each check, and exit 1 on a failure |
 | comparator benches | `epitas characterise [--schematic]` | a table of figures at the three corners |
-| crossing test | `epitas crossing` | the linear-ramp crossings against tau/(1-f), for f = 0.65, 0.75 and 0.85 |
+| crossing test | `epitas crossing` | the linear-ramp crossings against tau/(1-f), for f = 0.65, 0.75, 0.85 and the spec's own |
 | network figures | `epitas network` | run by `signoff` after the network bench: crossing errors at the run's corner |
 | pair balance | `epitas balance [--netlist FILE] [--json]` | a table of both halves of every differential pair, from `signoff extract` |
 
 The design inputs are in `spec/cfd.yaml`. The limits are never retyped there: they are read from the
-locked `signoff/cfd.limits.toml`.
+locked `signoff/cfd.limits.toml`. That file also sets each corner's `vref`, which every bench and the
+sizing take, and the spec's `vref_range_v` must hold all of them. A key that no step reads is
+refused.
+
+### Another specification
+
+Every step takes `--spec` and `--build`, before or after the command, and `make` takes `SPEC`:
+
+    make gds SPEC=tests/cases/cfd_f80.yaml
+    .venv/bin/python -m epitas.cli size --spec tests/cases/cfd_f80.yaml --build build-f80
+
+The sizing in `build/sizing/cfd.json` records the path and content hash of the spec it came from.
+`make` sizes again whenever `SPEC` names another file or its content has changed, whatever the
+files' dates. `epitas netlist`, `layout`, `characterise`, `network` and `balance` stop with an error
+when the sizing came from another spec, so run `epitas size` first when calling them by hand.
+`epitas crossing` sizes its own network from the spec each time. The committed `cells/` and the
+sign-off belong to `spec/cfd.yaml`, so `make cells` and `make check` are run with it.
+
+### Cores
+
+`make JOBS=2` sets the number of ngspice runs that `epitas gmid` and `epitas characterise` start at
+once. It defaults to the number of cores (`nproc`). Every ngspice run is single-threaded.
 
 ## Tools
 

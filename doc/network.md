@@ -77,8 +77,9 @@ test holds the tables' gm, gds and sid of every follower device to 15 % of ngspi
 
 ## Crossing time
 
-`epitas crossing` (and `tests/test_crossing.py`) sizes the network for f = 0.65, 0.75 and 0.85,
-applies linear ramps of 0.1 and 1 V at 25 and 35 ns rise to the schematic cells with both
+`epitas crossing` (and `tests/test_crossing.py`) sizes the network for f = 0.65, 0.75 and 0.85
+and for the spec's own fraction, applies linear ramps at both ends of the spec's amplitude and
+rise ranges (0.1 and 1 V, 25 and 35 ns) to the schematic cells with both
 followers and 100 fF on each follower output, and times the zero crossing of `flt - att` and of
 the two follower outputs from the ramp's start. The prediction is tau / (1 - f) with tau and f of
 the sized network at the corner's rppd sheet, cap_cmim area capacitance and temperature. Each
@@ -103,8 +104,19 @@ or more. The outputs come 0.13 to 0.27 ns after the inputs. Both followers delay
 alike, so d(t) as a whole moves later and keeps its shape. A test also recomputes tau at ss_hot
 by hand from the unit sizes, the corner's 286 ohm/sq and 1.65 fF/um^2 and 120 C (1.2209 ns).
 
-The swapped formula tau / f puts the prediction at 1.33 ns for f = 0.75, and the
-`crossing_formula_swap` fault in `signoff run` shows that `make crossing` then fails.
+The transient runs to 1.5 times the latest prediction at the corner, so an output at the 10 %
+limit with the follower delay on top still falls inside it, and each measure opens at a quarter
+of its own prediction. A case with no crossing in that window is reported with its corner,
+fraction, ramp and prediction, and fails. The swapped formula tau / f puts the prediction at
+1.33 ns for f = 0.75, every case then reads as no crossing, and the `crossing_formula_swap` fault
+in `signoff run` shows that `make crossing` fails.
+
+Two other specifications run the same test in pytest: fraction 0.7 with tau 1.5 ns
+(`tests/cases/cfd_f70_tau15.yaml`) and fraction 0.8 (`tests/cases/cfd_f80.yaml`). At tt their
+own fraction crosses at 4.792 to 4.793 ns at the inputs and 4.988 to 4.997 ns at the outputs for
+the first, against a prediction of 5.003 ns, and at 4.957 to 4.958 ns and 5.172 to 5.183 ns for the
+second, against 4.997 ns. A separate calculation of the same networks gave 4.79 and 4.99 ns, and
+4.96 and 5.17 ns, and the test holds each ramp to 2 % of those.
 
 ## After extraction
 
