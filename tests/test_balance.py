@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from epitas import cli, layout
+from epitas import cli
+from epitas.layout import checks, drawing, planner
 from epitas.balance import as_json, as_markdown, balance, balance_nets, read_netlist
 from epitas.characterise import coupling, net_capacitance
 from epitas.spec import SpecError
@@ -242,10 +243,10 @@ def test_input_coupling_against_the_parallel_tracks_by_hand():
     extracted = coupling((root / "build/extracted/cfd_comparator.spice").read_text(), "inp", "inn")
 
     # the two tracks run side by side over the input pair; their stubs add a little more
-    plan = layout.plan("cfd_comparator", layout.load_cells(root / "build/sizing/cfd.json")["cfd_comparator"])
+    plan = planner.plan("cfd_comparator", checks.load_cells(root / "build/sizing/cfd.json")["cfd_comparator"])
     inp, inn = (next(track for track in plan.tracks if track.net == net) for net in ("inp", "inn"))
     length = (min(inp.right, inn.right) - max(inp.left, inn.left)) / 1000
-    spacing = abs(inp.y - inn.y) / 1000 - layout.TRACK / 1000
+    spacing = abs(inp.y - inn.y) / 1000 - drawing.TRACK / 1000
     per_um, offset = metal3_sidewall()
     hand = per_um * length / (spacing + offset) * 1e-18
     assert hand < extracted < 1.3 * hand, f"extracted {extracted * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF"

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from epitas import compose, layout
-from epitas.layout import LayoutError, Track
+from epitas.layout import compose, planner
+from epitas.layout.checks import LayoutError
+from epitas.layout.routing import Track
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "cfd.json"
@@ -32,10 +33,10 @@ def length(composition, net):
 
 
 def test_cells_stack_with_rings_abutting(cells, zcd):
-    amplifier = layout.plan("cfd_diffamp", cells["cfd_diffamp"])
+    amplifier = planner.plan("cfd_diffamp", cells["cfd_diffamp"])
     assert [item[0] for item in zcd.instances] == ["cfd_diffamp", "cfd_comparator"]
     assert zcd.instances[1][2] == amplifier.height
-    assert zcd.height == amplifier.height + layout.plan(
+    assert zcd.height == amplifier.height + planner.plan(
         "cfd_comparator", cells["cfd_comparator"]).height
 
 
@@ -66,7 +67,7 @@ def plan(name, tracks, labels, width=10000):
 def made_up(monkeypatch, tracks):
     labels = [("a", 1, "m3", (4000, 2850, 4300, 3150)), ("vss", 2, "m1", (0, 0, 1200, 600))]
     fake = plan("cell_a", tracks, labels)
-    monkeypatch.setattr(compose.layout, "plan", lambda name, cell: fake)
+    monkeypatch.setattr(compose.planner, "plan", lambda name, cell: fake)
     cells = {"cell_a": {"ports": ["a", "vss"], "devices": []}}
     cell = {"ports": ["a", "vss"],
             "instances": [{"name": "x1", "cell": "cell_a", "nets": ["a", "vss"]}]}

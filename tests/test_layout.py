@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from epitas import layout
-from epitas.layout import LayoutError
+from epitas.layout import checks, drawing, planner, routing, tcl, wells
+from epitas.layout.checks import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
@@ -70,7 +70,7 @@ def write_sizing(build, data):
 # Placement
 
 def test_pair_row_keeps_order_with_dummies_and_one_centroid():
-    places = layout.placement(comparator())
+    places = planner.placement(comparator())
     pair = sorted((place["x"], name) for name, place in places.items() if place["row"] == "pair")
     groups = [places[name]["group"] for _, name in pair]
     assert groups == PAIR
@@ -83,7 +83,7 @@ def test_pair_row_keeps_order_with_dummies_and_one_centroid():
 
 def test_every_device_placed_once_without_overlap():
     cell = comparator()
-    places = layout.placement(cell)
+    places = planner.placement(cell)
     assert sorted(places) == sorted(item["name"] for item in cell["devices"])
     boxes = [(p["x"] - p["width"] / 2, p["x"] + p["width"] / 2, p["row"]) for p in places.values()]
     for index, (left, right, row) in enumerate(boxes):
@@ -94,7 +94,7 @@ def test_every_device_placed_once_without_overlap():
 
 def test_rows_bottom_to_top_and_pmos_in_the_well():
     cell = comparator()
-    plan = layout.plan("cfd_comparator", cell)
+    plan = planner.plan("cfd_comparator", cell)
     heights = [min(device.y for device in members) for _, members in plan.rows]
     assert heights == sorted(heights)
     well = plan.wells[0]
@@ -105,7 +105,7 @@ def test_rows_bottom_to_top_and_pmos_in_the_well():
 
 
 def test_every_port_labelled_in_order():
-    plan = layout.plan("cfd_comparator", comparator())
+    plan = planner.plan("cfd_comparator", comparator())
     assert [(net, index) for net, index, _, _ in plan.labels] == \
         [(port, index) for index, port in enumerate(comparator()["ports"], start=1)]
 
@@ -113,28 +113,28 @@ def test_every_port_labelled_in_order():
 def test_cells_wrapper_and_bare_mapping_read_alike(tmp_path):
     bare = write_sizing(tmp_path / "bare", {"cfd_comparator": comparator()})
     wrapped = write_sizing(tmp_path / "wrapped", {"cells": {"cfd_comparator": comparator()}})
-    assert layout.load_cells(bare) == layout.load_cells(wrapped)
+    assert checks.load_cells(bare) == checks.load_cells(wrapped)
 
 
 # Errors
 
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(LayoutError, match="no sizing"):
-        layout.main(Namespace(spec="spec/cfd.yaml", build=str(tmp_path), out=None))
+        tcl.main(Namespace(spec="spec/cfd.yaml", build=str(tmp_path), out=None))
 
 
 def test_garbled_sizing_fails(tmp_path):
     path = write_sizing(tmp_path, {})
     path.write_text('{"cfd_comparator": {"ports": [')
     with pytest.raises(LayoutError, match="unreadable"):
-        layout.load_cells(path)
+        checks.load_cells(path)
 
 
 def test_unknown_model_fails():
     cell = comparator()
     cell["devices"][3]["model"] = "sg13_lv_nmos"
     with pytest.raises(LayoutError, match="unknown model 'sg13_lv_nmos'"):
-        layout.placement(cell)
+        planner.placement(cell)
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -148,7 +148,7 @@ def test_bad_device_fails(key, value, message):
     cell = comparator()
     cell["devices"][1][key] = value
     with pytest.raises(LayoutError, match=message):
-        layout.placement(cell)
+        planner.placement(cell)
 
 
 @pytest.mark.parametrize("width, splits", [(5.0, True), (4.99, False)])
@@ -156,30 +156,30 @@ def test_fingers_round_within_two_per_mille(width, splits):
     cell = comparator()
     cell["devices"][1].update(w=width, ng=3)
     if splits:
-        assert layout.placement(cell)["m1a"]["width"] > 0
+        assert planner.placement(cell)["m1a"]["width"] > 0
     else:
         with pytest.raises(LayoutError, match="does not split"):
-            layout.placement(cell)
+            planner.placement(cell)
 
 
 def test_smallest_length_and_finger_pass():
     cell = comparator()
     cell["devices"][1].update(l=0.5, w=0.3)
-    assert layout.placement(cell)["m1a"]["height"] > 0
+    assert planner.placement(cell)["m1a"]["height"] > 0
 
 
 def test_pmos_row_below_nmos_fails():
     cell = comparator()
     cell["rows"] = ["pmos", "pair", "nbias", "nlatch"]
     with pytest.raises(LayoutError, match="PMOS rows must be above"):
-        layout.placement(cell)
+        planner.placement(cell)
 
 
 def test_missing_device_key_fails():
     cell = comparator()
     del cell["devices"][0]["ng"]
     with pytest.raises(LayoutError, match="missing 'ng'"):
-        layout.placement(cell)
+        planner.placement(cell)
 
 
 def wide_rows(cell, count, per_row=30, model="sg13_hv_nmos"):
@@ -193,17 +193,17 @@ def wide_rows(cell, count, per_row=30, model="sg13_hv_nmos"):
 
 
 def test_comparator_needs_no_tap_strip():
-    assert layout.plan("cfd_comparator", comparator()).strips == []
+    assert planner.plan("cfd_comparator", comparator()).strips == []
 
 
 def test_wide_tall_cell_gets_tap_strips_below_far_rows():
-    plan = layout.plan("wide", wide_rows(comparator(), 5))
+    plan = planner.plan("wide", wide_rows(comparator(), 5))
     strips = [strip for strip in plan.strips if strip[0] == "p"]
     assert strips, "no tap strip in a cell of five wide rows"
     ring = plan.rings[0]
     for _, x1, y1, x2, y2 in strips:
         assert (x1, x2) == (ring[1], ring[3])
-        assert y2 - y1 == layout.RING
+        assert y2 - y1 == drawing.RING
     # each strip sits in a channel, clear of every device's poly and diffusion
     for device in plan.devices:
         low, high = device.y - device.below, device.y + device.above
@@ -212,7 +212,7 @@ def test_wide_tall_cell_gets_tap_strips_below_far_rows():
 
 
 def test_narrow_cell_gets_no_tap_strip_however_tall():
-    plan = layout.plan("narrow", wide_rows(comparator(), 8, per_row=2))
+    plan = planner.plan("narrow", wide_rows(comparator(), 8, per_row=2))
     assert plan.strips == []
 
 
@@ -224,7 +224,7 @@ def test_magic_draws_the_comparator(tmp_path):
     assert MAGICRC.is_file(), f"no Magic set-up of the kit at {MAGICRC}"
     gds = tmp_path / "cfd_comparator.gds"
     script = tmp_path / "cfd_comparator.tcl"
-    script.write_text(layout.render("cfd_comparator", comparator(), gds))
+    script.write_text(tcl.render("cfd_comparator", comparator(), gds))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
@@ -246,7 +246,7 @@ def group_cell(devices, rows=("r",)):
 
 
 def order(cell, row="r"):
-    places = layout.placement(cell)
+    places = planner.placement(cell)
     return [name for _, name in sorted((place["x"], name) for name, place in places.items()
                                        if place["row"] == row)]
 
@@ -268,7 +268,7 @@ def test_single_units_nest_from_the_centre_in_listed_order():
                unit("d2", "vss", "vss", "vss", "dummy")]
     cell = group_cell(devices)
     assert order(cell) == ["d1", "outer_a", "inner_a", "centre", "inner_b", "outer_b", "d2"]
-    places = layout.placement(cell)
+    places = planner.placement(cell)
     middle = places["centre"]["x"]
     for first, second in (("inner_a", "inner_b"), ("outer_a", "outer_b"), ("d1", "d2")):
         assert places[first]["x"] + places[second]["x"] == pytest.approx(2 * middle, abs=1e-9)
@@ -290,7 +290,7 @@ def test_broken_group_fails(change, message):
                unit("d2", "vss", "vss", "vss", "dummy")]
     change(devices)
     with pytest.raises(LayoutError, match=message):
-        layout.placement(group_cell(devices))
+        planner.placement(group_cell(devices))
 
 
 def test_three_units_a_side_fail():
@@ -299,7 +299,7 @@ def test_three_units_a_side_fail():
     devices += [unit(f"b{index}", "q", "j", "t", "b", "b") for index in range(3)]
     devices += [unit("d2", "vss", "vss", "vss", "dummy")]
     with pytest.raises(LayoutError, match="one or an even number"):
-        layout.placement(group_cell(devices))
+        planner.placement(group_cell(devices))
 
 
 # Tracks in one channel
@@ -311,53 +311,53 @@ def spans(**values):
 def test_stub_from_below_puts_its_net_under_the_net_coming_down_beside_it():
     terms = [("low", 1000, True), ("high", 1300, False)]
     both = spans(low=(0, 2000), high=(0, 2000))
-    levels = layout._assign("t", 0, both, terms, [], set())
+    levels = routing._assign("t", 0, both, terms, [], set())
     assert levels["low"] < levels["high"]
     terms = [("low", 1000, False), ("high", 1300, True)]
-    levels = layout._assign("t", 0, both, terms, [], set())
+    levels = routing._assign("t", 0, both, terms, [], set())
     assert levels["low"] > levels["high"]
 
 
 def test_stubs_just_apart_leave_the_order_free():
-    terms = [("b", 1000, True), ("a", 1000 + layout.STUB_CLEAR, False)]
-    levels = layout._assign("t", 0, spans(a=(0, 2000), b=(0, 3000)), terms, [], set())
+    terms = [("b", 1000, True), ("a", 1000 + drawing.STUB_CLEAR, False)]
+    levels = routing._assign("t", 0, spans(a=(0, 2000), b=(0, 3000)), terms, [], set())
     assert levels["a"] < levels["b"]
-    terms = [("b", 1000, True), ("a", 1000 + layout.STUB_CLEAR - 10, False)]
-    levels = layout._assign("t", 0, spans(a=(0, 2000), b=(0, 3000)), terms, [], set())
+    terms = [("b", 1000, True), ("a", 1000 + drawing.STUB_CLEAR - 10, False)]
+    levels = routing._assign("t", 0, spans(a=(0, 2000), b=(0, 3000)), terms, [], set())
     assert levels["b"] < levels["a"]
 
 
 def test_crossing_stubs_raise_for_a_split():
     terms = [("a", 1000, True), ("b", 1100, False), ("b", 5000, True), ("a", 5100, False)]
-    with pytest.raises(layout._Crossing) as crossing:
-        layout._assign("t", 0, spans(a=(0, 6000), b=(0, 6000)), terms, [], set())
+    with pytest.raises(routing._Crossing) as crossing:
+        routing._assign("t", 0, spans(a=(0, 6000), b=(0, 6000)), terms, [], set())
     assert sorted(crossing.value.nets) == ["a", "b"]
 
 
 def test_pair_halves_share_a_level_when_apart_and_neighbour_otherwise():
-    mirrored = layout._assign("t", 0, spans(p=(0, 4000), q=(6000, 10000)), [], [("p", "q")], set())
+    mirrored = routing._assign("t", 0, spans(p=(0, 4000), q=(6000, 10000)), [], [("p", "q")], set())
     assert mirrored["p"] == mirrored["q"]
-    stacked = layout._assign("t", 0, spans(p=(0, 10000), q=(0, 10000)), [], [("p", "q")], set())
+    stacked = routing._assign("t", 0, spans(p=(0, 10000), q=(0, 10000)), [], [("p", "q")], set())
     assert abs(stacked["p"] - stacked["q"]) == 1
 
 
 @pytest.mark.parametrize("other", ["sw", "quiet"])
 def test_no_other_net_beside_a_pair_on_two_levels(other):
     tracks = spans(p=(0, 10000), q=(0, 10000), **{other: (5000, 20000)})
-    levels = layout._assign("t", 0, tracks, [], [("p", "q")], {"sw"})
+    levels = routing._assign("t", 0, tracks, [], [("p", "q")], {"sw"})
     for half in ("p", "q"):
         assert abs(levels[other] - levels[half]) > 1
 
 
 def test_quiet_net_over_both_halves_of_a_level_may_run_beside_it():
     tracks = spans(p=(1000, 4000), q=(6000, 9000), quiet=(0, 10000))
-    levels = layout._assign("t", 0, tracks, [], [("p", "q")], set())
+    levels = routing._assign("t", 0, tracks, [], [("p", "q")], set())
     assert levels["p"] == levels["q"] and abs(levels["quiet"] - levels["p"]) == 1
     tracks = spans(p=(1000, 4000), q=(6000, 9000), sw=(0, 10000))
-    levels = layout._assign("t", 0, tracks, [], [("p", "q")], {"sw"})
+    levels = routing._assign("t", 0, tracks, [], [("p", "q")], {"sw"})
     assert abs(levels["sw"] - levels["p"]) > 1
     tracks = spans(p=(1000, 4000), q=(6000, 9000), quiet=(0, 8000))
-    levels = layout._assign("t", 0, tracks, [], [("p", "q")], set())
+    levels = routing._assign("t", 0, tracks, [], [("p", "q")], set())
     assert abs(levels["quiet"] - levels["p"]) > 1
 
 
@@ -366,12 +366,12 @@ def test_quiet_net_over_both_halves_of_a_level_may_run_beside_it():
 def sized():
     path = ROOT / "build" / "sizing" / "cfd.json"
     assert path.exists(), "no sizing: run make size first"
-    return layout.load_cells(path)["cfd_comparator"]
+    return checks.load_cells(path)["cfd_comparator"]
 
 
 def test_sized_comparator_mirrors_its_differential_routing():
     cell = sized()
-    plan = layout.plan("cfd_comparator", cell)
+    plan = planner.plan("cfd_comparator", cell)
     risers = {net: x for net, x, _, _ in plan.risers}
     for first, second in cell["differential"]:
         if first in risers:
@@ -385,7 +385,7 @@ def test_sized_comparator_mirrors_its_differential_routing():
 
 def test_sized_comparator_keeps_switching_nets_off_differential_tracks():
     cell = sized()
-    plan = layout.plan("cfd_comparator", cell)
+    plan = planner.plan("cfd_comparator", cell)
     halves = {net for pair in cell["differential"] for net in pair}
     for one in plan.tracks:
         if one.net not in halves:
@@ -397,7 +397,7 @@ def test_sized_comparator_keeps_switching_nets_off_differential_tracks():
 
 
 def test_sized_comparator_wires_its_latch_in_one_channel():
-    plan = layout.plan("cfd_comparator", sized())
+    plan = planner.plan("cfd_comparator", sized())
     risers = {net for net, _, _, _ in plan.risers}
     for net in ("out", "qb", "s", "ob", "m", "n1", "n2"):
         assert net not in risers
@@ -405,7 +405,7 @@ def test_sized_comparator_wires_its_latch_in_one_channel():
 
 
 def test_sized_comparator_stacks_its_gates():
-    places = layout.placement(sized())
+    places = planner.placement(sized())
     for lower, upper in (("m16", "m15"), ("m19", "m17"), ("m20", "m18"), ("m24", "m22"),
                          ("m23", "m21")):
         assert places[lower]["x"] == places[upper]["x"]
@@ -416,7 +416,7 @@ def test_crossing_stubs_split_one_net_with_a_jog():
     devices = [device("mn", "sg13_hv_nmos", "x", "y", "vss", 2, 0.5, 1, "n"),
                device("mp", "sg13_hv_pmos", "y", "x", "vdd", 3, 0.5, 1, "p")]
     cell = {"ports": ["x", "y", "vdd", "vss"], "rows": ["n", "p"], "devices": devices}
-    plan = layout.plan("crossed", cell)
+    plan = planner.plan("crossed", cell)
     tracks = [track for track in plan.tracks if track.channel == 1 and track.net in "xy"]
     split = [net for net in "xy" if len([track for track in tracks if track.net == net]) == 2]
     assert len(split) == 1
@@ -437,7 +437,7 @@ LOADS = ["rd1", "r1a1", "r1b2", "r1a2", "r1b1", "rd2"]
 
 
 def stage():
-    return copy.deepcopy(layout.load_cells(STAGE)["rppd_stage"])
+    return copy.deepcopy(checks.load_cells(STAGE)["rppd_stage"])
 
 
 def entry(cell, name):
@@ -453,12 +453,12 @@ def with_pmos(cell, rows):
 def test_stage_loads_interleave_as_mirrored_chains_with_a_dummy_at_each_end():
     cell = stage()
     assert order(cell, "loads") == LOADS
-    places = layout.placement(cell)
+    places = planner.placement(cell)
     axis = (places["rd1"]["x"] + places["rd2"]["x"]) / 2
     for unit in "12":
         assert places[f"r1a{unit}"]["x"] + places[f"r1b{unit}"]["x"] == pytest.approx(2 * axis)
     xs = [places[name]["x"] for name in LOADS]
-    pitch = (500 + layout.RESISTOR_GAP) / 1000
+    pitch = (500 + drawing.RESISTOR_GAP) / 1000
     assert [round(second - first, 3) for first, second in zip(xs, xs[1:])] == [pitch] * 5
 
 
@@ -482,29 +482,29 @@ def test_series_units_of_either_side_mirror_each_other(count):
         assert placed == ["rd1", "ra1", "rb2", "ra2", "rb1", "rd2"]
     else:
         assert placed == ["rd1", "ra1", "rb4", "ra2", "rb3", "ra3", "rb2", "ra4", "rb1", "rd2"]
-    places = layout.placement(cell)
+    places = planner.placement(cell)
     axis = (places["rd1"]["x"] + places["rd2"]["x"]) / 2
     for unit in range(1, count + 1):
         assert places[f"ra{unit}"]["x"] + places[f"rb{unit}"]["x"] == pytest.approx(2 * axis)
 
 
 def test_stage_pair_and_loads_share_the_axis():
-    plan = layout.plan("rppd_stage", stage())
+    plan = planner.plan("rppd_stage", stage())
     for row in ("stage", "loads"):
         xs = [device.x for device in plan.devices if device.row == row]
         assert min(xs) + max(xs) == 2 * plan.axis
 
 
 def test_unit_box_is_body_and_both_heads():
-    plan = layout.plan("rppd_stage", stage())
+    plan = planner.plan("rppd_stage", stage())
     unit = next(device for device in plan.devices if device.name == "r1a1")
     box = unit.instance_box()
-    assert (box[2] - box[0], box[3] - box[1]) == (500, 5400 + 2 * layout.HEAD)
+    assert (box[2] - box[0], box[3] - box[1]) == (500, 5400 + 2 * drawing.HEAD)
     assert (box[0] + box[2]) // 2 == unit.x and (box[1] + box[3]) // 2 == unit.y
 
 
 def test_units_send_p_up_and_n_down():
-    plan = layout.plan("rppd_stage", stage())
+    plan = planner.plan("rppd_stage", stage())
     rows = [row for row, _ in plan.rows]
     for unit in (device for device in plan.devices if device.resistor):
         index = rows.index(unit.row)
@@ -514,18 +514,18 @@ def test_units_send_p_up_and_n_down():
             end = stub[2] if up else stub[1]
             track = next(track for track in plan.tracks
                          if track.net == net and track.channel == channel
-                         and track.y == end + (-1 if up else 1) * layout.VIA_REACH)
+                         and track.y == end + (-1 if up else 1) * drawing.VIA_REACH)
             assert unit.x in track.points
 
 
 def test_link_nets_rise_in_mirror():
-    plan = layout.plan("rppd_stage", stage())
+    plan = planner.plan("rppd_stage", stage())
     risers = {net: x for net, x, _, _ in plan.risers}
     assert risers["r1a_1"] + risers["r1b_1"] == 2 * plan.axis
 
 
 def test_stage_gates_go_up_and_bias_gates_down():
-    plan = layout.plan("rppd_stage", stage())
+    plan = planner.plan("rppd_stage", stage())
     for device in plan.devices:
         if device.row == "stage":
             assert device.gate_up
@@ -538,12 +538,12 @@ def test_stage_gates_go_up_and_bias_gates_down():
 def test_without_gates_up_the_stage_gates_go_down():
     cell = stage()
     del cell["gates_up"]
-    plan = layout.plan("rppd_stage", cell)
+    plan = planner.plan("rppd_stage", cell)
     assert {direction for _, _, direction in plan.gate_vias} == {"down"}
 
 
 def test_stage_script_draws_units_from_the_generator():
-    script = layout.render("rppd_stage", stage(), ROOT / "build" / "rppd_stage.gds")
+    script = tcl.render("rppd_stage", stage(), ROOT / "build" / "rppd_stage.gds")
     lines = [line.split() for line in script.splitlines() if "epitas::resistor" in line]
     assert [line[1] for line in lines] == ["rd1", "r1a1", "r1a2", "r1b1", "r1b2", "rd2"]
     assert all(line[4:] == ["0.500", "6.260", "0.500", "5.400"] for line in lines)
@@ -572,7 +572,7 @@ def test_stage_schematic_matches_its_sizing():
 
 def test_resistor_row_under_an_nmos_row_stays_out_of_the_well():
     cell = with_pmos(stage(), ["nbias", "loads", "stage", "pmos"])
-    plan = layout.plan("rppd_stage", cell)
+    plan = planner.plan("rppd_stage", cell)
     well = plan.wells[0]
     for device in plan.devices:
         if device.resistor:
@@ -603,7 +603,7 @@ def test_broken_unit_fails(change, message):
     cell = stage()
     change(cell)
     with pytest.raises(LayoutError, match=message):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 @pytest.mark.parametrize("key, value", [("w", 0.5), ("l", 0.5)])
@@ -611,7 +611,7 @@ def test_smallest_unit_passes(key, value):
     cell = stage()
     for name in LOADS:
         entry(cell, name)[key] = value
-    assert layout.placement(cell)["r1a1"]["height"] > 0
+    assert planner.placement(cell)["r1a1"]["height"] > 0
 
 
 @pytest.mark.parametrize("first", ["mos", "unit"])
@@ -627,7 +627,7 @@ def test_mixed_row_fails_in_either_order(first):
         cell["devices"].append(bias)
         message = "row 'loads' mixes rppd units and NMOS"
     with pytest.raises(LayoutError, match=message):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 @pytest.mark.parametrize("first", ["mos", "unit"])
@@ -643,19 +643,19 @@ def test_unit_in_a_pmos_row_fails(first):
         cell["devices"].insert(0, unit)
         message = "mixes rppd units and PMOS"
     with pytest.raises(LayoutError, match=message):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 def test_resistor_row_above_the_pmos_fails():
     cell = with_pmos(stage(), ["nbias", "stage", "pmos", "loads"])
     with pytest.raises(LayoutError, match="must lie below the PMOS rows"):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 def test_resistor_row_right_under_the_pmos_fails():
     cell = with_pmos(stage(), ["nbias", "stage", "loads", "pmos"])
     with pytest.raises(LayoutError, match="'loads' under the PMOS must hold NMOS"):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -668,37 +668,37 @@ def test_bad_gates_up_fails(rows, message):
     cell = with_pmos(stage(), ["nbias", "loads", "stage", "pmos"])
     cell["gates_up"] = rows
     with pytest.raises(LayoutError, match=message):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 def test_port_on_a_link_net_is_labelled_and_a_stray_port_fails():
     cell = stage()
     cell["ports"].append("r1a_1")
-    assert layout.plan("rppd_stage", cell).labels[-1][0] == "r1a_1"
+    assert planner.plan("rppd_stage", cell).labels[-1][0] == "r1a_1"
     cell["ports"].append("nowhere")
     with pytest.raises(LayoutError, match="port nowhere reaches no device"):
-        layout.plan("rppd_stage", cell)
+        planner.plan("rppd_stage", cell)
 
 
 # Vias on a track
 
 @pytest.mark.parametrize("points, vias, bars", [
-    ([1000, 1000 + layout.VIA_PITCH], [1000, 1000 + layout.VIA_PITCH], []),
-    ([1000, 1000 + layout.VIA_PITCH - 10], [1000], [(900, 1510)]),
-    ([1000 + layout.VIA_PITCH - 10, 1000], [1000 + layout.VIA_PITCH - 10], [(900, 1510)]),
+    ([1000, 1000 + drawing.VIA_PITCH], [1000, 1000 + drawing.VIA_PITCH], []),
+    ([1000, 1000 + drawing.VIA_PITCH - 10], [1000], [(900, 1510)]),
+    ([1000 + drawing.VIA_PITCH - 10, 1000], [1000 + drawing.VIA_PITCH - 10], [(900, 1510)]),
     ([5710, 6150, 5910], [5710, 6150], [(5610, 6250)]),
 ])
 def test_close_stubs_share_a_via(points, vias, bars):
-    assert layout._track_vias(points) == (vias, bars)
+    assert routing._track_vias(points) == (vias, bars)
 
 
 def test_stage_vias_keep_their_pitch():
-    plan = layout.plan("rppd_stage", stage())
+    plan = planner.plan("rppd_stage", stage())
     assert plan.bars, "the stage has stubs of one net from both sides of a channel"
     for track in plan.tracks:
         xs = sorted({x for x, y in plan.track_vias if y == track.y
                      and track.left <= x <= track.right})
-        assert all(second - first >= layout.VIA_PITCH for first, second in zip(xs, xs[1:]))
+        assert all(second - first >= drawing.VIA_PITCH for first, second in zip(xs, xs[1:]))
         for x in track.points:
             if x not in xs:
                 assert any(left < x < right and y == track.y and any(left < via < right for via in xs)
@@ -722,7 +722,7 @@ def test_magic_draws_the_stage_and_its_units_get_extblock(tmp_path):
     assert python, "PYTHON_EXE is not set: it names the Python that has the klayout module"
     gds = tmp_path / "rppd_stage.gds"
     script = tmp_path / "rppd_stage.tcl"
-    script.write_text(layout.render("rppd_stage", stage(), gds))
+    script.write_text(tcl.render("rppd_stage", stage(), gds))
     result = magic(script)
     assert result.returncode == 0, result.stderr[-2000:]
     added = subprocess.run([python, str(ROOT / "layout" / "extblock.py"), str(gds)],
@@ -735,7 +735,7 @@ def test_magic_draws_the_stage_and_its_units_get_extblock(tmp_path):
 @pytest.mark.parametrize("height", [6.26 - 0.01, 6.26 + 0.01])
 def test_magic_refuses_a_unit_of_another_size(tmp_path, height):
     script = tmp_path / "unit.tcl"
-    script.write_text(f"source {layout.LIBRARY}\n"
+    script.write_text(f"source {tcl.LIBRARY}\n"
                       "epitas::start unit\n"
                       f"epitas::resistor r1 0 0 0.5 {height:.3f} 0.5 5.4\n"
                       "quit -noprompt\n")
@@ -751,7 +751,7 @@ FOLLOWER = ROOT / "tests" / "cases" / "pmos_follower.json"
 
 
 def follower(rows=1):
-    cell = copy.deepcopy(layout.load_cells(FOLLOWER)["pmos_follower"])
+    cell = copy.deepcopy(checks.load_cells(FOLLOWER)["pmos_follower"])
     if rows == 2:
         entry(cell, "mb")["row"] = "bias"
         cell["rows"] = ["pmos", "bias"]
@@ -760,14 +760,14 @@ def follower(rows=1):
 
 @pytest.mark.parametrize("rows", [1, 2])
 def test_pmos_only_cell_sits_in_one_well_inside_both_rings(rows):
-    plan = layout.plan("pmos_follower", follower(rows))
+    plan = planner.plan("pmos_follower", follower(rows))
     (_, *ring), (_, *nring) = plan.rings
     [well] = plan.wells
     gaps = (well[0] - ring[0], well[1] - ring[1], ring[2] - well[2], ring[3] - well[3])
-    assert min(gaps) >= layout.RING + layout.WELL_TO_TAP, gaps
+    assert min(gaps) >= drawing.RING + drawing.WELL_TO_TAP, gaps
     assert (nring[0] - well[0], nring[1] - well[1], well[2] - nring[2], well[3] - nring[3]) == \
-        (layout.WELL_TO_TAP,) * 4
-    inside = layout.RING + layout.DEVICE_TO_RING
+        (drawing.WELL_TO_TAP,) * 4
+    inside = drawing.RING + drawing.DEVICE_TO_RING
     for device in plan.devices:
         left, bottom, right, top = device.diffusion()
         assert nring[0] + inside <= left and right <= nring[2] - inside
@@ -778,8 +778,8 @@ def test_pmos_only_cell_sits_in_one_well_inside_both_rings(rows):
 
 @pytest.mark.parametrize("rows", [1, 2])
 def test_pmos_only_cell_ties_vdd_to_the_n_ring_and_vss_to_the_p_ring(rows):
-    plan = layout.plan("pmos_follower", follower(rows))
-    half = layout.RING // 2
+    plan = planner.plan("pmos_follower", follower(rows))
+    half = drawing.RING // 2
     for net, (_, x1, y1, x2, y2) in zip(("vss", "vdd"), plan.rings):
         tracks = [track for track in plan.tracks if track.net == net]
         assert tracks, f"no {net} track"
@@ -787,11 +787,11 @@ def test_pmos_only_cell_ties_vdd_to_the_n_ring_and_vss_to_the_p_ring(rows):
             assert y1 + half <= track.y <= y2 - half
             assert (x1 + half, track.y) in plan.stacks or (x2 - half, track.y) in plan.stacks
         label = next(label for label in plan.labels if label[0] == net)
-        assert label[2] == "m1" and label[3][1] == y1 and label[3][3] == y1 + layout.RING
+        assert label[2] == "m1" and label[3][1] == y1 and label[3][3] == y1 + drawing.RING
 
 
 def test_tall_pmos_only_cell_gets_n_tap_strips_across_the_n_ring():
-    plan = layout.plan("tall", wide_rows(follower(), 3, model="sg13_hv_pmos"))
+    plan = planner.plan("tall", wide_rows(follower(), 3, model="sg13_hv_pmos"))
     nring = plan.rings[1]
     assert plan.strips, "no tap strip in a cell of three wide rows"
     for kind, x1, y1, x2, y2 in plan.strips:
@@ -801,14 +801,14 @@ def test_tall_pmos_only_cell_gets_n_tap_strips_across_the_n_ring():
 
 
 def test_narrow_pmos_only_cell_gets_no_tap_strip_however_tall():
-    plan = layout.plan("narrow", wide_rows(follower(), 8, per_row=2, model="sg13_hv_pmos"))
+    plan = planner.plan("narrow", wide_rows(follower(), 8, per_row=2, model="sg13_hv_pmos"))
     assert plan.strips == []
 
 
 def test_follower_with_its_bulk_on_its_source_gets_its_own_well():
     cell = follower(rows=2)
     entry(cell, "mf")["b"] = "out"
-    plan = layout.plan("pmos_follower", cell)
+    plan = planner.plan("pmos_follower", cell)
     assert [well[4] for well in plan.wells] == ["out", "vdd"]
     assert [ring[0] for ring in plan.rings] == ["p", "n", "n"]
 
@@ -817,14 +817,14 @@ def test_follower_with_its_bulk_on_its_source_in_the_row_of_its_load_fails():
     cell = follower()
     entry(cell, "mf")["b"] = "out"
     with pytest.raises(LayoutError, match="row 'pmos' mixes bulk nets out and vdd"):
-        layout.plan("pmos_follower", cell)
+        planner.plan("pmos_follower", cell)
 
 
 @pytest.mark.magic
 def test_magic_draws_the_pmos_only_cell(tmp_path):
     gds = tmp_path / "pmos_follower.gds"
     script = tmp_path / "pmos_follower.tcl"
-    script.write_text(layout.render("pmos_follower", follower(), gds))
+    script.write_text(tcl.render("pmos_follower", follower(), gds))
     result = magic(script)
     assert result.returncode == 0, result.stderr[-2000:]
     assert gds.exists() and b"pmos_follower" in gds.read_bytes()
@@ -837,7 +837,7 @@ ORDERS = [["source", "follower"], ["follower", "source"]]
 
 
 def follower_well(rows=None):
-    cell = copy.deepcopy(layout.load_cells(WELL_CASE)["cfd_follower"])
+    cell = copy.deepcopy(checks.load_cells(WELL_CASE)["cfd_follower"])
     if rows:
         cell["rows"] = rows
     return cell
@@ -852,29 +852,29 @@ def n_ring(plan, net):
 
 @pytest.mark.parametrize("rows", ORDERS)
 def test_follower_well_lies_apart_from_the_vdd_well(rows):
-    plan = layout.plan("cfd_follower", follower_well(rows))
+    plan = planner.plan("cfd_follower", follower_well(rows))
     assert sorted(well[4] for well in plan.wells) == ["out", "vdd"]
     lower, upper = sorted(plan.wells, key=lambda well: well[1])
-    assert upper[1] - lower[3] >= layout.WELL_SPACE
+    assert upper[1] - lower[3] >= drawing.WELL_SPACE
 
     # a p+ strip across the cell between them, clear of both
     [strip] = plan.strips
     ring = plan.rings[0]
     assert (strip[0], strip[1], strip[3]) == ("p", ring[1], ring[3])
-    assert strip[2] - lower[3] >= layout.WELL_TO_TAP and upper[1] - strip[4] >= layout.WELL_TO_TAP
+    assert strip[2] - lower[3] >= drawing.WELL_TO_TAP and upper[1] - strip[4] >= drawing.WELL_TO_TAP
 
 
 def test_wells_keep_the_rule_spacing_when_the_strip_would_allow_less(monkeypatch):
-    monkeypatch.setattr(layout, "WELL_TO_TAP", 300)
-    plan = layout.plan("cfd_follower", follower_well())
+    monkeypatch.setattr(wells, "WELL_TO_TAP", 300)
+    plan = planner.plan("cfd_follower", follower_well())
     lower, upper = sorted(plan.wells, key=lambda well: well[1])
-    assert upper[1] - lower[3] == layout.WELL_SPACE
+    assert upper[1] - lower[3] == drawing.WELL_SPACE
 
 
 @pytest.mark.parametrize("rows", ORDERS)
 def test_every_device_sits_inside_the_ring_of_its_bulk(rows):
-    plan = layout.plan("cfd_follower", follower_well(rows))
-    inside = layout.RING + layout.DEVICE_TO_RING
+    plan = planner.plan("cfd_follower", follower_well(rows))
+    inside = drawing.RING + drawing.DEVICE_TO_RING
     for device in plan.devices:
         _, x1, y1, x2, y2 = n_ring(plan, device.nets["b"])
         left, bottom, right, top = device.diffusion()
@@ -884,8 +884,8 @@ def test_every_device_sits_inside_the_ring_of_its_bulk(rows):
 
 @pytest.mark.parametrize("rows", ORDERS)
 def test_each_n_ring_ties_to_its_own_net_only(rows):
-    plan = layout.plan("cfd_follower", follower_well(rows))
-    half = layout.RING // 2
+    plan = planner.plan("cfd_follower", follower_well(rows))
+    half = drawing.RING // 2
     for net in ("out", "vdd"):
         _, x1, y1, x2, y2 = n_ring(plan, net)
         ties = [(x, y) for x, y in plan.stacks if x in (x1 + half, x2 - half) and y1 <= y <= y2]
@@ -899,21 +899,21 @@ def test_each_n_ring_ties_to_its_own_net_only(rows):
 
 @pytest.mark.parametrize("rows", ORDERS)
 def test_out_runs_on_its_own_riser_and_vdd_on_the_ring(rows):
-    plan = layout.plan("cfd_follower", follower_well(rows))
+    plan = planner.plan("cfd_follower", follower_well(rows))
     risers = [net for net, _, _, _ in plan.risers]
     assert risers.count("out") == 1 and "vdd" not in risers
     labels = {net: layer for net, _, layer, _ in plan.labels}
     assert labels == {"in": "m3", "out": "m3", "ibias": "m3", "vdd": "m1", "vss": "m1"}
     box = next(box for net, _, _, box in plan.labels if net == "vdd")
     ring = n_ring(plan, "vdd")
-    assert (box[1], box[3]) == (ring[2], ring[2] + layout.RING)
+    assert (box[1], box[3]) == (ring[2], ring[2] + drawing.RING)
 
 
 def test_mirror_copies_nest_around_the_diode():
     cell = follower_well()
     assert order(cell, "source") == ["md1", "ms5", "ms3", "ms1", "mb", "ms2", "ms4", "ms6", "md2"]
     assert order(cell, "follower") == ["md3", "mf", "md4"]
-    places = layout.placement(cell)
+    places = planner.placement(cell)
     for first, second in (("ms1", "ms2"), ("ms3", "ms4"), ("ms5", "ms6"), ("md1", "md2")):
         assert places[first]["x"] + places[second]["x"] == pytest.approx(2 * places["mb"]["x"])
     assert places["mf"]["x"] == places["mb"]["x"]
@@ -925,16 +925,16 @@ def test_well_net_on_a_port_alone_is_labelled_on_its_ring():
         if item["row"] == "follower":
             item["b"] = "nwell"
     cell["ports"].append("nwell")
-    plan = layout.plan("cfd_follower", cell)
+    plan = planner.plan("cfd_follower", cell)
     label = next(label for label in plan.labels if label[0] == "nwell")
     ring = n_ring(plan, "nwell")
-    assert label[2] == "m1" and (label[3][1], label[3][3]) == (ring[2], ring[2] + layout.RING)
+    assert label[2] == "m1" and (label[3][1], label[3][3]) == (ring[2], ring[2] + drawing.RING)
 
 
 def test_well_net_inside_the_cell_needs_no_port():
     cell = follower_well()
     cell["ports"].remove("out")
-    assert [well[4] for well in layout.plan("cfd_follower", cell).wells] == ["vdd", "out"]
+    assert [well[4] for well in planner.plan("cfd_follower", cell).wells] == ["vdd", "out"]
 
 
 @pytest.mark.parametrize("first, second", [("out", "vdd"), ("vdd", "out")])
@@ -945,7 +945,7 @@ def test_pmos_row_of_two_bulk_nets_fails(first, second):
             item["b"] = first
     entry(cell, "md4")["b"] = second
     with pytest.raises(LayoutError, match=f"row 'follower' mixes bulk nets {first} and {second}"):
-        layout.plan("cfd_follower", cell)
+        planner.plan("cfd_follower", cell)
 
 
 @pytest.mark.parametrize("bulk, message", [
@@ -959,14 +959,14 @@ def test_bad_well_net_fails(bulk, message):
         if item["row"] == "follower":
             item["b"] = bulk
     with pytest.raises(LayoutError, match=message):
-        layout.plan("cfd_follower", cell)
+        planner.plan("cfd_follower", cell)
 
 
 def test_follower_without_a_bulk_fails():
     cell = follower_well()
     del entry(cell, "mf")["b"]
     with pytest.raises(LayoutError, match="device mf: missing 'b'"):
-        layout.plan("cfd_follower", cell)
+        planner.plan("cfd_follower", cell)
 
 
 def test_well_net_out_of_reach_of_its_ring_fails():
@@ -976,10 +976,10 @@ def test_well_net_out_of_reach_of_its_ring_fails():
     devices[2]["b"] = "nb"
     cell = {"ports": ["x", "vdd", "vss"], "rows": ["n0", "n1", "p"], "devices": devices}
     with pytest.raises(LayoutError, match="nb reaches no channel inside its n-well ring"):
-        layout.plan("sunk", cell)
+        planner.plan("sunk", cell)
     devices[2]["s"] = "nb"
     cell["ports"].remove("vdd")
-    plan = layout.plan("sunk", cell)
+    plan = planner.plan("sunk", cell)
     assert [well[4] for well in plan.wells] == ["nb"]
     assert "nb" in [net for net, _, _, _ in plan.risers]
 
@@ -1011,7 +1011,7 @@ def test_cells_of_one_well_plan_as_before(name):
              "stage_pmos": lambda: with_pmos(stage(), ["nbias", "loads", "stage", "pmos"]),
              "tall": lambda: wide_rows(follower(), 3, model="sg13_hv_pmos"),
              "wide": lambda: wide_rows(comparator(), 5)}
-    assert plan_digest(layout.plan(name, cells[name]())) == PLANS[name]
+    assert plan_digest(planner.plan(name, cells[name]())) == PLANS[name]
 
 
 @pytest.mark.magic
@@ -1019,7 +1019,7 @@ def test_cells_of_one_well_plan_as_before(name):
 def test_magic_draws_the_follower_in_two_wells(tmp_path, rows):
     gds = tmp_path / "cfd_follower.gds"
     script = tmp_path / "cfd_follower.tcl"
-    script.write_text(layout.render("cfd_follower", follower_well(rows), gds))
+    script.write_text(tcl.render("cfd_follower", follower_well(rows), gds))
     result = magic(script)
     assert result.returncode == 0, result.stderr[-2000:]
     assert gds.exists() and b"cfd_follower" in gds.read_bytes()
@@ -1040,8 +1040,8 @@ def test_mirrored_span_stays_inside_the_ring():
     cell["ports"] = ["inp", "inn", "outp", "outn", "bias", "vss"]
     cell["differential"] = [["outp", "outn"]]
     cell["switching"] = []
-    plan = layout.plan("pair_row", cell)
-    inside = (plan.box[0] + layout.RING, plan.box[2] - layout.RING)
+    plan = planner.plan("pair_row", cell)
+    inside = (plan.box[0] + drawing.RING, plan.box[2] - drawing.RING)
     for track in plan.tracks:
         if track.net != "vss":
             assert inside[0] <= track.left and track.right <= inside[1], track

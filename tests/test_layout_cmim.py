@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from epitas import layout
-from epitas.layout import LayoutError
+from epitas.layout import checks, devices, drawing, planner, tcl
+from epitas.layout.checks import LayoutError
 
 from test_layout import comparator, follower, magic, stage
 
@@ -17,7 +17,7 @@ FILTER = ROOT / "tests" / "cases" / "filter_cmim.json"
 
 
 def filter_cell():
-    return copy.deepcopy(layout.load_cells(FILTER)["cfd_filter"])
+    return copy.deepcopy(checks.load_cells(FILTER)["cfd_filter"])
 
 
 def entry(cell, name):
@@ -54,24 +54,24 @@ def lead_tracks(plan, device):
 # Placement
 
 def test_filter_places_its_caps_above_the_units_inside_the_ring():
-    plan = layout.plan("cfd_filter", filter_cell())
+    plan = planner.plan("cfd_filter", filter_cell())
     units = [device for device in plan.devices if device.resistor]
     caps = caps_of(plan)
     assert [device.name for device in caps] == ["cf1", "cf2"]
     assert min(device.instance_box()[1] for device in caps) > \
         max(device.instance_box()[3] for device in units)
-    inside = layout.RING + layout.DEVICE_TO_RING
+    inside = drawing.RING + drawing.DEVICE_TO_RING
     for device in plan.devices:
         left, bottom, right, top = device.instance_box()
         assert plan.box[0] + inside <= left and right <= plan.box[2] - inside
-        assert plan.box[1] + layout.RING < bottom and top < plan.box[3] - layout.RING
+        assert plan.box[1] + drawing.RING < bottom and top < plan.box[3] - drawing.RING
     first, second = (device.instance_box() for device in caps)
-    assert second[0] - first[2] == layout.CAP_GAP
+    assert second[0] - first[2] == drawing.CAP_GAP
     assert (first[2] - first[0], first[3] - first[1]) == (27000, 27000)
 
 
 def test_filter_plates_land_on_flt_and_vref():
-    plan = layout.plan("cfd_filter", filter_cell())
+    plan = planner.plan("cfd_filter", filter_cell())
     for device in caps_of(plan):
         tracks = lead_tracks(plan, device)
         assert tracks["top"].net == "flt" and tracks["bottom"].net == "vref"
@@ -80,7 +80,7 @@ def test_filter_plates_land_on_flt_and_vref():
 
 
 def test_filter_node_meets_the_top_plates_in_one_channel_between_the_rows():
-    plan = layout.plan("cfd_filter", filter_cell())
+    plan = planner.plan("cfd_filter", filter_cell())
     resistor = next(device for device in plan.devices if device.name == "rf")
     assert resistor.turned
     assert not any(device.turned for device in plan.devices if device.name in ("rd1", "rd2"))
@@ -94,13 +94,13 @@ def test_filter_node_meets_the_top_plates_in_one_channel_between_the_rows():
     # the top-plate leads leave from the plates' sides nearest the resistor
     xs = sorted(lead.x for lead in plan.leads if lead.plate == "top")
     assert xs[0] < resistor.x < xs[1]
-    assert track.right - track.left < 2 * layout.WIDE_LEAD + 3000
+    assert track.right - track.left < 2 * drawing.WIDE_LEAD + 3000
 
 
 def test_caps_under_the_units_send_their_top_plates_up():
     cell = filter_cell()
     cell["rows"] = ["caps", "units"]
-    plan = layout.plan("cfd_filter", cell)
+    plan = planner.plan("cfd_filter", cell)
     assert not any(device.turned for device in plan.devices)
     [track] = [track for track in plan.tracks if track.net == "flt"]
     assert track.channel == 1
@@ -110,7 +110,7 @@ def test_caps_under_the_units_send_their_top_plates_up():
 
 @pytest.mark.parametrize("count, side", [(1, 25.8), (2, 25.8), (4, 18.2)])
 def test_one_two_or_four_units_are_wired(count, side):
-    plan = layout.plan("cfd_filter", with_caps(count, side))
+    plan = planner.plan("cfd_filter", with_caps(count, side))
     caps = caps_of(plan)
     assert len(caps) == count and len(plan.leads) == 2 * count
     for device in caps:
@@ -122,27 +122,27 @@ def test_one_two_or_four_units_are_wired(count, side):
 
 
 def test_smallest_and_largest_units_pass():
-    assert layout.plan("cfd_filter", with_caps(2, 2.0)).leads
-    assert layout.plan("cfd_filter", with_caps(2, 30.0)).leads
+    assert planner.plan("cfd_filter", with_caps(2, 2.0)).leads
+    assert planner.plan("cfd_filter", with_caps(2, 30.0)).leads
 
 
 def test_risers_clear_the_plate_leads():
     cell = filter_cell()
     cell["devices"].insert(3, {**entry(cell, "rf"), "name": "rx", "p": "vref", "n": "x"})
-    plan = layout.plan("cfd_filter", cell)
+    plan = planner.plan("cfd_filter", cell)
     [riser] = [item for item in plan.risers if item[0] == "vref"]
     for lead in plan.leads:
         if riser[2] <= lead.y <= riser[3]:
-            clear = lead.width // 2 + layout.RISER // 2 + layout.RISER
+            clear = lead.width // 2 + drawing.RISER // 2 + drawing.RISER
             assert abs(riser[1] - lead.x) >= clear
 
 
 # Wide leads and tracks
 
 def test_filter_leads_carry_arrays_of_cuts():
-    plan = layout.plan("cfd_filter", filter_cell())
+    plan = planner.plan("cfd_filter", filter_cell())
     for lead in plan.leads:
-        assert (lead.width, lead.height) == (layout.WIDE_LEAD, layout.WIDE_TRACK)
+        assert (lead.width, lead.height) == (drawing.WIDE_LEAD, drawing.WIDE_TRACK)
         assert lead.cuts == (7, 3)
         assert lead.top_cuts == ((3, 2) if lead.plate == "top" else (0, 0))
     resistor = next(device for device in plan.devices if device.name == "rf")
@@ -152,31 +152,31 @@ def test_filter_leads_carry_arrays_of_cuts():
     assert sorted(y for _, _, y, _, _ in arrays) == \
         sorted(track.y for track in plan.tracks if track.net in ("in", "flt"))
     assert sorted(plan.head_rows) == [
-        (resistor.x, resistor.head(False), resistor.head(False) - layout.CUT_PITCH, 5),
-        (resistor.x, resistor.head(True), resistor.head(True) + layout.CUT_PITCH, 5)]
+        (resistor.x, resistor.head(False), resistor.head(False) - drawing.CUT_PITCH, 5),
+        (resistor.x, resistor.head(True), resistor.head(True) + drawing.CUT_PITCH, 5)]
     assert all(width == 1800 for _, _, _, width in plan.wide_stubs)
 
 
 def test_filter_nets_run_on_wide_tracks():
-    plan = layout.plan("cfd_filter", filter_cell())
+    plan = planner.plan("cfd_filter", filter_cell())
     widths = {(track.net, track.channel): track.width for track in plan.tracks}
-    assert widths == {("vss", 0): layout.TRACK, ("in", 0): layout.WIDE_TRACK,
-                      ("vss", 1): layout.TRACK, ("flt", 1): layout.WIDE_TRACK,
-                      ("vref", 2): layout.WIDE_TRACK}
+    assert widths == {("vss", 0): drawing.TRACK, ("in", 0): drawing.WIDE_TRACK,
+                      ("vss", 1): drawing.TRACK, ("flt", 1): drawing.WIDE_TRACK,
+                      ("vref", 2): drawing.WIDE_TRACK}
     tracks = {(track.net, track.channel): track for track in plan.tracks}
     for net, channel in (("in", 0), ("flt", 1)):
         track, below = tracks[(net, channel)], tracks[("vss", channel)]
         assert (track.y - track.width // 2) - (below.y + below.width // 2) == \
-            layout.PITCH - layout.TRACK
+            drawing.PITCH - drawing.TRACK
 
 
 def test_small_units_get_narrow_top_leads():
-    plan = layout.plan("cfd_filter", with_caps(2, 2.0))
+    plan = planner.plan("cfd_filter", with_caps(2, 2.0))
     for lead in plan.leads:
         if lead.plate == "top":
-            assert (lead.width, lead.top_cuts, lead.cuts) == (layout.LEAD, (1, 2), (4, 3))
+            assert (lead.width, lead.top_cuts, lead.cuts) == (drawing.LEAD, (1, 2), (4, 3))
         else:
-            assert (lead.width, lead.cuts) == (layout.WIDE_LEAD, (7, 3))
+            assert (lead.width, lead.cuts) == (drawing.WIDE_LEAD, (7, 3))
 
 
 @pytest.mark.parametrize("width, height, cuts", [
@@ -186,7 +186,7 @@ def test_small_units_get_narrow_top_leads():
     (290, 290, (1, 1)),
 ])
 def test_cut_array_fills_its_pad(width, height, cuts):
-    assert layout.cut_array(width, height) == cuts
+    assert devices.cut_array(width, height) == cuts
 
 
 @pytest.mark.parametrize("width, height, cuts", [
@@ -195,14 +195,14 @@ def test_cut_array_fills_its_pad(width, height, cuts):
     (1260, 620, (1, 1)),
 ])
 def test_top_cut_array_fills_its_lead(width, height, cuts):
-    assert layout.top_cut_array(width, height) == cuts
+    assert devices.top_cut_array(width, height) == cuts
 
 
 @pytest.mark.parametrize("array, width, height", [
-    (layout.cut_array, 280, 1500),
-    (layout.cut_array, 1500, 280),
-    (layout.top_cut_array, 1250, 1500),
-    (layout.top_cut_array, 2940, 610),
+    (devices.cut_array, 280, 1500),
+    (devices.cut_array, 1500, 280),
+    (devices.top_cut_array, 1250, 1500),
+    (devices.top_cut_array, 2940, 610),
 ])
 def test_pad_too_small_for_one_cut_fails(array, width, height):
     with pytest.raises(LayoutError, match="fits in"):
@@ -232,7 +232,7 @@ def test_broken_capacitor_fails(change, message):
     cell = filter_cell()
     change(entry(cell, "cf2"))
     with pytest.raises(LayoutError, match=message):
-        layout.plan("cfd_filter", cell)
+        planner.plan("cfd_filter", cell)
 
 
 @pytest.mark.parametrize("first", ["unit", "cap"])
@@ -248,7 +248,7 @@ def test_row_of_units_and_caps_fails_in_either_order(first):
         cell["devices"].append(cap)
         message = "row 'units' mixes rppd units and cap_cmim units"
     with pytest.raises(LayoutError, match=message):
-        layout.plan("cfd_filter", cell)
+        planner.plan("cfd_filter", cell)
 
 
 def pmos_filter(rows):
@@ -263,7 +263,7 @@ def pmos_filter(rows):
 
 
 def test_caps_under_an_nmos_row_plan():
-    assert layout.plan("cfd_filter", pmos_filter(["units", "caps", "nmos", "pmos"])).wells
+    assert planner.plan("cfd_filter", pmos_filter(["units", "caps", "nmos", "pmos"])).wells
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -272,7 +272,7 @@ def test_caps_under_an_nmos_row_plan():
 ])
 def test_caps_in_or_next_to_the_well_fail(rows, message):
     with pytest.raises(LayoutError, match=message):
-        layout.plan("cfd_filter", pmos_filter(rows))
+        planner.plan("cfd_filter", pmos_filter(rows))
 
 
 # Cells without caps
@@ -293,8 +293,8 @@ def test_cells_without_caps_draw_as_before(name, monkeypatch):
     monkeypatch.chdir(ROOT)
     make, digest = UNCHANGED[name]
     cell = make()
-    assert not layout.plan(name, cell).leads
-    text = layout.render(name, cell, ROOT / "build" / "gds" / f"{name}.gds")
+    assert not planner.plan(name, cell).leads
+    text = tcl.render(name, cell, ROOT / "build" / "gds" / f"{name}.gds")
     assert hashlib.sha256(text.encode()).hexdigest() == digest
 
 
@@ -306,7 +306,7 @@ def test_magic_draws_the_filter(tmp_path):
     assert python, "PYTHON_EXE is not set: it names the Python that has the klayout module"
     gds = tmp_path / "cfd_filter.gds"
     script = tmp_path / "cfd_filter.tcl"
-    script.write_text(layout.render("cfd_filter", filter_cell(), gds))
+    script.write_text(tcl.render("cfd_filter", filter_cell(), gds))
     result = magic(script)
     assert result.returncode == 0, result.stderr[-2000:]
     assert b"cap_cmim" in gds.read_bytes()
@@ -319,7 +319,7 @@ def test_magic_draws_the_filter(tmp_path):
     counted = subprocess.run([python, "-c", COUNT_CUTS, str(gds)], capture_output=True, text=True)
     assert counted.returncode == 0, counted.stderr
     cuts = dict(line.split() for line in counted.stdout.split("\n") if line)
-    plan = layout.plan("cfd_filter", filter_cell())
+    plan = planner.plan("cfd_filter", filter_cell())
     leads = sum(lead.cuts[0] * lead.cuts[1] for lead in plan.leads)
     assert int(cuts["via4"]) == int(cuts["via3"]) == leads
     assert int(cuts["topvia1"]) == sum(lead.top_cuts[0] * lead.top_cuts[1] for lead in plan.leads)
@@ -345,7 +345,7 @@ for name, number in (("via2", 29), ("via3", 49), ("via4", 66), ("topvia1", 125))
 def test_magic_refuses_a_capacitor_of_another_size(tmp_path, width):
     assert shutil.which("magic"), "Magic is not on PATH"
     script = tmp_path / "unit.tcl"
-    script.write_text(f"source {layout.LIBRARY}\n"
+    script.write_text(f"source {tcl.LIBRARY}\n"
                       "epitas::start unit\n"
                       f"epitas::capacitor c1 0 0 {width:.3f} 27.000 25.8 25.8\n"
                       "quit -noprompt\n")
@@ -365,7 +365,7 @@ def test_magic_refuses_a_capacitor_of_another_size(tmp_path, width):
 ])
 def test_magic_refuses_a_lead_or_array_that_does_not_fit(tmp_path, call, message):
     script = tmp_path / "lead.tcl"
-    script.write_text(f"source {layout.LIBRARY}\n"
+    script.write_text(f"source {tcl.LIBRARY}\n"
                       "epitas::start lead\n"
                       f"epitas::{call}\n"
                       "quit -noprompt\n")
@@ -377,7 +377,7 @@ def test_magic_refuses_a_lead_or_array_that_does_not_fit(tmp_path, call, message
 @pytest.mark.magic
 def test_magic_refuses_a_lead_to_no_plate(tmp_path):
     script = tmp_path / "lead.tcl"
-    script.write_text(f"source {layout.LIBRARY}\n"
+    script.write_text(f"source {tcl.LIBRARY}\n"
                       "epitas::start lead\n"
                       "epitas::plate_lead middle 0 0 10 2.94 1.5 3 2 7 3\n"
                       "quit -noprompt\n")

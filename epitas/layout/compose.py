@@ -3,11 +3,10 @@ routing channel on their left that joins the nets they share and brings out the 
 
 from dataclasses import dataclass, field
 
-from . import layout, templates
-from .spec import SpecError
+from . import planner
+from .checks import LayoutError
+from .drawing import GROUND, PITCH, TRACK, UPPER
 
-TRACK = layout.TRACK
-PITCH = layout.PITCH
 SPACE = 300                 # metal3 or metal4 edge to edge in the channel
 FIRST_RISER = 900           # cell edge to the first riser
 LABEL = 300                 # label pad on the end of a port jumper
@@ -46,22 +45,22 @@ def check_instances(name, cell, cells):
     ports = cell.get("ports")
     instances = cell.get("instances")
     if not isinstance(ports, list) or not isinstance(instances, list) or not instances:
-        raise layout.LayoutError(f"{name}: a cell of cells needs ports and instances")
+        raise LayoutError(f"{name}: a cell of cells needs ports and instances")
     for instance in instances:
         inner = cells.get(instance.get("cell"))
         if inner is None:
-            raise layout.LayoutError(f"{name}: {instance.get('name')} is a "
-                                     f"{instance.get('cell')!r}, which is not sized")
+            raise LayoutError(f"{name}: {instance.get('name')} is a "
+                              f"{instance.get('cell')!r}, which is not sized")
         if "instances" in inner:
-            raise layout.LayoutError(f"{name}: {instance['name']} is itself a cell of cells")
+            raise LayoutError(f"{name}: {instance['name']} is itself a cell of cells")
         if len(instance.get("nets", [])) != len(inner["ports"]):
-            raise layout.LayoutError(f"{name}: {instance['name']} joins "
-                                     f"{len(instance.get('nets', []))} nets to the "
-                                     f"{len(inner['ports'])} ports of {instance['cell']}")
+            raise LayoutError(f"{name}: {instance['name']} joins "
+                              f"{len(instance.get('nets', []))} nets to the "
+                              f"{len(inner['ports'])} ports of {instance['cell']}")
     reached = {net for instance in instances for net in instance["nets"]}
     for port in ports:
         if port not in reached:
-            raise layout.LayoutError(f"{name}: port {port} reaches no instance")
+            raise LayoutError(f"{name}: port {port} reaches no instance")
 
 
 def entry(plan, port):
@@ -69,8 +68,8 @@ def entry(plan, port):
     labelled on a ring, its leftmost track."""
     label = next((item for item in plan.labels if item[0] == port), None)
     if label is None:
-        raise layout.LayoutError(f"{plan.name}: port {port} has no label")
-    tracks = [track for track in plan.tracks if track.net.rstrip(layout.UPPER) == port]
+        raise LayoutError(f"{plan.name}: port {port} has no label")
+    tracks = [track for track in plan.tracks if track.net.rstrip(UPPER) == port]
     if label[2] == "m3":
         box = label[3]
         middle = (box[1] + box[3]) // 2
@@ -78,7 +77,7 @@ def entry(plan, port):
     else:
         found = sorted(tracks, key=lambda track: track.left)[:1]
     if not found:
-        raise layout.LayoutError(f"{plan.name}: port {port} has no metal3 track to leave by")
+        raise LayoutError(f"{plan.name}: port {port} has no metal3 track to leave by")
     return found[0]
 
 
@@ -99,7 +98,7 @@ def blocked(plan, track, side):
 
 def compose(name, cell, cells):
     check_instances(name, cell, cells)
-    plans = [(instance, layout.plan(instance["cell"], cells[instance["cell"]]))
+    plans = [(instance, planner.plan(instance["cell"], cells[instance["cell"]]))
              for instance in cell["instances"]]
 
     # stacked bottom to top, left edges aligned, each ring on the one below
@@ -110,7 +109,7 @@ def compose(name, cell, cells):
         x = -plan.box[0]
         result.instances.append((instance["cell"], x, y - plan.box[1]))
         for port, net in zip(plan.ports, instance["nets"]):
-            if net == layout.GROUND:
+            if net == GROUND:
                 continue
             track = entry(plan, port)
             entries.setdefault(net, []).append((plan, track, x, y - plan.box[1]))
@@ -142,9 +141,9 @@ def compose(name, cell, cells):
             if other is not None and net not in riser_x:
                 side, other = "right", blocked(plan, track, "right")
             if other is not None:
-                raise layout.LayoutError(f"{name}: the jumper of {net} at y "
-                                         f"{level / 1000:.2f} um would meet the {other.net} "
-                                         f"track of {plan.name}")
+                raise LayoutError(f"{name}: the jumper of {net} at y "
+                                  f"{level / 1000:.2f} um would meet the {other.net} "
+                                  f"track of {plan.name}")
             if side == "right":
                 start = x + track.right - TRACK // 2
                 result.jumpers.append(Jumper(net, level, start, right + LABEL))
@@ -166,31 +165,22 @@ def compose(name, cell, cells):
         for other in result.jumpers:
             if one.net < other.net and one.left < other.right and other.left < one.right \
                     and abs(one.y - other.y) < TRACK + SPACE:
-                raise layout.LayoutError(f"{name}: the jumpers of {one.net} and {other.net} at "
-                                         f"y {one.y / 1000:.2f} and {other.y / 1000:.2f} um "
-                                         f"are too close")
+                raise LayoutError(f"{name}: the jumpers of {one.net} and {other.net} at "
+                                  f"y {one.y / 1000:.2f} and {other.y / 1000:.2f} um "
+                                  f"are too close")
 
     # the ground port on the lowest cell's ring
-    if layout.GROUND in result.ports:
+    if GROUND in result.ports:
         first = plans[0][1]
-        box = next(item[3] for item in first.labels if item[0] == layout.GROUND)
+        box = next(item[3] for item in first.labels if item[0] == GROUND)
         result.pads.append(("m1", box))
-        result.labels.append((layout.GROUND, result.ports.index(layout.GROUND) + 1, "m1", box))
+        result.labels.append((GROUND, result.ports.index(GROUND) + 1, "m1", box))
     missing = [port for port in result.ports if port not in {label[0] for label in result.labels}]
     if missing:
-        raise layout.LayoutError(f"{name}: no way out for {', '.join(missing)}")
+        raise LayoutError(f"{name}: no way out for {', '.join(missing)}")
     result.labels.sort(key=lambda item: item[1])
     result.box = (outer, 0, max(width, right + LABEL), y)
     return result
-
-
-def render(name, cell, cells, gds, source="build/sizing/cfd.json"):
-    composition = compose(name, cell, cells)
-    subcells = [layout._relative(gds.parent / f"{inner}.gds")
-                for inner, _, _ in composition.instances]
-    return templates.environment().get_template("cells.tcl.j2").render(
-        plan=composition, um=layout._um, source=source, library=layout._relative(layout.LIBRARY),
-        gds=layout._relative(gds), subcells=subcells)
 
 
 def area(name, cell, cells):
