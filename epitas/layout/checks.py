@@ -55,75 +55,106 @@ def check_cell(name, cell):
     bulks = {}
     for device in cell["devices"]:
         label = f"{name}: device {device.get('name', '?')}"
-        resistor = device.get("model") == RESISTOR
-        capacitor = device.get("model") == CAPACITOR
-        keys = RESISTOR_KEYS if resistor else CAPACITOR_KEYS if capacitor else DEVICE_KEYS
-        for key in keys:
-            if key not in device:
-                raise LayoutError(f"{label}: missing '{key}'")
+        _check_keys(label, device)
         if device["name"] in names:
             raise LayoutError(f"{label}: listed twice")
         names.add(device["name"])
-        if resistor:
-            kind = "resistor"
-            extra = [key for key in MOS_TERMINALS if key in device]
-            if extra:
-                raise LayoutError(f"{label}: an rppd unit has p and n, not {', '.join(extra)}")
-        elif capacitor:
-            kind = "capacitor"
-            extra = [key for key in (*MOS_TERMINALS, "b") if key in device]
-            if extra:
-                raise LayoutError(f"{label}: a cap_cmim unit has p and n, not {', '.join(extra)}")
-        else:
-            mos = BY_MODEL.get(device["model"])
-            if mos is None:
-                raise LayoutError(f"{label}: unknown model {device['model']!r}, "
-                                  f"expected one of {', '.join([*BY_MODEL, RESISTOR, CAPACITOR])}")
-            kind = mos.kind
-        if device["row"] not in rows:
-            raise LayoutError(f"{label}: row {device['row']!r} is not in rows")
-        if polarity.setdefault(device["row"], kind) != kind:
-            raise LayoutError(f"{label}: row {device['row']!r} mixes "
-                              f"{KIND_NAMES[polarity[device['row']]]} and {KIND_NAMES[kind]}")
-        if kind not in ("pmos", "capacitor") and device["b"] != GROUND:
-            raise LayoutError(f"{label}: bulk {device['b']} must be {GROUND}, "
-                              f"the cell has one substrate")
-        if kind == "pmos":
-            if device["b"] == GROUND:
-                raise LayoutError(f"{label}: bulk {GROUND} would put its n-well on the substrate")
-            if bulks.setdefault(device["row"], device["b"]) != device["b"]:
-                raise LayoutError(f"{label}: row {device['row']!r} mixes bulk nets "
-                                  f"{bulks[device['row']]} and {device['b']}, "
-                                  f"but a row of PMOS sits in one n-well")
-        if resistor:
-            resistor_size(device, label)
-            if device.get("side") == "dummy" and (device["p"], device["n"]) != (GROUND, GROUND):
-                raise LayoutError(f"{label}: a dummy unit must have p and n on {GROUND}")
-        elif capacitor:
-            plate_size(device, label)
-        else:
-            finger_width(device, label)
-            length(device, label)
-        if device.get("match") is not None and device.get("side") not in SIDES:
-            raise LayoutError(f"{label}: side {device.get('side')!r} of a matched group must be "
-                              f"one of {', '.join(SIDES)}")
+        kind = _kind(label, device)
+        _check_row(label, device, kind, rows, polarity, bulks)
+        _check_drawn(label, device, kind)
+    _check_row_kinds(name, rows, polarity)
+    _check_gates_up(name, cell, polarity)
+    _check_nets(name, cell, bulks)
+
+
+def _check_keys(label, device):
+    keys = DEVICE_KEYS
+    if device.get("model") == RESISTOR:
+        keys = RESISTOR_KEYS
+    elif device.get("model") == CAPACITOR:
+        keys = CAPACITOR_KEYS
+    for key in keys:
+        if key not in device:
+            raise LayoutError(f"{label}: missing '{key}'")
+
+
+def _kind(label, device):
+    """nmos, pmos, resistor or capacitor, with only the terminals of that kind."""
+    if device["model"] == RESISTOR:
+        extra = [key for key in MOS_TERMINALS if key in device]
+        if extra:
+            raise LayoutError(f"{label}: an rppd unit has p and n, not {', '.join(extra)}")
+        return "resistor"
+    if device["model"] == CAPACITOR:
+        extra = [key for key in (*MOS_TERMINALS, "b") if key in device]
+        if extra:
+            raise LayoutError(f"{label}: a cap_cmim unit has p and n, not {', '.join(extra)}")
+        return "capacitor"
+    mos = BY_MODEL.get(device["model"])
+    if mos is None:
+        raise LayoutError(f"{label}: unknown model {device['model']!r}, "
+                          f"expected one of {', '.join([*BY_MODEL, RESISTOR, CAPACITOR])}")
+    return mos.kind
+
+
+def _check_row(label, device, kind, rows, polarity, bulks):
+    """One kind of device in a row, on the substrate or, for PMOS, in one n-well."""
+    if device["row"] not in rows:
+        raise LayoutError(f"{label}: row {device['row']!r} is not in rows")
+    if polarity.setdefault(device["row"], kind) != kind:
+        raise LayoutError(f"{label}: row {device['row']!r} mixes "
+                          f"{KIND_NAMES[polarity[device['row']]]} and {KIND_NAMES[kind]}")
+    if kind not in ("pmos", "capacitor") and device["b"] != GROUND:
+        raise LayoutError(f"{label}: bulk {device['b']} must be {GROUND}, "
+                          f"the cell has one substrate")
+    if kind == "pmos":
+        if device["b"] == GROUND:
+            raise LayoutError(f"{label}: bulk {GROUND} would put its n-well on the substrate")
+        if bulks.setdefault(device["row"], device["b"]) != device["b"]:
+            raise LayoutError(f"{label}: row {device['row']!r} mixes bulk nets "
+                              f"{bulks[device['row']]} and {device['b']}, "
+                              f"but a row of PMOS sits in one n-well")
+
+
+def _check_drawn(label, device, kind):
+    """Sizes that the kit's generators draw, and the side of a unit in a matched group."""
+    if kind == "resistor":
+        resistor_size(device, label)
+        if device.get("side") == "dummy" and (device["p"], device["n"]) != (GROUND, GROUND):
+            raise LayoutError(f"{label}: a dummy unit must have p and n on {GROUND}")
+    elif kind == "capacitor":
+        plate_size(device, label)
+    else:
+        finger_width(device, label)
+        length(device, label)
+    if device.get("match") is not None and device.get("side") not in SIDES:
+        raise LayoutError(f"{label}: side {device.get('side')!r} of a matched group must be "
+                          f"one of {', '.join(SIDES)}")
+
+
+def _check_row_kinds(name, rows, polarity):
+    """Every row holds a device, and the PMOS rows lie on top, over NMOS."""
     for row in rows:
         if row not in polarity:
             raise LayoutError(f"{name}: row {row!r} has no device")
     kinds = [polarity[row] for row in rows]
-    if "pmos" in kinds:
-        first = kinds.index("pmos")
-        if "nmos" in kinds[first:]:
-            raise LayoutError(f"{name}: PMOS rows must be above every NMOS row")
-        if "resistor" in kinds[first:]:
-            raise LayoutError(f"{name}: rows of rppd units must lie below the PMOS rows, "
-                              f"outside the n-well")
-        if "capacitor" in kinds[first:]:
-            raise LayoutError(f"{name}: rows of cap_cmim units must lie below the PMOS rows, "
-                              f"outside the n-well")
-        if first > 0 and kinds[first - 1] in ("resistor", "capacitor"):
-            raise LayoutError(f"{name}: row {rows[first - 1]!r} under the PMOS must hold NMOS, "
-                              f"whose gates meet the PMOS in one channel")
+    if "pmos" not in kinds:
+        return
+    first = kinds.index("pmos")
+    if "nmos" in kinds[first:]:
+        raise LayoutError(f"{name}: PMOS rows must be above every NMOS row")
+    if "resistor" in kinds[first:]:
+        raise LayoutError(f"{name}: rows of rppd units must lie below the PMOS rows, "
+                          f"outside the n-well")
+    if "capacitor" in kinds[first:]:
+        raise LayoutError(f"{name}: rows of cap_cmim units must lie below the PMOS rows, "
+                          f"outside the n-well")
+    if first > 0 and kinds[first - 1] in ("resistor", "capacitor"):
+        raise LayoutError(f"{name}: row {rows[first - 1]!r} under the PMOS must hold NMOS, "
+                          f"whose gates meet the PMOS in one channel")
+
+
+def _check_gates_up(name, cell, polarity):
     gates_up = cell.get("gates_up", [])
     if not isinstance(gates_up, list):
         raise LayoutError(f"{name}: gates_up must be a list of row names")
@@ -133,6 +164,10 @@ def check_cell(name, cell):
         if polarity[row] != "nmos":
             raise LayoutError(f"{name}: gates_up names {row!r}, a row of "
                               f"{KIND_NAMES[polarity[row]]}, but only NMOS rows turn their gates up")
+
+
+def _check_nets(name, cell, bulks):
+    """Differential pairs of two nets, and no bulk or port left without a device."""
     for pair in cell.get("differential", []):
         if not isinstance(pair, (list, tuple)) or len(pair) != 2:
             raise LayoutError(f"{name}: differential pair {pair!r} must name two nets")
