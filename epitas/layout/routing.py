@@ -323,6 +323,28 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None, botto
     other net runs next to either half where their spans overlap, except a quiet net beside
     both halves of a pair on one level.
     """
+    partner = {}
+    for first, second in pairs:
+        if first in spans and second in spans:
+            partner[first], partner[second] = second, first
+    channel = _Levels(spans, _lies_above(spans, terminals, top_net, bottom_net), partner,
+                      switching)
+    waiting = set(spans)
+    while waiting:
+        net = channel.next_net(waiting)
+        mate = partner.get(net) if partner.get(net) in waiting else None
+        if mate is None:
+            channel.place(net)
+        else:
+            channel.place_pair(net, mate)
+        waiting -= {net, mate}
+    channel.close_gaps()
+    return channel.levels
+
+
+def _lies_above(spans, terminals, top_net=None, bottom_net=None):
+    """The nets that each net must lie above. The net of an n+ ring that starts in the channel
+    goes above every other, and the net of one that ends there below them."""
     nets = list(spans)
     below = {net: [] for net in nets}
     for net, x, from_below in terminals:
@@ -335,120 +357,139 @@ def _assign(name, index, spans, terminals, pairs, switching, top_net=None, botto
         for other in nets:
             if other != net and any(abs(x - low) < STUB_CLEAR for low in below[other]):
                 after[net].add(other)
-    partner = {}
-    for first, second in pairs:
-        if first in spans and second in spans:
-            partner[first], partner[second] = second, first
     if top_net in after:
         after[top_net] |= set(nets) - {top_net}
     if bottom_net in after:
         for net in set(nets) - {bottom_net}:
             after[net].add(bottom_net)
+    return after
 
-    def kind(net):
-        return 0 if net in partner else 2 if net in switching else 1
 
-    def overlaps(one, other):
-        return one[0] < other[1] + END_GAP and other[0] < one[1] + END_GAP
+class _Levels:
+    """Levels of the nets of one channel as they are given out. after[net] holds the nets
+    that net must lie above."""
 
-    def covers(one, other):
-        return spans[one][0] <= spans[other][0] and spans[other][1] <= spans[one][1]
+    def __init__(self, spans, after, partner, switching):
+        self.spans = spans
+        self.after = after
+        self.partner = partner
+        self.switching = switching
+        self.levels = {}
+        self.occupied = {}
 
-    def apart(one, other):
-        """Only its own partner may run beside a half of a differential pair, or a quiet net
-        that runs beside both halves alike, because they share a level and it covers both."""
-        if kind(one) != 0 and kind(other) != 0 or partner.get(one) == other:
-            return False
-        for half, plain in ((one, other), (other, one)):
-            if kind(half) == 0 and kind(plain) == 1:
-                mate = partner[half]
-                level = levels.get(half, levels.get(mate))
-                if levels.get(mate, level) == level and covers(plain, half) and covers(plain, mate):
-                    return False
-        return True
+    def kind(self, net):
+        return 0 if net in self.partner else 2 if net in self.switching else 1
 
-    def beside(net, level):
-        for neighbour in (level - 1, level + 1):
-            for other in occupied.get(neighbour, []):
-                if apart(net, other) and spans[net][0] < spans[other][1] \
-                        and spans[other][0] < spans[net][1]:
-                    return True
-        return False
-
-    levels = {}
-    occupied = {}
-
-    def free(net, level):
-        if any(level <= levels[other] for other in after[net] if other in levels):
-            return False
-        if any(levels[net_] <= level for net_ in levels if net in after[net_]):
-            return False
-        if any(overlaps(spans[net], spans[other]) for other in occupied.get(level, [])):
-            return False
-        return not beside(net, level)
-
-    def put(net, level):
-        levels[net] = level
-        occupied.setdefault(level, []).append(net)
-
-    waiting = set(nets)
-    while waiting:
+    def next_net(self, waiting):
+        """The waiting net to place next: lowest kind, then leftmost. A half of a pair is
+        ready once nothing but its partner must lie below either half."""
+        after, partner = self.after, self.partner
         ready = [net for net in waiting if not (after[net] & waiting)
                  or (partner.get(net) in waiting and not (after[net] & waiting) - {partner[net]})]
         ready = [net for net in ready if partner.get(net) not in waiting
                  or not (after[partner[net]] & waiting) - {net}]
         if not ready:
             raise _Crossing(_cycle(after, waiting))
-        net = min(ready, key=lambda item: (kind(item), spans[item][0], item))
-        mate = partner.get(net) if partner.get(net) in waiting else None
-        if mate is None:
-            level = max((levels[other] + 1 for other in after[net]), default=0)
-            while not free(net, level):
-                level += 1
-            put(net, level)
-            waiting.discard(net)
-            continue
+        return min(ready, key=lambda item: (self.kind(item), self.spans[item][0], item))
 
-        # both halves of a pair at once: one level, else neighbouring levels
-        if net in after[mate] and mate in after[net]:
-            raise _Crossing([net, mate])
-        level = max((levels[other] + 1 for other in (after[net] | after[mate]) - {net, mate}
-                     if other in levels), default=0)
-        while True:
-            placed = False
-            for first, second, step in ((net, mate, 0), (net, mate, 1), (mate, net, 1)):
-                if not free(first, level):
-                    continue
-                put(first, level)
-                if free(second, level + step):
-                    put(second, level + step)
-                    if not beside(first, level):
-                        placed = True
-                        break
-                    levels.pop(second)
-                    occupied[level + step].remove(second)
-                levels.pop(first)
-                occupied[level].remove(first)
-            if placed:
-                break
+    def place(self, net):
+        level = max((self.levels[other] + 1 for other in self.after[net]), default=0)
+        while not self.free(net, level):
             level += 1
-        waiting -= {net, mate}
+        self.put(net, level)
 
-    # empty levels go unless they part a differential pair from other nets
-    for level in sorted(set(range(max(levels.values(), default=0))) - set(levels.values()),
-                        reverse=True):
-        lower = occupied.get(level - 1, [])
-        upper = occupied.get(level + 1, [])
-        if any(apart(one, other) and spans[one][0] < spans[other][1]
-               and spans[other][0] < spans[one][1] for one in lower for other in upper):
-            continue
-        for net in levels:
-            if levels[net] > level:
-                levels[net] -= 1
-        occupied = {}
-        for net, value in levels.items():
-            occupied.setdefault(value, []).append(net)
-    return levels
+    def place_pair(self, net, mate):
+        """Both halves of a pair at once: on one level, else on neighbouring levels."""
+        if net in self.after[mate] and mate in self.after[net]:
+            raise _Crossing([net, mate])
+        level = max((self.levels[other] + 1
+                     for other in (self.after[net] | self.after[mate]) - {net, mate}
+                     if other in self.levels), default=0)
+        while not self._pair_fits(net, mate, level):
+            level += 1
+
+    def _pair_fits(self, net, mate, level):
+        for first, second, step in ((net, mate, 0), (net, mate, 1), (mate, net, 1)):
+            if not self.free(first, level):
+                continue
+            self.put(first, level)
+            if self.free(second, level + step):
+                self.put(second, level + step)
+                if not self.beside(first, level):
+                    return True
+                self.take(second, level + step)
+            self.take(first, level)
+        return False
+
+    def close_gaps(self):
+        """Empty levels go unless they part a differential pair from other nets."""
+        levels = self.levels
+        for level in sorted(set(range(max(levels.values(), default=0))) - set(levels.values()),
+                            reverse=True):
+            lower = self.occupied.get(level - 1, [])
+            upper = self.occupied.get(level + 1, [])
+            if any(self.apart(one, other) and self.side_by_side(one, other)
+                   for one in lower for other in upper):
+                continue
+            for net in levels:
+                if levels[net] > level:
+                    levels[net] -= 1
+            self.occupied = {}
+            for net, value in levels.items():
+                self.occupied.setdefault(value, []).append(net)
+
+    def put(self, net, level):
+        self.levels[net] = level
+        self.occupied.setdefault(level, []).append(net)
+
+    def take(self, net, level):
+        self.levels.pop(net)
+        self.occupied[level].remove(net)
+
+    def free(self, net, level):
+        levels = self.levels
+        if any(level <= levels[other] for other in self.after[net] if other in levels):
+            return False
+        if any(levels[other] <= level for other in levels if net in self.after[other]):
+            return False
+        if any(_overlaps(self.spans[net], self.spans[other])
+               for other in self.occupied.get(level, [])):
+            return False
+        return not self.beside(net, level)
+
+    def beside(self, net, level):
+        for neighbour in (level - 1, level + 1):
+            for other in self.occupied.get(neighbour, []):
+                if self.apart(net, other) and self.side_by_side(net, other):
+                    return True
+        return False
+
+    def side_by_side(self, one, other):
+        spans = self.spans
+        return spans[one][0] < spans[other][1] and spans[other][0] < spans[one][1]
+
+    def covers(self, one, other):
+        spans = self.spans
+        return spans[one][0] <= spans[other][0] and spans[other][1] <= spans[one][1]
+
+    def apart(self, one, other):
+        """Only its own partner may run beside a half of a differential pair, or a quiet net
+        that runs beside both halves alike, because they share a level and it covers both."""
+        if self.kind(one) != 0 and self.kind(other) != 0 or self.partner.get(one) == other:
+            return False
+        for half, plain in ((one, other), (other, one)):
+            if self.kind(half) == 0 and self.kind(plain) == 1:
+                mate = self.partner[half]
+                level = self.levels.get(half, self.levels.get(mate))
+                if self.levels.get(mate, level) == level and self.covers(plain, half) \
+                        and self.covers(plain, mate):
+                    return False
+        return True
+
+
+def _overlaps(one, other):
+    """Two spans on one level closer than END_GAP end to end."""
+    return one[0] < other[1] + END_GAP and other[0] < one[1] + END_GAP
 
 
 # Stubs, vias and metal4
