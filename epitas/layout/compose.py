@@ -100,20 +100,8 @@ def compose(name, cell, cells):
     check_instances(name, cell, cells)
     plans = [(instance, planner.plan(instance["cell"], cells[instance["cell"]]))
              for instance in cell["instances"]]
-
-    # stacked bottom to top, left edges aligned, each ring on the one below
     result = Composition(name=name, ports=list(cell["ports"]))
-    y = 0
-    entries = {}
-    for instance, plan in plans:
-        x = -plan.box[0]
-        result.instances.append((instance["cell"], x, y - plan.box[1]))
-        for port, net in zip(plan.ports, instance["nets"]):
-            if net == GROUND:
-                continue
-            track = entry(plan, port)
-            entries.setdefault(net, []).append((plan, track, x, y - plan.box[1]))
-        y += plan.height
+    entries, height = _stack(result, plans)
     width = max(plan.width for _, plan in plans)
 
     # Shared nets rise in the channel on the left, nearest first in the order they are listed.
@@ -132,42 +120,8 @@ def compose(name, cell, cells):
                 reach_of[net] = min(riser_x[other] for other in pair)
     right = width + FIRST_RISER
     for net, places in entries.items():
-        port = net in result.ports
-        levels = []
-        for plan, track, x, base in places:
-            level = base + track.y
-            side = "left"
-            other = blocked(plan, track, "left")
-            if other is not None and net not in riser_x:
-                side, other = "right", blocked(plan, track, "right")
-            if other is not None:
-                raise LayoutError(f"{name}: the jumper of {net} at y "
-                                  f"{level / 1000:.2f} um would meet the {other.net} "
-                                  f"track of {plan.name}")
-            if side == "right":
-                start = x + track.right - TRACK // 2
-                result.jumpers.append(Jumper(net, level, start, right + LABEL))
-                box = (right, level - TRACK // 2, right + LABEL, level + TRACK // 2)
-            else:
-                reach = reach_of.get(net, outer)
-                left = outer if port and not levels else reach
-                result.jumpers.append(Jumper(net, level, left, x + track.left + TRACK // 2))
-                box = (outer, level - TRACK // 2, outer + LABEL, level + TRACK // 2)
-                if net in riser_x:
-                    result.vias.append((riser_x[net], level))
-            if port and not levels:
-                result.labels.append((net, result.ports.index(net) + 1, "m3", box))
-            levels.append(level)
-        if net in riser_x:
-            result.risers.append((net, riser_x[net], min(levels), max(levels)))
-
-    for one in result.jumpers:
-        for other in result.jumpers:
-            if one.net < other.net and one.left < other.right and other.left < one.right \
-                    and abs(one.y - other.y) < TRACK + SPACE:
-                raise LayoutError(f"{name}: the jumpers of {one.net} and {other.net} at "
-                                  f"y {one.y / 1000:.2f} and {other.y / 1000:.2f} um "
-                                  f"are too close")
+        _join(name, result, net, places, riser_x.get(net), reach_of.get(net, outer), outer, right)
+    _check_spacing(name, result.jumpers)
 
     # the ground port on the lowest cell's ring
     if GROUND in result.ports:
@@ -179,8 +133,67 @@ def compose(name, cell, cells):
     if missing:
         raise LayoutError(f"{name}: no way out for {', '.join(missing)}")
     result.labels.sort(key=lambda item: item[1])
-    result.box = (outer, 0, max(width, right + LABEL), y)
+    result.box = (outer, 0, max(width, right + LABEL), height)
     return result
+
+
+def _stack(result, plans):
+    """Cells stacked bottom to top, left edges aligned, each ring on the one below. Returns
+    where each net leaves each cell, and the height of the stack."""
+    y = 0
+    entries = {}
+    for instance, plan in plans:
+        x = -plan.box[0]
+        result.instances.append((instance["cell"], x, y - plan.box[1]))
+        for port, net in zip(plan.ports, instance["nets"]):
+            if net == GROUND:
+                continue
+            track = entry(plan, port)
+            entries.setdefault(net, []).append((plan, track, x, y - plan.box[1]))
+        y += plan.height
+    return entries, y
+
+
+def _join(name, result, net, places, riser, reach, outer, right):
+    """Jumpers of one net, one from its track in each cell, out to reach on the left or past
+    the cells on the right. A port is labelled on its first jumper."""
+    port = net in result.ports
+    levels = []
+    for plan, track, x, base in places:
+        level = base + track.y
+        side = "left"
+        other = blocked(plan, track, "left")
+        if other is not None and riser is None:
+            side, other = "right", blocked(plan, track, "right")
+        if other is not None:
+            raise LayoutError(f"{name}: the jumper of {net} at y "
+                              f"{level / 1000:.2f} um would meet the {other.net} "
+                              f"track of {plan.name}")
+        if side == "right":
+            start = x + track.right - TRACK // 2
+            result.jumpers.append(Jumper(net, level, start, right + LABEL))
+            box = (right, level - TRACK // 2, right + LABEL, level + TRACK // 2)
+        else:
+            left = outer if port and not levels else reach
+            result.jumpers.append(Jumper(net, level, left, x + track.left + TRACK // 2))
+            box = (outer, level - TRACK // 2, outer + LABEL, level + TRACK // 2)
+            if riser is not None:
+                result.vias.append((riser, level))
+        if port and not levels:
+            result.labels.append((net, result.ports.index(net) + 1, "m3", box))
+        levels.append(level)
+    if riser is not None:
+        result.risers.append((net, riser, min(levels), max(levels)))
+
+
+def _check_spacing(name, jumpers):
+    for one in jumpers:
+        for other in jumpers:
+            if one.net < other.net and one.left < other.right and other.left < one.right \
+                    and abs(one.y - other.y) < TRACK + SPACE:
+                raise LayoutError(f"{name}: the jumpers of {one.net} and {other.net} at "
+                                  f"y {one.y / 1000:.2f} and {other.y / 1000:.2f} um "
+                                  f"are too close")
 
 
 def area(name, cell, cells):
