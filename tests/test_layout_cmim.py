@@ -277,14 +277,15 @@ def test_caps_in_or_next_to_the_well_fail(rows, message):
 
 # Cells without caps
 
-# Digests of each script as drawn before cap_cmim rows were added. A change here is a change of
-# that cell's layout, which must be deliberate.
+# Digests of each script as drawn before cap_cmim rows were added, taken again when the library
+# moved inside the script's catch (the GDS stayed the same). A change here is a change of that
+# cell's layout, which must be deliberate.
 UNCHANGED = {
     "cfd_comparator":
-        (comparator, "d940268c24123097c98739ae27275f314bf2d250bf7b1a0d194fb55fef06326b"),
-    "rppd_stage": (stage, "cb40fdabcb21d9a33516e7c757761376db4639c113782ab853b47607df5a1d59"),
+        (comparator, "a5d57a955ff94521f48f5c10f377669599732e4d40a6dfdfe075effaf77abb07"),
+    "rppd_stage": (stage, "94b1aa57ffdc4005ee563fb93e841a16e4e7436814be390745ba884281d98522"),
     "pmos_follower":
-        (follower, "bd71efc85ab1843a87175b1ee02a8297f6dc679dbd7d9ebea1c0f93777a5af3f"),
+        (follower, "3fb28f62402bd85189499a3607700714f86762b344f7be8f6d2d948aff13badc"),
 }
 
 

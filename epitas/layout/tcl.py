@@ -3,7 +3,8 @@
 import os
 from pathlib import Path
 
-from .. import templates
+from .. import sizing_file, templates
+from ..spec import load
 from . import compose, planner
 from .checks import load_cells
 
@@ -40,7 +41,9 @@ def render_cells(name, cell, cells, gds, source="build/sizing/cfd.json"):
 
 def main(args):
     build = Path(args.build)
-    source = build / "sizing" / "cfd.json"
+    load(args.spec)
+    sizing_file.check(build, args.spec)
+    source = sizing_file.path(build)
     cells = load_cells(source)
     out = Path(args.out) if args.out else build / "layout"
     out.mkdir(parents=True, exist_ok=True)
