@@ -10,25 +10,24 @@ SPEC = "spec/cfd.yaml"
 BUILD = "build"
 
 
-def common(parser, default):
-    """--spec and --build, taken before or after the command. After it, the option's default is
-    left out so that a value given before the command stands."""
-    value = (lambda name: name) if default else (lambda name: argparse.SUPPRESS)
-    parser.add_argument("--spec", default=value(SPEC),
+def common(parser, top):
+    """--spec and --build, before or after the command. After it they have no default of their
+    own, so that a value given before the command stands."""
+    parser.add_argument("--spec", default=SPEC if top else argparse.SUPPRESS,
                         help=f"design specification (default: {SPEC})")
-    parser.add_argument("--build", default=value(BUILD),
+    parser.add_argument("--build", default=BUILD if top else argparse.SUPPRESS,
                         help=f"build folder (default: {BUILD})")
 
 
 def build_parser():
     parser = argparse.ArgumentParser(prog="epitas", description=DESCRIPTION)
     parser.add_argument("--version", action="version", version=__version__)
-    common(parser, default=True)
+    common(parser, top=True)
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
 
     def command(name, text):
         sub = commands.add_parser(name, help=text, description=text)
-        common(sub, default=False)
+        common(sub, top=False)
         return sub
 
     gmid = command("gmid", "gm/ID tables of the hv devices at every corner")
