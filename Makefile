@@ -4,7 +4,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 EPITAS := $(PY) -m epitas.cli
 SPEC ?= spec/cfd.yaml
-JOBS ?= $(shell nproc)
+# parallel ngspice runs of gmid and characterise; empty leaves each its own default
+JOBS ?=
 CELLS := cfd_comparator cfd_follower cfd_diffamp cfd_attenuator cfd_filter cfd_zcd
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the Python that has the klayout module
@@ -27,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 
 gmid: build/gmid/.built
 build/gmid/.built: $(VENV)/.installed epitas/gmid.py signoff/cfd.limits.toml
-	$(EPITAS) --spec $(SPEC) gmid --jobs $(JOBS)
+	$(EPITAS) --spec $(SPEC) gmid $(if $(JOBS),--jobs $(JOBS))
 	touch $@
 
 # The stamp names the spec file and its content. It is rewritten only when either differs from
@@ -76,7 +77,7 @@ signoff: gds
 	signoff run signoff/cfd.toml
 
 characterise: gds
-	$(EPITAS) --spec $(SPEC) characterise --jobs $(JOBS)
+	$(EPITAS) --spec $(SPEC) characterise $(if $(JOBS),--jobs $(JOBS))
 
 # no prerequisites: the crossing_formula_swap fault runs it in a copy whose tables are built
 crossing:

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -39,7 +40,7 @@ def project(tmp_path):
 def make(project, *targets):
     result = subprocess.run(["make", "--no-print-directory", *targets], cwd=project,
                             capture_output=True, text=True, timeout=600)
-    assert " gmid --jobs" not in result.stdout, "make built the gm/ID tables again"
+    assert not re.search(r"epitas\.cli --spec \S+ gmid", result.stdout), "make built the tables again"
     return result
 
 

@@ -72,7 +72,8 @@ sign-off belong to `spec/cfd.yaml`, so `make cells` and `make check` are run wit
 ### Cores
 
 `make JOBS=2` sets the number of ngspice runs that `epitas gmid` and `epitas characterise` start at
-once. It defaults to the number of cores (`nproc`). Every ngspice run is single-threaded.
+once (their `--jobs`). Left empty, gmid starts one a core and characterise one a corner. Every
+ngspice run is single-threaded.
 
 ## Tools
 
