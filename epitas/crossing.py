@@ -157,7 +157,7 @@ def predictions(networks, corner, table, sheet, area):
 def measure(spec, build, folder):
     """Every case at every corner: measured crossings, predictions and misses."""
     build = Path(build)
-    tables = {corner["name"]: {kind: Table.load(build, kind, corner["name"])
+    tables = {corner["name"]: {kind: Table.load(build, kind, corner)
                                for kind in ("nmos", "pmos")} for corner in spec.corners}
     library = spice.model_dir()
     try:

@@ -333,9 +333,23 @@ class Table:
 
     @classmethod
     def load(cls, build_dir, device, corner):
+        """The table of a corner, by name, or for a corner of the limits, which the table must
+        have been built for: a limits file can give a known name another process or temperature."""
         if device not in DEVICES:
             raise TableError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-        return cls.read(table_path(build_dir, device, corner))
+        name = corner if isinstance(corner, str) else corner["name"]
+        table = cls.read(table_path(build_dir, device, name))
+        if not isinstance(corner, str):
+            built = (table.info.get("process"), table.info.get("temp"))
+            wanted = (corner["process"], number(corner["temp"]))
+            if None in built:
+                raise TableError(f"{table_path(build_dir, device, name)}: the table does not "
+                                 f"record its process and temperature: run 'epitas gmid' again")
+            if built != wanted:
+                raise TableError(f"{table_path(build_dir, device, name)}: built for process "
+                                 f"{built[0]} at {built[1]} C, but corner {name} is {wanted[0]} "
+                                 f"at {wanted[1]} C: run 'epitas gmid' again")
+        return table
 
     @classmethod
     def read(cls, path):

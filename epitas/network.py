@@ -45,7 +45,7 @@ def prediction(spec, corner_name, build):
     cells = sizing_file.load(build, spec.path)
     sheet = rppd_sheet(corner["res"], spice.model_dir() / "cornerRES.lib")
     area = lowpass.areas(spec)[corner["cap"]]
-    table = Table.load(build, "pmos", corner["name"])
+    table = Table.load(build, "pmos", corner)
     fraction = cells["cfd_attenuator"]["design"]["fraction"]
     return predictions({fraction: cells}, corner, table, sheet, area)[fraction]["predicted_ns"]
 

@@ -340,7 +340,7 @@ def run(name, cell, spec, build):
     """Simulate one sized cell at its operating-point corner, hold every designed current to the
     simulated one and store the predictions in the cell."""
     corner = corner_of(spec, name, cell)
-    tables = {kind: Table.load(build, kind, corner["name"]) for kind in MOS}
+    tables = {kind: Table.load(build, kind, corner) for kind in MOS}
     voltages, devices = simulate(name, cell, corner, Path(build) / "sizing" / f"op_{name}")
     check_currents(name, cell, devices)
     return predict(name, cell, tables, voltages)

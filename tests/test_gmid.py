@@ -340,6 +340,32 @@ def test_unknown_quantity_fails(tables):
         tables["nmos"].lookup("gain", 1.2, 1.0, 1.2, width=4.0)
 
 
+def corner_table(tables, folder, info):
+    table = tables["nmos"]
+    gmid.save_table(folder / "gmid" / "nmos_tt.npz", table.axes, table.values, info)
+
+
+@pytest.mark.parametrize("process, temp, good", [
+    ("tt", 27, True), ("ss", 27, False), ("tt", 28, False), ("tt", 26, False),
+])
+def test_table_must_be_built_for_the_corner(tables, tmp_path, process, temp, good):
+    corner_table(tables, tmp_path, {"model": "sg13_hv_nmos", "corner": "tt", "process": "tt",
+                                    "temp": "27"})
+    corner = {"name": "tt", "process": process, "temp": float(temp)}
+    if good:
+        assert gmid.Table.load(tmp_path, "nmos", corner).info["process"] == "tt"
+    else:
+        with pytest.raises(gmid.TableError, match="nmos_tt.npz: built for process tt at 27 C"):
+            gmid.Table.load(tmp_path, "nmos", corner)
+
+
+def test_table_without_its_corner_fails_for_a_corner(tables, tmp_path):
+    corner_table(tables, tmp_path, {})
+    assert gmid.Table.load(tmp_path, "nmos", "tt")
+    with pytest.raises(gmid.TableError, match="does not record its process and temperature"):
+        gmid.Table.load(tmp_path, "nmos", {"name": "tt", "process": "tt", "temp": 27.0})
+
+
 def test_unknown_device_fails(build_dir):
     with pytest.raises(gmid.TableError, match="unknown device 'npn'"):
         gmid.Table.load(build_dir, "npn", "tt")

@@ -11,6 +11,7 @@ import pytest
 
 from epitas.layout import checks, drawing, planner, routing, tcl, wells
 from epitas.layout.checks import LayoutError
+from epitas.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
@@ -119,7 +120,7 @@ def test_cells_wrapper_and_bare_mapping_read_alike(tmp_path):
 # Errors
 
 def test_missing_sizing_fails(tmp_path):
-    with pytest.raises(LayoutError, match="no sizing"):
+    with pytest.raises(SpecError, match="no sizing"):
         tcl.main(Namespace(spec="spec/cfd.yaml", build=str(tmp_path), out=None))
 
 

@@ -20,7 +20,7 @@ CELLS = {"cfd_comparator": comparator, "cfd_follower": follower, "cfd_diffamp": 
 
 def size_all(spec, build_dir):
     """Each cell sized at the first corner and its rest point checked at the others."""
-    every = [(corner, {device: Table.load(build_dir, device, corner["name"])
+    every = [(corner, {device: Table.load(build_dir, device, corner)
                        for device in ("nmos", "pmos")}) for corner in spec.corners]
     library = spice.model_dir() / "cornerRES.lib"
     try:
