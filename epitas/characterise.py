@@ -570,8 +570,8 @@ def main(args):
         wiring = sum(net_capacitance(text, net) for net in LATCH_NETS)
 
     out = build / "characterise" / view
-    jobs = getattr(args, "jobs", None) or len(spec.corners)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    workers = getattr(args, "jobs", None) or len(spec.corners)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {corner["name"]: pool.submit(characterise_corner, corner, netlist, SCHEMATIC, settings,
                                             kinds, wiring, out / corner["name"], cell)
                 for corner in spec.corners}
