@@ -215,27 +215,16 @@ def length(device, label=""):
 
 def resistor_size(device, label=""):
     """Body width and length of an rppd unit in nm, on the 10 nm grid."""
-    size = []
-    for key in "wl":
-        try:
-            value = float(device[key])
-        except (TypeError, ValueError):
-            raise LayoutError(f"{label}: {key} must be a number") from None
-        if not math.isfinite(value):
-            raise LayoutError(f"{label}: {key} must be a number")
-        if value < MIN_BODY / 1000 - 1e-9:
-            raise LayoutError(f"{label}: rppd {key} = {value:g} um is under "
-                              f"{MIN_BODY / 1000:g} um")
-        drawn = int(round(value * 100)) * 10
-        if abs(drawn - value * 1000) > 1e-6:
-            raise LayoutError(f"{label}: rppd {key} = {value:g} um is off the 10 nm grid")
-        size.append(drawn)
-    return tuple(size)
+    return _unit_size(device, label, "rppd", MIN_BODY)
 
 
 def plate_size(device, label=""):
     """MIM width and length of a cap_cmim unit in nm, on the 10 nm grid and within what the
     kit's generator draws."""
+    return _unit_size(device, label, "cap_cmim", MIN_PLATE, MAX_PLATE)
+
+
+def _unit_size(device, label, kind, least, most=None):
     size = []
     for key in "wl":
         try:
@@ -244,14 +233,13 @@ def plate_size(device, label=""):
             raise LayoutError(f"{label}: {key} must be a number") from None
         if not math.isfinite(value):
             raise LayoutError(f"{label}: {key} must be a number")
-        if value < MIN_PLATE / 1000 - 1e-9:
-            raise LayoutError(f"{label}: cap_cmim {key} = {value:g} um is under "
-                              f"{MIN_PLATE / 1000:g} um")
-        if value > MAX_PLATE / 1000 + 1e-9:
-            raise LayoutError(f"{label}: cap_cmim {key} = {value:g} um is over "
-                              f"{MAX_PLATE / 1000:g} um, the most the kit's generator draws")
+        if value < least / 1000 - 1e-9:
+            raise LayoutError(f"{label}: {kind} {key} = {value:g} um is under {least / 1000:g} um")
+        if most is not None and value > most / 1000 + 1e-9:
+            raise LayoutError(f"{label}: {kind} {key} = {value:g} um is over "
+                              f"{most / 1000:g} um, the most the kit's generator draws")
         drawn = int(round(value * 100)) * 10
         if abs(drawn - value * 1000) > 1e-6:
-            raise LayoutError(f"{label}: cap_cmim {key} = {value:g} um is off the 10 nm grid")
+            raise LayoutError(f"{label}: {kind} {key} = {value:g} um is off the 10 nm grid")
         size.append(drawn)
     return tuple(size)
