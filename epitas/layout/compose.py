@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from . import planner
 from .checks import LayoutError
-from .drawing import GROUND, PITCH, TRACK, UPPER
+from .drawing import GROUND, PITCH, TRACK, UPPER, Boxed
 
 SPACE = 300                 # metal3 or metal4 edge to edge in the channel
 FIRST_RISER = 900           # cell edge to the first riser
@@ -21,7 +21,7 @@ class Jumper:
 
 
 @dataclass
-class Composition:
+class Composition(Boxed):
     name: str
     ports: list
     instances: list = field(default_factory=list)   # (cell, x, y)
@@ -31,14 +31,6 @@ class Composition:
     pads: list = field(default_factory=list)        # (layer, box)
     labels: list = field(default_factory=list)      # (net, index, layer, box)
     box: tuple = (0, 0, 0, 0)
-
-    @property
-    def width(self):
-        return self.box[2] - self.box[0]
-
-    @property
-    def height(self):
-        return self.box[3] - self.box[1]
 
 
 def check_instances(name, cell, cells):

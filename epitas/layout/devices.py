@@ -108,14 +108,13 @@ class Device:
         return result
 
 
-class Resistor(Device):
-    """A straight rppd unit with its body vertical and centred on (x, y), p at the top head and n
-    at the bottom one, or the other way round when turned. finger holds the body's width. It has
-    no diffusion, gate or columns."""
+class Passive(Device):
+    """An rppd or cap_cmim unit: reach is how far its drawing runs past each end of the body,
+    flank past each long edge."""
 
-    resistor = True
-    gap = RESISTOR_GAP
     turned = False
+    reach = 0
+    flank = 0
 
     @property
     def pmos(self):
@@ -127,19 +126,29 @@ class Resistor(Device):
 
     @property
     def core_width(self):
-        return self.finger
+        return self.finger + 2 * self.flank
 
     @property
     def below(self):
-        return self.length // 2 + HEAD
+        return self.length // 2 + self.reach
 
     @property
     def above(self):
-        return self.length // 2 + HEAD
+        return self.length // 2 + self.reach
 
     def instance_box(self):
-        half = self.finger // 2
+        half = self.core_width // 2
         return (self.x - half, self.y - self.below, self.x + half, self.y + self.above)
+
+
+class Resistor(Passive):
+    """A straight rppd unit with its body vertical and centred on (x, y), p at the top head and n
+    at the bottom one, or the other way round when turned. finger holds the body's width. It has
+    no diffusion, gate or columns."""
+
+    resistor = True
+    gap = RESISTOR_GAP
+    reach = HEAD
 
     def head(self, up):
         """y of the metal2 pad's centre on the top head, or on the bottom one."""
@@ -150,39 +159,16 @@ class Resistor(Device):
         return [(self.nets["p" if up != self.turned else "n"], self.x)]
 
 
-class Capacitor(Device):
+class Capacitor(Passive):
     """A cap_cmim unit centred on (x, y). finger and length hold the MIM's w and l. The top
     plate (p) sends its lead up and the bottom plate (n) down, or the other way round when
     turned. toward is the side of the cell's axis, where the top plate's lead leaves."""
 
     capacitor = True
     gap = CAP_GAP
-    turned = False
+    reach = PLATE_SURROUND
+    flank = PLATE_SURROUND
     toward = 0
-
-    @property
-    def pmos(self):
-        return False
-
-    @property
-    def width(self):
-        return self.finger
-
-    @property
-    def core_width(self):
-        return self.finger + 2 * PLATE_SURROUND
-
-    @property
-    def below(self):
-        return self.length // 2 + PLATE_SURROUND
-
-    @property
-    def above(self):
-        return self.length // 2 + PLATE_SURROUND
-
-    def instance_box(self):
-        half = self.core_width // 2
-        return (self.x - half, self.y - self.below, self.x + half, self.y + self.above)
 
     def plate(self, up):
         return "top" if up != self.turned else "bottom"

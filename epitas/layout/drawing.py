@@ -69,3 +69,15 @@ TOP_METAL6 = 420            # TopMetal1 past a TopVia1 (TV1.d)
 
 def snap(value, grid=10):
     return int(round(value / grid)) * grid
+
+
+class Boxed:
+    """Width and height of a layout from its outer box (x1, y1, x2, y2) in nm."""
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]

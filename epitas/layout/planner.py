@@ -5,14 +5,14 @@ from dataclasses import dataclass, field
 from .checks import LayoutError, check_cell
 from .devices import devices_of, face_capacitors, face_rows, place_rows, row_order
 from .drawing import (CAP_CLEARANCE, CHANNEL_GAP, DEVICE_TO_RING, DRAIN_CLEARANCE, GATE_CLEARANCE,
-                      GROUND, PITCH, RING, RING_CLEARANCE, SUPPLY, TRACK)
+                      GROUND, PITCH, RING, RING_CLEARANCE, SUPPLY, TRACK, Boxed)
 from .routing import (add_metal4, add_stubs, add_vias_and_ties, channel_tracks, place_risers,
                       routing_of)
 from .wells import add_rings, find_wells, needs_strip, open_well
 
 
 @dataclass
-class Plan:
+class Plan(Boxed):
     name: str
     ports: list
     devices: list
@@ -35,14 +35,6 @@ class Plan:
     wells: list = field(default_factory=list)       # (x1, y1, x2, y2, net), as the n+ rings
     labels: list = field(default_factory=list)      # (net, index, layer, box)
     box: tuple = (0, 0, 0, 0)
-
-    @property
-    def width(self):
-        return self.box[2] - self.box[0]
-
-    @property
-    def height(self):
-        return self.box[3] - self.box[1]
 
 
 def plan(name, cell):
