@@ -167,8 +167,11 @@ Cases of the second review
      - The startup bench measures settling into a stated band around the working bias current,
        taken from a separately solved operating point that is checked to be non-zero, and prints
        the end of the run when the band is never reached (*Benches*).
-     - startup bench
-     - not built yet
+     - startup bench, dead-reference case in tests/test_bias.py
+     - met: the extracted ``cfd_bias`` settles 1.01 us after the start of the ramp at the three
+       corners (signoff run). With its start-up latch removed by a patch on a copy of the
+       netlist, the op still finds 20.0 uA at tt, but the ramp leaves the core at zero current and
+       the figure is the run's length, 20 us (doc/bias.md)
 
 Review of the first comparator and of the revised plan
 ------------------------------------------------------

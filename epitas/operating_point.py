@@ -15,6 +15,7 @@ from .spec import SpecError
 QUANTITIES = ("gm", "gds", "sid", "ids")
 INSTANCE = "xdut"
 CURRENT_TOLERANCE = 0.05    # simulated drain current against the designed one
+IDLE_CURRENT_A = 1e-9       # most that a device marked idle may carry at rest
 
 # Bias solve by Newton steps on the analog nets
 DIFFERENCE_V = 1e-5
@@ -159,6 +160,14 @@ def analog(item):
     return mos(item) and item.get("current_ua") is not None
 
 
+def idle(item):
+    """A device designed to carry no current at rest, such as a start-up latch."""
+    value = item.get("idle", False)
+    if not isinstance(value, bool):
+        raise OperatingPointError(f"{item.get('name')}: idle must be true or false, got {value!r}")
+    return mos(item) and value
+
+
 def tied(item):
     return len({item[terminal] for terminal in terminals(item)}) == 1
 
@@ -210,7 +219,8 @@ def solved_nets(name, cell, fixed):
                     unknown.append(net)
     for item in cell["devices"]:
         for terminal in "ds" if mos(item) else ():
-            if item[terminal] in unknown and not analog(item) and not tied(item):
+            if (item[terminal] in unknown and not analog(item) and not tied(item)
+                    and not idle(item)):
                 raise OperatingPointError(f"{name}: {item['name']} has its {terminal} on the "
                                           f"analog net {item[terminal]} but no designed current")
     return unknown
@@ -233,7 +243,8 @@ def solve_bias(name, cell, tables, voltages):
     members = [item for item in cell["devices"] if analog(item)
                and (item["d"] in index or item["s"] in index)]
     loads = [(item["p"], item["n"], resistance(name, item)) for item in cell["devices"]
-             if not mos(item) and not tied(item) and (item["p"] in index or item["n"] in index)]
+             if item.get("kind") == "resistor" and not tied(item)
+             and (item["p"] in index or item["n"] in index)]
 
     def residual(values):
         state = {**voltages, **dict(zip(unknown, values))}
@@ -328,7 +339,30 @@ def current_misses(name, cell, devices, tolerance=CURRENT_TOLERANCE):
     return misses
 
 
+def idle_misses(name, cell, devices, limit=IDLE_CURRENT_A):
+    """Idle devices whose simulated |ids| exceeds limit (A), as name -> current; a device
+    missing from the simulation is a miss."""
+    misses = {}
+    for item in cell["devices"]:
+        if not idle(item):
+            continue
+        try:
+            simulated = abs(float(devices[item["name"]]["ids"]))
+        except (KeyError, TypeError, ValueError):
+            misses[item["name"]] = math.inf
+            continue
+        if not simulated <= limit:
+            misses[item["name"]] = simulated
+    return misses
+
+
 def check_currents(name, cell, devices):
+    idle_found = idle_misses(name, cell, devices)
+    if idle_found:
+        raise OperatingPointError(f"{name}: idle devices carry current at rest, over "
+                                  f"{IDLE_CURRENT_A * 1e9:g} nA: " + ", ".join(
+                                      f"{device} {current * 1e9:.3g} nA"
+                                      for device, current in idle_found.items()))
     misses = current_misses(name, cell, devices)
     if misses:
         raise OperatingPointError(f"{name}: op current off the designed one by more than "

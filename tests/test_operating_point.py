@@ -27,6 +27,9 @@ COMPARED = ("gm", "gds", "sid")
 AT_REST = {("cfd_comparator", name): "vds" for name in
            ("m16", "m17", "m19", "m20", "m21", "m22")}
 AT_REST[("cfd_comparator", "m18")] = "vgs"
+# The start-up latch once flipped: md fully on and mc in triode, both with no current
+AT_REST[("cfd_bias", "md")] = "vds"
+AT_REST[("cfd_bias", "mc")] = "vds"
 
 def sized_cells():
     """The sized cells that hold transistors; the passive cells have no operating point."""
@@ -291,6 +294,26 @@ def test_resistors_are_read_without_probes():
     assert set(voltages) == {"ref", "out", "vss"} and set(devices) == {"m1", "m2"}
 
 
+
+def test_idle_device_on_an_analog_net_is_left_out_of_the_solve(tables):
+    cell = mirror()
+    start = copy.deepcopy(cell["devices"][1])
+    start.update(name="m3", d="ref", current_ua=None, idle=True)
+    cell["devices"].append(start)
+    voltages, _ = op.read(mirror_output(), mirror(), "mirror")
+    assert op.solve_bias("mirror", cell, tables, voltages) == op.solve_bias(
+        "mirror", mirror(), tables, voltages)
+
+
+def test_capacitor_on_an_analog_net_carries_no_current_in_the_solve(tables):
+    cell = mirror()
+    cell["devices"].append({"name": "c1", "model": "cap_cmim", "kind": "capacitor", "p": "ref",
+                            "n": "vss", "w": 10.0, "l": 10.0, "block": "mirror", "group": "c1",
+                            "current_ua": None})
+    voltages, _ = op.read(mirror_output(), mirror(), "mirror")
+    assert op.solve_bias("mirror", cell, tables, voltages) == op.solve_bias(
+        "mirror", mirror(), tables, voltages)
+
 # Designed currents
 
 def test_designed_currents_within_tolerance(simulated):
@@ -393,3 +416,55 @@ def test_copy_sized_at_its_own_vds(tables, monkeypatch, tmp_path):
     copy.update(w=width, ng=count)
     _, sized = op.simulate("mirror", cell, corner, tmp_path / "sized")
     assert op.current_misses("mirror", cell, sized) == {}
+
+
+# Idle devices: a start-up latch once the core runs
+
+def with_idle(ids):
+    """The mirror with a third device m3, marked idle, whose simulated current is ids (A)."""
+    cell = mirror()
+    cell["devices"].append(dict(cell["devices"][1], name="m3", d="out", current_ua=None,
+                                idle=True))
+    _, devices = op.read(mirror_output(), mirror(), "mirror")
+    if ids is not None:
+        devices["m3"] = {"ids": ids}
+    return cell, devices
+
+
+@pytest.mark.parametrize("ids", [0.999e-9, -0.999e-9, 0.0])
+def test_idle_device_under_the_limit_passes(ids):
+    cell, devices = with_idle(ids)
+    assert op.idle_misses("mirror", cell, devices) == {}
+    op.check_currents("mirror", cell, devices)
+
+
+@pytest.mark.parametrize("ids", [1.001e-9, -1.001e-9])
+def test_idle_device_just_past_the_limit_fails(ids):
+    cell, devices = with_idle(ids)
+    assert op.idle_misses("mirror", cell, devices) == {"m3": pytest.approx(1.001e-9)}
+    with pytest.raises(op.OperatingPointError, match=r"over 1 nA: m3 1 nA"):
+        op.check_currents("mirror", cell, devices)
+
+
+@pytest.mark.parametrize("value", [None, "garbled"])
+def test_idle_device_missing_or_garbled_fails(value):
+    cell, devices = with_idle(None)
+    if value is not None:
+        devices["m3"] = {"ids": value}
+    assert op.idle_misses("mirror", cell, devices) == {"m3": float("inf")}
+
+
+def test_idle_misses_name_every_device_in_either_order():
+    for order in ((5e-9, 2e-9), (2e-9, 5e-9)):
+        cell, devices = with_idle(order[0])
+        cell["devices"].append(dict(cell["devices"][2], name="m4"))
+        devices["m4"] = {"ids": order[1]}
+        assert op.idle_misses("mirror", cell, devices) == {"m3": order[0], "m4": order[1]}
+
+
+@pytest.mark.parametrize("mark", ["yes", 1, None])
+def test_garbled_idle_mark_fails(mark):
+    cell, devices = with_idle(5e-9)
+    cell["devices"][2]["idle"] = mark
+    with pytest.raises(op.OperatingPointError, match="m3: idle must be true or false"):
+        op.idle_misses("mirror", cell, devices)

@@ -38,6 +38,8 @@ DRAIN_CLEARANCE = 400       # row top to its lowest drain track
 CHANNEL_GAP = 900           # drain tracks of one row to gate tracks of the next
 RING = 600                  # tap ring diffusion and metal1 width
 RING_CLEARANCE = 600        # tap ring to the nearest track
+HEAD_TO_STRIP = 600         # poly end of an rppd row to a tap strip above it: a wide head's second
+                            # via1 row carries metal1 0.365 um past the poly, and M1.b asks 0.18 um
 WELL_TO_TAP = 620           # n-well past its n+ ring, and p+ ring past the n-well (NW.e1, NW.f1)
 WELL_MARGIN = 800
 DEVICE_TO_RING = 1000

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .checks import LayoutError, check_cell
 from .devices import devices_of, face_capacitors, face_rows, place_rows, row_order
 from .drawing import (CAP_CLEARANCE, CHANNEL_GAP, DEVICE_TO_RING, DRAIN_CLEARANCE, GATE_CLEARANCE,
-                      GROUND, PITCH, RING, RING_CLEARANCE, SUPPLY, TRACK, Boxed)
+                      GROUND, HEAD_TO_STRIP, PITCH, RING, RING_CLEARANCE, SUPPLY, TRACK, Boxed)
 from .routing import (add_metal4, add_stubs, add_vias_and_ties, channel_tracks, place_risers,
                       routing_of)
 from .wells import add_rings, find_wells, needs_strip, open_well
@@ -92,6 +92,9 @@ def _rows_and_channels(name, rows, frame, routing, strips):
             if well:
                 raise LayoutError(f"{name}: row {rows[index][0]} needs a tap strip below it, "
                                   f"where the n-well starts")
+            if index and any(device.resistor and set(device.nets.values()) & routing.wide
+                             for device in rows[index - 1][1]):
+                base = max(base, edge + HEAD_TO_STRIP)
             kind = "n" if members[0].pmos else "p"
             strips.append((kind, strip_ends[0], base, strip_ends[1], base + RING))
             last_tap = base + RING

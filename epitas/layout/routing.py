@@ -103,11 +103,12 @@ def _terminals(row, below):
 
 
 def _wide_nets(devices):
-    """Nets of the MIM plates, and the far ends of rppd units on them, run on WIDE_TRACK."""
+    """Nets of the MIM plates, and the far ends of rppd units on them, run on WIDE_TRACK. A unit
+    whose end sits on a rail is not widened by a plate on that rail."""
     plates = {device.nets[key] for device in devices if device.capacitor for key in "pn"}
     wide = set(plates)
     for device in devices:
-        if device.resistor and {device.nets["p"], device.nets["n"]} & plates:
+        if device.resistor and {device.nets["p"], device.nets["n"]} & (plates - {GROUND, SUPPLY}):
             wide |= {device.nets["p"], device.nets["n"]} - {GROUND, SUPPLY}
     return wide
 

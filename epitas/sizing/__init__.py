@@ -7,7 +7,7 @@ from .. import spec as specification
 from .. import spice
 from ..gmid import Table
 from ..kit import rppd_sheet
-from . import attenuator, comparator, diffamp, follower, zcd
+from . import attenuator, bias, comparator, diffamp, follower, zcd
 from . import filter as lowpass
 
 # size(spec, tables, corner, sheets, extremes, sized) of each module returns the cell's ports, rows and
@@ -15,7 +15,8 @@ from . import filter as lowpass
 # port to bias for op. sized holds the cells sized before it, in this order. A cell made of other
 # cells lists instances in place of devices.
 CELLS = {"cfd_comparator": comparator, "cfd_follower": follower, "cfd_diffamp": diffamp,
-         "cfd_attenuator": attenuator, "cfd_filter": lowpass, "cfd_zcd": zcd}
+         "cfd_attenuator": attenuator, "cfd_filter": lowpass, "cfd_zcd": zcd,
+         "cfd_bias": bias}
 
 
 def size_all(spec, build_dir):
@@ -41,6 +42,9 @@ def main(args):
     for name, cell in cells.items():
         if not any(operating_point.mos(item) for item in cell.get("devices", [])):
             continue
+        prepare = getattr(CELLS[name], "before_operating_point", None)
+        if prepare:
+            prepare(spec, cell, build)
         operating_point.run(name, cell, spec, build)
         finish = getattr(CELLS[name], "after_operating_point", None)
         if finish:

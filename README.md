@@ -9,7 +9,8 @@ of Monolithic CFD Circuit"). The cells drawn so far are the comparator, `cfd_com
 (`doc/comparator.md`), the attenuator, filter and source follower in front of the zero-crossing
 detector, `cfd_attenuator`, `cfd_filter` and `cfd_follower` (`doc/network.md`), and the
 zero-crossing detector itself, `cfd_zcd`, which holds the difference amplifier `cfd_diffamp` and the
-comparator (`doc/zcd.md`).
+comparator (`doc/zcd.md`), and the constant-gm bias reference with its start-up latch, `cfd_bias`,
+which feeds the bias pins of all of them (`doc/bias.md`).
 
 ## Use
 
@@ -22,7 +23,9 @@ On a fresh machine two commands do all the set-up:
 that writes there. `make characterise`
 runs the comparator's own benches (delays, and the set threshold from a DC transfer) at the three
 corners on the extracted cell, with the per-node spread and the hand calculation; `signoff run`
-judges the same benches as two stretch rows. `make crossing` times the crossing of a linear ramp on
+judges the same benches as two stretch rows. The startup bench ramps the supply of the extracted
+`cfd_bias` from zero and times its settling against the working point that an op solves apart,
+for the locked `startup` row. `make crossing` times the crossing of a linear ramp on
 the sized network at every corner against tau/(1-f), which pytest also runs. It sizes the network
 afresh for f = 0.65, 0.75 and 0.85 and for the spec's own fraction, and ramps it over both ends of
 the spec's `rise_ns` and `amplitude_v` ranges. Its window follows the latest predicted crossing. `benches/README.md`
