@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from epitas.spec import CELLS, SpecError, corners, load
+from epitas.spec import CELLS, MOS_LENGTHS, SpecError, corners, load
 
 ROOT = Path(__file__).resolve().parents[1]
 SHIPPED = ROOT / "spec" / "cfd.yaml"
@@ -133,8 +133,8 @@ def test_cell_lookup(tmp_path):
     spec = load(path)
     with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_delay_line: unknown cell"):
         spec.cell("cfd_delay_line")
-    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_bias: missing"):
-        spec.cell("cfd_bias")
+    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cells.cfd_arming: missing"):
+        spec.cell("cfd_arming")
 
 
 # Types
@@ -196,9 +196,9 @@ def test_min_length_limit(tmp_path, length, good):
 def long_devices(data):
     """Every transistor length of the shipped cells at 1 um."""
     for settings in data["cells"].values():
-        for key in ("length_um", "bias_length_um", "source_length_um"):
+        for key in MOS_LENGTHS:
             if key in settings:
-                settings[key] = 1.0
+                settings[key] = max(1.0, settings[key])
     return data
 
 
@@ -219,6 +219,19 @@ def test_list_of_lengths_keeps_to_the_least_length(tmp_path):
     data = shipped()
     data["cells"]["cfd_follower"]["source_length_um"] = [1.0, 0.45]
     refused(write(tmp_path, data), ": cells.cfd_follower.source_length_um: 0.45 is below")
+
+
+@pytest.mark.parametrize("key", ["logic_length_um", "start_length_um", "hold_length_um"])
+@pytest.mark.parametrize("least, good", [(0.5, True), (0.51, False)])
+def test_bias_lengths_keep_to_the_least_length(tmp_path, key, least, good):
+    data = long_devices(shipped())
+    data["devices"]["min_length_um"] = least
+    data["cells"]["cfd_bias"][key] = 0.5
+    path = write(tmp_path, data)
+    if good:
+        assert load(path).cell("cfd_bias")[key] == 0.5
+    else:
+        refused(path, f": cells.cfd_bias.{key}: 0.5 is below devices.min_length_um 0.51")
 
 
 def test_resistor_lengths_are_not_transistor_lengths(tmp_path):

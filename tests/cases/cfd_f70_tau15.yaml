@@ -68,3 +68,20 @@ cells:
     resistor_width_um: 2
     least_length_um: 0.5
     longest_length_um: 50
+  cfd_bias:
+    unit_ua: 5               # current of one unit device; every output is a whole number of them
+    core_units: 2            # units of M1, of M3 and of M4
+    ratio: 4                 # M2 over M1
+    gm_id: 10                # NMOS units, diode M1
+    source_gm_id: 8          # PMOS units, diode M3
+    length_um: 2
+    source_length_um: 1
+    finger_um: 8
+    resistor_width_um: 1
+    resistor_units: 2
+    decoupling_pf: 0.5       # vp to vdd and vn to vss
+    latch_cap_ff: 150        # x to vdd and y to vss, so that a supply ramp sets the start-up latch
+    logic_width_um: 2
+    logic_length_um: 0.5
+    start_length_um: 1       # ms, which pulls vp down while the latch is set
+    hold_length_um: 4        # mk, which holds y low until the mirror conducts
