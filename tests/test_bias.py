@@ -40,7 +40,7 @@ def cells():
 
 # The startup bench on the schematic
 
-def bench(netlist, corner, folder):
+def bench(netlist, corner, folder, text=None):
     process, res, cap, temp, vdd = CORNERS[corner]
     deck = "\n".join([
         f"* startup bench on the schematic at {corner}",
@@ -48,7 +48,7 @@ def bench(netlist, corner, folder):
         f".temp {temp}",
         f".param vdd={vdd}",
         f".include {netlist}",
-        BENCH.split("\n", 1)[1],
+        (text or BENCH).split("\n", 1)[1],
     ])
     return spice.run(deck, folder, name="startup", figures=FIGURES).figures
 
@@ -103,6 +103,21 @@ def test_dead_reference_fails_the_row(tmp_path):
     assert figures["work_ua"] > 2
     assert figures["settled_us"] == RUN_US
     assert figures["settled_us"] > LIMIT_US
+
+
+@pytest.mark.parametrize("dip", [0.0, 1.0])
+def test_reference_starts_again_after_a_supply_dip(tmp_path, dip):
+    """Once flipped the latch holds ms off. A supply that falls to dip (V) for 5 us and comes
+    back in 1 us must find the core at its working current again."""
+    text = BENCH
+    for old, new in (("pwl(0 0 {ramp} {vdd})",
+                      f"pwl(0 0 {{ramp}} {{vdd}} 10u {{vdd}} 10.1u {dip} 15u {dip} 16u {{vdd}})"),
+                     ("tran 10n 20u 0 20n uic", "tran 10n 40u 0 20n uic"),
+                     ("let settled_us = 20\n", "let settled_us = 40\n")):
+        assert old in text
+        text = text.replace(old, new)
+    figures = bench(ROOT / "cells" / "cfd_bias.spice", "tt", tmp_path, text)
+    assert 10 < figures["settled_us"] < 16 + LIMIT_US
 
 
 # The bench's settings
@@ -252,3 +267,32 @@ def test_resistor_trim_reaches_the_branch_current(cells):
     design = cells["cfd_bias"]["design"]
     assert design["trim"]["branch_ua"] == pytest.approx(design["branch_ua"],
                                                         rel=bias.TRIM_TOLERANCE)
+
+
+# The ramp study's variants of the bench
+
+def ramps_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("startup_ramps",
+                                                  ROOT / "benches" / "startup_ramps.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ramp_variant_of_one_microsecond_is_the_bench():
+    assert ramps_module().variant(1.0) == BENCH.replace("stop=20u", "stop=21u").replace(
+        "tran 10n 20u", "tran 10n 21u").replace("let settled_us = 20\n", "let settled_us = 21\n")
+
+
+def test_ramp_variant_runs_past_the_ramp():
+    text = ramps_module().variant(100.0)
+    assert ".param ramp=100u stop=120u" in text
+    assert "tran 10n 120u 0 20n uic" in text and "let settled_us = 120\n" in text
+
+
+def test_ramp_variant_of_a_changed_bench_stops(monkeypatch):
+    module = ramps_module()
+    monkeypatch.setattr(module, "BENCH", BENCH.replace("tran 10n 20u 0 20n uic", "tran 5n 20u uic"))
+    with pytest.raises(SystemExit, match="no longer has: tran 10n 20u 0 20n uic"):
+        module.variant(10.0)

@@ -19,6 +19,7 @@ that envelope is redesigned before it lands.
 | offset | `offset.sp` | cfd_zcd, cfd_follower | two DC sweeps, 0.25 mV over +-20 mV, then 5 uV over the bracket | 3 + 3 x 40 | 3.6 / 3.2 / 4.1, and 4.5 mean over the 123 runs | 1.1 | zcd_offset_mv |
 | zcd | `zcd.sp` | cfd_zcd, cfd_follower | two copies, 20 ns at a 20 ps step | 3 | 14.3 / 13.5 / 14.4 | 2.1 | delay_slow_ns, delay_fast_ns, delay_spread_ps and the difference amplifier's part |
 | zcd_bandwidth | `zcd_bandwidth.sp` | cfd_zcd, cfd_follower | AC, 40 points a decade, 1 MHz to 10 GHz | 3 | 1.7 / 1.7 / 1.8 | 0.4 | bandwidth_mhz, chain_bandwidth_mhz, diffamp_gain |
+| startup | `startup.sp` | cfd_bias | op, then a 1 us supply ramp with `uic`, 20 us at a 20 ns largest step | 3 | 2.3 / 2.2 / 1.8 | 1.6 | settled_us, work_ua, the four output currents, own_ua, output_error_pct |
 
 CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
 decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
@@ -138,3 +139,14 @@ decide. The last two rows ran the comparator with its latch released and a diffe
 `trrandom(2 1n 0 0.7m)` behind a 637 ohm and 1 pF pole, at tt under KLU, before the mirror copies
 were resized. The plan's estimates used a factor of 2.9 from extraction and 7.9 s for the noisy
 schematic run; these runs give 2.5 to 3.1 and 6.6 s.
+
+The startup bench times a settling of about 1 us in a 20 us run, so its step is set against a
+reference at a 0.5 ns largest step rather than 2 ps. On the extracted cfd_bias at tt:
+
+| Largest step | settled_us | CPU (s) |
+|---|---|---|
+| 0.5 ns (reference) | 1.01275 | 63.7 |
+| 20 ns (kept) | 1.01400 | 2.3 |
+
+The tolerance is one kept step, 20 ns, against the 10 us row. The run's length is twice the row,
+so that a reference that never settles prints a figure that fails it.
