@@ -27,6 +27,18 @@ CASES = {
 }
 
 
+def deck(text, netlist, process, res, cap, temp, vdd, title):
+    """The bench as ngspice runs it on a schematic netlist at one corner."""
+    return "\n".join([
+        f"* {title}",
+        spice.corner_libs(process, res, cap),
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".include {netlist}",
+        text.split("\n", 1)[1],
+    ])
+
+
 def variant(ramp_us):
     """The bench with another ramp, run to the ramp's end plus AFTER_US."""
     stop = ramp_us + AFTER_US
@@ -47,15 +59,9 @@ def main():
     for name, (process, res, cap, temp, vdd) in CASES.items():
         settled = []
         for ramp in RAMPS_US:
-            deck = "\n".join([
-                f"* startup at {name}, {ramp:g} us ramp",
-                spice.corner_libs(process, res, cap),
-                f".temp {temp}",
-                f".param vdd={vdd}",
-                f".include {ROOT / 'cells' / 'cfd_bias.spice'}",
-                variant(ramp).split("\n", 1)[1],
-            ])
-            run = spice.run(deck, folder / f"{process}_{res}_{temp}_{vdd}_{ramp:g}", name="startup",
+            text = deck(variant(ramp), ROOT / "cells" / "cfd_bias.spice", process, res, cap,
+                        temp, vdd, f"startup at {name}, {ramp:g} us ramp")
+            run = spice.run(text, folder / f"{process}_{res}_{temp}_{vdd}_{ramp:g}", name="startup",
                             figures=("work_ua", "settled_us"))
             settled.append(run.figures["settled_us"])
         print(f"| {name} | {run.figures['work_ua']:.2f} | "

@@ -14,6 +14,8 @@ from epitas import spec as specification
 from epitas import spice
 from epitas.sizing import bias
 
+from test_zcd import parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = (ROOT / "benches" / "startup.sp").read_text()
@@ -40,16 +42,18 @@ def cells():
 
 # The startup bench on the schematic
 
+def ramps_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("startup_ramps",
+                                                  ROOT / "benches" / "startup_ramps.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def bench(netlist, corner, folder, text=None):
-    process, res, cap, temp, vdd = CORNERS[corner]
-    deck = "\n".join([
-        f"* startup bench on the schematic at {corner}",
-        spice.corner_libs(process, res, cap),
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f".include {netlist}",
-        (text or BENCH).split("\n", 1)[1],
-    ])
+    deck = ramps_module().deck(text or BENCH, netlist, *CORNERS[corner],
+                               f"startup bench on the schematic at {corner}")
     return spice.run(deck, folder, name="startup", figures=FIGURES).figures
 
 
@@ -121,14 +125,6 @@ def test_reference_starts_again_after_a_supply_dip(tmp_path, dip):
 
 
 # The bench's settings
-
-def parameters(text):
-    found = {}
-    for line in text.splitlines():
-        if line.startswith(".param "):
-            found.update(re.findall(r"(\w+)=(\S+)", line))
-    return found
-
 
 def test_bench_settings_agree_with_its_control_block():
     found = parameters(BENCH)
@@ -270,15 +266,6 @@ def test_resistor_trim_reaches_the_branch_current(cells):
 
 
 # The ramp study's variants of the bench
-
-def ramps_module():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("startup_ramps",
-                                                  ROOT / "benches" / "startup_ramps.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def test_ramp_variant_of_one_microsecond_is_the_bench():
     assert ramps_module().variant(1.0) == BENCH.replace("stop=20u", "stop=21u").replace(

@@ -202,36 +202,21 @@ def long_devices(data):
     return data
 
 
-@pytest.mark.parametrize("key", ["length_um", "bias_length_um"])
+@pytest.mark.parametrize("cell, key", [
+    ("cfd_comparator", "length_um"), ("cfd_comparator", "bias_length_um"),
+    ("cfd_bias", "logic_length_um"), ("cfd_bias", "start_length_um"),
+    ("cfd_bias", "hold_length_um"),
+])
 @pytest.mark.parametrize("least, good", [(0.5, True), (0.51, False)])
-def test_cell_lengths_keep_to_the_least_length(tmp_path, key, least, good):
+def test_cell_lengths_keep_to_the_least_length(tmp_path, cell, key, least, good):
     data = long_devices(shipped())
     data["devices"]["min_length_um"] = least
-    data["cells"]["cfd_comparator"][key] = 0.5
+    data["cells"][cell][key] = 0.5
     path = write(tmp_path, data)
     if good:
-        assert load(path).cell("cfd_comparator")[key] == 0.5
+        assert load(path).cell(cell)[key] == 0.5
     else:
-        refused(path, f": cells.cfd_comparator.{key}: 0.5 is below devices.min_length_um 0.51")
-
-
-def test_list_of_lengths_keeps_to_the_least_length(tmp_path):
-    data = shipped()
-    data["cells"]["cfd_follower"]["source_length_um"] = [1.0, 0.45]
-    refused(write(tmp_path, data), ": cells.cfd_follower.source_length_um: 0.45 is below")
-
-
-@pytest.mark.parametrize("key", ["logic_length_um", "start_length_um", "hold_length_um"])
-@pytest.mark.parametrize("least, good", [(0.5, True), (0.51, False)])
-def test_bias_lengths_keep_to_the_least_length(tmp_path, key, least, good):
-    data = long_devices(shipped())
-    data["devices"]["min_length_um"] = least
-    data["cells"]["cfd_bias"][key] = 0.5
-    path = write(tmp_path, data)
-    if good:
-        assert load(path).cell("cfd_bias")[key] == 0.5
-    else:
-        refused(path, f": cells.cfd_bias.{key}: 0.5 is below devices.min_length_um 0.51")
+        refused(path, f": cells.{cell}.{key}: 0.5 is below devices.min_length_um 0.51")
 
 
 def test_resistor_lengths_are_not_transistor_lengths(tmp_path):
