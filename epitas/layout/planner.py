@@ -92,7 +92,7 @@ def _rows_and_channels(name, rows, frame, routing, strips):
             if well:
                 raise LayoutError(f"{name}: row {rows[index][0]} needs a tap strip below it, "
                                   f"where the n-well starts")
-            if index and any(device.resistor and set(device.nets.values()) & routing.wide
+            if index and any(device.resistor and {device.nets["p"], device.nets["n"]} & routing.wide
                              for device in rows[index - 1][1]):
                 base = max(base, edge + HEAD_TO_STRIP)
             kind = "n" if members[0].pmos else "p"

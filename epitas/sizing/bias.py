@@ -1,12 +1,4 @@
-"""cfd_bias: constant-gm reference with an rppd resistor, a start-up latch and one mirror copy
-for each bias pin of the channel.
-
-The core is a beta multiplier. M1 (diode) and M2 (ratio times as wide, with the resistor in its
-source) carry equal currents set by the PMOS mirror, so VGS1 - VGS2 = I R. Both bias lines are
-decoupled to their rails, so a supply ramp leaves the core at zero current, and the start-up
-latch pulls vp down until a PMOS copy of the core current flips it. Once flipped the latch
-holds its start device off and carries no current.
-"""
+"""cfd_bias: constant-gm reference with a start-up latch and a mirror copy for each bias pin."""
 
 import math
 from pathlib import Path
