@@ -184,6 +184,12 @@ def test_consumers_refused(spec, changes, message):
         bias.consumers(spec, sized(**changes))
 
 
+@pytest.mark.parametrize("unit", [0, -5])
+def test_unit_current_must_be_positive(spec, unit):
+    with pytest.raises(specification.SpecError, match="unit_ua must be a positive number"):
+        bias.consumers(spec_with(spec, unit_ua=unit), sized())
+
+
 def spec_with(spec, **changes):
     cells = copy.deepcopy(spec.cells)
     cells["cfd_bias"].update(changes)

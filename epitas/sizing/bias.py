@@ -55,7 +55,7 @@ def consumers(spec, sized):
     copy ("source"); one that draws current out has a PMOS diode and is fed by an NMOS copy
     ("sink").
     """
-    unit = spec.cell("cfd_bias")["unit_ua"]
+    unit = positive(f"{spec.path}: cells.cfd_bias.unit_ua", spec.cell("cfd_bias")["unit_ua"])
     result = {}
     for pin, name in CONSUMERS.items():
         cell = (sized or {}).get(name)
