@@ -88,9 +88,9 @@ core branches and the start-up latch. Its stretch row (at most 50 uA, the plan's
 output row (every output within +-15 % of its consumer's current) are met at the three corners.
 The comparator's bias runs from -1.8 % to +4.9 % against the 20 uA it was characterised with.
 
-On the schematic the outputs are 1.7 % higher at tt (19.98 uA on ibias_cmp). Most of the
-difference is the wiring of the extracted core. The trim is made on the schematic, so it does not
-see it.
+On the schematic the outputs are 1.7 % higher at tt (19.98 uA on ibias_cmp). At DC the only
+difference is the resistance of the extracted wiring, which the trim on the schematic does not
+see.
 
 The spread follows from the pairing of the corners. I goes as 1/(mu R^2) in strong inversion and as
 n UT/R in weak inversion, and the core sits between the two. At ss_hot the slow hot mobility and
@@ -120,8 +120,8 @@ above in place of their ideal 20 and 25 uA (`signoff sim ... --at ibias=...`, or
 
 The spreads move by at most 4 ps and the systematic offset by at most 0.009 mV, and every figure
 stays inside its row (230 ps for the comparator, 280 ps for the ZCD, +-0.05 mV for the systematic
-offset). The offset sigma over the 40 samples at each corner moved by 0.01 mV or less (1.22 to 1.25
-mV either way). The comparator's supply
+offset). The offset sigma over the 40 samples at each corner moved by 0.01 mV or less (1.22 to 1.25 mV
+with ideal bias, 1.23 to 1.24 mV with the cfd_bias currents). The comparator's supply
 follows its bias, up to 22 uA more at ff_cold. The CFD's own benches keep ideal bias sources
 until the top cell joins the channel.
 
