@@ -90,16 +90,22 @@ def pin_voltage(table, consumer, current, vdd):
     return vgs if consumer["sense"] == "source" else vdd - vgs
 
 
+def diodes(tables, plan, current):
+    """VGS of M1 (vn) and VSG of M3 at a branch current (A)."""
+    unit, pair = plan["unit"], plan["pmos_unit"]
+    each = current / plan["core_units"]
+    return (diode_vgs(tables["nmos"], each, unit["w"], unit["l"], unit["ng"]),
+            diode_vgs(tables["pmos"], each, pair["w"], pair["l"], pair["ng"]))
+
+
 def core_point(tables, plan, current, vdd, resistance):
-    """Node voltages of the core at a branch current (A), and the resistance that would hold it.
+    """Node voltages of the core at a branch current (A) through a resistance (ohm).
 
     Returns vn, vp, the source node of M2 and the mismatch of the loop: VGS1 - VGS2 - I R.
     """
-    nmos, pmos = tables["nmos"], tables["pmos"]
-    unit, pair = plan["unit"], plan["pmos_unit"]
-    units = plan["core_units"]
-    vn = diode_vgs(nmos, current / units, unit["w"], unit["l"], unit["ng"])
-    vp = vdd - diode_vgs(pmos, current / units, pair["w"], pair["l"], pair["ng"])
+    nmos, unit, units = tables["nmos"], plan["unit"], plan["core_units"]
+    vn, vsg = diodes(tables, plan, current)
+    vp = vdd - vsg
     source = current * resistance
     if source >= vn:
         return vn, vp, source, -math.inf
@@ -132,12 +138,10 @@ def solve_current(tables, plan, vdd, resistance):
 def source_resistance(tables, plan, vdd):
     """Resistance (ohm) that closes the loop at the design current, with M2's VDS and body."""
     current = plan["branch"]
-    nmos, pmos = tables["nmos"], tables["pmos"]
-    unit, pair = plan["unit"], plan["pmos_unit"]
-    units = plan["core_units"]
-    vn = diode_vgs(nmos, current / units, unit["w"], unit["l"], unit["ng"])
-    vp = vdd - diode_vgs(pmos, current / units, pair["w"], pair["l"], pair["ng"])
-    per_unit = current / (units * plan["ratio"])
+    nmos, unit = tables["nmos"], plan["unit"]
+    vn, vsg = diodes(tables, plan, current)
+    vp = vdd - vsg
+    per_unit = current / (plan["core_units"] * plan["ratio"])
     source = 0.0
     for _ in range(SOLVE_STEPS):
         vgs2 = nmos.vgs_for_current(per_unit, unit["w"], unit["l"], vp - source, source,
@@ -154,11 +158,8 @@ def source_resistance(tables, plan, vdd):
 def output_copies(tables, plan, outputs, corner, current):
     """Current (A) and headroom (V) of every output at one corner and branch current."""
     nmos, pmos = tables["nmos"], tables["pmos"]
-    unit, pair = plan["unit"], plan["pmos_unit"]
-    units = plan["core_units"]
     vdd = corner["vdd"]
-    vn = diode_vgs(nmos, current / units, unit["w"], unit["l"], unit["ng"])
-    vsg = diode_vgs(pmos, current / units, pair["w"], pair["l"], pair["ng"])
+    vn, vsg = diodes(tables, plan, current)
     result = {}
     for pin, consumer in outputs.items():
         copy = plan["copies"][pin]
