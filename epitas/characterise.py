@@ -16,6 +16,7 @@ from .spec import SpecError
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "comparator.sp"
 THRESHOLD_BENCH = ROOT / "benches" / "comparator_threshold.sp"
+IDLE_BENCH = ROOT / "benches" / "comparator_idle.sp"
 SCHEMATIC = ROOT / "cells" / "cfd_comparator.spice"
 CELL = "cfd_comparator"
 
@@ -24,7 +25,7 @@ FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "set_threshold_m
 DELAY_FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps", "regeneration_tau_ps",
                  "supply_ua")
 BENCH_PARAMS = {BENCH: ("vcm", "ibias", "slow", "fast", "lead"),
-                THRESHOLD_BENCH: ("vcm", "ibias")}
+                THRESHOLD_BENCH: ("vcm", "ibias"), IDLE_BENCH: ("vcm", "ibias")}
 # as signoff/cfd.toml runs the benches; KLU needs the shunt to converge on the extracted cell
 OPTIONS = ".option rshunt=1e15 klu"
 TRIP_DEVICES = {"gate_on_out": ("m22", "m24"), "drain_on_out": ("m18", "m19", "m20"),

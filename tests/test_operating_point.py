@@ -21,12 +21,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 TOLERANCE = 0.15
 COMPARED = ("gm", "gds", "sid")
 
-# Logic devices at rest are off or fully on with VDS below the tables' first point (m18 with its
-# VSG just below zero), so their predictions are marked outside the table on this axis. Listed
-# under epitas:test:operating_point.
+# The comparator's op is taken released, with the latch set and the hold steered to vdd. Its
+# logic devices are then off or fully on with VDS below the tables' first point, and the hold's
+# switch to pb has its VGS far below zero, so their predictions are marked outside the table on
+# this axis. Listed under epitas:test:operating_point.
 AT_REST = {("cfd_comparator", name): "vds" for name in
-           ("m16", "m17", "m19", "m20", "m21", "m22")}
-AT_REST[("cfd_comparator", "m18")] = "vgs"
+           ("m16", "m17", "m18", "m21", "m23", "m24", "mhr")}
+AT_REST[("cfd_comparator", "mhs")] = "vgs"
 # The start-up latch once flipped: md fully on and mc in triode, both with no current
 AT_REST[("cfd_bias", "md")] = "vds"
 AT_REST[("cfd_bias", "mc")] = "vds"
@@ -96,7 +97,7 @@ def test_deck_biases_the_listed_ports():
     cell = sized_cells()["cfd_comparator"]
     corner = {"name": "tt", "process": "tt", "res": "typ", "cap": "typ", "temp": 27.0}
     text = op.deck("cfd_comparator", cell, corner).splitlines()
-    for line in ("vvdd vdd 0 3.3", "vvss vss 0 0", "vrst rst 0 3.3", "vinp inp 0 2.8",
+    for line in ("vvdd vdd 0 3.3", "vvss vss 0 0", "vrst rst 0 0", "vinp inp 0 2.8",
                  "vinn inn 0 2.8", "iibias 0 ibias 20u",
                  "xdut inp inn rst ibias out vdd vss cfd_comparator"):
         assert line in text

@@ -126,12 +126,6 @@ def shunted_runs(settings, tmp_path_factory):
         return dict(zip(SHUNTS, pool.map(run, SHUNTS)))
 
 
-# The PMOS-loaded pair's pa side carries only leakage at the bench's DC start, where the input
-# sits at -lead * slope and the chain sends the whole tail to pb, so the shunt sets the level pa
-# rests at. 1e15 against 1e16 ohm moved delay_fast_ns by 2.0 ps and delay_spread_ps by 1.2 ps.
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="listed miss under epitas:cell:cfd_comparator: pa rests on leakage at "
-                          "the bench's DC start, so rshunt sets its level")
 def test_figures_do_not_follow_the_shunt(shunted_runs):
     name, move = largest_move(*shunted_runs.values())
     assert move < LIMIT_PS, f"{name} moved by {move:.2f} ps between rshunt {SHUNTS[0]:g} and {SHUNTS[1]:g}"

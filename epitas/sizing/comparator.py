@@ -8,14 +8,17 @@ from .common import (copy_width, device, diode_vgs, dummy, fingers, resistor, vg
                      width_for)
 
 PORTS = ["inp", "inn", "rst", "ibias", "out", "vdd", "vss"]
-ROWS = ["nbias", "chain", "loads", "pair", "nlatch", "pmos"]
+ROWS = ["nbias", "chain", "loads", "pair", "hold", "nlatch", "pmos"]
 GATES_UP = ["chain"]
-SWITCHING = ["out", "qb", "s", "ob", "m", "rst"]
+SWITCHING = ["out", "qb", "s", "ob", "m", "rst", "hn"]
 CHAIN_KEYS = ("chain_tail_ratio", "chain_gm_id", "chain_gain", "chain_units")
 SATURATION_MARGIN_V = 0.1   # VDS above vdss that every chain pair and tail keeps at rest
 SETTLE = 4
 MIN_VDS = 0.05              # the tables' first VDS point
 RATIO_TOLERANCE = 0.05   # drawn decision ratio against the one asked
+BLEED_NODE_V = (0.05, 0.6)  # where the node between the two bleed devices is sought
+SWITCH_DROP_V = 0.1         # across the hold's PMOS switch to vdd, on while released
+HOLD_MARGIN_V = 0.1         # VDS above vdss that the hold's copy keeps with the hold on
 
 
 def chain_settings(spec, cell):
@@ -110,6 +113,69 @@ def check_saturation(spec, cell, plan, corner, tables, sheet):
                                length, gate, vdd - load_vsg)
     need = nmos.lookup("vdss", length, vgs, max(vds, 0.05), vsb, width=core["unit_width"])
     saturated(spec, corner, "PMOS-loaded pair", vds, need)
+
+
+def bleed_point(table, gate, drain, width, length):
+    """Current (A) and middle node of two equal NMOS in series from drain to vss, both gates
+    at gate, by bisection on the middle node."""
+    def excess(middle):
+        lower = table.lookup("ids", length, gate, middle, 0.0, width=width)
+        upper = table.lookup("ids", length, gate - middle, drain - middle, middle, width=width)
+        return lower - upper
+
+    low, high = BLEED_NODE_V
+    if not excess(low) < 0 < excess(high):
+        raise SpecError(f"the bleed's lower device has its VDS outside {low:g} to {high:g} V")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return float(table.lookup("ids", length, gate, middle, 0.0, width=width)), middle
+
+
+def check_hold(spec, cell, plan, corner, tables):
+    """With the hold on and the whole tail at pb, the hold's copy stays in saturation behind its
+    switch, and m6 in saturation into the decision stage's diode. Returns the margins (V)."""
+    nmos, pmos = tables["nmos"], tables["pmos"]
+    vdd = corner["vdd"]
+    length = plan["length"]
+    bias, hold, load = plan["bias"], plan["hold"], plan["core"]
+    bias_vgs = diode_vgs(nmos, bias["current"], bias["width"], bias["length"], bias["fingers"])
+    held = hold["current"] + 2 * load["side"]
+    pb = vdd - diode_vgs(pmos, held, load["load_width"], length, load["load_fingers"])
+
+    # the switch in triode from pb down to hn
+    switch = hold["switch"]
+    low, high = max(0.05, pb - 1.0), pb - 0.05
+    for _ in range(40):
+        hn = (low + high) / 2
+        current = nmos.lookup("ids", length, vdd - hn, pb - hn, hn, width=switch["width"],
+                              fingers=switch["fingers"])
+        if current > hold["current"]:
+            low = hn
+        else:
+            high = hn
+    need = nmos.lookup("vdss", bias["length"], bias_vgs, max(hn, 0.05), 0.0,
+                       width=hold["width"], fingers=hold["fingers"])
+    if hn < need + HOLD_MARGIN_V:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator: the hold's copy leaves saturation "
+                        f"at {corner['name']}: VDS {hn:.3f} V against vdss {need:.3f} V "
+                        f"+ {HOLD_MARGIN_V} V (pb {pb:.3f} V with {held * 1e6:.1f} uA)")
+
+    # m6 copies what m4 carries into m8
+    copy = plan["copy"]
+    copied = held * copy["ratio"]
+    xb = diode_vgs(nmos, copied, plan["decision"]["width"], length, plan["decision"]["fingers"])
+    vsg = vdd - pb
+    copy_need = pmos.lookup("vdss", length, vsg, vdd - xb, width=copy["width"], fingers=copy["fingers"])
+    if vdd - xb < copy_need:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator: m6 leaves saturation with the hold "
+                        f"on at {corner['name']}: VSD {vdd - xb:.3f} V against vdss "
+                        f"{copy_need:.3f} V")
+    return {"pb_v": round(pb, 4), "hn_v": round(hn, 4),
+            "copy_margin_v": round(hn - need, 4), "m6_margin_v": round(vdd - xb - copy_need, 4)}
 
 
 def size(spec, tables, corner, sheets, extremes=(), sized=None):
@@ -235,6 +301,23 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
             devices.append(device(f"{name}{letter}", "nmos", net, "ibias", "vss", "vss",
                                   tail_width, bias_length, tail_fingers, "nbias", block,
                                   group=name, current=bias * half, match="bias", side=letter))
+
+    # idle hold: a copy of hold_ratio times the pair's tail, steered into pb while rst is high
+    # and into vdd once released, so the copy never turns off. The switches are an NMOS and a
+    # PMOS on rst, so no inverse of rst is needed.
+    hold_ratio = cell["hold_ratio"]
+    if not isinstance(hold_ratio, (int, float)) or not hold_ratio > 1:
+        raise SpecError(f"{spec.path}: cells.cfd_comparator.hold_ratio: must exceed 1, so that "
+                        f"the hold outweighs the whole tail, got {hold_ratio!r}")
+    hold_current = tail * hold_ratio
+    switch_width, switch_fingers = fingers(cell["switch_width_um"], finger)
+    released = vdd - SWITCH_DROP_V
+    hold_width, hold_fingers = copy_width(nmos, hold_current / 2, bias_vgs, bias_length,
+                                          finger * 2, vds=released)
+    for letter in "ab":
+        devices.append(device(f"mh{letter}", "nmos", "hn", "ibias", "vss", "vss", hold_width,
+                              bias_length, hold_fingers, "nbias", "hold", group="mh",
+                              current=hold_current / 2, match="bias", side=letter))
     devices.append(dummy("md4", "nmos", bias_finger, bias_length, "nbias", "bias", "bias"))
 
     # chain pairs and their loads
@@ -337,6 +420,23 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         dummy("md10", "pmos", mirror_finger, length, "pmos", "buffer", "mirror"),
     ]
 
+    # hold switches and rst inverse; the bleeds keep pa and pb off leakage when the pair
+    # sends its whole tail to one side
+    bleed_width, bleed_length = cell["bleed_width_um"], cell["bleed_length_um"]
+    bleed_current, _ = bleed_point(nmos, bias_vgs, vdd - load_vsg_drawn, bleed_width,
+                                   bleed_length)
+    switch = device("mhs", "nmos", "pb", "rst", "hn", "vss", switch_width, length,
+                    switch_fingers, "hold", "hold")
+    # off in the released operating point, where the hold goes to vdd
+    switch["idle"] = True
+    devices += [
+        device("mbla2", "nmos", "bla", "ibias", "vss", "vss", bleed_width, bleed_length, 1, "hold", "bleed", current=bleed_current),
+        device("mbla1", "nmos", "pa", "ibias", "bla", "vss", bleed_width, bleed_length, 1, "hold", "bleed", current=bleed_current),
+        switch,
+        device("mblb1", "nmos", "pb", "ibias", "blb", "vss", bleed_width, bleed_length, 1, "hold", "bleed", current=bleed_current),
+        device("mblb2", "nmos", "blb", "ibias", "vss", "vss", bleed_width, bleed_length, 1, "hold", "bleed", current=bleed_current),
+    ]
+
     # inverter and reset latch: out = nor(rst, qb), qb = nor(s, out)
     logic = cell["logic_width_um"]
     logic_p = logic * cell["logic_pmos_ratio"]
@@ -354,11 +454,22 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
     ]
 
+    # the hold's second switch, on while released, beside the latch
+    return_width, return_fingers = fingers(switch_width * cell["inverter_pmos_ratio"], finger)
+    devices.append(device("mhr", "pmos", "hn", "rst", "vdd", "vdd", return_width, length,
+                          return_fingers, "pmos", "hold"))
+
     # rest points at the extreme corners
     plan["core"] = {"side": side, "units": units, "unit_width": pair_width,
                     "load_width": load_width, "load_fingers": load_fingers}
+    plan["hold"] = {"current": hold_current, "width": hold_width, "fingers": hold_fingers,
+                    "switch": {"width": switch_width, "fingers": switch_fingers}}
+    plan["decision"] = {"width": diode_width, "fingers": diode_fingers}
+    plan["copy"] = {"ratio": copied / side, "width": copied_width, "fingers": copied_fingers}
+    held = {}
     for other, other_tables in [(corner, tables), *extremes]:
         check_saturation(spec, cell, plan, other, other_tables, sheets[other["res"]])
+        held[other["name"]] = check_hold(spec, cell, plan, other, other_tables)
 
     design = {
         "corner": corner["name"], "vdd": vdd, "input_common_mode_v": round(common_mode, 4),
@@ -367,12 +478,15 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         "pair_vgs_v": round(pair_vgs, 4), "load_vsg_v": round(load_vsg, 4),
         "decision_ratio": round(cross_width / diode_width, 4),
         "buffer_ua": round(buffer_current * 1e6, 3),
+        "hold_ua": round(hold_current * 1e6, 3), "held": held,
+        "bleed_na": round(bleed_current * 1e9, 2),
     }
     differential += [["pa", "pb"], ["xa", "xb"]]
 
-    # op bias: rst high holds the latch at rest with out low
+    # op bias: released, so that the pair and the decision stage sit balanced and the hold
+    # goes to vdd; the latch rests set
     ports = {
-        "vdd": {"v": vdd}, "vss": {"v": 0.0}, "rst": {"v": vdd},
+        "vdd": {"v": vdd}, "vss": {"v": 0.0}, "rst": {"v": 0.0},
         "inp": {"v": round(common_mode, 4)}, "inn": {"v": round(common_mode, 4)},
         "ibias": {"ua": cell["bias_ua"]},
     }

@@ -27,6 +27,10 @@ cells:
     decision_gm_id: 12       # NMOS diodes of the decision stage
     decision_ratio: 0.5      # cross-coupled over diode: loop gain 0.5, gain without hysteresis
     buffer_ratio: 1.0        # output buffer mirror over decision diode
+    hold_ratio: 1.25         # idle hold at pb over the PMOS-loaded pair's tail
+    switch_width_um: 4       # hold switches, to pb while rst is high and to vdd once released
+    bleed_width_um: 2        # two NMOS in series from pa, and from pb, gates on ibias
+    bleed_length_um: 10
     logic_width_um: 2        # NMOS width in the inverter and the reset latch
     logic_pmos_ratio: 1.5
     inverter_pmos_ratio: 2
