@@ -455,9 +455,9 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
     ]
 
     # the hold's second switch, on while released, beside the latch
-    return_width, return_fingers = fingers(switch_width * cell["inverter_pmos_ratio"], finger)
+    return_width = switch_width * cell["logic_pmos_ratio"]
     devices.append(device("mhr", "pmos", "hn", "rst", "vdd", "vdd", return_width, length,
-                          return_fingers, "pmos", "hold"))
+                          switch_fingers, "pmos", "hold"))
 
     # rest points at the extreme corners
     plan["core"] = {"side": side, "units": units, "unit_width": pair_width,

@@ -8,13 +8,16 @@ differential buffer, biased by copies of the decision diodes, converts to one ra
 that an inverter squares into `s`. The reset latch is a pair of NOR gates, `out = nor(rst, qb)` and
 `qb = nor(s, out)`. While `rst` is high, `out` is held low. Once `rst` falls, the first rising `s`
 sets `out`, and it stays high whatever `s` does until the next reset. The latch therefore rests low
-and gives one rising edge per release. Every device is an sg13_hv device of L >= 0.5 um or an rppd
-unit, and bias comes from the `ibias` pin until the reference cell exists.
+and gives one rising edge per release. While `rst` is high, an idle hold of 50 uA is also drawn out
+of the PMOS-loaded pair's `pb` side, so the decision stage rests on the side that keeps `s` low
+whatever the chain holds (*Idle hold and bleeds* below). Every device is an sg13_hv device of
+L >= 0.5 um or an rppd unit, and bias comes from the `ibias` pin, which cfd_bias feeds in the
+channel.
 
 | Pin | Direction | Meaning |
 |---|---|---|
 | inp, inn | input | difference amplifier outputs, common mode near vdd - 0.5 V |
-| rst | input | high holds `out` low, low releases the latch |
+| rst | input | high holds `out` low and steers the idle hold into `pb`, low releases the latch |
 | ibias | input | 20 uA into the cell |
 | out | output | rises once when inp - inn crosses zero after a release |
 | vdd, vss | supply | 3.0 to 3.6 V, ground |
