@@ -119,17 +119,21 @@ def probe(kinds, name, quantity):
     return MOS[kinds[name]].probe(f"x4.x{name}", quantity)
 
 
-def designed_supply(cell, bias_ua):
+def designed_supply(cell, bias_ua, low=("rst",)):
     """Quiescent current from vdd as the sizing predicts it, in A.
 
     The bias current comes from the same supply in the bench. Every sized branch whose source is
     on vdd adds the current that the sizing predicts at its own VDS, and so does every device
-    whose drain reaches vdd through rppd loads alone. The logic devices carry no designed
-    current and are left out, because they draw none at rest.
+    whose drain reaches vdd through rppd loads, PMOS diodes and PMOS switches whose gate is one
+    of the low nets (the released hold's return). The logic devices carry no designed current
+    and are left out, because they draw none at rest.
     """
     loaded = {"vdd"}
     resistors = [(item["p"], item["n"]) for item in cell.get("devices", [])
                  if item.get("kind") == "resistor"]
+    resistors += [(item.get("s"), item.get("d")) for item in cell.get("devices", [])
+                  if item.get("kind") == "pmos" and item.get("current_ua") is None
+                  and item.get("g") is not None and item.get("g") in (item.get("d"), *low)]
     grown = True
     while grown:
         grown = False

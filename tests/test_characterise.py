@@ -159,6 +159,19 @@ def test_device_kinds_and_supply_from_the_sizing():
     assert designed_supply(loaded, 20) == near(189e-6)
     assert "r1" not in characterise.device_kinds(loaded)
 
+    # a copy whose drain reaches vdd through a PMOS switch on rst and a PMOS diode counts while
+    # released; the same switch on another gate does not
+    steered = copy.deepcopy(cell)
+    steered["devices"] += [
+        {"name": "mr", "kind": "pmos", "d": "hn", "g": "rst", "s": "hr", "current_ua": None},
+        {"name": "mq", "kind": "pmos", "d": "hr", "g": "hr", "s": "vdd", "current_ua": None},
+        {"name": "mh", "kind": "nmos", "d": "hn", "s": "vss", "current_ua": 50,
+         "prediction": {"ids": 48e-6}},
+    ]
+    assert designed_supply(steered, 20) == near(194e-6)
+    steered["devices"][-3]["g"] = "rstb"
+    assert designed_supply(steered, 20) == near(146e-6)
+
     broken = copy.deepcopy(cell)
     del broken["devices"][3]["prediction"]
     with pytest.raises(SpecError, match="md: no predicted ids"):

@@ -26,7 +26,7 @@ COMPARED = ("gm", "gds", "sid")
 # switch to pb has its VGS far below zero, so their predictions are marked outside the table on
 # this axis. Listed under epitas:test:operating_point.
 AT_REST = {("cfd_comparator", name): "vds" for name in
-           ("m16", "m17", "m18", "m21", "m23", "m24", "mhr")}
+           ("m16", "m17", "m18", "m21", "m23", "m24")}
 AT_REST[("cfd_comparator", "mhs")] = "vgs"
 # The start-up latch once flipped: md fully on and mc in triode, both with no current
 AT_REST[("cfd_bias", "md")] = "vds"

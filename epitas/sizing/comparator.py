@@ -17,7 +17,6 @@ SETTLE = 4
 MIN_VDS = 0.05              # the tables' first VDS point
 RATIO_TOLERANCE = 0.05   # drawn decision ratio against the one asked
 BLEED_NODE_V = (0.05, 0.6)  # where the node between the two bleed devices is sought
-SWITCH_DROP_V = 0.1         # across the hold's PMOS switch to vdd, on while released
 HOLD_MARGIN_V = 0.1         # VDS above vdss that the hold's copy keeps with the hold on
 
 
@@ -303,15 +302,17 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
                                   group=name, current=bias * half, match="bias", side=letter))
 
     # idle hold: a copy of hold_ratio times the pair's tail, steered into pb while rst is high
-    # and into vdd once released, so the copy never turns off. The switches are an NMOS and a
-    # PMOS on rst, so no inverse of rst is needed.
+    # and into a PMOS diode once released, so the copy never turns off. The switches are an NMOS
+    # and a PMOS on rst, so no inverse of rst is needed.
     hold_ratio = cell["hold_ratio"]
     if not isinstance(hold_ratio, (int, float)) or not hold_ratio > 1:
         raise SpecError(f"{spec.path}: cells.cfd_comparator.hold_ratio: must exceed 1, so that "
                         f"the hold outweighs the whole tail, got {hold_ratio!r}")
     hold_current = tail * hold_ratio
     switch_width, switch_fingers = fingers(cell["switch_width_um"], finger)
-    released = vdd - SWITCH_DROP_V
+    return_width, return_fingers, _ = width_for(pmos, hold_current, cell["load_gm_id"], length,
+                                                finger)
+    released = vdd - diode_vgs(pmos, hold_current, return_width, length, return_fingers)
     hold_width, hold_fingers = copy_width(nmos, hold_current / 2, bias_vgs, bias_length,
                                           finger * 2, vds=released)
     for letter in "ab":
@@ -401,6 +402,16 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         dummy("md12", "nmos", decision_finger, length, "nlatch", "buffer", "buffer"),
     ]
 
+    # the hold's return while released, left of the loads: a PMOS switch into a diode like m4,
+    # so that hn moves little at the release and the hold's copy kicks ibias, the gate of every
+    # tail, little
+    devices += [
+        device("mhr", "pmos", "hn", "rst", "hr", "vdd", switch_width * cell["logic_pmos_ratio"],
+               length, switch_fingers, "pmos", "hold"),
+        device("mhd", "pmos", "hr", "hr", "vdd", "vdd", return_width, length, return_fingers,
+               "pmos", "hold"),
+    ]
+
     # diode loads and their copies into the decision stage, then the buffer mirror in a group
     # of its own, so that no switching drain sits beside one half of the loads
     devices.append(dummy("md7", "pmos", load_finger, length, "pmos", "preamplifier", "loads"))
@@ -454,10 +465,6 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
     ]
 
-    # the hold's second switch, on while released, beside the latch
-    return_width = switch_width * cell["logic_pmos_ratio"]
-    devices.append(device("mhr", "pmos", "hn", "rst", "vdd", "vdd", return_width, length,
-                          switch_fingers, "pmos", "hold"))
 
     # rest points at the extreme corners
     plan["core"] = {"side": side, "units": units, "unit_width": pair_width,

@@ -132,21 +132,24 @@ share. These figures were computed for stage-1 units of 4 x 5.5 um a side; the u
 The picture is rendered from the GDS by `make picture` (`layout/picture.py`, KLayout with the kit's
 layer colours).
 
-The cell is 46.7 x 73.2 um (3417 um^2 in `signoff run`) and has six rows, from the bottom: the bias
-mirror with every tail, the chain's pairs, the chain's loads, the PMOS-loaded pair, the decision
-stage with the buffer pair and the NMOS logic, and every PMOS in one n-well. A p+ tap strip runs
+The cell is 54.7 x 87.1 um (4844 um^2 in `signoff run`) and has seven rows, from the bottom: the
+bias mirror with every tail and the hold's copy, the chain's pairs, the chain's loads, the
+PMOS-loaded pair, the bleeds around the hold's switch to `pb`, the decision stage with the buffer
+pair and the NMOS logic, and every PMOS in one n-well. Before the hold and the bleeds it was
+46.7 x 73.2 um. A p+ tap strip runs
 across the cell under the loads, because the loads row would otherwise lie more than 20 um from a
 tap. Each row hangs on one vertical axis, and the halves of every differential net lie in mirror
 image about it.
 
 | Row | Left to right | Groups |
 |---|---|---|
-| pmos | md7 m5 m3 m4 m6 md8, md9 m13 m14 md10, m15 m17 m18 m22 m21 | loads, buffer mirror, then the inverter and latch |
+| pmos | md7 m5 m3 m4 m6 md8, md9 m13 m14 md10, m15 m17 m18 m22 m21, mhr | loads, buffer mirror, the inverter and latch, then the hold's switch to vdd |
 | nlatch | md5 m7 m9 m10 m8 md6, md11 m11 m12 md12, m16 m19 m20 m24 m23 | decision stage, buffer pair, then the inverter and latch |
 | pair | md1 m1a m2a m2b m1b md2 | PMOS-loaded pair, a b b a |
+| hold | mbla2 mbla1 mhs mblb1 mblb2 | the bleeds of `pa` and `pb` in mirror image about the hold's switch to `pb` |
 | loads | rd1 rc3a1 rc3b2 rc2a1 rc2b2 rc1a1 rc1b2 rc1a2 rc1b1 rc2a2 rc2b1 rc3a2 rc3b1 rd2 | the three stages' loads, nested |
 | chain | md13 ma3 ma2 ma1a mb1a mb1b ma1b mb2 mb3 md14 | the three stages' pairs, nested, gates contacted on top |
-| nbias | md3 mt3a mt2a mt1a m0a mb m0b mt1b mt2b mt3b md4 | every tail in two halves around the bias diode |
+| nbias | md3 mha mt3a mt2a mt1a m0a mb m0b mt1b mt2b mt3b mhb md4 | every tail and the hold's copy in two halves around the bias diode |
 
 The loads are unit resistors from the kit's rppd generator (`epitas::resistor` in
 `layout/epitas.tcl`), w = 0.5 um, with 'bar 0' and no guard ring, and their heads brought to metal2.
@@ -222,19 +225,20 @@ lag. The step, the window and the comparison with the creep are given with the C
 
 | Figure | Target | Extracted tt | ss_hot | ff_cold | Schematic tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| delay at 6.75 mV/ns (ns) | | 4.01 | 4.47 | 3.72 | 2.88 | 3.21 | 2.72 |
-| delay at 67.5 mV/ns (ns) | | 3.87 | 4.35 | 3.57 | 2.79 | 3.10 | 2.62 |
-| delay spread (ps) | 230 | 134.8 | 121.3 | 147.6 | 92.3 | 106.3 | 100.6 |
-| set threshold at the input (mV) | +-0.5 | 0.016 | 0.015 | 0.033 | 0.091 | 0.094 | 0.106 |
-| same, at the ZCD input (mV) | +-0.1 | 0.003 | 0.003 | 0.007 | 0.018 | 0.019 | 0.021 |
-| quiescent supply current (uA) | 600 at tt | 456 | 441 | 473 | 457 | 442 | 475 |
+| delay at 6.75 mV/ns (ns) | | 4.00 | 4.54 | 3.70 | 2.83 | 3.19 | 2.65 |
+| delay at 67.5 mV/ns (ns) | | 3.82 | 4.32 | 3.54 | 2.70 | 3.02 | 2.54 |
+| delay spread (ps) | 230 | 177.7 | 219.6 | 165.0 | 126.3 | 176.8 | 117.1 |
+| set threshold at the input (mV) | +-0.5 | 0.035 | 0.034 | 0.050 | | | |
+| same, at the ZCD input (mV) | +-0.1 | 0.007 | 0.007 | 0.010 | | | |
+| supply current released, hold steered to vdd (uA) | 600 at tt | 524 | 507 | 542 | 529 | 513 | 548 |
 
 The extracted columns come from `signoff run signoff/cfd.toml` (the spec check's comparator runs)
-and the schematic columns from `epitas characterise --schematic`, both at the commit that sized
-the mirror copies at their own VDS. That change lowered the tails' currents by about 6 % to their
-designed values and the supply by 33 uA, and it raised every delay by about 0.14 ns. The spread
-moved by -6, -4 and +5 ps at tt, ss_hot and ff_cold. The fastest delay of the comparator as built is
-now 3.57 ns (ff_cold, 67.5 mV/ns), against the 3.44 ns that *Epitas architecture* quotes.
+and the schematic columns from `signoff sim signoff/cfd.toml comparator --schematic`, both with the
+hold and the bleeds. The set threshold was not run on the schematic. The supply is measured
+released, where the hold's 50 uA goes to vdd. Before the hold the extracted delays were 4.01, 4.47
+and 3.72 ns at 6.75 mV/ns and 3.87, 4.35 and 3.57 ns at 67.5 mV/ns, and the supply 456, 441 and
+473 uA. The fastest delay of the comparator is now 3.54 ns (ff_cold, 67.5 mV/ns), so the rearm
+bench's early-pulse limit, that delay less 1 ns, becomes 2.54 ns.
 
 `make characterise` runs the same benches on the extracted netlist, adds the reset latch's
 regeneration case and the per-node crossings above, and compares the regeneration with a hand
@@ -273,28 +277,84 @@ times the slope, and the chain sends the whole 40 uA tail of the PMOS-loaded pai
 diode m3 then carries about 0.2 pA at tt and a few fA at ff_cold, and `pa` rests where leakage
 puts it, 56 mV below vdd at tt. Any shunt competes with that current. Runs with explicit 1e12 ohm
 resistors on halves of the node list found `pa` alone (its pieces in each copy) and the internal
-nodes of the devices on it. 1e15 against 1e16 ohm moves the fast delay by 2.1 ps at tt and
-9.9 ps at ff_cold, and `tests/test_shunt.py` holds this as a listed miss.
+nodes of the devices on it. Before the bleeds below, 1e15 against 1e16 ohm moved the fast delay
+by 2.1 ps at tt and 9.9 ps at ff_cold. A probe with ideal bleed currents in a copy of the
+extracted netlist then gave spreads of 182.7, 214.1 and 172.7 ps at 20 nA and 195.0, 238.9 and
+182.2 ps at 500 nA (tt, ss_hot, ff_cold), so the 121 to 148 ps of the starved diode were
+flattered.
 
-The real channel has the same weakness. While the idle current holds the chain, `pa` drifts
-towards vdd on leakage, so the comparator's delay would depend on how long ago it last switched.
-A small bleed from `pa` and `pb` to vss fixes the level. As a probe, ideal current sources were
-added inside a copy of the extracted netlist, under KLU with `rshunt=1e15`:
+## Idle hold and bleeds
 
-| Bleed from pa and pb | Spread tt (ps) | ss_hot (ps) | ff_cold (ps) | Fast delay, 1e15 against 1e16 at tt (ps) |
+At idle d(t) is zero, so a free comparator decides at random and toggles with noise, and a latch
+released on that decision sets at the release instead of at the crossing. While `rst` is high we
+therefore draw 50 uA out of `pb`, 1.25 times the 40 uA tail of the PMOS-loaded pair. Even with the
+chain saturated the other way, so that the whole tail goes to `pa`, m6 then copies more than m5 and
+the decision stage rests on the side that keeps `s` and `out` low. The chain ahead of the pair is
+never held, so at the release it already follows the lobe of d(t), which has the same sign, and only
+the pair and the decision stage leave the hold.
+
+The hold is a copy of the bias diode in the bias row (mha and mhb, 8/1 um each, either side of the
+tails). Its current is steered, not switched off: mhs (NMOS, gate `rst`) takes it from `pb` while
+`rst` is high, and mhr (PMOS, gate `rst`) takes it from vdd once released. The copy therefore never
+turns off, its drain `hn` swings by about 1.6 V instead of collapsing, and no inverse of `rst` is
+needed. Released, the hold costs its 50 uA from vdd; while idle, m4, m6 and the buffer copy it, so
+the idle supply rises by about 140 uA (*Epitas architecture*, section *Idle state and release*).
+
+The sizing checks the hold at every corner with the whole tail and the hold in m4: the copy must
+keep 0.1 V above its vdss behind mhs, and m6 must stay in saturation into the decision diode. From
+`make size` (`design.held` in the sizing file):
+
+| Corner | pb (V) | hn (V) | Copy margin over vdss + 0.1 V (V) | m6 margin (V) |
 |---|---|---|---|---|
-| none | 134.8 | 121.3 | 147.6 | 2.1 |
-| 20 nA | 182.7 | 214.1 | 172.7 | 0.0 |
-| 100 nA | 188.0 | 226.4 | 176.6 | 0.0 |
-| 300 nA | 192.5 | | 180.3 | 0.0 |
-| 500 nA | 195.0 | 238.9 | 182.2 | |
-| 1 uA | 198.4 | | 185.1 | 0.0 |
+| tt | 1.63 | 1.58 | 1.37 | 1.61 |
+| ss_hot | 1.17 | 1.10 | 0.85 | 1.08 |
+| ff_cold | 2.06 | 2.01 | 1.81 | 2.06 |
 
-Any bleed makes the figures independent of the shunt, and it raises the spread by 25 to 118 ps,
-to 214 ps at ss_hot with only 20 nA and to 239 ps with 500 nA, past the 230 ps row. The spread of 121 to 148 ps in the table
-above is therefore flattered by the starved diode. A bleed drawn in silicon (a long NMOS copy of
-the bias) and the spread it costs go with the comparator's idle current, which holds the chain in
-the same state while the channel is idle.
+Without a hold, `pa` rests on leakage whenever the chain sends the whole tail to `pb`, which is the
+state of the bench's DC start and of the channel during the lobe. The diode m3 then carries
+femtoamps at ff_cold, and `pa` rests where leakage and the simulator's shunt put it. Each side now
+has a bleed of two NMOS in series (2/10 um each, gates on `ibias`), about 0.3 uA at every corner,
+which keeps m3 and m4 conducting. We chose two in series because their lower device stays inside
+the gm/ID tables (VDS 0.066 V at tt), so the sizing predicts their current and the operating-point
+test compares them. Stacks of three and five units with a shared lower part gave 90 and 58 nA on
+the schematic and moved the ss_hot spread by 3 and 6 ps less than the 0.3 uA stack, but their
+lower devices sit below the tables' first VDS point.
+
+The comparator bench no longer follows the shunt. `tests/test_shunt.py` runs the delay bench on the
+extracted cell at tt with rshunt of 1e15 and 1e16 ohm and finds no move in any delay (under
+0.01 ps). The same comparison at ss_hot and ff_cold also gave 0.0 ps (run by hand on the extracted
+netlist with the test's deck).
+
+The bleed costs spread, as the probe with ideal sources had shown. The delay at 67.5 mV/ns gets
+shorter once `pa` no longer starts from near vdd, while the delay at 6.75 mV/ns, set by the chain's
+saturation recovery, hardly moves. On the extracted cell the spread rose from 134.8, 121.3 and
+147.6 ps to 177.7, 219.6 and 165.0 ps at tt, ss_hot and ff_cold, by 43, 98 and 17 ps. In a
+schematic probe of an earlier form of the hold (an NMOS return switch, no bleed), the hold alone
+raised the spread at ss_hot from 106 to 152 ps. It pulls `pb` below the pair's tail, which turns m1
+on and leaves `pa` at a level set while the channel was idle. The ss_hot spread keeps 10 ps of the 230 ps row. It is also sensitive to the
+layout of the hold. With mhr drawn as two 3 um fingers instead of one 6 um finger, the rows moved
+and the ss_hot spread came to 242.3 ps, although no net's capacitance changed by more than 2.5 fF.
+We kept the single finger, and the cause of that 23 ps is not found yet.
+
+### Idle cases
+
+The bench `benches/comparator_idle.sp` holds `rst` high for 200 ns and puts 0.7 mV rms of seeded
+Gaussian noise (trrandom, 0.5 ns step) on the differential input of two copies, one at zero and one
+at +21 mV. That offset is a 3 sigma ZCD offset through the difference amplifier's gain of 5, and it
+saturates the chain towards a rising output. It prints the highest of `out` and `s` over vdd, and
+our stretch row comparator_idle_hold holds that to 0.5.
+
+| Case | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| held, extracted, highest of `out` and `s` over vdd (signoff run) | 0.0011 | 0.0012 | 0.0011 |
+| held, schematic, highest of `s` (mV) | 0.03 | 0.07 | 0.18 |
+| hold removed (`tests/cases/comparator_no_hold.patch`), schematic, highest of `s` at zero input (V) | 3.31 | 2.95 | 3.61 |
+| hold removed, schematic, highest of `s` at +21 mV (V) | 3.30 | 3.00 | 3.60 |
+
+Without the hold, the noise alone drives `s` to the rail at zero input at every corner, and a
+latch released then would set at the release. `out` stays low in these runs only because `rst`
+holds the latch. The held figures and the hold-removed ones at tt are in `tests/test_hold.py`;
+the other corners of the hold-removed case were run once from the same deck.
 
 The extracted netlist also holds 14 floating pieces named `net_X_30_93`, one for each rppd unit
 of the loads row (the two dummies included). Each is the unit's PolyRes body, named by its lower
@@ -307,8 +367,7 @@ layout is open, so the pieces are left as they are.
 
 - The buffer's coupling to the decision stage is 0.70 fF of difference (`ob` to `xa` and `xb`),
   over the 0.5 fF that the first layout reached.
-- The set threshold, 0.015 to 0.033 mV at the input and under 0.01 mV at the ZCD input, meets the
-  comparator's target. The zcd_offset row needs the difference amplifier, which is not built yet.
-- The comparator's idle current, which holds it low while `rst` is high, is not built yet.
-- `pa` rests on leakage at the bench's DC start, which sets the delays by a few ps and flatters
-  the spread by 25 to 118 ps (*A node held by leakage* above).
+- The ss_hot spread keeps only 10 ps of its 230 ps row, and a change of the hold's switch to two
+  fingers moved it to 242.3 ps for a reason not found yet (*Idle hold and bleeds*).
+- The bleeds carry about 0.3 uA, more than the few tens of nA that the plan names, because a longer
+  stack leaves the gm/ID tables.
