@@ -6,7 +6,7 @@ EPITAS := $(PY) -m epitas.cli
 SPEC ?= spec/cfd.yaml
 # parallel ngspice runs of gmid and characterise; empty leaves each its own default
 JOBS ?=
-CELLS := cfd_comparator cfd_follower cfd_diffamp cfd_attenuator cfd_filter cfd_zcd cfd_bias
+CELLS := cfd_comparator cfd_follower cfd_diffamp cfd_attenuator cfd_filter cfd_zcd cfd_bias cfd_pulse_shaper
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the Python that has the klayout module
 PYTHON_EXE ?= python3

@@ -19,7 +19,7 @@ CHANNEL = ("fraction", "tau_ns", "vref_range_v", "rise_ns", "amplitude_v")
 BUDGETS = ("zcd_gain",)
 
 MOS_LENGTHS = ("length_um", "bias_length_um", "source_length_um", "logic_length_um",
-               "start_length_um", "hold_length_um")   # held to devices.min_length_um
+               "start_length_um", "hold_length_um", "chain_length_um")   # held to devices.min_length_um
 FRACTION = (0.65, 0.9)
 VREF_V = (0.4, 0.6)
 MIN_LENGTH_UM = 0.5

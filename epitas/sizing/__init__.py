@@ -7,7 +7,7 @@ from .. import spec as specification
 from .. import spice
 from ..gmid import Table
 from ..kit import rppd_sheet
-from . import attenuator, bias, comparator, diffamp, follower, zcd
+from . import attenuator, bias, comparator, diffamp, follower, shaper, zcd
 from . import filter as lowpass
 
 # size(spec, tables, corner, sheets, extremes, sized) of each module returns the cell's ports, rows and
@@ -16,7 +16,7 @@ from . import filter as lowpass
 # cells lists instances in place of devices.
 CELLS = {"cfd_comparator": comparator, "cfd_follower": follower, "cfd_diffamp": diffamp,
          "cfd_attenuator": attenuator, "cfd_filter": lowpass, "cfd_zcd": zcd,
-         "cfd_bias": bias}
+         "cfd_bias": bias, "cfd_pulse_shaper": shaper}
 
 
 def size_all(spec, build_dir):

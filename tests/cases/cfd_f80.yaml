@@ -85,3 +85,18 @@ cells:
     logic_length_um: 0.5
     start_length_um: 1       # ms, which pulls vp down while the latch is set
     hold_length_um: 4        # mk, which holds y low until the mirror conducts
+  cfd_pulse_shaper:
+    chain_stages: 5          # inverters in the delay chain; must be odd
+    width_target_ns: 9.5     # at the sizing corner, which sets the load length
+    margin_ns: 1.5           # kept inside each end of the pulse_width row at every corner
+    estimate_scale: 2.07     # ngspice width over the table estimate, extracted at tt
+    chain_width_um: 2        # NMOS of each chain inverter
+    chain_pmos_ratio: 2
+    chain_length_um: 2
+    load_width_um: 8         # NMOS gate on each chain node; its length is sized
+    logic_width_um: 4        # NAND NMOS
+    logic_pmos_ratio: 1
+    output_width_um: 4       # output inverter NMOS, into the 50 fF load
+    output_pmos_ratio: 2
+    logic_length_um: 0.5
+    finger_um: 4
