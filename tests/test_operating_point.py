@@ -30,6 +30,11 @@ AT_REST[("cfd_comparator", "m18")] = "vgs"
 # The start-up latch once flipped: md fully on and mc in triode, both with no current
 AT_REST[("cfd_bias", "md")] = "vds"
 AT_REST[("cfd_bias", "mc")] = "vds"
+# The pulse shaper at rest with in low: every device that is on has no VDS, and the load gates
+# have drain and source on vss
+AT_REST.update({("cfd_pulse_shaper", name): "vds" for name in
+                ("ml1", "ml2", "ml3", "ml4", "ml5", "mn2", "mn4", "mnb", "mno", "mp1", "mp3",
+                 "mp5", "mpa", "mpb")})
 
 def sized_cells():
     """The sized cells that hold transistors; the passive cells have no operating point."""

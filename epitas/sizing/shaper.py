@@ -69,8 +69,7 @@ def check_margins(where, widths, low, high, margin):
 # Width estimate from the tables
 
 def _edge(table, quantity, item, vgs, vds):
-    return float(table.lookup(quantity, item["l"], vgs, vds, 0.0, width=item["w"],
-                              fingers=item["ng"]))
+    return table.lookup(quantity, item["l"], vgs, vds, 0.0, width=item["w"], fingers=item["ng"])
 
 
 def drive(table, item, vdd):
@@ -97,8 +96,7 @@ def charge(table, item, low, high):
     top = float(table.axes["vgs"][-1])
     least = float(table.axes["vds"][0])
     points = np.linspace(low, high, CHARGE_POINTS)
-    values = np.array([_edge(table, "cgg", item, min(max(point, 0.0), top), least)
-                       for point in points])
+    values = _edge(table, "cgg", item, np.clip(points, 0.0, top), least)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
 
 
@@ -130,6 +128,12 @@ def chain_delay(tables, plan, vdd):
 def predict(tables, plan, vdd, scale):
     """Pulse width (ns): the table estimate of the chain's delay times the fitted scale."""
     return scale * chain_delay(tables, plan, vdd) * 1e9
+
+
+def corner_widths(plan, corners, scale):
+    """Predicted width (ns) at each of (corner, tables)."""
+    return {corner["name"]: round(predict(tables, plan, corner["vdd"], scale), 3)
+            for corner, tables in corners}
 
 
 def solve_load(where, tables, plan, vdd, scale, target, least, longest):
@@ -193,8 +197,7 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
                              cell["width_target_ns"], max(length, spec.devices["min_length_um"]),
                              longest)
     plan["load"] = dict(load, l=load_length)
-    widths = {name: round(predict(corner_tables, plan, other["vdd"], cell["estimate_scale"]), 3)
-              for name, (other, corner_tables) in tables_of.items()}
+    widths = corner_widths(plan, tables_of.values(), cell["estimate_scale"])
     low, high = width_row(spec)
     check_margins(where, widths, low, high, cell["margin_ns"])
 
