@@ -20,6 +20,7 @@ that envelope is redesigned before it lands.
 | zcd | `zcd.sp` | cfd_zcd, cfd_follower | two copies, 20 ns at a 20 ps step | 3 | 14.3 / 13.5 / 14.4 | 2.1 | delay_slow_ns, delay_fast_ns, delay_spread_ps and the difference amplifier's part |
 | zcd_bandwidth | `zcd_bandwidth.sp` | cfd_zcd, cfd_follower | AC, 40 points a decade, 1 MHz to 10 GHz | 3 | 1.7 / 1.7 / 1.8 | 0.4 | bandwidth_mhz, chain_bandwidth_mhz, diffamp_gain |
 | startup | `startup.sp` | cfd_bias | op, then a 1 us supply ramp with `uic`, 20 us at a 20 ns largest step | 3 | 2.3 / 2.2 / 1.8 | 1.6 | settled_us, work_ua, the four output currents, own_ua, output_error_pct |
+| shaper | `shaper.sp` | cfd_pulse_shaper | a 100 ps step on `in`, 41 ns at a 50 ps step | 3 | 0.5 / 0.8 / 0.7 | 0.6 | pulse_width_ns, delay_ns |
 
 CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
 decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
@@ -150,3 +151,17 @@ reference at a 0.5 ns largest step rather than 2 ps. On the extracted cfd_bias a
 
 The tolerance is one kept step, 20 ns, against the 10 us row. The run's length is twice the row,
 so that a reference that never settles prints a figure that fails it.
+
+The shaper bench raises `in` at 1 ns and holds it to the end, as the comparator's reset latch
+does. Its 41 ns leave twice the 20 ns width row after the edge, so a chain that never ends the
+pulse reads about 40 ns and fails the row. On the extracted cell at tt:
+
+| Step | pulse_width_ns | delay_ns | CPU (s) |
+|---|---|---|---|
+| 2 ps (reference) | 9.61170 | 0.19444 | 7.0 |
+| 20 ps | 9.61111 | 0.19487 | 1.0 |
+| 50 ps (kept) | 9.61010 | 0.19524 | 0.8 |
+| 100 ps | 9.60668 | 0.19567 | 0.4 |
+
+The tolerance was 2 ps on both figures. 50 ps keeps the width within 1.6 ps and the delay within
+0.8 ps, and 100 ps misses the width by 5.0 ps. Most of a run's CPU is the loading of the models.
