@@ -9,8 +9,10 @@ of Monolithic CFD Circuit"). The cells drawn so far are the comparator, `cfd_com
 (`doc/comparator.md`), the attenuator, filter and source follower in front of the zero-crossing
 detector, `cfd_attenuator`, `cfd_filter` and `cfd_follower` (`doc/network.md`), and the
 zero-crossing detector itself, `cfd_zcd`, which holds the difference amplifier `cfd_diffamp` and the
-comparator (`doc/zcd.md`), and the constant-gm bias reference with its start-up latch, `cfd_bias`,
-which feeds the bias pins of all of them (`doc/bias.md`).
+comparator (`doc/zcd.md`), the constant-gm bias reference with its start-up latch, `cfd_bias`,
+which feeds the bias pins of all of them (`doc/bias.md`), and the pulse shaper,
+`cfd_pulse_shaper`, which turns the comparator's rising edge into one pulse of about 10 ns
+(`doc/pulse_shaper.md`).
 
 ## Use
 
