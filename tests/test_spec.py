@@ -205,7 +205,8 @@ def long_devices(data):
 @pytest.mark.parametrize("cell, key", [
     ("cfd_comparator", "length_um"), ("cfd_comparator", "bias_length_um"),
     ("cfd_bias", "logic_length_um"), ("cfd_bias", "start_length_um"),
-    ("cfd_bias", "hold_length_um"),
+    ("cfd_bias", "hold_length_um"), ("cfd_pulse_shaper", "chain_length_um"),
+    ("cfd_pulse_shaper", "logic_length_um"),
 ])
 @pytest.mark.parametrize("least, good", [(0.5, True), (0.51, False)])
 def test_cell_lengths_keep_to_the_least_length(tmp_path, cell, key, least, good):
