@@ -42,7 +42,7 @@ def with_cell(spec, **changes):
 
 @pytest.mark.parametrize("count", [2, 4, 0, -1, 6.0])
 def test_even_stage_count_is_refused(spec, count):
-    with pytest.raises(SpecError, match=r"chain_stages: must be odd"):
+    with pytest.raises(SpecError, match=r"chain_stages: must be an odd number of 1 or more"):
         shaper.settings(with_cell(spec, chain_stages=count))
 
 

@@ -1,6 +1,4 @@
-"""cfd_pulse_shaper: an odd inverter chain gives a delayed inverse of in, and a NAND with an
-output inverter passes in AND that inverse, one pulse for each rising edge of in. Each chain
-node carries a long-L NMOS gate as its load, whose length is sized for the pulse width."""
+"""cfd_pulse_shaper: odd inverter chain with long-L gate loads, NAND and output inverter."""
 
 import math
 
@@ -39,7 +37,7 @@ def settings(spec):
 def stages(where, count):
     # an even chain gives a delayed copy of in, not its inverse, and the pulse never ends
     if count < 1 or count % 2 == 0:
-        raise SpecError(f"{where}.chain_stages: must be odd, got {count}")
+        raise SpecError(f"{where}.chain_stages: must be an odd number of 1 or more, got {count}")
     return count
 
 
@@ -178,14 +176,15 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         body = "vss" if kind == "nmos" else "vdd"
         return device(name, kind, drain, gate, source, body, drawn, channel, parts, row, block)
 
-    chain_n = mos("x", "nmos", "y", "in", "vss", cell["chain_width_um"], length, "nmos", "chain")
-    chain_p = mos("x", "pmos", "y", "in", "vdd",
+    # one device of each kind; the drawn ones are copies with their own names and nets
+    chain_n = mos("mn", "nmos", "d", "in", "vss", cell["chain_width_um"], length, "nmos", "chain")
+    chain_p = mos("mp", "pmos", "d", "in", "vdd",
                   cell["chain_width_um"] * cell["chain_pmos_ratio"], length, "pmos", "chain")
     logic_n = cell["logic_width_um"]
     logic_p = logic_n * cell["logic_pmos_ratio"]
-    nand_n = mos("x", "nmos", "y", "in", "vss", logic_n, logic_length, "nmos", "nand")
-    nand_p = mos("x", "pmos", "y", "in", "vdd", logic_p, logic_length, "pmos", "nand")
-    load = mos("x", "nmos", "vss", "in", "vss", cell["load_width_um"], length, "loads", "chain")
+    nand_n = mos("mna", "nmos", "nb", "in", "vss", logic_n, logic_length, "nmos", "nand")
+    nand_p = mos("mpa", "pmos", "nb", "in", "vdd", logic_p, logic_length, "pmos", "nand")
+    load = mos("ml", "nmos", "vss", "d", "vss", cell["load_width_um"], length, "loads", "chain")
     plan = {"stages": count, "nmos": chain_n, "pmos": chain_p, "load": load,
             "gates": [chain_n, chain_p], "next": [nand_n, nand_p]}
 
