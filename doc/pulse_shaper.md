@@ -80,9 +80,9 @@ mna and mpa, about 68 fF from the tables at tt.
 ![cfd_pulse_shaper](cfd_pulse_shaper.png)
 
 The layout planner draws the loads in a row of their own at the bottom, the logic NMOS above them
-and the PMOS in the n-well on top. The cell is 1178 um^2 (signoff run, pex). It has no matched devices, so our layout rules
-ask no pair or guard ring of it. DRC, LVS and PEX pass under
-`signoff run signoff/cfd.toml --only drc,lvs,pex`.
+and the PMOS in the n-well on top. The cell is 1178 um^2, as the pex check of `signoff run`
+reports it. It has no matched devices, so our layout rules ask no pair or guard ring of it. DRC,
+LVS and PEX pass under `signoff run signoff/cfd.toml --only drc,lvs,pex,rebuilt`.
 
 ## Bench
 
