@@ -80,20 +80,19 @@ mna and mpa, about 68 fF from the tables at tt.
 ![cfd_pulse_shaper](cfd_pulse_shaper.png)
 
 The layout planner draws the loads in a row of their own at the bottom, the logic NMOS above them
-and the PMOS in the n-well on top. The cell is 1178 um^2, as `signoff run`
-reports it. It has no matched devices, so our layout rules ask no pair or guard ring of it. DRC,
-LVS and PEX pass under `signoff run signoff/cfd.toml --only drc,lvs,pex,rebuilt`.
+and the PMOS in the n-well on top. The cell is 1178 um^2, as `signoff run` reports it. It has no
+matched devices, so our layout rules ask no pair or guard ring of it. DRC, LVS and PEX pass under
+`signoff run signoff/cfd.toml --only drc,lvs,pex,rebuilt`.
 
 ## Bench
 
-The shaper bench (`benches/shaper.sp`) raises `in` at 1 ns with a 100 ps edge and holds it high
-to the end of the 41 ns run, as the latch would. `out` drives 50 fF. The bench prints
-pulse_width_ns from the 50 % points of `out` and delay_ns from `in` to `out`. An edge that never
-comes is forced in at the end of the run, so a chain that never ends the pulse reads about 40 ns and a
-dead output reads 0 ns. Its stretch row shaper_pulse_width holds the width to 5 to 20 ns on the
-extracted cell at every corner. A run takes 0.5, 0.8 and 0.7 s of CPU extracted at tt, ss_hot
-and ff_cold, and 0.6 s on the schematic at tt. The 50 ps step keeps both figures within 2 ps of
-a 2 ps reference.
+The shaper bench (`benches/shaper.sp`) raises `in` at 1 ns with a 100 ps edge and holds it high to
+the end of the 41 ns run, as the latch would. `out` drives 50 fF. The bench prints pulse_width_ns
+from the 50 % points of `out` and delay_ns from `in` to `out`. An edge that never comes is forced in
+at the end of the run, so a chain that never ends the pulse reads about 40 ns and a dead output
+reads 0 ns. Its stretch row shaper_pulse_width holds the width to 5 to 20 ns on the extracted cell
+at every corner. A run takes 0.5, 0.8 and 0.7 s of CPU extracted at tt, ss_hot and ff_cold, and 0.6
+s on the schematic at tt. The 50 ps step keeps both figures within 2 ps of a 2 ps reference.
 
 ## Operating point
 
