@@ -27,13 +27,13 @@ rest.
 
 ## Delay chain
 
-Each chain node carries a long-L NMOS gate as its load, beside the gates of the next inverter.
-We chose a gate over a cap_cmim plate for two reasons. The MIM capacitance moves by 10 % with the
-cap corner (bcs at ff_cold, wcs at ss_hot), in the same direction as the transistors, while the
-gate capacitance moves a little the other way (16.0, 16.8 and 17.5 fF for a 2 / 2 um NMOS in
-strong inversion at ss_hot, tt and ff_cold, from the tables). In a schematic prototype of five stages (not kept), a
-15 x 15 um cap_cmim load gave 22.4 ns at tt and 14.5 ns at ff_cold, a ratio of 1.54, where a gate
-load gave 20.4 ns and 15.1 ns, a ratio of 1.35. The gate also holds about 4 fF/um^2 against
+Each chain node carries a long-L NMOS gate as its load, beside the gates of the next inverter. We
+chose a gate over a cap_cmim plate for two reasons. The MIM capacitance moves by 10 % with the cap
+corner (bcs at ff_cold, wcs at ss_hot), in the same direction as the transistors, while the gate
+capacitance moves a little the other way (16.0, 16.8 and 17.5 fF for a 2 / 2 um NMOS in strong
+inversion at ss_hot, tt and ff_cold, from the tables). In a schematic prototype of five stages (not
+kept), a 15 x 15 um cap_cmim load gave 22.4 ns at tt and 14.5 ns at ff_cold, a ratio of 1.54, where
+a gate load gave 20.4 ns and 15.1 ns, a ratio of 1.35. The gate also holds about 4 fF/um^2 against
 1.5 fF/um^2 for the MIM. Its capacitance is small below threshold, so a node that rises sees less
 load than one that falls, and the sizing takes that into account (below).
 
