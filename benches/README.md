@@ -15,6 +15,7 @@ that envelope is redesigned before it lands.
 |---|---|---|---|---|---|---|---|
 | comparator | `comparator.sp` | cfd_comparator | two copies, 20 ns at a 20 ps step | 3 | 4.1 / 4.2 / 4.2 | 1.6 | delay_slow_ns, delay_fast_ns, delay_spread_ps, supply_ua |
 | comparator_threshold | `comparator_threshold.sp` | cfd_comparator | DC transfer, -1 to +1 mV at 10 uV | 3 | 0.7 / 0.8 / 1.2 | 0.4 | set_threshold_mv |
+| comparator_idle | `comparator_idle.sp` | cfd_comparator | two held copies under seeded noise (0.5 ns step), 200 ns at a 0.5 ns step | 3 | 10.7 / 9.1 / 9.6 | 4.7 | noise_mv, s and out peaks of each copy, idle_peak_frac |
 | network | `network.sp` | cfd_attenuator, cfd_filter, two cfd_follower | four ramps, 9 ns at a 50 ps step | 3 | 2.4 / 2.1 / 3.7 | 0.8 | crossings at the follower inputs and outputs; `epitas network` adds in_error_pct, out_error_pct, in_spread_pct |
 | offset | `offset.sp` | cfd_zcd, cfd_follower | two DC sweeps, 0.25 mV over +-20 mV, then 5 uV over the bracket | 3 + 3 x 40 | 3.6 / 3.2 / 4.1, and 4.5 mean over the 123 runs | 1.1 | zcd_offset_mv |
 | zcd | `zcd.sp` | cfd_zcd, cfd_follower | two copies, 20 ns at a 20 ps step | 3 | 14.3 / 13.5 / 14.4 | 2.1 | delay_slow_ns, delay_fast_ns, delay_spread_ps and the difference amplifier's part |
