@@ -17,16 +17,20 @@ from epitas import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "walk.sp"
+
+# cfd_arming and cfd_pulse_shaper are not drawn yet, so behavioural stand-ins take their place.
+# Once they are, add them to CELLS and set STANDINS to None.
 CELLS = ("cfd_attenuator", "cfd_filter", "cfd_follower", "cfd_diffamp", "cfd_comparator",
          "cfd_zcd")
 STANDINS = ROOT / "tests" / "cases" / "walk_standins.spice"
 
-# The comparator has no idle hold of its own yet, so the stand-in runs add an ideal one. Set
-# this to False once cfd_comparator draws its own 50 uA out of pb while rst is high.
+# The comparator has no idle hold of its own yet, so an ideal one is added. Set this to None
+# once cfd_comparator draws its own 50 uA out of pb while rst is high.
 IDEAL_HOLD = ROOT / "tests" / "cases" / "walk_hold.spice"
 
 COPIES = 10
 WALKS = ("amplitude_walk_ps", "risetime_walk_ps")
+BASELINES = ("walk_vref_ps", "walk_high_ps", "walk_low_ps")
 WIDTH = "pulse_width_ns"
 ROWS = {"amplitude_walk_ps": "amplitude_walk", "risetime_walk_ps": "risetime_walk",
         WIDTH: "pulse_width"}
@@ -49,16 +53,14 @@ def spice_options():
         return tomllib.load(handle)["spice"]["options"]
 
 
-def schematic_deck(process, res, cap, temp, vdd, vref, title, bench=None, standins=None,
+def schematic_deck(process, res, cap, temp, vdd, vref, title, bench=None, standins=STANDINS,
                    hold=IDEAL_HOLD):
-    """The bench on the schematic cells at one corner, with the stand-ins included."""
+    """The bench on the schematic cells at one corner, with the stand-ins and hold if any."""
     bench = BENCH.read_text() if bench is None else bench
     lines = [f"* {title}", spice.corner_libs(process, res, cap),
              f".option {spice_options()}", f".temp {temp}", f".param vdd={vdd} vref={vref}"]
     lines += [f".include {ROOT / 'cells' / f'{cell}.spice'}" for cell in CELLS]
-    lines.append(f".include {standins or STANDINS}")
-    if hold:
-        lines.append(f".include {hold}")
+    lines += [f".include {extra}" for extra in (standins, hold) if extra]
     lines.append(bench.split("\n", 1)[1])
     return "\n".join(lines)
 
@@ -106,7 +108,7 @@ def values(text, name):
 def figures(text):
     """The walk figures of one run: each walk once, and one width for each copy."""
     result = {}
-    for name in WALKS:
+    for name in (*WALKS, *BASELINES):
         found = values(text, name)
         if len(found) != 1:
             raise ValueError(f"{name}: printed {len(found)} times, not once")
@@ -174,14 +176,16 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = pool.map(lambda item: run(item[0], item[1], folder / re.sub(r"\W+", "_", item[0])),
                            decks.items())
-        print("| Case | amplitude_walk_ps | risetime_walk_ps | pulse_width_ns (worst) | extra pulses |")
-        print("|---|---|---|---|---|")
+        print("| Case | amplitude_walk_ps | risetime_walk_ps | pulse_width_ns, worst | "
+              "walk at vref, +0.5 mV, -0.5 mV (ps) | extra pulses |")
+        print("|---|---|---|---|---|---|")
         for name, found in results:
             picked = worst(found, bounds)
             cells = [f"{value:.1f} ({room:+.1f})" for value, room in
                      (picked[figure] for figure in (*WALKS, WIDTH))]
-            print(f"| {name} | " + " | ".join(cells)
-                  + f" | {sum(abs(value) for value in found['extra_pulses']):g} |", flush=True)
+            baselines = ", ".join(f"{found[figure]:.1f}" for figure in BASELINES)
+            extra = sum(abs(value) for value in found["extra_pulses"])
+            print(f"| {name} | " + " | ".join(cells) + f" | {baselines} | {extra:g} |", flush=True)
 
 
 if __name__ == "__main__":

@@ -207,7 +207,8 @@ def test_missing_output_fails_the_run(tmp_path):
 def stand_in_run(folder, standins=None):
     corners = corners_module()
     deck = corners.schematic_deck("tt", "typ", "typ", 27, 3.3, 0.5,
-                                  "walk bench on the schematic with stand-ins", standins=standins)
+                                  "walk bench on the schematic with stand-ins",
+                                  standins=standins or corners.STANDINS)
     return spice.run(deck, folder, name="walk").stdout
 
 
@@ -288,7 +289,9 @@ def test_corner_swap_refuses_a_deck_without_a_corner_line(line):
 
 
 def output(widths=(9.5,) * 10, walks=(190.0, 56.0), extra=(0,) * 10):
-    lines = [f"amplitude_walk_ps = {walks[0]}", f"risetime_walk_ps = {walks[1]}"]
+    lines = [f"walk_vref_ps = {walks[0] - 20}", f"walk_high_ps = {walks[0] - 90}",
+             f"walk_low_ps = {walks[0]}", f"amplitude_walk_ps = {walks[0]}",
+             f"risetime_walk_ps = {walks[1]}"]
     lines += [f"extra_pulses = {value}" for value in extra]
     lines += [f"pulse_width_ns = {value}" for value in widths]
     return "\n".join(lines)
@@ -306,6 +309,7 @@ def test_figures_read_every_width():
     (output().replace("amplitude_walk_ps = 190.0", "amplitude_walk_ps = failed"), "no number"),
     (output(widths=(9.5,) * 9 + (math.nan,)), "nan"),
     (output(extra=(0,) * 9), "extra_pulses"),
+    (output().replace("walk_high_ps", "walk_high"), "walk_high_ps: printed 0 times"),
 ])
 def test_missing_or_garbled_figures_fail(text, message):
     with pytest.raises(ValueError, match=message):
