@@ -20,6 +20,7 @@ that envelope is redesigned before it lands.
 | zcd | `zcd.sp` | cfd_zcd, cfd_follower | two copies, 20 ns at a 20 ps step | 3 | 14.3 / 13.5 / 14.4 | 2.1 | delay_slow_ns, delay_fast_ns, delay_spread_ps and the difference amplifier's part |
 | zcd_bandwidth | `zcd_bandwidth.sp` | cfd_zcd, cfd_follower | AC, 40 points a decade, 1 MHz to 10 GHz | 3 | 1.7 / 1.7 / 1.8 | 0.4 | bandwidth_mhz, chain_bandwidth_mhz, diffamp_gain |
 | startup | `startup.sp` | cfd_bias | op, then a 1 us supply ramp with `uic`, 20 us at a 20 ns largest step | 3 | 2.3 / 2.2 / 1.8 | 1.6 | settled_us, work_ua, the four output currents, own_ua, output_error_pct |
+| walk | `walk.sp` | cfd_attenuator, cfd_filter, two cfd_follower, cfd_zcd, cfd_arming, cfd_pulse_shaper | ten channel copies, 40 ns at a 15 ps step | 3 + 3 at 3.3 V | not run yet | 47.6, with stand-ins for cfd_arming and cfd_pulse_shaper | delay and crossing of each pulse, extra_pulses, walk at each baseline, amplitude_walk_ps, risetime_walk_ps, pulse_width_ns (ten, worst first) |
 
 CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
 decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
@@ -150,3 +151,30 @@ reference at a 0.5 ns largest step rather than 2 ps. On the extracted cfd_bias a
 
 The tolerance is one kept step, 20 ns, against the 10 us row. The run's length is twice the row,
 so that a reference that never settles prints a figure that fails it.
+
+The walk bench's pulses start at 3 ns, and the latest output edge at the three corners came
+8.7 ns later (ss_hot, schematic cells with the stand-ins). A pulse of the row's full 20 ns then
+ends by 32 ns. The run stops at 40 ns, so a pulse that is wider than 20 ns shows as wider even
+when it has not ended by then, and an edge that never comes is timed at 40 ns. On the schematic
+cells with the stand-ins of `tests/cases/walk_standins.spice` and the ideal hold of
+`tests/cases/walk_hold.spice` at tt:
+
+| Step | Largest delay error (ps) | amplitude_walk_ps | risetime_walk_ps | Largest width error (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| 2 ps (reference) | | 192.113 | 56.447 | | 346 |
+| 10 ps | 0.42 | 192.128 | 56.498 | 0.19 | 69 |
+| 15 ps (kept) | 0.91 | 192.097 | 56.557 | 1.23 | 47.6 |
+| 20 ps | 1.98 | 193.250 | 55.810 | 0.33 | 37.0 |
+| 25 ps | 3.21 | 190.960 | 56.253 | 1.46 | 45 |
+
+The tolerance was 2 ps on each of the ten delays and 1 ps on each walk. 20 ps keeps the delays
+inside it by only 0.02 ps and moves the amplitude walk by 1.14 ps, so 15 ps was kept. The 15 and
+20 ps runs ran one at a time; the others each shared the machine with another run of the deck, which puts
+10 to 30 % on their CPU. The same deck run to 100 ns with the pulses at 5 ns gave the same delays
+to the last printed digit at 20 ps and at 2 ps, so neither the start nor the length moves the
+figures. The reference must be run again on the extracted cells once cfd_arming and
+cfd_pulse_shaper are drawn.
+
+The walk bench prints no supply figure. Its bias currents come from ideal sources, while the
+supply_current row is meant for the top cell with cfd_bias in it, so the three runs at 3.3 V that
+signoff adds for that row print nothing for it until then.
