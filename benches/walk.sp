@@ -1,4 +1,4 @@
-* cfd channel: output delay over CR-RC pulses of 0.1 to 1 V and 25 to 35 ns rise, and the width of each output pulse
+* cfd channel: output delay and pulse width over CR-RC pulses of 0.1 to 1 V and 25 to 35 ns rise
 * Bias currents come from ideal sources, as sized in spec/cfd.yaml (a test holds them equal). The
 * supply figure belongs to the top cell, where cfd_bias feeds the channel, so none is printed here.
 * iarm is sourced from vdd into the arming's bias pin; a negative value draws it out instead.

@@ -91,7 +91,7 @@ The 3 ns arming delay is the most the plan allows the arming discriminator. The 
 stand-in's own 9.5 ns, so the pulse_width figures below show only that the measurement works.
 `benches/walk_corners.py` builds these decks, and pytest runs the bench with them at tt
 (`tests/test_walk.py`), once as it stands and once with a shaper whose pulse never ends, which
-prints widths of 29.7 ns and more.
+prints widths of about 29.7 ns.
 
 ## Results
 
