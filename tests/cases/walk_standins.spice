@@ -2,8 +2,9 @@
 * These are not cells: ideal sources and delay lines throughout.
 
 * Arming: a Schmitt trigger on in - vref (arm on rising past arm, disarm on falling below
-* disarm), a pure delay, and rst driven high while idle with an edge of about 0.1 ns. The bias
-* pin only sees a resistor, so either direction of bias current is accepted.
+* disarm), a pure delay, and rst driven high while idle with an edge of about 0.1 ns. The
+* feedback through the 0.1 mV wide tanh flips it about 0.2 mV early, near 4.8 and 3.7 mV. The
+* bias pin only sees a resistor, so either direction of bias current is accepted.
 .subckt cfd_arming in vref ibias rst vdd vss params: arm=5m disarm=3.5m delay=3n
 rbias ibias vss 10k
 bdecide decide vss v = 0.5 * (1 + tanh((v(in, vref) - {arm} + ({arm} - {disarm}) * v(armed, vss)) / 0.1m))

@@ -83,11 +83,12 @@ so the runs below use behavioural stand-ins that are never part of the bench.
 
 | Stand-in | File | Behaviour |
 |---|---|---|
-| cfd_arming | `tests/cases/walk_standins.spice` | arms when in - vref rises past 5 mV, disarms below 3.5 mV, with a pure delay of 3 ns and a 0.1 ns edge on rst |
+| cfd_arming | `tests/cases/walk_standins.spice` | arms when in - vref rises past 5 mV and disarms below 3.5 mV (in effect near 4.8 and 3.7 mV), with a pure delay of 3 ns and a 0.1 ns edge on rst; on a 100 mV pulse at tt rst falls 3.06 ns after in passes vref + 5 mV |
 | cfd_pulse_shaper | `tests/cases/walk_standins.spice` | `in` AND NOT `in` delayed by 9.5 ns, so one 9.5 ns pulse per rising edge |
 | idle hold | `tests/cases/walk_hold.spice` | 50 uA drawn out of x*k*.xcmp.pb to ground while rst*k* is high |
 
-The 3 ns arming delay is the most the plan allows the arming discriminator. The width is the
+The 3 ns arming delay is the most the plan allows the arming discriminator, and the 40 ns run
+never reaches a disarm. The width is the
 stand-in's own 9.5 ns, so the pulse_width figures below show only that the measurement works.
 `benches/walk_corners.py` builds these decks, and pytest runs the bench with them at tt
 (`tests/test_walk.py`), once as it stands and once with a shaper whose pulse never ends, which
@@ -132,3 +133,9 @@ extracted one, not below it. The probe's 339 ps plus the 90 ps that the low base
 would come to about 430 ps, inside the row by about 70 ps, but only the extracted run with the
 drawn arming and shaper can say. The runs with other arming delays and without the hold were made
 by hand on the stand-in decks and are not part of the study script.
+
+Between rshunt of 1e15 and 1e16 ohm no delay moved by as much as 0.001 ps, at tt and at ff_cold,
+on the schematic with the stand-ins and the ideal hold (a run by hand). On the extracted
+comparator the same change moves the comparator bench's fast delay by 2 to 10 ps
+(`tests/test_shunt.py`), so the walk bench must be checked again on the extracted cells against
+the plan's 1 ps.
