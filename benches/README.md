@@ -168,12 +168,12 @@ cells with the stand-ins of `tests/cases/walk_standins.spice` and the ideal hold
 | 25 ps | 3.21 | 190.960 | 56.253 | 1.46 | 45 |
 
 The tolerance was 2 ps on each of the ten delays and 1 ps on each walk. 20 ps keeps the delays
-inside it by only 0.02 ps and moves the amplitude walk by 1.14 ps, so 15 ps was kept. The 15 and
-20 ps runs ran one at a time; the others each shared the machine with another run of the deck, which puts
-10 to 30 % on their CPU. The same deck run to 100 ns with the pulses at 5 ns gave the same delays
-to the last printed digit at 20 ps and at 2 ps, so neither the start nor the length moves the
-figures. The reference must be run again on the extracted cells once cfd_arming and
-cfd_pulse_shaper are drawn.
+inside it by only 0.02 ps and moves the amplitude walk by 1.14 ps, so 15 ps was kept. The 15 and 20
+ps runs ran one at a time. The others each shared the machine with another run of the deck, which
+puts 10 to 30 % on their CPU. The same deck run to 100 ns with the pulses at 5 ns gave the same
+delays to the last printed digit at 20 ps and at 2 ps, so neither the start nor the length moves the
+figures. The reference must be run again on the extracted cells once cfd_arming and cfd_pulse_shaper
+are drawn.
 
 The walk bench prints no supply figure. Its bias currents come from ideal sources, while the
 supply_current row is meant for the top cell with cfd_bias in it, so the three runs at 3.3 V that

@@ -71,8 +71,8 @@ voiding the run:
 - a crossing of d that never comes is timed at the end of the run.
 
 The run is 40 ns long at a 15 ps step. The latest edge at the three corners came 8.7 ns after its
-pulse started (ss_hot), so a 20 ns pulse ends by 32 ns, and a pulse still high at 40 ns is wider than
-the row allows. The step was chosen against a 2 ps reference, within 2 ps on each delay and 1 ps
+pulse started (ss_hot), so a 20 ns pulse ends by 32 ns, and a pulse still high at 40 ns is wider
+than the row allows. The step was chosen against a 2 ps reference, within 2 ps on each delay and 1 ps
 on each walk, and costs 47.6 s of CPU a run on the schematic cells (the table and the other steps
 are in `benches/README.md`).
 
@@ -88,11 +88,10 @@ so the runs below use behavioural stand-ins that are never part of the bench.
 | idle hold | `tests/cases/walk_hold.spice` | 50 uA drawn out of x*k*.xcmp.pb to ground while rst*k* is high |
 
 The 3 ns arming delay is the most the plan allows the arming discriminator, and the 40 ns run
-never reaches a disarm. The width is the
-stand-in's own 9.5 ns, so the pulse_width figures below show only that the measurement works.
-`benches/walk_corners.py` builds these decks, and pytest runs the bench with them at tt
-(`tests/test_walk.py`), once as it stands and once with a shaper whose pulse never ends, which
-prints widths of about 29.7 ns.
+never reaches a disarm. The width is the stand-in's own 9.5 ns, so the pulse_width figures below
+show only that the measurement works. `benches/walk_corners.py` builds these decks, and pytest
+runs the bench with them at tt (`tests/test_walk.py`), once as it stands and once with a shaper
+whose pulse never ends, which prints widths of about 29.7 ns.
 
 ## Results
 
@@ -134,8 +133,8 @@ would come to about 430 ps, inside the row by about 70 ps, but only the extracte
 drawn arming and shaper can say. The runs with other arming delays and without the hold were made
 by hand on the stand-in decks and are not part of the study script.
 
-Between rshunt of 1e15 and 1e16 ohm no delay moved by as much as 0.001 ps, at tt and at ff_cold,
-on the schematic with the stand-ins and the ideal hold (a run by hand). On the extracted
+Between rshunt of 1e15 and 1e16 ohm no printed delay changed (they are printed to 0.01 ps), at tt
+and at ff_cold, on the schematic with the stand-ins and the ideal hold (a run by hand). On the extracted
 comparator the same change moves the comparator bench's fast delay by 2 to 10 ps
 (`tests/test_shunt.py`), so the walk bench must be checked again on the extracted cells against
 the plan's 1 ps.
