@@ -92,6 +92,18 @@ def swap_corner(text, process, res, cap, temp, vdd, vref, title):
     return text
 
 
+def local_files(text, folder):
+    """The files that the deck includes by a relative path, as found beside it in folder."""
+    found = []
+    for name in re.findall(r"^\.include\s+(\S+)\s*$", text, re.MULTILINE):
+        if not Path(name).is_absolute():
+            path = Path(folder) / name
+            if not path.is_file():
+                raise ValueError(f"the deck includes {name}, which is not in {folder}")
+            found.append(path)
+    return found
+
+
 def values(text, name):
     """Every value printed as 'name = number', in order."""
     found = []
@@ -155,13 +167,14 @@ def worst(found, bounds):
     return result
 
 
-def run(name, text, folder):
-    result = spice.run(text, folder, name="walk")
+def run(name, text, folder, files=()):
+    result = spice.run(text, folder, name="walk", files=files)
     return name, figures(result.stdout)
 
 
 def main():
     source = Path(sys.argv[1]) if len(sys.argv) > 1 else None
+    files = local_files(source.read_text(), source.parent) if source else []
     decks = {}
     for name, (process, res, cap, temp, vdd, vref) in CASES.items():
         title = f"walk at {name}, vref {vref} V"
@@ -174,8 +187,8 @@ def main():
     folder = ROOT / "build" / "walk_corners"
     bounds = limits()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = pool.map(lambda item: run(item[0], item[1], folder / re.sub(r"\W+", "_", item[0])),
-                           decks.items())
+        results = pool.map(lambda item: run(item[0], item[1], folder / re.sub(r"\W+", "_", item[0]),
+                                            files), decks.items())
         print("| Case | amplitude_walk_ps | risetime_walk_ps | pulse_width_ns, worst | "
               "walk at vref, +0.5 mV, -0.5 mV (ps) | extra pulses |")
         print("|---|---|---|---|---|---|")

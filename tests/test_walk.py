@@ -288,6 +288,14 @@ def test_corner_swap_refuses_a_deck_without_a_corner_line(line):
                                      -20, 3.6, 0.4, "walk")
 
 
+def test_relative_includes_are_found_beside_the_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    found = corners_module().local_files(SIGNOFF_DECK + ".include /kit/models/extra.lib\n", tmp_path)
+    assert found == [tmp_path / "cells.spice"]
+    with pytest.raises(ValueError, match="cells.spice, which is not in"):
+        corners_module().local_files(SIGNOFF_DECK, tmp_path / "elsewhere")
+
+
 def output(widths=(9.5,) * 10, walks=(190.0, 56.0), extra=(0,) * 10):
     lines = [f"walk_vref_ps = {walks[0] - 20}", f"walk_high_ps = {walks[0] - 90}",
              f"walk_low_ps = {walks[0]}", f"amplitude_walk_ps = {walks[0]}",
