@@ -67,6 +67,8 @@ voiding the run:
   width of 0;
 - an `out` that never falls is wide until the end of the run;
 - a second pulse stretches the width to its own fall and shows in extra_pulses;
+- a pulse that the latch sets at the release, not at the crossing, comes early and widens the
+  walk;
 - an `out` that is high from t = 0 rises at t = 0, a delay of -3 ns;
 - a crossing of d that never comes is timed at the end of the run.
 
