@@ -18,15 +18,11 @@ from epitas import spice
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "walk.sp"
 
-# cfd_arming and cfd_pulse_shaper are not drawn yet, so behavioural stand-ins take their place.
-# Once they are, add them to CELLS and set STANDINS to None.
+# cfd_arming is not drawn yet, so a behavioural stand-in takes its place. Once it is, add it to
+# CELLS and set STANDINS to None.
 CELLS = ("cfd_attenuator", "cfd_filter", "cfd_follower", "cfd_diffamp", "cfd_comparator",
-         "cfd_zcd")
+         "cfd_zcd", "cfd_pulse_shaper")
 STANDINS = ROOT / "tests" / "cases" / "walk_standins.spice"
-
-# The comparator has no idle hold of its own yet, so an ideal one is added. Set this to None
-# once cfd_comparator draws its own 50 uA out of pb while rst is high.
-IDEAL_HOLD = ROOT / "tests" / "cases" / "walk_hold.spice"
 
 COPIES = 10
 WALKS = ("amplitude_walk_ps", "risetime_walk_ps")
@@ -54,13 +50,15 @@ def spice_options():
 
 
 def schematic_deck(process, res, cap, temp, vdd, vref, title, bench=None, standins=STANDINS,
-                   hold=IDEAL_HOLD):
-    """The bench on the schematic cells at one corner, with the stand-ins and hold if any."""
+                   netlists=None):
+    """The bench on the schematic cells at one corner, with the stand-ins if any. netlists maps
+    a cell to another netlist of it, such as a patched copy."""
     bench = BENCH.read_text() if bench is None else bench
+    netlists = netlists or {}
     lines = [f"* {title}", spice.corner_libs(process, res, cap),
              f".option {spice_options()}", f".temp {temp}", f".param vdd={vdd} vref={vref}"]
-    lines += [f".include {ROOT / 'cells' / f'{cell}.spice'}" for cell in CELLS]
-    lines += [f".include {extra}" for extra in (standins, hold) if extra]
+    lines += [f".include {netlists.get(cell, ROOT / 'cells' / f'{cell}.spice')}" for cell in CELLS]
+    lines += [f".include {standins}"] if standins else []
     lines.append(bench.split("\n", 1)[1])
     return "\n".join(lines)
 

@@ -4,6 +4,8 @@ stand-ins, and the corner study's deck and margins."""
 import importlib.util
 import math
 import re
+import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,17 +50,6 @@ def test_bench_currents_follow_the_specification():
 def test_start_and_stop_are_the_ones_tested_here():
     assert parameters(BENCH)["start"] == "3n"
     assert re.search(r"^tran \S+ 40n$", BENCH, re.MULTILINE)
-
-
-def test_copies_have_the_names_the_hold_reaches():
-    """The ideal hold of the stand-in runs reaches each ZCD as x<copy> with its rst<copy>."""
-    hold = (CASES / "walk_hold.spice").read_text()
-    for copy in range(1, 11):
-        assert re.search(rf"^x{copy} of{copy} oa{copy} rst{copy} ba{copy} bc{copy} so{copy} vdd 0 "
-                         rf"cfd_zcd$", BENCH, re.MULTILINE)
-        assert re.search(rf"^xarm{copy} in{copy} ref barm{copy} rst{copy} vdd 0 cfd_arming$", BENCH,
-                         re.MULTILINE)
-        assert f"bhold{copy} x{copy}.xcmp.pb 0 i = {{hold}} * held(v(rst{copy}))" in hold
 
 
 # The measurement on set waveforms: the bench's control block on ideal sources at each node it reads
@@ -202,32 +193,39 @@ def test_missing_output_fails_the_run(tmp_path):
         measure(tmp_path, clean(DELAYS), missing=(6,))
 
 
-# The bench on the schematic cells at tt, with the stand-ins and the ideal hold
+# The bench on the schematic cells at tt, with the stand-in arming
 
-def stand_in_run(folder, standins=None):
+def schematic_run(folder, netlists=None):
     corners = corners_module()
     deck = corners.schematic_deck("tt", "typ", "typ", 27, 3.3, 0.5,
-                                  "walk bench on the schematic with stand-ins",
-                                  standins=standins or corners.STANDINS)
+                                  "walk bench on the schematic cells", netlists=netlists)
     return spice.run(deck, folder, name="walk").stdout
+
+
+def endless_shaper(folder):
+    """A copy of the shaper netlist whose NAND takes an even chain node, so out follows in."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "cells" / "cfd_pulse_shaper.spice", folder)
+    result = subprocess.run(["patch", "-p2", "-d", str(folder), "-i",
+                             str(CASES / "shaper_even_chain.patch")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "cfd_pulse_shaper.spice"
 
 
 @pytest.fixture(scope="module")
 def schematic_runs(tmp_path_factory):
     """The bench as it stands, and with a pulse shaper whose pulse never ends."""
     folder = tmp_path_factory.mktemp("walk")
-    endless = (CASES / "walk_standins.spice").read_text()
-    assert "params: width=9.5n" in endless
-    endless = endless.replace("params: width=9.5n", "params: width=1u")
-    (folder / "endless.spice").write_text(endless)
+    endless = {"cfd_pulse_shaper": endless_shaper(folder / "shaper")}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = pool.map(lambda item: stand_in_run(folder / item[0], item[1]),
-                        (("standins", None), ("endless", folder / "endless.spice")))
-        return dict(zip(("standins", "endless"), runs))
+        runs = pool.map(lambda item: schematic_run(folder / item[0], item[1]),
+                        (("bench", None), ("endless", endless)))
+        return dict(zip(("bench", "endless"), runs))
 
 
 def test_every_figure_is_printed_and_finite(schematic_runs):
-    text = schematic_runs["standins"]
+    text = schematic_runs["bench"]
     for name in NAMES:
         for figure in (f"delay_{name}_ns", f"crossing_{name}_ns"):
             found = printed(text, figure)
@@ -244,7 +242,7 @@ def test_every_figure_is_printed_and_finite(schematic_runs):
 def test_shaper_that_never_ends_its_pulse_fails_the_width_row(schematic_runs):
     widths = corners_module().figures(schematic_runs["endless"])["pulse_width_ns"]
     assert all(math.isfinite(width) for width in widths)
-    assert widths[0] > 25
+    assert widths[0] > 20
 
 
 # The corner study's deck and margins

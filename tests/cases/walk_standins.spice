@@ -1,5 +1,5 @@
-* Behavioural stand-ins for cfd_arming and cfd_pulse_shaper, for the walk bench until the cells are drawn
-* These are not cells: ideal sources and delay lines throughout.
+* Behavioural stand-in for cfd_arming, for the walk bench until the cell is drawn
+* This is not a cell: ideal sources and a delay line throughout.
 
 * Arming: a Schmitt trigger on in - vref (arm on rising past arm, disarm on falling below
 * disarm), a pure delay, and rst driven high while idle with an edge of about 0.1 ns. The
@@ -17,12 +17,3 @@ bout drive vss v = v(vdd, vss) * (1 - v(late, vss))
 rout drive rst 1k
 cout rst vss 100f
 .ends cfd_arming
-
-* Pulse shaper: in AND NOT(in delayed by width), so one pulse of about width per rising edge of in
-.subckt cfd_pulse_shaper in out vdd vss params: width=9.5n
-blevel level vss v = 0.5 * (1 + tanh((v(in, vss) - 0.5 * v(vdd, vss)) / (0.05 * v(vdd, vss))))
-tdelay level vss late vss z0=1k td={width}
-rlate late vss 1k
-bgate drive vss v = v(vdd, vss) * v(level, vss) * (1 - v(late, vss))
-rdrive drive out 2k
-.ends cfd_pulse_shaper
