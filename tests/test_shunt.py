@@ -129,3 +129,39 @@ def shunted_runs(settings, tmp_path_factory):
 def test_figures_do_not_follow_the_shunt(shunted_runs):
     name, move = largest_move(*shunted_runs.values())
     assert move < LIMIT_PS, f"{name} moved by {move:.2f} ps between rshunt {SHUNTS[0]:g} and {SHUNTS[1]:g}"
+
+
+# Walk bench on the schematic cells at tt
+
+WALK_FIGURES = tuple(f"delay_{name}_ns" for name in (
+    "t25_a100", "t25_a200", "t25_a500", "t25_a1000", "t30_a1000", "t35_a1000",
+    "t25_a100_high", "t25_a1000_high", "t25_a100_low", "t25_a1000_low"))
+
+
+def walk_corners():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("walk_corners",
+                                                  ROOT / "benches" / "walk_corners.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def walk_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("walk_shunt")
+    deck = walk_corners().schematic_deck("tt", "typ", "typ", 27, 3.3, 0.5,
+                                         "walk bench on the schematic cells")
+    assert "rshunt=1e15" in deck
+
+    def run(rshunt):
+        text = deck.replace("rshunt=1e15", f"rshunt={rshunt:g}")
+        return spice.run(text, folder / f"{rshunt:g}", name="walk", figures=WALK_FIGURES).figures
+
+    with ThreadPoolExecutor(max_workers=len(SHUNTS)) as pool:
+        return dict(zip(SHUNTS, pool.map(run, SHUNTS)))
+
+
+def test_walk_delays_do_not_follow_the_shunt(walk_runs):
+    name, move = largest_move(*walk_runs.values(), names=WALK_FIGURES)
+    assert move < LIMIT_PS, f"{name} moved by {move:.2f} ps between rshunt {SHUNTS[0]:g} and {SHUNTS[1]:g}"
