@@ -179,7 +179,7 @@ cl10 out10 0 {cload}
 * the run and given a width of 0; an out that never falls is wide until the end; a second pulse
 * stretches the width to its own fall, and extra_pulses counts it.
 .control
-tran 15p 40n
+tran 50p 36n
 set cases = ( t25_a100 t25_a200 t25_a500 t25_a1000 t30_a1000 t35_a1000 t25_a100_high t25_a1000_high t25_a100_low t25_a1000_low )
 let half = v(vdd)[0] / 2
 let points = length(time)

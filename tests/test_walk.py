@@ -23,7 +23,7 @@ NAMES = ("t25_a100", "t25_a200", "t25_a500", "t25_a1000", "t30_a1000", "t35_a100
          "t25_a100_high", "t25_a1000_high", "t25_a100_low", "t25_a1000_low")
 VDD = 3.3
 START = 3e-9
-STOP = 40e-9
+STOP = 36e-9
 
 
 def corners_module():
@@ -49,7 +49,7 @@ def test_bench_currents_follow_the_specification():
 
 def test_start_and_stop_are_the_ones_tested_here():
     assert parameters(BENCH)["start"] == "3n"
-    assert re.search(r"^tran \S+ 40n$", BENCH, re.MULTILINE)
+    assert re.search(r"^tran \S+ 36n$", BENCH, re.MULTILINE)
 
 
 # The measurement on set waveforms: the bench's control block on ideal sources at each node it reads
@@ -156,7 +156,7 @@ def test_dead_copy_is_timed_at_the_end_with_no_width(tmp_path):
     text = measure(tmp_path, copies)
     assert printed(text, "delay_t30_a1000_ns") == [pytest.approx((STOP - START) * 1e9, abs=1e-4)]
     assert printed(text, "crossing_t30_a1000_ns") == [pytest.approx((STOP - START) * 1e9, abs=1e-4)]
-    assert printed(text, "risetime_walk_ps")[0] > 29000
+    assert printed(text, "risetime_walk_ps")[0] > 25000
     assert printed(text, "pulse_width_ns")[0] == 0
     assert printed(text, "extra_pulses")[4] == -1
 
