@@ -22,7 +22,7 @@ that envelope is redesigned before it lands.
 | zcd_bandwidth | `zcd_bandwidth.sp` | cfd_zcd, cfd_follower | AC, 40 points a decade, 1 MHz to 10 GHz | 3 | 1.7 / 1.7 / 1.8 | 0.4 | bandwidth_mhz, chain_bandwidth_mhz, diffamp_gain |
 | startup | `startup.sp` | cfd_bias | op, then a 1 us supply ramp with `uic`, 20 us at a 20 ns largest step | 3 | 2.3 / 2.2 / 1.8 | 1.6 | settled_us, work_ua, the four output currents, own_ua, output_error_pct |
 | shaper | `shaper.sp` | cfd_pulse_shaper | a 100 ps step on `in`, 41 ns at a 50 ps step | 3 | 0.5 / 0.8 / 0.7 | 0.6 | pulse_width_ns, delay_ns |
-| walk | `walk.sp` | cfd_attenuator, cfd_filter, two cfd_follower, cfd_zcd, cfd_arming, cfd_pulse_shaper | ten channel copies, 40 ns at a 15 ps step | 3 + 3 at 3.3 V | not run yet | 47.6, with stand-ins for cfd_arming and cfd_pulse_shaper | delay and crossing of each pulse, extra_pulses, walk at each baseline, amplitude_walk_ps, risetime_walk_ps, pulse_width_ns (ten, worst first) |
+| walk | `walk.sp` | cfd_attenuator, cfd_filter, two cfd_follower, cfd_zcd, cfd_arming, cfd_pulse_shaper | ten channel copies, 36 ns at a 50 ps step | 3 + 3 at 3.3 V | about 200 at tt (below) | 47.6 at a 15 ps step, with stand-ins for cfd_arming and cfd_pulse_shaper | delay and crossing of each pulse, extra_pulses, walk at each baseline, amplitude_walk_ps, risetime_walk_ps, pulse_width_ns (ten, worst first) |
 
 CPU is the user time of ngspice alone (one thread) at tt / ss_hot / ff_cold, from runs of the
 decks as `signoff run` writes them, at the commit that split the comparator bench. signoff's own
@@ -168,28 +168,32 @@ pulse reads about 40 ns and fails the row. On the extracted cell at tt:
 The tolerance was 2 ps on both figures. 50 ps keeps the width within 1.6 ps and the delay within
 0.8 ps, and 100 ps misses the width by 5.0 ps. Most of a run's CPU is the loading of the models.
 
-The walk bench's pulses start at 3 ns, and the latest output edge at the three corners came
-8.7 ns later (ss_hot, schematic cells with the stand-ins). A pulse of the row's full 20 ns then
-ends by 32 ns. The run stops at 40 ns, so a pulse that is wider than 20 ns shows as wider even
-when it has not ended by then, and an edge that never comes is timed at 40 ns. On the schematic
-cells with the stand-ins of `tests/cases/walk_standins.spice` and the ideal hold of
-`tests/cases/walk_hold.spice` at tt:
+The walk bench's pulses start at 3 ns. On the extracted cells at tt the outputs rise 9.4 to
+9.7 ns after their pulse starts, at ss_hot about 1 ns later, and the widest pulse at ss_hot is
+15.4 ns, so every pulse has ended by about 30 ns. The run stops at 36 ns, so a pulse that is still
+high then is at least 22 ns wide and fails the row, and an edge that never comes is timed at 36 ns.
 
-| Step | Largest delay error (ps) | amplitude_walk_ps | risetime_walk_ps | Largest width error (ps) | CPU (s) |
-|---|---|---|---|---|---|
-| 2 ps (reference) | | 192.113 | 56.447 | | 346 |
-| 10 ps | 0.42 | 192.128 | 56.498 | 0.19 | 69 |
-| 15 ps (kept) | 0.91 | 192.097 | 56.557 | 1.23 | 47.6 |
-| 20 ps | 1.98 | 193.250 | 55.810 | 0.33 | 37.0 |
-| 25 ps | 3.21 | 190.960 | 56.253 | 1.46 | 45 |
+The step was set on the extracted cells at tt, with the drawn pulse shaper and comparator and the
+behavioural arming of `tests/cases/walk_standins.spice` (3 ns of delay), which costs the same as a
+small cell. The runs were made by hand from the deck that `benches/walk_corners.py` builds, with
+the extracted netlists of `signoff extract`. CPU is one thread.
 
-The tolerance was 2 ps on each of the ten delays and 1 ps on each walk. 20 ps keeps the delays
-inside it by only 0.02 ps and moves the amplitude walk by 1.14 ps, so 15 ps was kept. The 15 and 20
-ps runs ran one at a time. The others each shared the machine with another run of the deck, which
-puts 10 to 30 % on their CPU. The same deck run to 100 ns with the pulses at 5 ns gave the same
-delays to the last printed digit at 20 ps and at 2 ps, so neither the start nor the length moves the
-figures. The reference must be run again on the extracted cells once cfd_arming and cfd_pulse_shaper
-are drawn.
+| Step (max step), length | Largest delay error (ps) | amplitude_walk_ps | risetime_walk_ps | CPU (s) |
+|---|---|---|---|---|
+| 2 ps, 40 ns (reference) | | 235.663 | 65.964 | 2250 (wall, two threads) |
+| 15 ps, 40 ns | 0.6 | 235.912 | 65.919 | 528 (wall, three runs at once) |
+| 15 ps (50 ps), 34 ns | 4.7 | 236.111 | 66.476 | 184 (wall, two threads) |
+| 30 ps, 34 ns | 1.6 | 235.789 | 65.837 | 240 |
+| 50 ps, 34 ns (kept, run to 36 ns) | 5.0 | 233.990 | 67.429 | 192 |
+| 15 ps (100 ps), 34 ns | 12.3 | 232.025 | 62.914 | 151 |
+| 100 ps, 34 ns | 15.0 | 231.556 | 58.964 | 118 |
+
+The tolerance was 2 ps on each walk, the figures that the rows judge. At 50 ps every delay comes
+2.9 to 5.0 ps late, so most of the error is common to all pulses and leaves the walks within
+1.7 ps. A maximum step of 100 ps misses the rise-time walk by 7 ps. `.option trtol=20` saved only
+2 % at 50 ps, because the maximum step and not the truncation error sets the step count. The
+operating point alone takes about 26 s. On the schematic cells with the stand-ins of that time, the
+same comparison had kept 15 ps (47.6 s a run), within 2 ps on each delay and 1 ps on each walk.
 
 The walk bench prints no supply figure. Its bias currents come from ideal sources, while the
 supply_current row is meant for the top cell with cfd_bias in it, so the three runs at 3.3 V that
