@@ -169,9 +169,9 @@ The tolerance was 2 ps on both figures. 50 ps keeps the width within 1.6 ps and 
 0.8 ps, and 100 ps misses the width by 5.0 ps. Most of a run's CPU is the loading of the models.
 
 The walk bench's pulses start at 3 ns. On the extracted cells at tt the outputs rise 9.4 to
-9.7 ns after their pulse starts, at ss_hot about 1 ns later, and the widest pulse at ss_hot is
-15.4 ns, so every pulse has ended by about 30 ns. The run stops at 36 ns, so a pulse that is still
-high then is at least 22 ns wide and fails the row, and an edge that never comes is timed at 36 ns.
+9.7 ns after their pulse starts, and at ss_hot up to 11.5 ns, so a pulse of the row's full 20 ns
+has ended by 34.5 ns. The run stops at 36 ns, so a pulse that is still high then is at least
+21.5 ns wide and fails the row, and an edge that never comes is timed at 36 ns.
 
 The step was set on the extracted cells at tt, with the drawn pulse shaper and comparator and the
 behavioural arming of `tests/cases/walk_standins.spice` (3 ns of delay), which costs the same as a

@@ -72,9 +72,9 @@ voiding the run:
 - an `out` that is high from t = 0 rises at t = 0, a delay of -3 ns;
 - a crossing of d that never comes is timed at the end of the run.
 
-The run is 36 ns long at a 50 ps step. On the extracted cells the latest rising edge came about
-10.5 ns after its pulse started (ss_hot), so every pulse within the row has ended by about 34 ns,
-and a pulse still high at 36 ns is at least 22 ns wide. The step was chosen on the extracted cells
+The run is 36 ns long at a 50 ps step. On the extracted cells the latest rising edge came 11.5 ns
+after its pulse started (ss_hot, 100 mV with the baseline 0.5 mV low), so every pulse within the
+row has ended by 34.5 ns, and a pulse still high at 36 ns is at least 21.5 ns wide. The step was chosen on the extracted cells
 at tt against a 2 ps reference, within 2 ps on each walk, and costs about 140 to 190 s of CPU a run
 (the table and the other steps are in `benches/README.md`).
 
