@@ -30,7 +30,9 @@ cl2 out2 0 10f
 .meas tran s_peak2 max v(x2.s) from=0 to=200n
 .meas tran out_peak1 max v(out1) from=0 to=200n
 .meas tran out_peak2 max v(out2) from=0 to=200n
+.meas tran i_idle avg i(vs1) from=100n to=200n
 .meas tran noise_mv param='noise_rms * 1e3'
+.meas tran idle_supply_ua param='-i_idle * 1e6'
 .meas tran idle_peak_frac param='max(max(s_peak1, s_peak2), max(out_peak1, out_peak2)) / vdd'
 
 .end
