@@ -72,8 +72,10 @@ Findings of the design review
      - the six ``[[fault]]`` entries
      - four of the six faults are built and caught (crossing_formula_swap, cmim_terminal_open,
        guard_ring_gap, comparator_half_width_offset), and the offset bench reads a ZCD that never
-       switches as the end of its range; the walk fault and delay_chain_two_stages come with the
-       walk bench and the pulse shaper
+       switches as the end of its range. The patches of comparator_half_width_walk and
+       delay_chain_two_stages are written, and the walk bench prints a finite figure for a dead,
+       stuck or endless output (``tests/test_walk.py``), but both faults wait for the walk bench
+       in sign-off, which waits for the arming discriminator
    * - 5
      - Headroom window 0.1 V short and baseline range never simulated
      - serious
@@ -342,7 +344,9 @@ come from a reading of the revised plan against the requirements.
        noise on a 100 mV pulse the free comparator fired 2.84 ns ahead of the crossing, while the
        held one timed it as before.
      - walk and rearm benches (charge injection and kickback of the removal), rearm_early
-     - fix in the plan. The idle current and the walk and rearm benches are not built yet
+     - the hold is built in cfd_comparator and the walk bench is written; run by hand on the
+       extracted cells with a behavioural arming at 3 ns it gave 234 to 409 ps of amplitude walk
+       over the corners and crossings (``doc/walk.md``). The rearm bench is not built yet
    * - 23
      - The dead time and the rearm run were misquoted
      - minor
@@ -387,8 +391,11 @@ gave findings 26 to 28.
        gave 135, 179 and 130 ps. A bleed of tens of nA keeps ``pa`` off leakage while the chain
        rests low (*Idle state and release*).
      - walk bench on the drawn cells, ``tests/test_shunt.py`` on the comparator and walk benches
-     - fix in the plan. The hold, the bleed and the walk bench are not built yet, and the shunt
-       test is a listed miss under the comparator's pending row
+     - the hold (50 uA, steered by ``rst``) and bleeds of about 0.3 uA on ``pa`` and ``pb`` are
+       built in cfd_comparator and signed off with RC extraction. The shunt test passes on the
+       comparator bench (extracted) and on the walk bench (schematic). The bleeds raised the
+       comparator's spread to 179, 216 and 168 ps (``doc/comparator.md``). The walk bench cannot
+       run in sign-off until the arming discriminator is merged
    * - 25
      - The chain's bandwidth was read against the 250 MHz of the plan
      - minor
@@ -422,7 +429,10 @@ gave findings 26 to 28.
      - The budget carries 140 uA for the hold, an idle total of about 1690 uA under 2 mA, and
        the walk bench takes its quiescent figure with the hold on (*Budgets*).
      - walk bench (supply_current)
-     - fix in the plan, walk bench not built yet
+     - the hold is built; held at zero input, the comparator draws 573, 562 and 583 uA at 3.3 V
+       (tt, ss_hot, ff_cold, extracted idle bench) against 456 uA before the hold, so the hold
+       costs about 117 uA at tt. The walk bench prints no supply figure until the top cell
+       exists
    * - 28
      - The walk budget used the ideal slope
      - minor
