@@ -132,7 +132,7 @@ share. These figures were computed for stage-1 units of 4 x 5.5 um a side; the u
 The picture is rendered from the GDS by `make picture` (`layout/picture.py`, KLayout with the kit's
 layer colours).
 
-The cell is 54.7 x 87.1 um (4844 um^2 in `signoff run`) and has seven rows, from the bottom: the
+The cell is 54.2 x 87.2 um (4799 um^2 in `signoff run`) and has seven rows, from the bottom: the
 bias mirror with every tail and the hold's copy, the chain's pairs, the chain's loads, the
 PMOS-loaded pair, the bleeds around the hold's switch to `pb`, the decision stage with the buffer
 pair and the NMOS logic, and every PMOS in one n-well. Before the hold and the bleeds it was
@@ -143,7 +143,7 @@ image about it.
 
 | Row | Left to right | Groups |
 |---|---|---|
-| pmos | md7 m5 m3 m4 m6 md8, md9 m13 m14 md10, m15 m17 m18 m22 m21, mhr | loads, buffer mirror, the inverter and latch, then the hold's switch to vdd |
+| pmos | mhr mhd, md7 m5 m3 m4 m6 md8, md9 m13 m14 md10, m15 m17 m18 m22 m21 | the hold's return, loads, buffer mirror, then the inverter and latch |
 | nlatch | md5 m7 m9 m10 m8 md6, md11 m11 m12 md12, m16 m19 m20 m24 m23 | decision stage, buffer pair, then the inverter and latch |
 | pair | md1 m1a m2a m2b m1b md2 | PMOS-loaded pair, a b b a |
 | hold | mbla2 mbla1 mhs mblb1 mblb2 | the bleeds of `pa` and `pb` in mirror image about the hold's switch to `pb` |
@@ -225,20 +225,20 @@ lag. The step, the window and the comparison with the creep are given with the C
 
 | Figure | Target | Extracted tt | ss_hot | ff_cold | Schematic tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| delay at 6.75 mV/ns (ns) | | 4.00 | 4.54 | 3.70 | 2.83 | 3.19 | 2.65 |
-| delay at 67.5 mV/ns (ns) | | 3.82 | 4.32 | 3.54 | 2.70 | 3.02 | 2.54 |
-| delay spread (ps) | 230 | 177.7 | 219.6 | 165.0 | 126.3 | 176.8 | 117.1 |
-| set threshold at the input (mV) | +-0.5 | 0.035 | 0.034 | 0.050 | | | |
+| delay at 6.75 mV/ns (ns) | | 4.10 | 4.65 | 3.80 | 2.84 | 3.20 | 2.66 |
+| delay at 67.5 mV/ns (ns) | | 3.92 | 4.43 | 3.63 | 2.71 | 3.03 | 2.54 |
+| delay spread (ps) | 230 | 179.0 | 215.8 | 167.6 | 126.7 | 177.9 | 117.5 |
+| set threshold at the input (mV) | +-0.5 | 0.035 | 0.034 | 0.051 | | | |
 | same, at the ZCD input (mV) | +-0.1 | 0.007 | 0.007 | 0.010 | | | |
-| supply current released, hold steered to vdd (uA) | 600 at tt | 524 | 507 | 542 | 529 | 513 | 548 |
+| supply current released, hold in its return diode (uA) | 600 at tt | 518 | 501 | 537 | 515 | 498 | 535 |
 
 The extracted columns come from `signoff run signoff/cfd.toml` (the spec check's comparator runs)
 and the schematic columns from `signoff sim signoff/cfd.toml comparator --schematic`, both with the
 hold and the bleeds. The set threshold was not run on the schematic. The supply is measured
-released, where the hold's 50 uA goes to vdd. Before the hold the extracted delays were 4.01, 4.47
+released, where the hold's 50 uA goes through its return diode. Before the hold the extracted delays were 4.01, 4.47
 and 3.72 ns at 6.75 mV/ns and 3.87, 4.35 and 3.57 ns at 67.5 mV/ns, and the supply 456, 441 and
-473 uA. The fastest delay of the comparator is now 3.54 ns (ff_cold, 67.5 mV/ns), so the rearm
-bench's early-pulse limit, that delay less 1 ns, becomes 2.54 ns.
+473 uA. The fastest delay of the comparator is now 3.63 ns (ff_cold, 67.5 mV/ns), so the rearm
+bench's early-pulse limit, that delay less 1 ns, becomes 2.63 ns.
 
 `make characterise` runs the same benches on the extracted netlist, adds the reset latch's
 regeneration case and the per-node crossings above, and compares the regeneration with a hand
@@ -293,12 +293,19 @@ the decision stage rests on the side that keeps `s` and `out` low. The chain ahe
 never held, so at the release it already follows the lobe of d(t), which has the same sign, and only
 the pair and the decision stage leave the hold.
 
-The hold is a copy of the bias diode in the bias row (mha and mhb, 8/1 um each, either side of the
-tails). Its current is steered, not switched off: mhs (NMOS, gate `rst`) takes it from `pb` while
-`rst` is high, and mhr (PMOS, gate `rst`) takes it from vdd once released. The copy therefore never
-turns off, its drain `hn` swings by about 1.6 V instead of collapsing, and no inverse of `rst` is
-needed. Released, the hold costs its 50 uA from vdd; while idle, m4, m6 and the buffer copy it, so
-the idle supply rises by about 140 uA (*Epitas architecture*, section *Idle state and release*).
+The hold is a copy of the bias diode in the bias row (mha and mhb, 8/1 um in two fingers each,
+either side of the tails). Its current is steered, not switched off: mhs (NMOS, gate `rst`) takes
+it from `pb` while `rst` is high, and once released mhr (PMOS, gate `rst`) takes it from `hr`, the
+node of a PMOS diode mhd sized like the loads at 50 uA. The copy therefore never turns off, and no
+inverse of `rst` is needed. The diode keeps `hn` near the level that `pb` gives it while held, so
+`hn` moves by about 0.5 V at the release. A first version returned the hold straight to vdd, and
+`hn` then swung by 1.6 V. Through the copies' gate-drain capacitance that kicked `ibias`, the gate
+of every tail, by 3.5 mV that had not decayed 6 ns later (schematic, tt), and the tails ran 2.7 %
+high. With the diode the kick is 1.4 mV. Released, the hold costs its 50 uA through the diode.
+Held at zero input, m4, m6 and the buffer copy it as well, and the comparator draws 573, 562 and
+583 uA at 3.3 V (tt, ss_hot, ff_cold, extracted idle bench below) against 456 uA at tt before the
+hold, so the hold costs about 117 uA at tt, inside the 140 uA of *Epitas architecture*, section
+*Budgets*.
 
 The sizing checks the hold at every corner with the whole tail and the hold in m4: the copy must
 keep 0.1 V above its vdss behind mhs, and m6 must stay in saturation into the decision diode. From
@@ -328,13 +335,14 @@ netlist with the test's deck).
 The bleed costs spread, as the probe with ideal sources had shown. The delay at 67.5 mV/ns gets
 shorter once `pa` no longer starts from near vdd, while the delay at 6.75 mV/ns, set by the chain's
 saturation recovery, hardly moves. On the extracted cell the spread rose from 134.8, 121.3 and
-147.6 ps to 177.7, 219.6 and 165.0 ps at tt, ss_hot and ff_cold, by 43, 98 and 17 ps. In a
+147.6 ps to 179.0, 215.8 and 167.6 ps at tt, ss_hot and ff_cold, by 44, 94 and 20 ps. In a
 schematic probe of an earlier form of the hold (an NMOS return switch, no bleed), the hold alone
 raised the spread at ss_hot from 106 to 152 ps. It pulls `pb` below the pair's tail, which turns m1
-on and leaves `pa` at a level set while the channel was idle. The ss_hot spread keeps 10 ps of the 230 ps row. It is also sensitive to the
-layout of the hold. With mhr drawn as two 3 um fingers instead of one 6 um finger, the rows moved
-and the ss_hot spread came to 242.3 ps, although no net's capacitance changed by more than 2.5 fF.
-We kept the single finger, and the cause of that 23 ps is not found yet.
+on and leaves `pa` at a level set while the channel was idle. The ss_hot spread keeps 14 ps of the 230 ps row. It is also sensitive to the
+layout of the hold. In the version that returned the hold to vdd, drawing mhr as two 3 um fingers
+instead of one 6 um finger moved the rows and raised the ss_hot spread from 219.6 to 242.3 ps,
+although no net's capacitance changed by more than 2.5 fF. The cause of those 23 ps is not found
+yet.
 
 ### Idle cases
 
@@ -367,7 +375,8 @@ layout is open, so the pieces are left as they are.
 
 - The buffer's coupling to the decision stage is 0.70 fF of difference (`ob` to `xa` and `xb`),
   over the 0.5 fF that the first layout reached.
-- The ss_hot spread keeps only 10 ps of its 230 ps row, and a change of the hold's switch to two
-  fingers moved it to 242.3 ps for a reason not found yet (*Idle hold and bleeds*).
+- The ss_hot spread keeps only 14 ps of its 230 ps row, and in an earlier version a change of the
+  hold's switch to two fingers moved it by 23 ps for a reason not found yet (*Idle hold and
+  bleeds*).
 - The bleeds carry about 0.3 uA, more than the few tens of nA that the plan names, because a longer
   stack leaves the gm/ID tables.
