@@ -355,14 +355,15 @@ our stretch row comparator_idle_hold holds that to 0.5.
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | held, extracted, highest of `out` and `s` over vdd (signoff run) | 0.0011 | 0.0012 | 0.0011 |
-| held, schematic, highest of `s` (mV) | 0.03 | 0.07 | 0.18 |
 | hold removed (`tests/cases/comparator_no_hold.patch`), schematic, highest of `s` at zero input (V) | 3.31 | 2.95 | 3.61 |
 | hold removed, schematic, highest of `s` at +21 mV (V) | 3.30 | 3.00 | 3.60 |
 
 Without the hold, the noise alone drives `s` to the rail at zero input at every corner, and a
 latch released then would set at the release. `out` stays low in these runs only because `rst`
-holds the latch. The held figures and the hold-removed ones at tt are in `tests/test_hold.py`;
-the other corners of the hold-removed case were run once from the same deck.
+holds the latch. The held figures on the schematic and the hold-removed ones at tt are checked by
+`tests/test_hold.py`. The hold-removed figures in the table were run once from the same deck, on
+the version that returned the hold to vdd, which the patch leaves the same apart from the
+return.
 
 The extracted netlist also holds 14 floating pieces named `net_X_30_93`, one for each rppd unit
 of the loads row (the two dummies included). Each is the unit's PolyRes body, named by its lower
