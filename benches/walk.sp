@@ -1,8 +1,9 @@
 * cfd channel: output delay and pulse width over CR-RC pulses of 0.1 to 1 V and 25 to 35 ns rise
 * Bias currents come from ideal sources, as sized in spec/cfd.yaml (a test holds them equal). The
 * supply figure belongs to the top cell, where cfd_bias feeds the channel, so none is printed here.
-* iarm is sourced from vdd into the arming's bias pin; a negative value draws it out instead.
-.param ifollower=25u iamp=25u icmp=20u iarm=10u cload=50f start=3n
+* iarm is sourced from vdd into the arming's bias pin, so the negative value draws 10 uA out of
+* it, as the NMOS copy of cfd_bias will.
+.param ifollower=25u iamp=25u icmp=20u iarm=-10u cload=50f start=3n
 .csparam start={start}
 
 * CR-RC pulse from start on: peak amp at tp = rise / 0.571, where rise is the 10 to 90 % time

@@ -18,11 +18,11 @@ netlist in.
 | xflt*k* | cfd_filter | in*k* to vref, output flt*k* | |
 | xfa*k*, xff*k* | cfd_follower | att*k* to oa*k*, flt*k* to of*k* | 25 uA drawn out of each ibias pin |
 | x*k* | cfd_zcd | inp = of*k*, inn = oa*k*, so d(t) = v_filter - v_att; rst*k*, output so*k* | 25 uA into ibias_amp and 20 uA into ibias_cmp, from vdd |
-| xarm*k* | cfd_arming | in*k* against vref, drives rst*k* | `iarm`, 10 uA from vdd into the pin for now |
+| xarm*k* | cfd_arming | in*k* against vref, drives rst*k* | `iarm`, 10 uA drawn out of the pin |
 | xsh*k* | cfd_pulse_shaper | so*k* to out*k*, loaded by 50 fF | |
 
-The bias values are `.param` lines at the top of the deck. The direction and size of the arming's
-bias are not settled yet, and a negative `iarm` draws the current out of the pin instead. The
+The bias values are `.param` lines at the top of the deck. `iarm` is written as a current from vdd
+into the pin, so its negative value draws the arming's 10 uA out of it. The
 supply_current row belongs to the top cell, where `cfd_bias` feeds the channel, so this bench
 prints no supply figure.
 
