@@ -209,9 +209,11 @@ foreach k 1 2 3 4 5 6 7 8 9 10
     end
   end
 
-  * last fall, unless out ends high
-  let fall = finish
+  * last fall. A pulse still high when the run ends is taken as wide as the whole run, so that
+  * it fails the width row however late it rose.
+  let fall = rise + finish
   if high[last] < 1
+    let fall = finish
     if mean(downs) > 0
       let j = vecmax((index + 1) * downs)
       let fall = time[j - 1] + (half - out[j - 1]) * (time[j] - time[j - 1]) / (out[j] - out[j - 1])

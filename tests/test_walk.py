@@ -161,12 +161,22 @@ def test_dead_copy_is_timed_at_the_end_with_no_width(tmp_path):
     assert printed(text, "extra_pulses")[4] == -1
 
 
-def test_pulse_that_never_ends_is_wide_until_the_end(tmp_path):
+def test_pulse_that_never_ends_is_as_wide_as_the_run(tmp_path):
     copies = clean(DELAYS)
     copies[0] = (copies[0][0], [(START + 7.3e-9, None)])
     text = measure(tmp_path, copies)
-    assert printed(text, "pulse_width_ns")[0] == pytest.approx((STOP - START) * 1e9 - 7.3, abs=1e-4)
+    assert printed(text, "pulse_width_ns")[0] == pytest.approx(STOP * 1e9, abs=1e-4)
     assert printed(text, "extra_pulses")[0] == 0
+
+
+@pytest.mark.parametrize("fall, width_ns", [(STOP - 0.5e-9, 35.5 - 18.5), (None, STOP * 1e9)])
+def test_late_pulse_fails_the_row_only_when_it_never_ends(tmp_path, fall, width_ns):
+    """A pulse rising at 18.5 ns, 17.5 ns before the run ends: one that falls just before the end is
+    timed as it is, and one that is still high is as wide as the run, so that it fails the row."""
+    copies = clean(DELAYS)
+    copies[5] = (copies[5][0], [(18.5e-9, fall)])
+    text = measure(tmp_path, copies)
+    assert printed(text, "pulse_width_ns")[0] == pytest.approx(width_ns, abs=1e-3)
 
 
 def test_second_pulse_is_counted_and_widens_the_figure(tmp_path):

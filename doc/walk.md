@@ -65,7 +65,8 @@ voiding the run:
 
 - an `out` that never rises is timed at the end of the run (36 ns, a delay of 33 ns) and given a
   width of 0;
-- an `out` that never falls is wide until the end of the run;
+- an `out` that is still high when the run ends is taken as wide as the whole run (36 ns), because
+  a pulse that rose late could otherwise read below 20 ns although it never ends;
 - a second pulse stretches the width to its own fall and shows in extra_pulses;
 - a pulse that the latch sets at the release, not at the crossing, comes early and widens the
   walk;
@@ -92,7 +93,8 @@ The 3 ns delay is the most that the plan allows the arming discriminator, and th
 a disarm. `benches/walk_corners.py` builds these decks on the schematic cells, and pytest runs the
 bench with them at tt (`tests/test_walk.py`), once as it stands and once with a copy of the shaper
 whose NAND takes an even chain node (`tests/cases/shaper_even_chain.patch`), so that its pulse never
-ends. That copy prints a worst width of 21.9 ns, which fails the row.
+ends. That copy prints a worst width of 36 ns, the whole run, which fails the row. With the
+width taken up to the end of the run instead, it had read 17.9 ns and passed.
 
 ## Results
 
