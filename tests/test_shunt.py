@@ -6,6 +6,7 @@ import pytest
 
 from epitas import characterise, spice
 from epitas import spec as specification
+from test_walk import NAMES, corners_module
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("delay_slow_ns", "delay_fast_ns", "delay_spread_ps")
@@ -133,25 +134,14 @@ def test_figures_do_not_follow_the_shunt(shunted_runs):
 
 # Walk bench on the schematic cells at tt
 
-WALK_FIGURES = tuple(f"delay_{name}_ns" for name in (
-    "t25_a100", "t25_a200", "t25_a500", "t25_a1000", "t30_a1000", "t35_a1000",
-    "t25_a100_high", "t25_a1000_high", "t25_a100_low", "t25_a1000_low"))
-
-
-def walk_corners():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("walk_corners",
-                                                  ROOT / "benches" / "walk_corners.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+WALK_FIGURES = tuple(f"delay_{name}_ns" for name in NAMES)
 
 
 @pytest.fixture(scope="module")
 def walk_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("walk_shunt")
-    deck = walk_corners().schematic_deck("tt", "typ", "typ", 27, 3.3, 0.5,
-                                         "walk bench on the schematic cells")
+    deck = corners_module().schematic_deck("tt", "typ", "typ", 27, 3.3, 0.5,
+                                           "walk bench on the schematic cells")
     assert "rshunt=1e15" in deck
 
     def run(rshunt):
