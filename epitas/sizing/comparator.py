@@ -431,14 +431,14 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         dummy("md10", "pmos", mirror_finger, length, "pmos", "buffer", "mirror"),
     ]
 
-    # hold switches and rst inverse; the bleeds keep pa and pb off leakage when the pair
+    # the hold's switch to pb, and the bleeds that keep pa and pb off leakage when the pair
     # sends its whole tail to one side
     bleed_width, bleed_length = cell["bleed_width_um"], cell["bleed_length_um"]
     bleed_current, _ = bleed_point(nmos, bias_vgs, vdd - load_vsg_drawn, bleed_width,
                                    bleed_length)
     switch = device("mhs", "nmos", "pb", "rst", "hn", "vss", switch_width, length,
                     switch_fingers, "hold", "hold")
-    # off in the released operating point, where the hold goes to vdd
+    # off in the released operating point, where the hold goes to its return diode
     switch["idle"] = True
     devices += [
         device("mbla2", "nmos", "bla", "ibias", "vss", "vss", bleed_width, bleed_length, 1, "hold", "bleed", current=bleed_current),
@@ -465,7 +465,6 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
         device("m21", "pmos", "n2", "s", "vdd", "vdd", logic_p, length, 1, "pmos", "latch"),
     ]
 
-
     # rest points at the extreme corners
     plan["core"] = {"side": side, "units": units, "unit_width": pair_width,
                     "load_width": load_width, "load_fingers": load_fingers}
@@ -491,7 +490,7 @@ def size(spec, tables, corner, sheets, extremes=(), sized=None):
     differential += [["pa", "pb"], ["xa", "xb"]]
 
     # op bias: released, so that the pair and the decision stage sit balanced and the hold
-    # goes to vdd; the latch rests set
+    # goes to its return diode; the latch rests set
     ports = {
         "vdd": {"v": vdd}, "vss": {"v": 0.0}, "rst": {"v": 0.0},
         "inp": {"v": round(common_mode, 4)}, "inn": {"v": round(common_mode, 4)},
