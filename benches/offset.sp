@@ -24,10 +24,11 @@ cl out 0 10f
 * The inverter output s crosses vdd/2 where the comparator switches. A 0.25 mV sweep brackets
 * that point and a 5 uV sweep reads it, starting one coarse step above the bracket. The coarse
 * sweep only interpolates between its points, so the true point can sit at the bracket's top,
-* and a fine sweep started there begins mid-transition and finds no fall (ff_cold, sample 18). Both sweep downwards, so the released
-* latch is set from the first point on and never regenerates inside a sweep; upward sweeps that
-* flipped it took up to three times as long. A comparator that never switches in the first
-* sweep reads as the end of the range on the side that it stays on.
+* and a fine sweep started there begins mid-transition and finds no fall (ff_cold, sample 18).
+* Both sweep downwards, so the released latch is set from the first point on and never
+* regenerates inside a sweep; upward sweeps that flipped it took up to three times as long. A
+* comparator that never switches in the first sweep reads as the end of the range on the side
+* that it stays on.
 .control
 dc vd 20m -20m -0.25m
 let half = v(vdd)[0] / 2
