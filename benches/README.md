@@ -17,7 +17,7 @@ that envelope is redesigned before it lands.
 | comparator_threshold | `comparator_threshold.sp` | cfd_comparator | DC transfer, -1 to +1 mV at 10 uV | 3 | 0.7 / 0.8 / 1.2 | 0.4 | set_threshold_mv |
 | comparator_idle | `comparator_idle.sp` | cfd_comparator | two held copies under seeded noise (0.5 ns step), 200 ns at a 0.5 ns step | 3 | 10.7 / 9.1 / 9.6 | 4.7 | noise_mv, s and out peaks of each copy, idle_peak_frac |
 | network | `network.sp` | cfd_attenuator, cfd_filter, two cfd_follower | four ramps, 9 ns at a 50 ps step | 3 | 2.4 / 2.1 / 3.7 | 0.8 | crossings at the follower inputs and outputs; `epitas network` adds in_error_pct, out_error_pct, in_spread_pct |
-| offset | `offset.sp` | cfd_zcd, cfd_follower | two DC sweeps, 0.25 mV over +-20 mV, then 5 uV over the bracket | 3 + 3 x 40 | 3.6 / 3.2 / 4.1, and 4.5 mean over the 123 runs | 1.1 | zcd_offset_mv |
+| offset | `offset.sp` | cfd_zcd, cfd_follower | two DC sweeps, 0.25 mV over +-20 mV, then 5 uV from one coarse step above the bracket (CPU from before that step was added) | 3 + 3 x 40 | 3.6 / 3.2 / 4.1, and 4.5 mean over the 123 runs | 1.1 | zcd_offset_mv |
 | zcd | `zcd.sp` | cfd_zcd, cfd_follower | two copies, 20 ns at a 20 ps step | 3 | 14.3 / 13.5 / 14.4 | 2.1 | delay_slow_ns, delay_fast_ns, delay_spread_ps and the difference amplifier's part |
 | zcd_bandwidth | `zcd_bandwidth.sp` | cfd_zcd, cfd_follower | AC, 40 points a decade, 1 MHz to 10 GHz | 3 | 1.7 / 1.7 / 1.8 | 0.4 | bandwidth_mhz, chain_bandwidth_mhz, diffamp_gain |
 | startup | `startup.sp` | cfd_bias | op, then a 1 us supply ramp with `uic`, 20 us at a 20 ns largest step | 3 | 2.3 / 2.2 / 1.8 | 1.6 | settled_us, work_ua, the four output currents, own_ua, output_error_pct |
