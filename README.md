@@ -27,7 +27,11 @@ runs the comparator's own benches (delays, and the set threshold from a DC trans
 corners on the extracted cell, with the per-node spread and the hand calculation; `signoff run`
 judges the same benches as two stretch rows. The startup bench ramps the supply of the extracted
 `cfd_bias` from zero and times its settling against the working point that an op solves apart,
-for the locked `startup` row. The walk bench runs ten copies of the channel, one for each CR-RC pulse, for the locked walk and pulse-width rows (`doc/walk.md`); until `cfd_arming` and `cfd_pulse_shaper` are drawn it runs only on the schematic with stand-ins (`benches/walk_corners.py`). `make crossing` times the crossing of a linear ramp on
+for the locked `startup` row. The comparator's idle bench holds it released under seeded noise. The
+walk bench runs ten copies of the channel, one for each CR-RC pulse, for the locked walk and
+pulse-width rows (`doc/walk.md`). Until `cfd_arming` is drawn in main, signoff cannot run it, and
+`benches/walk_corners.py` runs it with a behavioural arming at the corners and crossings.
+`make crossing` times the crossing of a linear ramp on
 the sized network at every corner against tau/(1-f), which pytest also runs. It sizes the network
 afresh for f = 0.65, 0.75 and 0.85 and for the spec's own fraction, and ramps it over both ends of
 the spec's `rise_ns` and `amplitude_v` ranges. Its window follows the latest predicted crossing. `benches/README.md`
