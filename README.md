@@ -27,7 +27,7 @@ runs the comparator's own benches (delays, and the set threshold from a DC trans
 corners on the extracted cell, with the per-node spread and the hand calculation; `signoff run`
 judges the same benches as two stretch rows. The startup bench ramps the supply of the extracted
 `cfd_bias` from zero and times its settling against the working point that an op solves apart,
-for the locked `startup` row. The comparator's idle bench holds it released under seeded noise. The
+for the locked `startup` row. The comparator's idle bench keeps `rst` high under seeded noise. The
 walk bench runs ten copies of the channel, one for each CR-RC pulse, for the locked walk and
 pulse-width rows (`doc/walk.md`). Until `cfd_arming` is drawn in main, signoff cannot run it, and
 `benches/walk_corners.py` runs it with a behavioural arming at the corners and crossings.
