@@ -134,4 +134,5 @@ The arming's delay, not the rest of the channel, is what the walk rows wait for.
 
 Between rshunt of 1e15 and 1e16 ohm no delay moves by 1 ps on the schematic cells at tt
 (`tests/test_shunt.py`, the walk case). On the extracted comparator bench the same comparison moves
-nothing either, now that the bleeds hold `pa` and `pb`. The extracted walk bench was not compared.
+nothing either, now that the bleeds hold `pa` and `pb`. On the extracted cells with the arming
+stand-in at tt (a run by hand of the deck above), every delay moved by 0.01 ps or less.
