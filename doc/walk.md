@@ -115,6 +115,10 @@ ZCD with an ideal arming at 6.5 mV plus 3 ns and an ideal 50 uA hold, with the p
 | ss, 120 C, 3.0 V, bcs | 0.6 | 408.9 (91) | 309.2 / 203.9 / 408.9 | 43.2 (107) | 15.43 (4.57) | | 339 |
 | ff, -20 C, 3.6 V, wcs | 0.4 | 231.5 (269) | 142.3 / 51.0 / 231.5 | 87.5 (63) | 7.34 (2.34) | | 140 |
 
+Every figure here is without mismatch. With mismatch, the walk of a single sample at tt goes far past
+500 ps, because each 0.1 mV of offset at the ZCD input moves a 100 mV pulse by about 70 ps
+(`doc/zcd.md`), and the followers' mismatch adds to the ZCD's own.
+
 The four crossings take vref at 0.6 V with ss transistors and at 0.4 V with ff, as the corners do.
 The first two keep the passives that go with their transistors. No run put out a second pulse or a
 pulse at the release. A run took 135 to 144 s of CPU with four runs on the machine at once.
